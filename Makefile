@@ -1,0 +1,53 @@
+# balsa-pipe: 8-bit 3 MS/s pipeline ADC macro on SKY130.
+#   make netlists   leaf cells from xschem (cells/*.sch -> build/cells/*.spice)
+#   make logic      balsa_logic: kit-cell SPICE netlist (Yosys) and the d_cosim image (Icarus)
+#   make build      both
+#   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
+#   make test       pytest, then `signoff run` whole on each configuration in signoff/
+# Not built yet (signoff/pending): corners (full sweep record), core, model, datasheet.
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIB_TT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SC   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELLS    := ota mdac comparator stagelogic clkgen bias ladder
+PYTHON   ?= python3
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build netlists logic typical test clean
+all: build
+build: netlists logic
+
+netlists: $(CELLS:%=build/cells/%.spice)
+
+# xschem needs ~/.xschem (an empty HOME has none); 'set undo_type memory' keeps parallel runs whole.
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/cells \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+logic: build/logic/balsa_logic_cells.spice build/logic/balsa_logic_cosim.vvp
+
+build/logic/balsa_logic.json: rtl/balsa_logic.sv rtl/synth.tcl
+	@mkdir -p build/logic
+	LIB=$(LIB_TT) TMPDIR=/tmp yosys -q -c rtl/synth.tcl
+
+build/logic/balsa_logic_cells.spice: build/logic/balsa_logic.json rtl/cells2spice.py
+	$(PYTHON) rtl/cells2spice.py $< $(KIT_SC) $@ build/logic/kitcells.spice
+
+build/logic/balsa_logic_cosim.vvp: rtl/balsa_logic.sv rtl/balsa_logic_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s balsa_logic_cosim -o $@ rtl/balsa_logic_cosim.sv rtl/balsa_logic.sv
+
+typical: build
+	signoff sim signoff/balsa_pipe.toml ramp --corner tt_1v80_27
+	signoff sim signoff/balsa_pipe.toml wake --corner tt_1v80_27
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+clean:
+	rm -rf build

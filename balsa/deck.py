@@ -1,0 +1,113 @@
+"""Writes and runs the whole-converter ngspice decks of the command benches (ramp, wake).
+
+A deck includes the signoff tool's model header and cell netlist ($SIGNOFF_HEADER,
+$SIGNOFF_NETLIST: the leaf cells, from schematic or layout), the hand-written levels
+spice/stage.spice and spice/balsa_pipe.spice, and one of two forms of the logic:
+  "cells": the synthesised sky130_fd_sc_hd netlist (build/logic/balsa_logic_cells.spice),
+           transistors like the rest (DR-12);
+  "cosim": rtl/balsa_logic.sv compiled by Icarus and run inside ngspice by d_cosim, with its
+           outputs buffered by kit cells so that the OTAs' WAKE inputs see a real driver.
+Every pin is driven through 50 ohm with 1 ns edges; supplies are ideal sources.
+"""
+import os
+import subprocess
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# The kit cells that the logic uses, copied from the kit's library by `make logic`.
+STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")
+PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
+VCM, VREFP, VREFN = 0.80, 1.05, 0.55
+DOUT = [f"dout{k}" for k in range(8)]
+
+
+def corner():
+    """Supply and the signoff tool's files for this corner (from its environment)."""
+    env = os.environ
+    if "SIGNOFF_HEADER" not in env or "SIGNOFF_NETLIST" not in env:
+        raise SystemExit("run under signoff: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set")
+    return float(env["SIGNOFF_VDD"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+
+
+def cosim_logic(vvp):
+    """The d_cosim form of balsa_logic (same ports as the kit-cell netlist)."""
+    ins = ["clk", "pd", "biasok"] + [f"bh_{k}" for k in range(6)] + [f"bl_{k}" for k in range(6)] \
+        + [f"th_{k}" for k in range(3)]
+    outs = [f"dout_{k}" for k in range(8)] + ["dvalid", "wake"]
+    # d_cosim maps vectors most significant bit first: the wrapper's in[] and out[] list them so.
+    lines = [
+        f".subckt balsa_logic VDDD VSS {' '.join(ins)} {' '.join(outs)}",
+        f"Aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] balsa_adc",
+        f".model balsa_adc adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p)",
+        f"Acos [{' '.join('d_' + n for n in ins)}] [{' '.join('q_' + n for n in outs)}] balsa_cos",
+        f'.model balsa_cos d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
+        f"Adac [{' '.join('q_' + n for n in outs)}] [{' '.join('a_' + n for n in outs)}] balsa_dac",
+        ".model balsa_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=0.5n t_fall=0.5n)",
+    ]
+    # Kit buffers between the bridge and the pins: real drivers for WAKE and the outputs.
+    for n in outs:
+        lines.append(f"Xb_{n} a_{n} VSS VSS VDDD VDDD {n} sky130_fd_sc_hd__buf_2")
+    lines.append(".ends balsa_logic")
+    return lines
+
+
+def build_deck(path, title, logic, sources, analysis, saves, extra=(), ics=()):
+    vdd, header, netlist = corner()
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/spice/stage.spice", f".include {ROOT}/spice/balsa_pipe.spice",
+             f".include {STDCELLS}"]
+    if logic == "cells":
+        lines.append(f".include {ROOT}/build/logic/balsa_logic_cells.spice")
+    else:
+        lines += cosim_logic(f"{ROOT}/build/logic/balsa_logic_cosim.vvp")
+    lines += [
+        "* device under test",
+        "Xdut vinp vinn vcm vrefp vrefn clk pd " + " ".join(DOUT) + " dvalid vdda vddd 0 balsa_pipe",
+        "* outputs loaded like a 100 um route to the next block",
+    ]
+    lines += [f"Cl_{n} {n} 0 50f" for n in DOUT + ["dvalid"]]
+    lines += ["* supplies: ideal; every other pin through 50 ohm", "Vdda vdda 0 {vdd}", "Vddd vddd 0 {vdd}",
+              "Vcm vcm_s 0 0.8", "Rcm vcm_s vcm 50", "Vrp vrefp_s 0 1.05", "Rrp vrefp_s vrefp 50",
+              "Vrn vrefn_s 0 0.55", "Rrn vrefn_s vrefn 50",
+              "Rinp vinp_s vinp 50", "Rinn vinn_s vinn 50", "Rclk clk_s clk 50", "Rpd pd_s pd 50"]
+    lines += list(sources)
+    lines += list(ics)
+    # KLU for these large transients. With XSPICE parts present (d_cosim and its bridges)
+    # ngspice cuts trtol to 1, tripling the time points; xtrtol keeps the analog default of 7.
+    lines += [".option klu xtrtol=7" if logic == "cosim" else ".option klu"]
+    lines += list(extra)
+    lines += [".control", "set num_threads=1", "save " + " ".join(saves)] + list(analysis) + [".endc", ".end"]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def clock_source(t0=0.0):
+    """CLK: 3.03 MHz, 50 %, 1 ns edges, first rising edge at t0 + 1 ns."""
+    half = PERIOD / 2
+    return f"Vclk clk_s 0 pulse(0 {{vdd}} {t0 + 1e-9:.4g} 1n 1n {half - 1e-9:.6g} {PERIOD:.6g})"
+
+
+def run(deck, log, timeout=None):
+    """Runs one deck in its folder; an ngspice error, a crash or a time-out fails the bench."""
+    with open(log, "w") as f:
+        p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
+                           stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
+    text = open(log, errors="replace").read()
+    bad = [l for l in text.splitlines() if l.lower().startswith("error") or "fatal" in l.lower()
+           or "simulation interrupted" in l.lower() or "timestep too small" in l.lower()]
+    if p.returncode != 0 or bad:
+        raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
+
+
+def read_wrdata(path, names):
+    """Reads an ngspice wrdata file written with `set wr_singlescale` and `set wr_vecnames`."""
+    data = np.loadtxt(path, skiprows=1)
+    cols = open(path).readline().split()
+    out = {"time": data[:, 0]}
+    for n in names:
+        key = n if n in cols else None
+        if key is None:
+            raise RuntimeError(f"{path}: no column {n} (has {cols[:6]}...)")
+        out[n] = data[:, cols.index(key)]
+    return out

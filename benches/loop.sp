@@ -1,0 +1,145 @@
+* loop: OTA stability in its amplify-phase network (differential and common-mode loops)
+* The signoff tool adds the models, the temperature, {vdd} and the cell `ota`.
+* Prints dm_pm_deg (differential loop) and cm_pm_deg (CMFB loop), each only after its
+* measures succeeded.
+*
+* Network of one amplify phase, per side: Cf = 200 fF from the output to the summing node,
+* Cs = 200 fF from the summing node to the DAC level (low impedance), next stage Cs + Cf =
+* 400 fF at the output, 10 fF of comparator inputs and 50 fF of wiring (the last two an
+* estimate). Cf, Cs and the 400 fF are the kit's MIM caps, so they follow the corner.
+*
+* DC: on P2 the summing nodes float with the charge they got at VICM on P1, the outputs start
+* from the P1 output reset (no difference), and the SC CMFB holds V(out CM) - V(CMC) =
+* VCM - VBN across its capacitors. Those charge-set levels are imposed here through 1 GH
+* inductors, which are open over the whole sweep (> 6e12 ohm from 1 kHz).
+*
+* Differential loop: Tian/Middlebrook double injection at the OTA outputs (voltage, then
+* current, antisymmetric on the two sides), T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Common-mode loop: the CMFB loop closes inside the cell (outputs -> sense caps -> CMC -> sink
+* gates), so it is cut at the CMFB control node CMC with a replica: xa's CMC is driven (1 F
+* from an ideal AC source) with its outputs and inputs loaded by the real network; xb is an
+* equal OTA whose inputs and outputs are made equal to xa's, and whose CMC node is left free,
+* so v(xb.cmc) is what the sense and refresh caps return, with the CMC node's own load.
+* T_cm = -v(xb.cmc)/v(xa.cmc); at T = -1 xa and xb are in the same state (closed loop).
+* Reads the cell's nets CMC and VBN (xa.cmc, xb.vbn ...): keep them labelled in a layout.
+
+*-- sources: every pin through 50 ohm ------------------------------------------------------
+Vdd  vdda_s 0 {vdd}
+Rdd  vdda_s vdda 50
+Vcm  vcm_s 0 0.8
+Rcm  vcm_s vcm 50
+Vic  vic_s 0 0.45
+Ric  vic_s vic 50
+Vdac dac_s 0 0.8
+Rdac dac_s dac 50
+Vp1  p1_s 0 0
+Rp1  p1_s p1 50
+Vp1b p1b_s 0 {vdd}
+Rp1b p1b_s p1b 50
+Vp2  p2_s 0 {vdd}
+Rp2  p2_s p2 50
+Vp2b p2b_s 0 0
+Rp2b p2b_s p2b 50
+Vwk  wk_s 0 0
+Rwk  wk_s wake 50
+* the bias cell sinks 10 uA from each OTA's IBIAS pin
+Ibd  ib_d 0 10u
+Iba  ib_a 0 10u
+Ibb  ib_b 0 10u
+
+*-- differential loop: device under test xd ---------------------------------------------------
+* yp/yn: OTA output pins; xp/xn: the network side; v(x) - v(y) = Vx
+xd vdda 0 dsp dsn yp yn vcm ib_d p1 p1b p2 p2b wake ota
+Vxp xp yp DC 0 AC 0
+Vxn xn yn DC 0 AC 0
+Ixp 0 xp DC 0 AC 0
+Ixn 0 xn DC 0 AC 0
+XCfpd xp dsn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XCfnd xn dsp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XCspd dsn dac sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XCsnd dsp dac sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XClpd xp 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=2 m=2
+XClnd xn 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=2 m=2
+Cwpd xp 0 60f
+Cwnd xn 0 60f
+Lspd dsp vic 1G
+Lsnd dsn vic 1G
+Ldmd yp yn 1G
+Bsd srvd 0 V = v(xd.vbn) + (v(yp)+v(yn))/2 - v(vcm)
+Lsd xd.cmc srvd 1G
+
+*-- common-mode loop: forward side xa ------------------------------------------------------------
+xa vdda 0 asp asn ap an vcm ib_a p1 p1b p2 p2b wake ota
+XCfpa ap asn sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XCfna an asp sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XCspa asn dac sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XCsna asp dac sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=1 m=1
+XClpa ap 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=2 m=2
+XClna an 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 MF=2 m=2
+Cwpa ap 0 60f
+Cwna an 0 60f
+Lspa asp vic 1G
+Lsna asn vic 1G
+Ldma ap an 1G
+Bsa srva 0 V = v(xa.vbn) + (v(ap)+v(an))/2 - v(vcm)
+Lsa xa.cmc srva 1G
+Vinj inj 0 DC 0 AC 0
+Cinj inj xa.cmc 1
+
+*-- common-mode loop: return side xb (replica) -------------------------------------------------
+xb vdda 0 bsp bsn bp bn vcm ib_b p1 p1b p2 p2b wake ota
+Ebp bp 0 ap 0 1
+Ebn bn 0 an 0 1
+Ebsp bsp 0 asp 0 1
+Ebsn bsn 0 asn 0 1
+Bsb srvb 0 V = v(xb.vbn) + (v(bp)+v(bn))/2 - v(vcm)
+Lsb xb.cmc srvb 1G
+
+*-- measures: each one checked before it is printed -------------------------------------------
+.control
+set num_threads=1
+option klu
+* run 1: differential voltage injection, and the common-mode injection
+alter @Vxp[acmag] = 1
+alter @Vxn[acmag] = 1
+alter @Vxn[acphase] = 180
+alter @Vinj[acmag] = 1
+ac dec 40 1k 3g
+let vxd = v(xp) - v(xn)
+let vyd = v(yp) - v(yn)
+let tv = -vyd/vxd
+let tcm = -v(xb.cmc)/v(xa.cmc)
+* run 2: differential current injection (1 A AC into xp, -1 into xn)
+alter @Vxp[acmag] = 0
+alter @Vxn[acmag] = 0
+alter @Vinj[acmag] = 0
+alter @Ixp[acmag] = 1
+alter @Ixn[acmag] = 1
+alter @Ixn[acphase] = 180
+ac dec 40 1k 3g
+* differential half of the current through the break from y to x
+let iyx = -(i(vxp) - i(vxn))/2
+let ti = -iyx/(iyx + 1)
+let tdm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdm_db = db(tdm)
+let tdm_ph = 180/pi*cph(tdm)
+let tcm_db = db(ac1.tcm)
+let tcm_ph = 180/pi*cph(ac1.tcm)
+meas ac fu_dm when tdm_db=0 fall=1
+meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
+meas ac fu_cm when tcm_db=0 fall=1
+meas ac ph_cm find tcm_ph when tcm_db=0 fall=1
+if length(fu_dm) > 0
+  if length(ph_dm) > 0
+    let dm_pm = 180 + ph_dm
+    echo "dm_pm_deg = $&dm_pm"
+  end
+end
+if length(fu_cm) > 0
+  if length(ph_cm) > 0
+    let cm_pm = 180 + ph_cm
+    echo "cm_pm_deg = $&cm_pm"
+  end
+end
+.endc
+.end

@@ -1,0 +1,80 @@
+"""ramp: the whole converter on transistors converts a slow ramp (command bench).
+
+Four overlapping quarter runs, two at a time, each one deck of the whole converter with the logic
+in d_cosim (Icarus): PD falls 0.5 us into the run, the input holds the quarter's first value
+through the wake, then ramps at 1 LSB every RATE samples. Codes are read at CLK falling while
+DVALID is high. The union of the four quarters' codes gives the missing codes over 0..255.
+The model's agreement (agree_lsb) comes with the model, in a later issue: not printed here.
+
+Prints: missing_codes = N, and the codes read in each quarter.
+"""
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from balsa import deck, measure  # noqa: E402
+
+LSB = 1.0 / 256
+RATE = 2.0            # samples a code (>= 2, architecture: ramp bench)
+SPAN = (-0.52, 0.52)  # beyond full scale (+-0.5 V) on both sides, so codes 0 and 255 occur
+OVERLAP = 4 * LSB     # each quarter reaches 4 LSB into its neighbours
+T_PD = 0.5e-6
+WAKE_CYCLES = 10      # input held until the first DVALID code (<= 10 cycles by design)
+LATENCY = 5           # cycles from the last ramp sample to its code, with margin
+
+
+def quarter(k, workdir):
+    lo = SPAN[0] + k * (SPAN[1] - SPAN[0]) / 4 - (OVERLAP if k > 0 else 0)
+    hi = SPAN[0] + (k + 1) * (SPAN[1] - SPAN[0]) / 4 + (OVERLAP if k < 3 else 0)
+    ncyc = int(np.ceil((hi - lo) / LSB * RATE))
+    t0 = T_PD + WAKE_CYCLES * deck.PERIOD
+    t1 = t0 + ncyc * deck.PERIOD
+    tstop = t1 + LATENCY * deck.PERIOD
+    vp = lambda v: deck.VCM + v / 2  # noqa: E731
+    vn = lambda v: deck.VCM - v / 2  # noqa: E731
+    sources = [
+        deck.clock_source(),
+        f"Vpd pd_s 0 pwl(0 {{vdd}} {T_PD:.4g} {{vdd}} {T_PD + 1e-9:.4g} 0)",
+        f"Vinp vinp_s 0 pwl(0 {vp(lo):.6f} {t0:.6g} {vp(lo):.6f} {t1:.6g} {vp(hi):.6f})",
+        f"Vinn vinn_s 0 pwl(0 {vn(lo):.6f} {t0:.6g} {vn(lo):.6f} {t1:.6g} {vn(hi):.6f})",
+    ]
+    saves = ["clk", "dvalid"] + deck.DOUT
+    d = os.path.join(workdir, f"ramp_q{k}")
+    os.makedirs(d, exist_ok=True)
+    path = os.path.join(d, "ramp.sp")
+    analysis = [f"tran 1n {tstop:.6g} 0 10n", "set wr_singlescale", "set wr_vecnames",
+                "wrdata ramp.dat " + " ".join(saves)]
+    deck.build_deck(path, f"ramp quarter {k}: {lo:+.4f} to {hi:+.4f} V differential", "cosim",
+                    sources, analysis, saves)
+    deck.run(path, os.path.join(d, "ngspice.log"))
+    w = deck.read_wrdata(os.path.join(d, "ramp.dat"), saves)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    edges = measure.falling_edges(w["time"], w["clk"], vdd / 2)
+    # Read 20 ns before the falling edge: DOUT changed on the rising edge 145 ns before.
+    _, codes = measure.codes_at_edges(w["time"], [w[n] for n in deck.DOUT], w["dvalid"],
+                                      edges - 20e-9, vdd / 2)
+    return codes
+
+
+def main():
+    workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
+    deck.corner()
+    # Two quarters at a time: the signoff tool already runs up to eight benches and corners at
+    # once, and a whole-converter run takes about 1.1 GB.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda k: quarter(k, workdir), range(4)))
+    allcodes = np.concatenate(results)
+    for k, c in enumerate(results):
+        if len(c) == 0:
+            raise SystemExit(f"ramp: quarter {k} read no DVALID code")
+        print(f"quarter {k}: {len(c)} codes, {c.min()} to {c.max()}")
+    np.savetxt(os.path.join(workdir, "ramp_codes.txt"), allcodes, fmt="%d")
+    print(f"codes read: {len(allcodes)} (quarters overlap, so this record gives no DNL)")
+    print(f"missing_codes = {measure.missing_codes(allcodes)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,52 @@
+"""Known-answer tests of balsa.measure on the cases in tests/cases/ (see make_cases.py)."""
+import json
+import os
+
+import numpy as np
+import pytest
+
+from balsa import measure
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+EXPECTED = json.load(open(os.path.join(CASES, "expected.json")))
+
+
+def load(name):
+    return np.genfromtxt(os.path.join(CASES, name), delimiter=",", skip_header=1, names=True)
+
+
+@pytest.mark.parametrize("case", ["ramp_ideal", "ramp_missing100"])
+def test_ramp(case):
+    codes = load(case + ".csv")["code"].astype(int)
+    assert measure.missing_codes(codes) == EXPECTED[case]["missing"]
+    assert measure.max_abs_dnl(codes) == pytest.approx(EXPECTED[case]["max_dnl"], abs=1e-9)
+
+
+def test_sine():
+    codes = load("sine_ideal.csv")["code"]
+    e = EXPECTED["sine_ideal"]
+    assert abs(measure.sndr_db(codes) - e["sndr_db"]) < e["tol_db"]
+
+
+@pytest.mark.parametrize("case", ["wake_good", "wake_bad"])
+def test_wake(case):
+    d = load(case + ".csv")
+    e = EXPECTED[case]
+    got = measure.wake_cycles(e["t_pd"], e["period"], d["t"], d["code"].astype(int), e["settled"])
+    assert got == pytest.approx(e["cycles"], abs=1e-6)
+
+
+def test_edges_and_codes():
+    # A 1.8 V square wave falling at 10 ns and 30 ns; bits read there.
+    t = np.linspace(0, 40e-9, 4001)
+    clk = np.where((t % 20e-9) < 10e-9, 1.8, 0.0)
+    clk = np.convolve(clk, np.ones(11) / 11, mode="same")
+    edges = measure.falling_edges(t, clk, 0.9)
+    assert edges[0] == pytest.approx(10e-9, abs=0.05e-9)
+    bits = [np.full_like(t, 1.8) if k in (0, 7) else np.zeros_like(t) for k in range(8)]
+    tt, cc = measure.codes_at_edges(t, bits, np.full_like(t, 1.8), edges[:1], 0.9)
+    assert list(cc) == [129]
+
+
+def test_missing_codes_empty_record_counts_all():
+    assert measure.missing_codes(np.array([0, 255])) == 254

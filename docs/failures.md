@@ -1,0 +1,67 @@
+# Design failures
+
+Each failure met while designing, with its cause and fix. "Own run" means a deck in a designer's
+run folder, not a CI run; the figure names the corner.
+
+## OTA input pair had no headroom at VICM 0.45 V (ota)
+Seen: with pfet_01v8 input devices the tail sat at 1.57 V at tt (own run). Cause: that device's
+|Vt| is about 1 V. Fix: a pfet_01v8_lvt pair, which leaves the tail Vsd >= 0.28 V at ss_1v62_m40.
+
+## OTA gain fell to 42 dB at the edge of the swing at ss_1v62_125 (ota)
+Seen: own gain sweep over outputs 0.55 to 1.05 V. Cause: single-diode cascode biases drift over
+corners and push the NMOS cascode into triode at 0.55 V out. Fix: wide-swing replica cascode
+biases; gain now >= 68.2 dB over the swing at every corner (own runs).
+
+## OTA DC gain only about 58 dB at tt (ota)
+Cause: L = 0.5 input devices and 15 uA output branches. Fix: L = 1 inputs, L = 2 cascodes, and the
+current moved into the input pair (30 uA each, 10 uA output branches): 71.5 to 72.5 dB at tt.
+
+## WAKE preset of the CMFB landed at 0.9 V at ss_1v62_m40 (ota)
+Cause: the OTA's common-mode imbalance current flowed through minimum-size preset switches.
+Fix: 2/4 um preset switches; the preset now lands within 10 mV of VCM (own runs).
+
+## OTA asleep current 0.15 uA each at ff_1v98_125 (ota)
+Cause: the WAKE inverter's pfet at L = 0.15 leaks. Fix: L = 1: 3 nA asleep (own run).
+
+## pfet_01v8 leakage at L = 0.15 in the clock generator (clkgen)
+Seen: about 0.2 uA per um of width off-current at ff, 125 C (own characterisation decks).
+Fix: every clock-generator PMOS at L = 0.25; asleep current 15 nA at ff_1v98_125 (own run).
+
+## Kit model bins abort the simulation (clkgen, bias)
+Seen: pfet 0.42/20 fails the BSIM parameter check at ss (Pclm < 0); nfet 6/0.15 drawn with
+nf = 2 or 3 fails at tt and ff (u0 < 0). Fix: 0.55/20 and nf = 1; every geometry of those cells
+was run at nine corners before use.
+
+## BIASOK stuck low at 1.98 V (bias)
+Cause: the first BIASOK compared against a weak PMOS reference whose current goes as
+(VDD - |Vtp|)^2 with |Vtp| about 1 V. Fix: a ratiometric comparator (a degenerated replica of the
+core branch against a PMOS copy), ANDed with "start-up done".
+
+## BIASOK high 13 ns after PD fell, with IB1 near zero (bias)
+Cause: the start-up forces the PMOS gate node low, which fooled the comparator. Fix: BIASOK =
+comparator AND NOT start-up.
+
+## Bias start-up stalled about 100 ns at 1.4 uA (bias)
+Cause: injecting from the PMOS gate node into the NMOS gate node clamped one to the other; the PD
+edge also coupled through the long pull-up's gate and pulled the sense node to -0.4 V. Fix: inject
+from the PMOS gate node to VSS; hold the sense node high asleep behind a series switch; give the
+pull-up its own small PD switch. Wake settling went from 272 to 142 ns at tt (own run).
+
+## Early-phase lead spread over corners (clkgen)
+Seen: a rising RC node gave a lead ratio of 2.15 between ss_1v62_125 and ff_1v98_m40, which cannot
+fit the 1 to 2 ns window. Fix: a falling RC node with a high-threshold receiver, and the P1E path
+through the same inverters without the RC: 1.17 to 1.88 ns at those corners. Still open: 2.54 ns
+at ss_1v62_m40 (own run).
+
+## Stage-1 input switch not flat (mdac, DR-9)
+Seen: benches/switch.sp, own runs: on-resistance 893 ohm largest and 213 % spread at tt, 3.35 kOhm
+and 751 % at ss_1v62_m40 (the plan's bound: 1 kOhm, 20 %). Cause: an lvt transmission gate at
+1.62 V, -40 C has |Vtp| + Vtn close to the supply; mid-rail both devices are weak. Fix planned in
+the plan itself (DR-9): bootstrap the NMOS gate of the input switch. Not done in this first cut;
+the rows stand in signoff/pending.
+
+## ngspice cut its time-step tolerance for the d_cosim logic (ramp bench)
+Seen: the whole converter took 33 s a clock cycle at tt; 830 time points a cycle. Cause: with
+XSPICE parts present ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"). Fix: `.option xtrtol=7` in the ramp decks keeps the analog default: 2763 instead of 7529
+time points for the same 3 us, 110 instead of 303 s of analysis (own runs at tt).
