@@ -1,12 +1,18 @@
 """ramp: the whole converter on transistors converts a slow ramp (command bench).
 
-Four overlapping quarter runs, two at a time, each one deck of the whole converter with the logic
+Four overlapping quarter runs, side by side, each one deck of the whole converter with the logic
 in d_cosim (Icarus): PD falls 0.5 us into the run, the input holds the quarter's first value
 through the wake, then ramps at 1 LSB every RATE samples. Codes are read at CLK falling while
 DVALID is high. The union of the four quarters' codes gives the missing codes over 0..255.
 The model's agreement (agree_lsb) comes with the model, in a later issue: not printed here.
 
 Prints: missing_codes = N, and the codes read in each quarter.
+
+CI time (README, CI time table; DR-13): the whole converter costs 12 to 17 CPU-seconds a clock
+cycle in ngspice, so one corner's ramp (660 cycles) is 2.2 to 3 CPU-hours. CI's two hours hold it
+at the typical corner only. At the other corners this bench refuses to run (it prints no figure
+and exits 1, so the row fails and stands in signoff/pending) unless BALSA_RAMP_CORNERS=all is set,
+as `make corners` does; those runs are recorded in the README.
 """
 import os
 import sys
@@ -62,9 +68,13 @@ def quarter(k, workdir):
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
-    # Two quarters at a time: the signoff tool already runs up to eight benches and corners at
-    # once, and a whole-converter run takes about 1.1 GB.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner != "tt_1v80_27" and os.environ.get("BALSA_RAMP_CORNERS") != "all":
+        raise SystemExit(f"ramp: not run at {corner} in CI: about 2.5 CPU-hours a corner "
+                         "(README, CI time table); `make corners` runs it")
+    # Four quarters at once (about 1.1 GB each): at the typical corner this bench is the
+    # longest run of CI, so its quarters go side by side.
+    with ThreadPoolExecutor(max_workers=4) as pool:
         results = list(pool.map(lambda k: quarter(k, workdir), range(4)))
     allcodes = np.concatenate(results)
     for k, c in enumerate(results):

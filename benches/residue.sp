@@ -89,7 +89,7 @@ XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 .control
 set num_threads=1
 save clk vinp vinn r1p r1n b1h b1l
-tran 0.5n 7.27u 0 0.5n
+tran 0.5n 7.27u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata residue.dat clk vinp vinn r1p r1n b1h b1l

@@ -12,8 +12,8 @@ stored state and with its own held input:
 Figures:
   wake_cycles: PD falling to the first DVALID code, in clock cycles, the worst of the four; 99
      when any DVALID code lies more than 1 LSB from the settled code (median of the last three).
-  pd_ua: supply current (VDDA + VDDD) asleep with CLK running, run C, mean over the last 300 ns
-     before PD falls; reference pins excluded.
+  pd_ua: supply current (VDDA + VDDD) asleep with CLK running, run C (operating point asleep),
+     mean over the clock period that ends 2 ns before PD falls; reference pins excluded.
   active_mw: power into the supply and reference pins (VDDA, VDDD, VREFP, VREFN, VCM), run C,
      mean over the last four cycles.
 """
@@ -103,7 +103,8 @@ def mean_between(t, y, a, b):
     m = (t >= a) & (t <= b)
     if np.count_nonzero(m) < 2:
         raise RuntimeError("no time points in the averaging window")
-    return float(np.trapz(y[m], t[m]) / (t[m][-1] - t[m][0]))
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    return float(integrate(y[m], t[m]) / (t[m][-1] - t[m][0]))
 
 
 def main():
@@ -119,7 +120,8 @@ def main():
     w, t_pd = c["w"], c["t_pd"]
     t = w["time"]
     i_sup = -(w["i(vdda)"] + w["i(vddd)"])
-    pd_ua = mean_between(t, i_sup, t_pd - 300e-9, t_pd - 2e-9) * 1e6
+    # One whole clock period, so that the CLK pin's displacement currents average out.
+    pd_ua = mean_between(t, i_sup, t_pd - T - 2e-9, t_pd - 2e-9) * 1e6
     p = -(vdd * w["i(vdda)"] + vdd * w["i(vddd)"] + w["vrefp"] * w["i(vrp)"]
           + w["vrefn"] * w["i(vrn)"] + w["vcm"] * w["i(vcm)"])
     active_mw = mean_between(t, p, t[-1] - 4 * T, t[-1]) * 1e3

@@ -51,7 +51,7 @@ C {lab_pin.sym} 220 120 0 1 {name=l33 lab=VICM}
 C {lab_pin.sym} 180 150 0 0 {name=l34 lab=P1EB}
 C {lab_pin.sym} 220 180 0 1 {name=l35 lab=SUMP}
 C {lab_pin.sym} 220 150 0 1 {name=l36 lab=VDDA}
-T {top plate to VICM, opens first on P1E; at 0.45 V the n side conducts: n 2/0.15, p 4/0.35} -40 200 0 0 0.15 0.15 {}
+T {top plate to VICM (0.37 to 0.85 V over corners), opens first on P1E: a TG, n 2/0.15, p 4/0.35} -40 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 290 0 0 {name=MINSPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 260 0 1 {name=l37 lab=BSP}
 C {lab_pin.sym} -20 290 0 0 {name=l38 lab=P1}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1620 120 0 1 {name=l93 lab=VICM}
 C {lab_pin.sym} 1580 150 0 0 {name=l94 lab=P1EB}
 C {lab_pin.sym} 1620 180 0 1 {name=l95 lab=SUMN}
 C {lab_pin.sym} 1620 150 0 1 {name=l96 lab=VDDA}
-T {top plate to VICM, opens first on P1E; at 0.45 V the n side conducts: n 2/0.15, p 4/0.35} 1360 200 0 0 0.15 0.15 {}
+T {top plate to VICM (0.37 to 0.85 V over corners), opens first on P1E: a TG, n 2/0.15, p 4/0.35} 1360 200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 290 0 0 {name=MINSNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 260 0 1 {name=l97 lab=BSN}
 C {lab_pin.sym} 1380 290 0 0 {name=l98 lab=P1}
