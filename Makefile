@@ -4,7 +4,8 @@
 #   make build      both
 #   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
-# Not built yet (signoff/pending): corners (full sweep record), core, model, datasheet.
+#   make corners    the ramp at the four other corners (2 to 3 CPU-hours each; not in CI)
+# Not built yet (signoff/pending): the mismatch run of stage 1 in `corners`, core, model, datasheet.
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -15,7 +16,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical test clean
+.PHONY: all build netlists logic typical corners test clean
 all: build
 build: netlists logic
 
@@ -44,6 +45,11 @@ build/logic/balsa_logic_cosim.vvp: rtl/balsa_logic.sv rtl/balsa_logic_cosim.sv
 typical: build
 	signoff sim signoff/balsa_pipe.toml ramp --corner tt_1v80_27
 	signoff sim signoff/balsa_pipe.toml wake --corner tt_1v80_27
+
+OTHER_CORNERS := ss_1v62_125 ss_1v62_m40 ff_1v98_125 ff_1v98_m40
+corners: build
+	@for c in $(OTHER_CORNERS); do \
+	  BALSA_RAMP_CORNERS=all signoff sim signoff/balsa_pipe.toml ramp --corner $$c || exit 1; done
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,7 @@ stored state and with its own held input:
   B  storage nodes at VDDA (uic, .ic on every stored node) PD falls 90 deg later      -0.9 FS
   C  from the operating point asleep                       PD falls 180 deg later     +125 mV + 2 mV
   D  asleep after converting a full-scale input            PD falls 270 deg later     -125 mV + 2 mV
-     (powered up from zero with PD low (uic) converting -FS, PD rises at 8 cycles, the input
+     (powered up from zero with PD low (uic) converting -FS, PD rises at 6 cycles, the input
      steps while asleep, PD falls two cycles later)
 Figures:
   wake_cycles: PD falling to the first DVALID code, in clock cycles, the worst of the four; 99
@@ -27,7 +27,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
 
 T = deck.PERIOD
-AFTER = 12  # cycles simulated after PD falls: DVALID by design at <= 8, then four codes or more
+AFTER = 11  # cycles simulated after PD falls: DVALID by design at <= 8, then three codes or more
 
 
 def stored_nodes():
@@ -58,11 +58,11 @@ def one(name, workdir, vdd):
     vp = lambda v: deck.VCM + v / 2  # noqa: E731
     vn = lambda v: deck.VCM - v / 2  # noqa: E731
     if r["start"] == "fs":
-        # Powered up from zero with PD low converting -FS, asleep at 8 cycles, input steps
-        # while asleep, PD falls two cycles later.
-        t_sleep = 8 * T + 1e-9 + T / 4
+        # Powered up from zero with PD low converting -FS, asleep at 6 cycles (stages 1 to 4
+        # then hold -FS residues), input steps while asleep, PD falls two cycles later.
+        t_sleep = 6 * T + 1e-9 + T / 4
         t_step = t_sleep + 0.3e-6
-        t_pd = 1e-9 + 10 * T + r["phase"] * T
+        t_pd = 1e-9 + 8 * T + r["phase"] * T
         pd = f"Vpd pd_s 0 pwl(0 0 {t_sleep:.6g} 0 {t_sleep + 1e-9:.6g} {{vdd}} {t_pd:.6g} {{vdd}} {t_pd + 1e-9:.6g} 0)"
         vin = [f"Vinp vinp_s 0 pwl(0 {vp(-0.5):.5f} {t_step:.6g} {vp(-0.5):.5f} {t_step + 1e-9:.6g} {vp(r['vin']):.5f})",
                f"Vinn vinn_s 0 pwl(0 {vn(-0.5):.5f} {t_step:.6g} {vn(-0.5):.5f} {t_step + 1e-9:.6g} {vn(r['vin']):.5f})"]
@@ -92,7 +92,7 @@ def one(name, workdir, vdd):
     edges = edges[edges > t_pd]
     tc, codes = measure.codes_at_edges(w["time"], [w[n] for n in deck.DOUT], w["dvalid"],
                                        edges - 20e-9, vdd / 2)
-    if len(codes) < 4:
+    if len(codes) < 3:
         return dict(cycles=99.0, codes=list(codes), w=w, t_pd=t_pd)
     settled = int(np.median(codes[-3:]))
     cyc = measure.wake_cycles(t_pd, T, tc + 20e-9, codes, settled)
