@@ -39,7 +39,7 @@ def cosim_logic(vvp):
     lines = [
         f".subckt balsa_logic VDDD VSS {' '.join(ins)} {' '.join(outs)}",
         f"Aadc [{' '.join(ins)}] [{' '.join('d_' + n for n in ins)}] balsa_adc",
-        f".model balsa_adc adc_bridge(in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p)",
+        ".model balsa_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)",
         f"Acos [{' '.join('d_' + n for n in ins)}] [{' '.join('q_' + n for n in outs)}] balsa_cos",
         f'.model balsa_cos d_cosim(simulation="ivlng" sim_args=["{vvp}"])',
         f"Adac [{' '.join('q_' + n for n in outs)}] [{' '.join('a_' + n for n in outs)}] balsa_dac",
@@ -98,6 +98,30 @@ def run(deck, log, timeout=None):
            or "simulation interrupted" in l.lower() or "timestep too small" in l.lower()]
     if p.returncode != 0 or bad:
         raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
+
+
+def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=()):
+    """Writes folder/run.sp (one whole-converter transient to tstop), runs it, returns its
+    waveforms: a dict of arrays named as saved, plus "time"."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "run.sp")
+    analysis = [f"tran 1n {tstop:.6g} 0 10n{' uic' if uic else ''}", "set wr_singlescale",
+                "set wr_vecnames", "wrdata run.dat " + " ".join(saves)]
+    build_deck(path, title, logic, sources, analysis, saves, ics=ics)
+    run(path, os.path.join(folder, "ngspice.log"))
+    return read_wrdata(os.path.join(folder, "run.dat"), saves)
+
+
+READ_BEFORE = 20e-9  # DOUT changes on CLK rising; it is read 20 ns before the next CLK falling
+
+
+def read_codes(w, vdd, after=0.0):
+    """(read instants, codes) of the DVALID codes, read before each CLK falling edge after `after`."""
+    from balsa import measure
+    edges = measure.falling_edges(w["time"], w["clk"], vdd / 2)
+    edges = edges[edges > after]
+    return measure.codes_at_edges(w["time"], [w[n] for n in DOUT], w["dvalid"],
+                                  edges - READ_BEFORE, vdd / 2)
 
 
 def read_wrdata(path, names):

@@ -48,20 +48,10 @@ def quarter(k, workdir):
         f"Vinn vinn_s 0 pwl(0 {vn(lo):.6f} {t0:.6g} {vn(lo):.6f} {t1:.6g} {vn(hi):.6f})",
     ]
     saves = ["clk", "dvalid"] + deck.DOUT
-    d = os.path.join(workdir, f"ramp_q{k}")
-    os.makedirs(d, exist_ok=True)
-    path = os.path.join(d, "ramp.sp")
-    analysis = [f"tran 1n {tstop:.6g} 0 10n", "set wr_singlescale", "set wr_vecnames",
-                "wrdata ramp.dat " + " ".join(saves)]
-    deck.build_deck(path, f"ramp quarter {k}: {lo:+.4f} to {hi:+.4f} V differential", "cosim",
-                    sources, analysis, saves)
-    deck.run(path, os.path.join(d, "ngspice.log"))
-    w = deck.read_wrdata(os.path.join(d, "ramp.dat"), saves)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    edges = measure.falling_edges(w["time"], w["clk"], vdd / 2)
-    # Read 20 ns before the falling edge: DOUT changed on the rising edge 145 ns before.
-    _, codes = measure.codes_at_edges(w["time"], [w[n] for n in deck.DOUT], w["dvalid"],
-                                      edges - 20e-9, vdd / 2)
+    w = deck.simulate(os.path.join(workdir, f"ramp_q{k}"),
+                      f"ramp quarter {k}: {lo:+.4f} to {hi:+.4f} V differential", "cosim",
+                      sources, tstop, saves)
+    _, codes = deck.read_codes(w, float(os.environ["SIGNOFF_VDD"]))
     return codes
 
 

@@ -10,11 +10,8 @@ Prints: sndr_db = N (64-sample FFT, no window), and the codes.
 A record of 64 noiseless samples gives an SNDR estimate within about 1 dB; it checks function,
 not the model's SNDR row.
 """
-import math
 import os
 import sys
-
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
@@ -37,17 +34,9 @@ def main():
         f"Vinn vinn_s 0 sin({deck.VCM} {-AMP / 2:.6f} {fin:.6g} 0 0 0)",
     ]
     saves = ["clk", "dvalid"] + deck.DOUT
-    d = os.path.join(workdir, "sine")
-    os.makedirs(d, exist_ok=True)
-    path = os.path.join(d, "sine.sp")
-    analysis = [f"tran 1n {tstop:.6g} 0 10n", "set wr_singlescale", "set wr_vecnames",
-                "wrdata sine.dat " + " ".join(saves)]
-    deck.build_deck(path, f"sine: -1 dBFS at {fin / 1e6:.4f} MHz", "cosim", sources, analysis, saves)
-    deck.run(path, os.path.join(d, "ngspice.log"))
-    w = deck.read_wrdata(os.path.join(d, "sine.dat"), saves)
-    edges = measure.falling_edges(w["time"], w["clk"], vdd / 2)
-    _, codes = measure.codes_at_edges(w["time"], [w[n] for n in deck.DOUT], w["dvalid"],
-                                      edges - 20e-9, vdd / 2)
+    w = deck.simulate(os.path.join(workdir, "sine"), f"sine: -1 dBFS at {fin / 1e6:.4f} MHz",
+                      "cosim", sources, tstop, saves)
+    _, codes = deck.read_codes(w, vdd)
     if len(codes) < N:
         raise SystemExit(f"sine: only {len(codes)} DVALID codes, {N} needed")
     rec = codes[:N]

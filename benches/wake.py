@@ -72,30 +72,18 @@ def one(name, workdir, vdd):
         vin = [f"Vinp vinp_s 0 {vp(r['vin']):.5f}", f"Vinn vinn_s 0 {vn(r['vin']):.5f}"]
     tstop = t_pd + AFTER * T
     ics = []
-    uic = ""
-    if r["start"] in ("uic", "vdda", "fs"):
-        uic = " uic"
+    uic = r["start"] in ("uic", "vdda", "fs")
     if r["start"] == "vdda":
         ics = [f".ic v({n})={vdd:.3f}" for n in stored_nodes()]
     saves = ["clk", "dvalid", "pd"] + deck.DOUT + ["i(vdda)", "i(vddd)", "i(vrp)", "i(vrn)", "i(vcm)",
                                                    "vrefp", "vrefn", "vcm"]
-    d = os.path.join(workdir, f"wake_{name}")
-    os.makedirs(d, exist_ok=True)
-    path = os.path.join(d, "wake.sp")
-    analysis = [f"tran 1n {tstop:.6g} 0 10n{uic}", "set wr_singlescale", "set wr_vecnames",
-                "wrdata wake.dat " + " ".join(saves)]
-    deck.build_deck(path, f"wake run {name}: {r}", "cells", [deck.clock_source()] + [pd] + vin,
-                    analysis, saves, ics=ics)
-    deck.run(path, os.path.join(d, "ngspice.log"))
-    w = deck.read_wrdata(os.path.join(d, "wake.dat"), saves)
-    edges = measure.falling_edges(w["time"], w["clk"], vdd / 2)
-    edges = edges[edges > t_pd]
-    tc, codes = measure.codes_at_edges(w["time"], [w[n] for n in deck.DOUT], w["dvalid"],
-                                       edges - 20e-9, vdd / 2)
+    w = deck.simulate(os.path.join(workdir, f"wake_{name}"), f"wake run {name}: {r}", "cells",
+                      [deck.clock_source()] + [pd] + vin, tstop, saves, uic=uic, ics=ics)
+    tc, codes = deck.read_codes(w, vdd, after=t_pd)
     if len(codes) < 3:
         return dict(cycles=99.0, codes=list(codes), w=w, t_pd=t_pd)
     settled = int(np.median(codes[-3:]))
-    cyc = measure.wake_cycles(t_pd, T, tc + 20e-9, codes, settled)
+    cyc = measure.wake_cycles(t_pd, T, tc + deck.READ_BEFORE, codes, settled)
     return dict(cycles=cyc, codes=list(codes), settled=settled, w=w, t_pd=t_pd)
 
 

@@ -65,3 +65,41 @@ Seen: the whole converter took 33 s a clock cycle at tt; 830 time points a cycle
 XSPICE parts present ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
 devices"). Fix: `.option xtrtol=7` in the ramp decks keeps the analog default: 2763 instead of 7529
 time points for the same 3 us, 110 instead of 303 s of analysis (own runs at tt).
+
+## Comparator offset 10.5 mV with one shared tail (comparator)
+Seen: 28 mismatch samples at tt (own run). Cause: at +-125 mV from balance the 0.7375 V input
+device has a third of the 0.8625 V device's gm, so its Vt error reaches the input x1.5. Fix: a tail
+for each input pair: sigma 9.1 mV at tt, 9.6 mV at ss 1.62 V -40 C (30 samples each, own runs).
+
+## The losing raw node dips to 0.72 to 0.9 V near threshold (comparator, stage logic)
+Cause: a VDD/2 reading counted the dip as a decision, and inverters switching at 0.69 to 0.81 V
+could misread it. Fix: low-threshold inverters on the raw nodes (n 0.84/0.15, p 0.42/1.0,
+switching at 0.61 to 0.70 V) in both cells.
+
+## More than 1 mV of history-dependent threshold (comparator)
+Seen: at -126 mV comparator L read "above" after an "above". Cause: the SR latch loaded the raw
+nodes according to its state, and the code latch's stored charge kicked RAWN through its inverter
+at CLKC rise. Fix: inverters in front of the SR latch, and a buffer inverter in front of the
+code-latch switch; rising and falling ramps now agree within 1 mV in 60 mismatch samples.
+
+## Comparator leaked 0.3 to 0.7 uA at ff 125 C (comparator)
+Cause: a regular pfet at L = 0.15 leaks 0.22 uA/um there. Fix: hvt pfets in the core and regular
+pfets with L >= 0.35 elsewhere: about 2 nA a cell.
+
+## Stage logic closed DP and DM together for BH = 1, BL = 0 (stagelogic)
+Seen: the stage-logic check with comparator L held undecided. Cause: the decode as first written
+(DP = BH, DM = !BL) has both true there. Fix: DP = BH and BL, DM = !BH and !BL, DZ = BH xor BL,
+all gated by P2 and the freeze: the DAC level always equals d = BH + BL - 1.
+
+## VICM did not track the OTA's input device (bias)
+Cause: the VICM replica was a pfet_01v8 with its bulk on its source, the OTA's pair pfet_01v8_lvt
+with its bulk on VDDA: VICM spanned 0.20 to 0.56 V and at tt the tail had 0.64 V of Vsd against a
+designed 0.33 V. Fix: the replica is now the lvt device at the OTA's current density and
+source-to-bulk voltage: the tail's Vsd equals the replica's drop within 11 mV at all five corners
+(own runs); VICM now 0.37 to 0.85 V.
+
+## The synthesised logic had one reset gate a flip-flop (logic netlist)
+Seen: 41 identical nor2b cells in the kit-cell netlist, 134 cells in all. Cause: abc gave each
+flip-flop its own copy of PD or not BIASOK, and opt_merge did not merge cells it did not know.
+Fix: read the Liberty file before synthesis and `opt_merge -share_all` after abc: 95 cells, one
+reset gate.
