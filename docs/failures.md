@@ -103,3 +103,12 @@ Seen: 41 identical nor2b cells in the kit-cell netlist, 134 cells in all. Cause:
 flip-flop its own copy of PD or not BIASOK, and opt_merge did not merge cells it did not know.
 Fix: read the Liberty file before synthesis and `opt_merge -share_all` after abc: 95 cells, one
 reset gate.
+
+## DVALID never rises at ff_1v98_125 (logic netlist in the wake bench) - open
+Seen: wake bench runs A, B and C at ff_1v98_125 (schematic, kit-cell logic): DOUT settles to the
+right code (243 for +0.9 FS) and WAKE falls at the third rising edge, but DVALID stays low, so
+wake_cycles reads 99. Probing the count register (own rerun of run A): count[0] rises at the
+fourth rising edge and then neither it nor count[1] moves again, although their D inputs ask for
+2; the DOUT registers on the same clock advance. The same netlist counts correctly at the four
+other corners and alone at ff, 1.98 V, 125 C with ideal inputs (own run). Cause not found yet;
+the row stands in signoff/pending.
