@@ -35,7 +35,32 @@ synchroniser).
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet) and was made by the CI run of commit
+ceed89f (`.ci/run` on a clean clone, 2026-12-20), unless its row says otherwise. "Worst" is the
+worst of the five corners the row is judged at. The model, logic and flow rows are not built yet.
+
+| figure | limit | tt_1v80_27 | worst corner | source | run |
+|---|---|---|---|---|---|
+| wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.50 cycles | 99 at ff_1v98_125: DVALID never rises there (pending); 7.75 at ss_1v62_125 | schematic | CI ceed89f |
+| stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.036 % | 0.045 % (ss_1v62_m40) | schematic | CI ceed89f |
+| active power (wake.active_mw) | <= 4 mW at tt | 1.34 mW | (tt only) | schematic | CI ceed89f |
+| power-down current, supplies (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.004 uA | 0.23 uA (ff_1v98_125) | schematic | CI ceed89f |
+| slow ramp, missing codes (ramp.missing_codes) | 0 | RAMP_TT | not run at the other four corners in CI (pending) | schematic | CI ceed89f |
+| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 46.5 dB | (tt only) | schematic | CI ceed89f |
+| OTA differential loop phase margin (loop.dm_pm_deg) | >= 60 deg | 76.1 deg | 73.9 deg (ff_1v98_m40) | schematic | CI ceed89f |
+| OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.1 deg | 70.5 deg (ss_1v62_m40) | schematic | CI ceed89f |
+| bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 141 ns | 241 ns (ss_1v62_m40) | schematic | CI ceed89f |
+| threshold taps, largest error (taps.tap_err_mv, own row, DR-3) | <= 1 mV | 0.039 mV | 0.046 mV (ff_1v98_m40) | schematic | CI ceed89f |
+| ladder current (taps.ladder_ua, own row, DR-2) | <= 2 uA | 1.56 uA | 1.85 uA (ff_1v98_m40) | schematic | CI ceed89f |
+| comparator decision at 95 mV (comparator.decide_ns, own row) | <= 10 ns | 0.42 ns | 0.66 ns (ss_1v62_m40) | schematic | CI ceed89f |
+| stage-1 input switch Ron (switch.ron_max_ohm, own row, DR-9) | <= 1 kOhm | 893 ohm | 3347 ohm (ss_1v62_m40): not met | schematic | CI ceed89f |
+| stage-1 input switch flatness (switch.ron_flat_pct, own row, DR-9) | <= 20 % | 213 % | 751 % (ss_1v62_m40): not met | schematic | CI ceed89f |
+| SNDR, DNL, missing codes with mismatch (model rows) | >= 45 dB, 0.5 LSB, 0 | not built | | model | |
+| model against transistors (ramp.agree_lsb) | <= 1 LSB | not built | | model | |
+| logic bench, reset, slack, routing | | not built | | | |
+
+Other figures from the same run: residue 0.034 % (ss_1v62_125), 0.045 % (ff_1v98_125), 0.040 %
+(ff_1v98_m40); VICM 0.36 to 0.85 V over the corners (startup bench); bias asleep 0.02 to 0.95 nA.
 
 ## Using it
 
@@ -66,4 +91,19 @@ docs/        review.md (design-review table), failures.md
 
 ## CI time
 
-CI_TIME_TABLE
+Measured in the CI run of commit ceed89f on this machine's 8 cores (signoff runs up to eight
+bench-corner runs at once, so every time below is under that load). Core-minutes are the sum of
+each bench's ngspice runs; wall is from the first start to the last end of that bench at that
+corner. The plan's budget (DR-13) is 200 core-minutes with no run over 20 minutes, and CI aims at
+30 minutes: this first cut misses all three (signoff/pending, docs/review.md DR-13).
+
+| bench | corners | core-minutes a corner | wall a corner | note |
+|---|---|---|---|---|
+| wake | all five | 35 to 48 | 35 to 48 min | four whole-converter runs one after another, kit-cell logic (about 4,300 MOS, 2 GB a run) |
+| ramp | tt_1v80_27 only | RAMP_CORE | RAMP_WALL | four quarters side by side, 165 cycles each, 12 to 17 CPU-seconds a cycle |
+| sine | tt_1v80_27 only | SINE_CORE | SINE_WALL | 75 whole-converter cycles |
+| residue | all five | 3.9 to 13.8 | the same | stages 1 and 2 with clocks and bias, 22 cycles |
+| comparator, startup, loop, switch, taps | all five | under 1 each | under 1 | |
+
+Whole of `.ci/run` (build, pytest, `signoff run`): CI_WALL. The ramp at the four other corners
+would add about 2.5 CPU-hours each; it is `make corners`, outside CI.

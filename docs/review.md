@@ -3,9 +3,10 @@
 Each finding of the design review of the plan ("Design review of the balsa-pipe plan": one round
 on the plan, before any circuit existed), and each case of its second review (the issue "Cases
 from a second review of the plan"), with the run or test that shows its fix and the result now.
-Every figure here is from the schematic: no block is drawn yet. "CI" is the `signoff run` of CI
-named in the README's results table; "own run" is a designer's deck outside the repository, named
-with its corner, whose result is quoted and not rerun by CI.
+Every figure here is from the schematic: no block is drawn yet. "CI" is the `signoff run` in the CI run
+of commit ceed89f (`.ci/run` on a clean clone, 2026-12-20), the run of the README's results table;
+"own run" is a designer's deck outside the repository, named with its corner, whose result is
+quoted and not rerun by CI.
 
 ## First review
 
@@ -16,7 +17,7 @@ with its corner, whose result is quoted and not rerun by CI.
 | DR-3 | thresholds written as taps gave +-250 mV and +-0.5 V | thresholds as differential tap pairs from an eight-segment string (cells/ladder.sch) | `taps` (tap_err_mv <= 1 mV, every corner, CI); planted fault `ladder_segment_length` | results table; the fault is caught when CI's faults check passes |
 | DR-4 | the SR latch hid "not yet decided"; the DAC used the last sample's level | stage logic: DAC switches close only when both comparators decided or at the deadline DL, an undecided comparator reads "not past"; the frozen code drives both the DAC and the logic | `residue` at ss_1v62_m40 with +-0.40 V and +-1 mV about +-125 mV (CI); stage-logic check with a comparator held undecided (own run, all five corners) | residue 0.045 % at ss_1v62_m40; own run: DP/DM/DZ never before the later decision, deadline freezes with the undecided comparator read as 0 (1.8 ns after DL at tt) |
 | DR-5 | the wake budget did not close | bias settles in parallel (<= 400 ns), WAKE from the logic one cycle after reset ends, ladder always on, DVALID after five rising edges | `wake`, PD at four clock phases, every corner (CI); `startup` (CI) | wake cycles and settle_ns in the results table |
-| DR-6 | start-up only on a PD edge; power-up with PD low left the bias dead | level-sensing start-up; BIASOK holds the logic in reset and WAKE high | `startup`: supply ramps of 1 us and 1 ms with PD low (CI); `wake` run D powers up from zero with PD low | settle_ns 117 to 241 ns over the corners (trial run of the CI configuration); the logic bench's power-up from X is not built yet (pending) |
+| DR-6 | start-up only on a PD edge; power-up with PD low left the bias dead | level-sensing start-up; BIASOK holds the logic in reset and WAKE high | `startup`: supply ramps of 1 us and 1 ms with PD low (CI); `wake` run D powers up from zero with PD low | settle_ns 117 to 241 ns over the corners (CI); the logic bench's power-up from X is not built yet (pending) |
 | DR-7 | settling budgeted at typical | OTA loop unity gain 22 to 32 MHz (GBW about 58 MHz at ss_1v62_125), gain >= 68 dB over the swing | `residue` and `loop` at both ss corners (CI) | residue 0.034 % (ss_1v62_125), 0.045 % (ss_1v62_m40); phase margins in the results table |
 | DR-8 | the ramp compared the transistors with a model fitted elsewhere | the ramp bench is to fit the model itself at its corner | `ramp` (agree_lsb) | not built yet: the model comes in a later issue (pending) |
 | DR-9 | mid-rail transmission gates nearly off at ss, 1.62 V, -40 C | lvt transmission gates; bootstrap the stage-1 input switch if it misses 1 kOhm and 20 % | `switch` (every corner, CI) | not met: 3.35 kOhm and 751 % at ss_1v62_m40, 893 ohm and 213 % at tt; the bootstrap is not built yet (pending, failures.md) |
