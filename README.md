@@ -45,7 +45,7 @@ worst of the five corners the row is judged at. The model, logic and flow rows a
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.036 % | 0.045 % (ss_1v62_m40) | schematic | CI ceed89f |
 | active power (wake.active_mw) | <= 4 mW at tt | 1.34 mW | (tt only) | schematic | CI ceed89f |
 | power-down current, supplies (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.004 uA | 0.23 uA (ff_1v98_125) | schematic | CI ceed89f |
-| slow ramp, missing codes (ramp.missing_codes) | 0 | RAMP_TT | not run at the other four corners in CI (pending) | schematic | CI ceed89f |
+| slow ramp, missing codes (ramp.missing_codes) | 0 | at least 1 (code 38 never read; quarter 0 also read one stray 128): not met, pending. 0 in an earlier `signoff sim` run, before the VICM revision | not run at the other four corners in CI (pending) | schematic | CI ceed89f |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 46.5 dB | (tt only) | schematic | CI ceed89f |
 | OTA differential loop phase margin (loop.dm_pm_deg) | >= 60 deg | 76.1 deg | 73.9 deg (ff_1v98_m40) | schematic | CI ceed89f |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.1 deg | 70.5 deg (ss_1v62_m40) | schematic | CI ceed89f |
@@ -100,10 +100,10 @@ corner. The plan's budget (DR-13) is 200 core-minutes with no run over 20 minute
 | bench | corners | core-minutes a corner | wall a corner | note |
 |---|---|---|---|---|
 | wake | all five | 35 to 48 | 35 to 48 min | four whole-converter runs one after another, kit-cell logic (about 4,300 MOS, 2 GB a run) |
-| ramp | tt_1v80_27 only | RAMP_CORE | RAMP_WALL | four quarters side by side, 165 cycles each, 12 to 17 CPU-seconds a cycle |
-| sine | tt_1v80_27 only | SINE_CORE | SINE_WALL | 75 whole-converter cycles |
+| ramp | tt_1v80_27 only | about 290 (two quarters still running at 72 min) | over 72 min | four quarters side by side, 165 cycles each, 12 to 17 CPU-seconds a cycle |
+| sine | tt_1v80_27 only | about 40 | about 40 min | 75 whole-converter cycles |
 | residue | all five | 3.9 to 13.8 | the same | stages 1 and 2 with clocks and bias, 22 cycles |
 | comparator, startup, loop, switch, taps | all five | under 1 each | under 1 | |
 
-Whole of `.ci/run` (build, pytest, `signoff run`): CI_WALL. The ramp at the four other corners
+Whole of `.ci/run` (build, pytest, `signoff run`): over 77 minutes; the run was still going (two ramp quarters and the last wake run at ff_1v98_m40) when this was written. The ramp at the four other corners
 would add about 2.5 CPU-hours each; it is `make corners`, outside CI.

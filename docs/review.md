@@ -12,7 +12,7 @@ quoted and not rerun by CI.
 
 | id | finding, in short | fix in the design | shown by | result now |
 |---|---|---|---|---|
-| DR-1 | one comparator strobe for stages deciding on opposite edges | CLKC1 (odd stages, flash) after P1E falls, CLKC2 (even) after P2E falls; odd codes captured on CLK rising, even on falling (rtl/balsa_logic.sv) | `ramp` at tt (CI); `sine` bench, -1 dBFS at 29/64 fs, 64 samples, tt (CI) | ramp: 0 missing codes at tt; sine: see the README's results table |
+| DR-1 | one comparator strobe for stages deciding on opposite edges | CLKC1 (odd stages, flash) after P1E falls, CLKC2 (even) after P2E falls; odd codes captured on CLK rising, even on falling (rtl/balsa_logic.sv) | `ramp` at tt (CI); `sine` bench, -1 dBFS at 29/64 fs, 64 samples, tt (CI) | ramp: at least 1 missing code at tt in CI (code 38; 0 in an earlier run before the VICM revision), pending; sine 46.5 dB at tt |
 | DR-2 | residue budget had no share for reference, injection, extraction; a 25 uA ladder moved the references | ladder 321 kOhm (1.56 uA at tt); 11 pF MIM on each reference pin at the top level | `residue` (err_pct, every corner, CI); `taps` (ladder_ua, every corner, CI) | err_pct 0.034 to 0.045 % FS over the five corners against 0.2 %; ladder current in the results table. The residue bench prints the total only, not each term of the budget: the split is not shown yet |
 | DR-3 | thresholds written as taps gave +-250 mV and +-0.5 V | thresholds as differential tap pairs from an eight-segment string (cells/ladder.sch) | `taps` (tap_err_mv <= 1 mV, every corner, CI); planted fault `ladder_segment_length` | results table; the fault is caught when CI's faults check passes |
 | DR-4 | the SR latch hid "not yet decided"; the DAC used the last sample's level | stage logic: DAC switches close only when both comparators decided or at the deadline DL, an undecided comparator reads "not past"; the frozen code drives both the DAC and the logic | `residue` at ss_1v62_m40 with +-0.40 V and +-1 mV about +-125 mV (CI); stage-logic check with a comparator held undecided (own run, all five corners) | residue 0.045 % at ss_1v62_m40; own run: DP/DM/DZ never before the later decision, deadline freezes with the undecided comparator read as 0 (1.8 ns after DL at tt) |
