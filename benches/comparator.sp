@@ -1,5 +1,5 @@
 * comparator: decision time at 95 mV overdrive and the sign of seven inputs, H and L comparators
-* Cells: comparator. Each RAW node carries the stage logic's load (one detector inverter, n 0.84/0.15, p 0.42/1.0,
+* Cells: comparator, srlatch. Each RAW node carries the stage logic's load (one detector inverter, n 0.84/0.15, p 0.42/1.0,
 * as in cells/stagelogic.sch) plus an estimated wire load; OUTP/OUTN an estimated wire load.
 * Strobe 100 ns (50 ns reset, 49 ns evaluate); cycle k evaluates from k*100+50 ns; its inputs
 * are set at (k-1)*100+110 ns, 10 ns into the reset before it.
@@ -27,8 +27,12 @@ VTN tn_s 0 0.7375
 RTN tn_s TN125 50
 
 *-- devices under test --------------------------------------------------------
-XH VDDA 0 INP INN TP125 TN125 CLKC OUTPH OUTNH RAWPH RAWNH comparator
-XL VDDA 0 INP INN TN125 TP125 CLKC OUTPL OUTNL RAWPL RAWNL comparator
+XH VDDA 0 INP INN TP125 TN125 CLKC RAWPH RAWNH comparator
+XL VDDA 0 INP INN TN125 TP125 CLKC RAWPL RAWNL comparator
+* each with the flash's latch on its raw outputs (OUTP/OUTN), so the raw nodes carry both the
+* flash's and the stage logic's detector inverter: the heavier load of the two uses
+XHL VDDA 0 RAWPH RAWNH OUTPH OUTNH srlatch
+XLL VDDA 0 RAWPL RAWNL OUTPL OUTNL srlatch
 
 *-- loads: the stage logic's input inverter on each RAW node (own supply VLD) --
 .subckt rawload A VLD VSS

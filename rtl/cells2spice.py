@@ -5,6 +5,13 @@ order of its .subckt in the kit's sky130_fd_sc_hd.spice, with VPWR and VPB on VD
 VNB on VSS. The subcircuit's ports are VDDD VSS, then the logic's ports in the order of
 balsa_logic.sv, buses bit by bit from bit 0 (names like bh_0).
 
+Buffer trees (review of the first cut, R-3): synthesis leaves the clock and the reset gate driving
+every flip-flop directly (about 40 loads on one minimum cell), which no flow would leave. Until the
+flow's own netlist replaces this one, every net with more than MAX_FANOUT sinks is split here as a
+flow's buffering would: a root buffer driving leaf buffers, each leaf with at most MAX_FANOUT sinks
+(kit clkbuf_4 on the clock, buf_4 elsewhere; a clkbuf_4 drives about 10 flip-flop clock pins with
+edges near 0.2 ns at tt).
+
 It also writes KITCELLS: the kit's own .subckt text of every cell used (and of buf_2, which the
 d_cosim form of the logic uses as its output drivers), so that a deck reads a few cells and not
 the whole library (about 1 GB less memory a run).
@@ -40,6 +47,37 @@ def kit_bodies(path, names):
     return out
 
 
+MAX_FANOUT = 10
+CLOCK_NETS = ("clk",)
+
+
+def buffer_trees(cells, kit):
+    """Splits every net with more than MAX_FANOUT input-pin sinks into a buffer tree.
+
+    cells: list of (ctype, {port: net}); returns the new list. Output pins are those named X, Y,
+    Q, Q_N, HI, LO in the kit's cells."""
+    outs = {"X", "Y", "Q", "Q_N", "HI", "LO"}
+    sinks = {}
+    for k, (ctype, pins) in enumerate(cells):
+        for port, net in pins.items():
+            if port not in outs and net not in ("VSS", "VDDD"):
+                sinks.setdefault(net, []).append((k, port))
+    new = [(t, dict(p)) for t, p in cells]
+    for net, loads in sorted(sinks.items()):
+        if len(loads) <= MAX_FANOUT:
+            continue
+        buf = "sky130_fd_sc_hd__clkbuf_4" if net in CLOCK_NETS else "sky130_fd_sc_hd__buf_4"
+        root = f"{net}_bt"
+        new.append((buf, {"A": net, "X": root}))
+        groups = [loads[i:i + MAX_FANOUT] for i in range(0, len(loads), MAX_FANOUT)]
+        for g, grp in enumerate(groups):
+            leaf = f"{net}_b{g}"
+            new.append((buf, {"A": root, "X": leaf}))
+            for k, port in grp:
+                new[k][1][port] = leaf
+    return new
+
+
 def main(jpath, kpath, out, kitout):
     module = json.load(open(jpath))["modules"]["balsa_logic"]
     kit = kit_ports(kpath)
@@ -61,31 +99,37 @@ def main(jpath, kpath, out, kitout):
         "* netlist of rtl/balsa_logic.sv (rtl/synth.tcl); do not edit, run `make logic`.",
         f".subckt balsa_logic VDDD VSS {' '.join(order)}",
     ]
+    cells = []
     for i, (cname, c) in enumerate(sorted(module["cells"].items())):
         ctype = c["type"]
         if ctype not in kit:
             sys.exit(f"cells2spice: {ctype} is not a kit cell")
-        pins = []
+        pins = {}
+        for port in kit[ctype]:
+            if port in ("VPWR", "VPB", "VGND", "VNB"):
+                continue
+            bits = c["connections"].get(port)
+            if bits is None:
+                # an output left open by synthesis (conb_1's unused side)
+                pins[port] = f"open{i}_{port}"
+                continue
+            b = bits[0]
+            pins[port] = {"0": "VSS", "1": "VDDD"}[b] if isinstance(b, str) else names[b]
+        cells.append((ctype, pins))
+    cells = buffer_trees(cells, kit)
+    for i, (ctype, pins) in enumerate(cells):
+        conn = []
         for port in kit[ctype]:
             if port in ("VPWR", "VPB"):
-                pins.append("VDDD")
+                conn.append("VDDD")
             elif port in ("VGND", "VNB"):
-                pins.append("VSS")
+                conn.append("VSS")
             else:
-                bits = c["connections"].get(port)
-                if bits is None:
-                    # an output left open by synthesis (conb_1's unused side)
-                    pins.append(f"open{i}_{port}")
-                    continue
-                b = bits[0]
-                if isinstance(b, str):
-                    pins.append({"0": "VSS", "1": "VDDD"}[b])
-                else:
-                    pins.append(names[b])
-        lines.append(f"X{i} {' '.join(pins)} {ctype}")
+                conn.append(pins[port])
+        lines.append(f"X{i} {' '.join(conn)} {ctype}")
     lines.append(".ends balsa_logic")
     open(out, "w").write("\n".join(lines) + "\n")
-    used = {c["type"] for c in module["cells"].values()} | {"sky130_fd_sc_hd__buf_2"}
+    used = {t for t, _ in cells} | {"sky130_fd_sc_hd__buf_2"}
     body = kit_bodies(kpath, used)
     found = {l.split()[1] for l in body if l.lower().startswith(".subckt")}
     if found != used:

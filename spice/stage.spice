@@ -32,9 +32,10 @@ Xmdac INP INN SUMP SUMN OUTP OUTN VREFP VREFN VCM VICM P1 P1B P1E P1EB P2 P2B
 * OTA: OUTP - OUTN = A (INP_ota - INN_ota); SUMN drives its non-inverting input.
 Xota VDDA VSS SUMN SUMP OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE ota
 
-* Sub-ADC: two comparators on the stage input, strobed after the sample is frozen (DR-1).
-Xch VDDA VSS INP INN TP125 TN125 CLKC OHP OHN RPH RNH comparator
-Xcl VDDA VSS INP INN TN125 TP125 CLKC OLP OLN RPL RNL comparator
+* Sub-ADC: two comparators on the stage input, strobed after the sample is frozen (DR-1). Their raw
+* outputs go to the stage logic alone, which holds the code (no latch in the comparator).
+Xch VDDA VSS INP INN TP125 TN125 CLKC RPH RNH comparator
+Xcl VDDA VSS INP INN TN125 TP125 CLKC RPL RNL comparator
 
 * Decision gating and freeze (DR-4): no DAC switch closes before a decision or the deadline.
 Xlog VDDA VSS CLKC P2 P2B DL RPH RNH RPL RNL DP DPB DM DMB DZ DZB BH BL stagelogic
