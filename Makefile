@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIB_TT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SC   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CELLS    := ota mdac comparator stagelogic clkgen bias ladder
+CELLS    := ota mdac bootsw comparator stagelogic clkgen bias ladder
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
@@ -22,12 +22,15 @@ build: netlists logic
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
-# xschem needs ~/.xschem (an empty HOME has none); 'set undo_type memory' keeps parallel runs whole.
+# xschem needs ~/.xschem (an empty HOME has none); 'set undo_type memory' keeps parallel runs whole;
+# cells/ is on the symbol path for the cells' own symbols (bootsw.sym, used by the mdac).
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/cells \
-	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+build/cells/mdac.spice: cells/bootsw.sym
 
 logic: build/logic/balsa_logic_cells.spice build/logic/balsa_logic_cosim.vvp
 
