@@ -31,8 +31,9 @@ C {iopin.sym} -600 690 0 0 {name=p24 lab=VSS}
 T {mdac: 1.5-bit flip-around MDAC, gain 2, one side drawn for each of P and N} -600 -260 0 0 0.3 0.3 {}
 T {Cs = Cf = 200 fF a side (9.8 x 9.8 um cap_mim_m3_1: 2 fF/um2 over the drawn size plus 0.15 um): kT/C of stage 1 about 0.2 mV rms at 125 C,} -600 -220 0 0 0.2 0.2 {}
 T {Cs/Cf sigma 0.05% (0.47%/sqrt(100 um2)); top plates (c0) on the summing nodes, bottom plates driven.} -600 -195 0 0 0.2 0.2 {}
-T {All switches are lvt transmission gates (DR-9): n W=4 L=0.15, p W=8 L=0.35 give Ron < 1 kOhm over 0.55..1.05 V;} -600 -170 0 0 0.2 0.2 {}
-T {the top-plate switch opens on P1E, before the bottom-plate input switches (bottom-plate sampling).} -600 -145 0 0 0.2 0.2 {}
+T {Input switches: one bootstrapped NMOS pair a side (cells/bootsw, R-4, DR-9): Ron 210..390 ohm, flat within 9 % over 0.55..1.05 V at every corner;} -600 -170 0 0 0.2 0.2 {}
+T {the other switches are lvt transmission gates, n W=4 L=0.15, p W=8 L=0.35; the top-plate switch opens on P1E, before the input switches open on P1} -600 -145 0 0 0.2 0.2 {}
+T {(bottom-plate sampling: the input switches' charge is released after the top plate has opened).} -600 -120 0 0 0.2 0.2 {}
 T {side P} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CSP W=9.8 L=9.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 560 -30 0 0 {name=l25 lab=SUMP}
@@ -52,28 +53,6 @@ C {lab_pin.sym} 180 150 0 0 {name=l34 lab=P1EB}
 C {lab_pin.sym} 220 180 0 1 {name=l35 lab=SUMP}
 C {lab_pin.sym} 220 150 0 1 {name=l36 lab=VDDA}
 T {top plate to VICM (0.37 to 0.85 V over corners), opens first on P1E: a TG, n 2/0.15, p 4/0.35} -40 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 290 0 0 {name=MINSPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 260 0 1 {name=l37 lab=BSP}
-C {lab_pin.sym} -20 290 0 0 {name=l38 lab=P1}
-C {lab_pin.sym} 20 320 0 1 {name=l39 lab=INP}
-C {lab_pin.sym} 20 290 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 290 0 0 {name=MINSPp L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 260 0 1 {name=l41 lab=INP}
-C {lab_pin.sym} 180 290 0 0 {name=l42 lab=P1B}
-C {lab_pin.sym} 220 320 0 1 {name=l43 lab=BSP}
-C {lab_pin.sym} 220 290 0 1 {name=l44 lab=VDDA}
-T {input to Cs bottom on P1: 4/0.15 and 8/0.35 for Ron < 1 kOhm at ss 1.62 V -40 C} -40 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 430 0 0 {name=MINFPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 400 0 1 {name=l45 lab=BFP}
-C {lab_pin.sym} -20 430 0 0 {name=l46 lab=P1}
-C {lab_pin.sym} 20 460 0 1 {name=l47 lab=INP}
-C {lab_pin.sym} 20 430 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 430 0 0 {name=MINFPp L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 220 400 0 1 {name=l49 lab=INP}
-C {lab_pin.sym} 180 430 0 0 {name=l50 lab=P1B}
-C {lab_pin.sym} 220 460 0 1 {name=l51 lab=BFP}
-C {lab_pin.sym} 220 430 0 1 {name=l52 lab=VDDA}
-T {input to Cf bottom on P1, same as Cs's switch} -40 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 570 0 0 {name=MFBPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 540 0 1 {name=l53 lab=BFP}
 C {lab_pin.sym} -20 570 0 0 {name=l54 lab=P2}
@@ -84,6 +63,15 @@ C {lab_pin.sym} 220 540 0 1 {name=l57 lab=OUTP}
 C {lab_pin.sym} 180 570 0 0 {name=l58 lab=P2B}
 C {lab_pin.sym} 220 600 0 1 {name=l59 lab=BFP}
 C {lab_pin.sym} 220 570 0 1 {name=l60 lab=VDDA}
+C {bootsw.sym} 100 360 0 0 {name=XBP}
+C {lab_pin.sym} 0 320 0 0 {name=lBP1 lab=INP}
+C {lab_pin.sym} 200 320 0 1 {name=lBP2 lab=BSP}
+C {lab_pin.sym} 200 360 0 1 {name=lBP3 lab=BFP}
+C {lab_pin.sym} 0 360 0 0 {name=lBP4 lab=P1}
+C {lab_pin.sym} 0 400 0 0 {name=lBP5 lab=P1B}
+C {lab_pin.sym} 100 280 0 0 {name=lBP6 lab=VDDA}
+C {lab_pin.sym} 100 440 0 0 {name=lBP7 lab=VSS}
+T {input to the Cs (BSP) and Cf (BFP) bottom plates on P1: bootstrapped NMOS pair, one booster for both (they share INP)} 0 470 0 0 0.15 0.15 {}
 T {Cf flips to the output on P2; inside the loop, so 4/0.15 and 8/0.35 keep its pole far above GBW} -40 620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 710 0 0 {name=MDPPn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 680 0 1 {name=l61 lab=BSP}
@@ -137,28 +125,6 @@ C {lab_pin.sym} 1580 150 0 0 {name=l94 lab=P1EB}
 C {lab_pin.sym} 1620 180 0 1 {name=l95 lab=SUMN}
 C {lab_pin.sym} 1620 150 0 1 {name=l96 lab=VDDA}
 T {top plate to VICM (0.37 to 0.85 V over corners), opens first on P1E: a TG, n 2/0.15, p 4/0.35} 1360 200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 290 0 0 {name=MINSNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 260 0 1 {name=l97 lab=BSN}
-C {lab_pin.sym} 1380 290 0 0 {name=l98 lab=P1}
-C {lab_pin.sym} 1420 320 0 1 {name=l99 lab=INN}
-C {lab_pin.sym} 1420 290 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 290 0 0 {name=MINSNp L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 260 0 1 {name=l101 lab=INN}
-C {lab_pin.sym} 1580 290 0 0 {name=l102 lab=P1B}
-C {lab_pin.sym} 1620 320 0 1 {name=l103 lab=BSN}
-C {lab_pin.sym} 1620 290 0 1 {name=l104 lab=VDDA}
-T {input to Cs bottom on P1: 4/0.15 and 8/0.35 for Ron < 1 kOhm at ss 1.62 V -40 C} 1360 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 430 0 0 {name=MINFNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1420 400 0 1 {name=l105 lab=BFN}
-C {lab_pin.sym} 1380 430 0 0 {name=l106 lab=P1}
-C {lab_pin.sym} 1420 460 0 1 {name=l107 lab=INN}
-C {lab_pin.sym} 1420 430 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 430 0 0 {name=MINFNp L=0.35 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 400 0 1 {name=l109 lab=INN}
-C {lab_pin.sym} 1580 430 0 0 {name=l110 lab=P1B}
-C {lab_pin.sym} 1620 460 0 1 {name=l111 lab=BFN}
-C {lab_pin.sym} 1620 430 0 1 {name=l112 lab=VDDA}
-T {input to Cf bottom on P1, same as Cs's switch} 1360 480 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 570 0 0 {name=MFBNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 540 0 1 {name=l113 lab=BFN}
 C {lab_pin.sym} 1380 570 0 0 {name=l114 lab=P2}
@@ -169,6 +135,15 @@ C {lab_pin.sym} 1620 540 0 1 {name=l117 lab=OUTN}
 C {lab_pin.sym} 1580 570 0 0 {name=l118 lab=P2B}
 C {lab_pin.sym} 1620 600 0 1 {name=l119 lab=BFN}
 C {lab_pin.sym} 1620 570 0 1 {name=l120 lab=VDDA}
+C {bootsw.sym} 1500 360 0 0 {name=XBN}
+C {lab_pin.sym} 1400 320 0 0 {name=lBN1 lab=INN}
+C {lab_pin.sym} 1600 320 0 1 {name=lBN2 lab=BSN}
+C {lab_pin.sym} 1600 360 0 1 {name=lBN3 lab=BFN}
+C {lab_pin.sym} 1400 360 0 0 {name=lBN4 lab=P1}
+C {lab_pin.sym} 1400 400 0 0 {name=lBN5 lab=P1B}
+C {lab_pin.sym} 1500 280 0 0 {name=lBN6 lab=VDDA}
+C {lab_pin.sym} 1500 440 0 0 {name=lBN7 lab=VSS}
+T {input to the Cs (BSN) and Cf (BFN) bottom plates on P1: bootstrapped NMOS pair, one booster for both (they share INN)} 1400 470 0 0 0.15 0.15 {}
 T {Cf flips to the output on P2; inside the loop, so 4/0.15 and 8/0.35 keep its pole far above GBW} 1360 620 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 710 0 0 {name=MDPNn L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 680 0 1 {name=l121 lab=BSN}
