@@ -112,3 +112,40 @@ fourth rising edge and then neither it nor count[1] moves again, although their 
 2; the DOUT registers on the same clock advance. The same netlist counts correctly at the four
 other corners and alone at ff, 1.98 V, 125 C with ideal inputs (own run). Cause not found yet;
 the row stands in signoff/pending.
+
+## Stage-1 input switch not flat: the fix (mdac, bootsw, R-4)
+Seen: the entry "Stage-1 input switch not flat" above. Fix: the input transmission gates of every
+stage replaced by cells/bootsw, a constant-VGS bootstrapped NMOS pair with one booster a side; the
+PMOS half dropped. Switch bench (schematic, own `signoff sim` runs): largest Ron 254 ohm and spread
+5.8 % at ss_1v62_m40, 425 ohm and 9.2 % at ss_1v62_125, 184 to 278 ohm and 2.6 to 5.9 % at the
+three other corners.
+
+## Boosted gate drooped within a track phase at ff_1v98_125 (bootsw)
+Seen: Ron spread 25 % over 0.55 to 1.05 V at ff_1v98_125 (own exploration deck, schematic): the
+switch's VGS fell from 1.65 to 1.28 V within 80 ns of track at 1.05 V input. Cause: the precharge
+PMOS, then a pfet_01v8_lvt 1/0.35 with VSG = 0 in track, leaked 0.35 uA from the boosted node back
+to VDDA. Fix: pfet_01v8_hvt 1/0.35: spread 4.1 % there (switch bench).
+
+## Booster drew 1.5 uA from VDDA in hold at ff_1v98_125 (bootsw)
+Seen: own leakage deck, one booster with P1 held low. Cause: M3 as a pfet_01v8_lvt 2/0.35, off
+with VSD = VDDA: that device leaks about 1 uA/um there (pfet_01v8 at L = 0.35: 16 pA/um; own
+off-current deck). The twelve boosters of the odd stages sit in hold asleep: about 18 uA against
+the 10 uA PD row. Fix: M3 a pfet_01v8 2/0.35, MX an lvt at L = 0.5: 0.13 nA a booster in hold,
+under 0.5 nA in track (own runs, ff_1v98_125).
+
+## xschem did not find bootsw.sym when netlisting the mdac (Makefile)
+Seen: "XBP - bootsw IS MISSING" in build/cells/mdac.spice. Cause: xschem looks for symbols on its
+library path and in the working directory, not beside the schematic. Fix: the Makefile appends
+cells/ to XSCHEM_LIBRARY_PATH; the symbol has spice_primitive set, so the mdac's netlist calls
+bootsw and the leaf netlist build/cells/bootsw.spice defines it once.
+
+## Booster device voltages above the supply at clock edges (bootsw) - open
+Seen: switch bench, largest |VGS|, |VGD| or |VDS| of any booster MOS over the whole run
+(boot_stress_max_v): 1.92 V at ss_1v62_m40 (MX, 0.3 V over that corner's 1.62 V), 1.92 V at tt,
+2.07 to 2.08 V at the two ff corners (MPRE). Read 2 ns before each clock edge none exceeds the
+supply (boot_settled_max_v equals the corner's vdd), and the boosted sampling devices stay at 1.45
+to 1.71 V (row switch_boot_vgs). Cause: at the start of track BOT floats between MBOT turning off
+and MIN turning on while GATE takes its charge from CB, so BOT dips to -0.3 V for about 0.3 ns at
+ss_1v62_m40; at the start of hold GATE is kicked 0.1 V below VSS at ff. Tried (own runs, schematic,
+ff_1v98_m40 / ss_1v62_m40): MPRE 3/0.35: 2.06 / 1.90 V; MBOT 0.5/0.5: 2.07 / 1.92 V; MDIS 0.5/0.3:
+2.05 V at ff_1v98_m40. Not fixed: each excursion lasts under 0.5 ns.
