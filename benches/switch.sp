@@ -8,8 +8,8 @@
 *  XB  an even stage asleep: its P1 (the clock generator's P2) is held high from t = 0 with every
 *      node at 0 V (boost capacitor empty); the clock resumes at 2.0 us with this P1 falling first.
 * Both then track at 2.166, 2.496 and 2.826 us. OUTS of each copy is held 10 mV below IN by a
-* source, so Ron = (V(IN) - V(OUTS)) / I, read in the middle of the FIRST track phase after the
-* long hold (XA, XB) and of the THIRD (XA, steady state). OUTF of each copy drives a 200 fF MIM
+* source, so Ron = (V(IN) - V(OUTS)) / I, averaged over 40 ns in the middle of the FIRST track
+* phase after the long hold (XA, XB) and of the THIRD (XA, steady state). OUTF of each copy drives a 200 fF MIM
 * capacitor fed from 1.6 V - VIN through 20 kohm, so each track phase starts with the far end at the
 * opposite edge of the range, as the bottom plates do after the DAC phase (worst gate-drain voltage).
 * The deck writes the nodes of each run to switch.dat; the post script (benches/switch_post.py)

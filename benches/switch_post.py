@@ -2,7 +2,8 @@
 
 switch.dat holds one block a run (11 runs, inputs 0.55 to 1.05 V), each with the nodes of the two
 copies of cells/bootsw (XA: power-up and a long hold; XB: an even stage asleep in track, empty boost
-capacitor). For each copy Ron = (V(IN) - V(OUTS)) / I(OUTS) in the middle of a track phase:
+capacitor). For each copy Ron = (V(IN) - V(OUTS)) / I(OUTS) in the middle of a track phase, each
+averaged over 40 ns there:
 
   first track after the long hold   2.248 us (XA and XB)
   third track (steady state)        2.908 us (XA)
@@ -24,6 +25,7 @@ NRUNS = 11
 T_FIRST = 2.248e-6
 T_THIRD = 2.908e-6
 T_END = 2.99e-6
+T_WINDOW = 40e-9
 # 2 ns before each clock edge: end of the long hold (XA) or long track (XB), then of each phase
 T_SETTLED = [1.998e-6, 2.163e-6, 2.328e-6, 2.493e-6, 2.658e-6, 2.823e-6, 2.988e-6]
 
@@ -92,9 +94,15 @@ def main():
             return data[:, cols.index(name)]
 
         def ron(side, at):
+            # mean VDS over mean I in a 40 ns window about mid-track: a single time point
+            # carried about +-3 % of the integration's step-to-step ringing in the source current
             n = NETS[side]
-            i = float(np.interp(at, t, col(n["I"])))
-            vds = float(np.interp(at, t, col(n["IN"]) - col(n["OUTS"])))
+            w = (t >= at - T_WINDOW / 2) & (t <= at + T_WINDOW / 2)
+            if np.count_nonzero(w) < 10:
+                return float("nan")
+            tw = t[w]
+            i = np.trapezoid(col(n["I"])[w], tw) / (tw[-1] - tw[0])
+            vds = np.trapezoid((col(n["IN"]) - col(n["OUTS"]))[w], tw) / (tw[-1] - tw[0])
             return vds / i if i != 0 else float("nan")
 
         vin = float(np.interp(T_FIRST, t, col("v(ina)")))

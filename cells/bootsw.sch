@@ -13,7 +13,7 @@ C {iopin.sym} -600 150 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -600 180 0 0 {name=p7 lab=VSS}
 T {bootsw: bootstrapped input switch of one MDAC side (R-4, DR-9): two sampling NMOS from IN, one booster} -600 -420 0 0 0.3 0.3 {}
 T {Track (P1 high): the boost capacitor CB, charged to VDDA in hold, sits between IN (its bottom plate BOT) and GATE, so the} -600 -370 0 0 0.2 0.2 {}
-T {sampling devices see VGS = VDDA CB / (CB + C_GATE) = 0.85 to 0.89 VDDA whatever the input: Ron 179 to 425 ohm, spread at most 9.2 %} -600 -345 0 0 0.2 0.2 {}
+T {sampling devices see VGS = VDDA CB / (CB + C_GATE) = 0.85 to 0.89 VDDA whatever the input: Ron 179 to 419 ohm, spread at most 7.3 %} -600 -345 0 0 0.2 0.2 {}
 T {over 0.55 to 1.05 V at the five corners (switch bench, schematic). Hold (P1 low): GATE to VSS, CB to VDDA and VSS. No settled gate-source, gate-drain} -600 -320 0 0 0.2 0.2 {}
 T {or drain-source voltage exceeds VDDA: M3's gate follows BOT, MPROT shields MDIS, the n-wells of MPRE and M3 sit on TOP (clock-edge kicks: switch bench).} -600 -295 0 0 0.2 0.2 {}
 T {Asleep the clock generator holds this cell's P1 low (odd stages: hold, CB kept charged) or high (even stages: the clock resumes with} -600 -270 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {sampling switch to Cs's bottom plate: lvt 4/0.15 at VGS ~0.87 VDDA gives 179 to 425 ohm} 80 -25 0 0 0.15 0.15 {}
+T {sampling switch to Cs's bottom plate: lvt 4/0.15 at VGS ~0.87 VDDA gives 179 to 419 ohm} 80 -25 0 0 0.15 0.15 {}
 T {(ss_1v62_125 the largest), 2.4x inside 1 kOhm; its channel charge is released after the} 80 -7 0 0 0.15 0.15 {}
 T {top plate has opened on P1E (bottom-plate sampling), so it does not reach the sample} 80 11 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 160 0 0 {name=MSF L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}

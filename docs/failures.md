@@ -116,8 +116,8 @@ the row stands in signoff/pending.
 ## Stage-1 input switch not flat: the fix (mdac, bootsw, R-4)
 Seen: the entry "Stage-1 input switch not flat" above. Fix: the input transmission gates of every
 stage replaced by cells/bootsw, a constant-VGS bootstrapped NMOS pair with one booster a side; the
-PMOS half dropped. Switch bench (schematic, own `signoff sim` runs): largest Ron 254 ohm and spread
-5.8 % at ss_1v62_m40, 425 ohm and 9.2 % at ss_1v62_125, 184 to 278 ohm and 2.6 to 5.9 % at the
+PMOS half dropped. Switch bench (schematic, own `signoff sim` runs): largest Ron 260 ohm and spread
+6.3 % at ss_1v62_m40, 419 ohm and 7.2 % at ss_1v62_125, 184 to 278 ohm and 2.6 to 4.6 % at the
 three other corners.
 
 ## Boosted gate drooped within a track phase at ff_1v98_125 (bootsw)
@@ -149,3 +149,10 @@ and MIN turning on while GATE takes its charge from CB, so BOT dips to -0.3 V fo
 ss_1v62_m40; at the start of hold GATE is kicked 0.1 V below VSS at ff. Tried (own runs, schematic,
 ff_1v98_m40 / ss_1v62_m40): MPRE 3/0.35: 2.06 / 1.90 V; MBOT 0.5/0.5: 2.07 / 1.92 V; MDIS 0.5/0.3:
 2.05 V at ff_1v98_m40. Not fixed: each excursion lasts under 0.5 ns.
+
+## Switch bench: Ron read at one time point was noisy (switch bench)
+Seen: Ron against the input was not monotonic at ss_1v62_m40 (253.9 ohm at 0.90 V, 246.1 at 1.00 V,
+253.2 at 1.05 V), which put about 3 % of noise into the spread. Cause: the source current read at
+one time point carries the integration's step-to-step ringing, about 1 uA of the 40 uA. Fix: mean
+VDS over mean current in a 40 ns window about mid-track: 244.5 to 260.1 ohm, monotonic, at
+ss_1v62_m40.
