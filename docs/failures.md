@@ -146,9 +146,11 @@ Seen: switch bench, largest |VGS|, |VGD| or |VDS| of any booster MOS over the wh
 supply (boot_settled_max_v equals the corner's vdd), and the boosted sampling devices stay at 1.45
 to 1.71 V (row switch_boot_vgs). Cause: at the start of track BOT floats between MBOT turning off
 and MIN turning on while GATE takes its charge from CB, so BOT dips to -0.3 V for about 0.3 ns at
-ss_1v62_m40; at the start of hold GATE is kicked 0.1 V below VSS at ff. Tried (own runs, schematic,
-ff_1v98_m40 / ss_1v62_m40): MPRE 3/0.35: 2.06 / 1.90 V; MBOT 0.5/0.5: 2.07 / 1.92 V; MDIS 0.5/0.3:
-2.05 V at ff_1v98_m40. Not fixed: each excursion lasts under 0.5 ns.
+ss_1v62_m40 (M3's gate capacitance couples XG's fall into TOP, and BOT follows TOP); at the start
+of hold GATE is kicked 0.1 V below VSS at ff. Tried (own runs, schematic, ff_1v98_m40 /
+ss_1v62_m40): MPRE 3/0.35: 2.06 / 1.90 V; MPRE a regular pfet 2/0.35: 2.07 / 1.89 V; MBOT 0.5/0.5:
+2.07 / 1.92 V; MDIS 0.5/0.3: 2.05 V at ff_1v98_m40; M3 1/0.35: 2.04 / 1.88 V. Not fixed: each
+excursion lasts under 0.5 ns.
 
 ## Switch bench: Ron read at one time point was noisy (switch bench)
 Seen: Ron against the input was not monotonic at ss_1v62_m40 (253.9 ohm at 0.90 V, 246.1 at 1.00 V,
