@@ -8,6 +8,14 @@
 * 400 fF at the output, 10 fF of comparator inputs and 50 fF of wiring (the last two an
 * estimate). Cf, Cs and the 400 fF are the kit's MIM caps, so they follow the corner.
 *
+* Bias (R-7): the OTAs are biased from the bias cell itself, PD low: each OTA's IBIAS pin is
+* one of the cell's sinks (IB1 -> xd, IB2 -> xa, IB3 -> xb; IB4..IB6 carry an OTA's input
+* diode as at the top level) and the summing nodes' charge-set level is the cell's VICM. So the
+* loop sees the corner's beta-multiplier current and VICM (0.37 to 0.85 V over the corners),
+* not an ideal 10 uA and 0.45 V. The operating point is checked before the margins print:
+* BIASOK high and IB1 within 0.5x..2x of 10 uA (a core left at its zero-current state, or
+* stalled, prints nothing; the start-up bench bounds the current tightly).
+*
 * DC: on P2 the summing nodes float with the charge they got at VICM on P1, the outputs start
 * from the P1 output reset (no difference), and the SC CMFB holds V(out CM) - V(CMC) =
 * VCM - VBN across its capacitors. Those charge-set levels are imposed here through 1 GH
@@ -28,8 +36,6 @@ Vdd  vdda_s 0 {vdd}
 Rdd  vdda_s vdda 50
 Vcm  vcm_s 0 0.8
 Rcm  vcm_s vcm 50
-Vic  vic_s 0 0.45
-Ric  vic_s vic 50
 Vdac dac_s 0 0.8
 Rdac dac_s dac 50
 Vp1  p1_s 0 0
@@ -42,10 +48,18 @@ Vp2b p2b_s 0 0
 Rp2b p2b_s p2b 50
 Vwk  wk_s 0 0
 Rwk  wk_s wake 50
-* the bias cell sinks 10 uA from each OTA's IBIAS pin
-Ibd  ib_d 0 10u
-Iba  ib_a 0 10u
-Ibb  ib_b 0 10u
+Vpd  pd_s 0 0
+Rpd  pd_s pd 50
+
+*-- bias: the bias cell, awake; its sinks feed the three OTAs (ammeter on IB1) -------------
+Xbias vdda 0 pd ib1m ib_a ib_b ib4 ib5 ib6 vic biasok bias
+Vmib ib_d ib1m 0
+* IB4..IB6: each an OTA's diode-connected input mirror, as at the top level
+XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* BIASOK drives one logic gate input
+Cbok biasok 0 5f
 
 *-- differential loop: device under test xd ---------------------------------------------------
 * yp/yn: OTA output pins; xp/xn: the network side; v(x) - v(y) = Vx
@@ -99,6 +113,22 @@ Lsb xb.cmc srvb 1G
 .control
 set num_threads=1
 option klu
+* operating point of the bias cell: BIASOK and IB1, checked before any margin prints
+op
+let bok = v(biasok)
+let vsup = v(vdda)
+let ib1_op = abs(i(vmib))
+let bias_ok = 0
+if ( bok > vsup/2 )
+  if ( ib1_op > 5u )
+    if ( ib1_op < 20u )
+      let bias_ok = 1
+    end
+  end
+end
+let ib1_ua = ib1_op*1e6
+let vicm_op = v(vic)
+echo "loop: bias cell at the operating point: IB1 $&ib1_ua uA, VICM $&vicm_op V, BIASOK $&bok V"
 * run 1: differential voltage injection, and the common-mode injection
 alter @Vxp[acmag] = 1
 alter @Vxn[acmag] = 1
@@ -129,17 +159,31 @@ meas ac fu_dm when tdm_db=0 fall=1
 meas ac ph_dm find tdm_ph when tdm_db=0 fall=1
 meas ac fu_cm when tcm_db=0 fall=1
 meas ac ph_cm find tcm_ph when tcm_db=0 fall=1
-if length(fu_dm) > 0
-  if length(ph_dm) > 0
-    let dm_pm = 180 + ph_dm
-    echo "dm_pm_deg = $&dm_pm"
+let ok_dm = 0
+let ok_cm = 0
+if ( op1.bias_ok = 1 )
+  if length(fu_dm) > 0
+    if length(ph_dm) > 0
+      let ok_dm = 1
+    end
   end
+  if length(fu_cm) > 0
+    if length(ph_cm) > 0
+      let ok_cm = 1
+    end
+  end
+else
+  echo "loop: the bias cell is not up at the operating point: no margin printed"
 end
-if length(fu_cm) > 0
-  if length(ph_cm) > 0
-    let cm_pm = 180 + ph_cm
-    echo "cm_pm_deg = $&cm_pm"
-  end
+if ( ok_dm = 1 )
+  let dm_pm = 180 + ph_dm
+  echo "dm_pm_deg = $&dm_pm"
+end
+if ( ok_cm = 1 )
+  let cm_pm = 180 + ph_cm
+  echo "cm_pm_deg = $&cm_pm"
+  echo "ib1_ua = $&op1.ib1_ua"
+  echo "vicm_v = $&op1.vicm_op"
 end
 .endc
 .end
