@@ -5,7 +5,25 @@
 *   B: supply ramp 0 -> vdd in 1 us with PD low,
 *   C: supply ramp 0 -> vdd in 1 ms with PD low (measured from the end of the ramp).
 * settle_ns = the longest of the three times to the IB1 current staying within 1%.
-* biasok_ns = PD falling to BIASOK rising (A). pd_na = bias VDDA current asleep (A, 1.5-2 us).
+*
+* Each case is judged against the corner, not only against itself (R-8):
+* - Expected current. A beta multiplier with a 1:1 PMOS mirror carries the current at which the
+*   diode MN1 and the degenerated K = 4 device MN2 (source on R1) carry equal currents at one
+*   gate voltage: Vgs1(I) = Vgs2(I) + I R1, in square law I = 2 (1 - 1/sqrt K)^2 / (k'n (W/L) R1^2)
+*   = 1/(2 k'n (W/L) R1^2) for K = 4. Square law is too coarse here (moderate inversion, MN2's
+*   body effect), so the deck solves that equation with kit replicas of MN1, MN2 and R1 at the
+*   corner's models and temperature (run 0, a DC sweep of the replicas' common gate): i_exp_ua.
+* - Bound: each case's final IB1 within 0.85 to 1.15 x i_exp. What the replica leaves out is the
+*   PMOS mirror's and the IB1 copy's drain-voltage differences (channel-length modulation of L = 1
+*   and L = 2 devices over a few hundred mV; own runs: IB1 / i_exp = 0.92 (ss_1v62_m40) to 1.02 over
+*   the five corners, schematic) and their systematic offset; +-15 % holds those with margin and
+*   lies far from the states a broken start-up leaves: zero current, and the 1.4 uA stall of the
+*   first cut (docs/failures.md), 0.14 x nominal.
+* - BIASOK above 0.9 vdd over the last 0.5 us of every case (A, B, C).
+* If any case misses its bound or its BIASOK, settle_ns does not print (the row then fails).
+* Also printed, as own figures: biasok_ns = PD falling to BIASOK rising (A); pd_na = bias VDDA
+* current asleep (A, 1.5-2 us); vicm_settle10_ns / vicm_settle20_ns = PD falling to VICM staying
+* within 10 / 20 mV of its final value (A, final = mean of 4.5-5 us).
 * The signoff tool adds models, temperature and the cells; the supply is the parameter vdd.
 
 *-- sources: PD through 50 ohm with 1 ns edges ----------------------------------
@@ -53,6 +71,20 @@ XLC3 ib3c supc oload
 XLC4 ib4c supc oload
 XLC5 ib5c supc oload
 XLC6 ib6c supc oload
+*-- expected current: kit replicas of MN1, MN2 and R1 (cells/bias.sch), forced to one gate ------
+* Vgr sweeps the common gate; MN1's replica is a diode (drain = gate), MN2's drain sits at
+* vdd - 1 V like the cell's vp (MN2 is saturated there, L = 2). Bench devices only, apart from the
+* cells under test.
+Vgr rg 0 0.6
+Vr1 rg rd1 0
+XRN1 rd1 rg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Vrd rdd 0 {vdd-1}
+Vr2 rdd rd2 0
+XRN2 rd2 rg rr 0 sky130_fd_pr__nfet_01v8 L=2 W=32 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XRR1 0 rr 0 sky130_fd_pr__res_high_po_0p69 L=13.2 mult=1 m=1
+
 * BIASOK drives one logic gate input
 CBA biasoka 0 5f
 CBB biasokb 0 5f
@@ -61,7 +93,15 @@ CBC biasokc 0 5f
 .control
 set num_threads=1
 option noinit
-save i(VMA) i(VMB) i(VMC) i(VIA) v(pda) v(supb) v(biasoka) v(vicma)
+*-- run 0: expected IB1 current at this corner (replica solve) -----------------------
+dc Vgr 0.3 1.3 1m
+let dif = i(vr2) - i(vr1)
+let i_exp = 0
+meas dc i_exp find i(vr1) when dif=0 fall=1
+let ilo = 0.85*abs(i_exp)
+let ihi = 1.15*abs(i_exp)
+let i_exp_ua = abs(i_exp)*1e6
+save i(VMA) i(VMB) i(VMC) i(VIA) v(pda) v(supb) v(biasoka) v(biasokb) v(vicma)
 *-- run 1: A (PD falls at 2 us) and B (1 us ramp) ---------------------------------
 tran 0.5n 5u 0 1n
 let vfin = vecmax(v(supb))
@@ -75,9 +115,15 @@ let tb = 0
 let tok = 0
 let ipd = 0
 let vicm_a = 0
+let oka = 0
+let okb = 0
+let tv10 = 0
+let tv20 = 0
 * final currents: average of the last 0.5 us
 meas tran ifa avg i(VMA) from=4.5u to=5u
 meas tran ifb avg i(VMB) from=4.5u to=5u
+meas tran oka min v(biasoka) from=4.5u to=5u
+meas tran okb min v(biasokb) from=4.5u to=5u
 meas tran tpd when v(pda)=$&vfin/2 fall=1
 meas tran tsb when v(supb)=$&vfin*0.99 rise=1
 let ea = abs(i(VMA) - ifa)/abs(ifa)
@@ -88,9 +134,23 @@ meas tran tb when eb=0.01 cross=last
 meas tran tok when v(biasoka)=$&vfin/2 rise=1
 meas tran ipd avg i(VIA) from=1.5u to=2u
 meas tran vicm_a avg v(vicma) from=4.5u to=5u
+* VICM: last time it leaves a 10 mV and a 20 mV band about its final value
+let dva = abs(v(vicma) - vicm_a)
+meas tran tv10 when dva=0.01 cross=last
+meas tran tv20 when dva=0.02 cross=last
 let ok1 = 1
-if ( ifa = 0 | ifb = 0 | tpd = 0 | tsb = 0 | ta = 0 | tb = 0 | tok = 0 | ipd = 0 )
+if ( ifa = 0 | ifb = 0 | tpd = 0 | tsb = 0 | ta = 0 | tb = 0 | tok = 0 | ipd = 0 | tv10 = 0 | tv20 = 0 )
   let ok1 = 0
+  echo "startup: a measure of run 1 failed"
+end
+* the bounds: final IB1 against the corner's expected current, BIASOK high at the end
+if ( abs(ifa) < dc1.ilo | abs(ifa) > dc1.ihi | abs(ifb) < dc1.ilo | abs(ifb) > dc1.ihi )
+  let ok1 = 0
+  echo "startup: case A or B ends outside its current bound"
+end
+if ( oka < 0.9*vfin | okb < 0.9*vfin )
+  let ok1 = 0
+  echo "startup: BIASOK not high at the end of case A or B"
 end
 let seta = (ta - tpd)*1e9
 let setb = (tb - tsb)*1e9
@@ -100,16 +160,37 @@ end
 let biasok_ns = (tok - tpd)*1e9
 let pd_na = abs(ipd)*1e9
 let ib1_ua = abs(ifa)*1e6
+let ib1b_ua = abs(ifb)*1e6
+let vs10 = (tv10 - tpd)*1e9
+let vs20 = (tv20 - tpd)*1e9
+if ( vs10 < 0 )
+  let vs10 = 0
+end
+if ( vs20 < 0 )
+  let vs20 = 0
+end
 *-- run 2: C (1 ms ramp), measured from the end of the ramp -----------------------
+save i(VMC) v(biasokc)
 tran 20n 1.004m 0 50n
 let ifc = 0
 let tc = 0
+let okc = 0
 meas tran ifc avg i(VMC) from=1.0035m to=1.004m
+meas tran okc min v(biasokc) from=1.0035m to=1.004m
 let ec = abs(i(VMC) - ifc)/abs(ifc)
 meas tran tc when ec=0.01 cross=last
 let ok = tran1.ok1
 if ( ifc = 0 | tc = 0 )
   let ok = 0
+  echo "startup: a measure of run 2 failed"
+end
+if ( abs(ifc) < dc1.ilo | abs(ifc) > dc1.ihi )
+  let ok = 0
+  echo "startup: case C ends outside its current bound"
+end
+if ( okc < 0.9*tran1.vfin )
+  let ok = 0
+  echo "startup: BIASOK not high at the end of case C"
 end
 let setc = (tc - 1m)*1e9
 if ( setc < 0 )
@@ -121,7 +202,14 @@ let setb = tran1.setb
 let biasok_ns = tran1.biasok_ns
 let pd_na = tran1.pd_na
 let ib1_ua = tran1.ib1_ua
+let ib1b_ua = tran1.ib1b_ua
 let vicm_a = tran1.vicm_a
+let vs10 = tran1.vs10
+let vs20 = tran1.vs20
+let i_exp_ua = dc1.i_exp_ua
+let ra = ib1_ua/i_exp_ua
+let rb = ib1b_ua/i_exp_ua
+let rc = ib1c_ua/i_exp_ua
 let settle_ns = seta
 if ( setb > settle_ns )
   let settle_ns = setb
@@ -129,6 +217,7 @@ end
 if ( setc > settle_ns )
   let settle_ns = setc
 end
+echo "startup: expected IB1 $&i_exp_ua uA; final IB1 / expected: A $&ra, B $&rb, C $&rc (bound 0.85 to 1.15)"
 echo "startup: case A (PD falls) $&seta ns, case B (1 us ramp) $&setb ns, case C (1 ms ramp) $&setc ns"
 if ( ok = 1 )
   echo "settle_ns = $&settle_ns"
@@ -139,9 +228,12 @@ if ( ok = 1 )
   echo "settle_ramp1ms_ns = $&setc"
   echo "ib1_ua = $&ib1_ua"
   echo "ib1_ramp1ms_ua = $&ib1c_ua"
+  echo "ib1_expected_ua = $&i_exp_ua"
   echo "vicm_v = $&vicm_a"
+  echo "vicm_settle10_ns = $&vs10"
+  echo "vicm_settle20_ns = $&vs20"
 else
-  echo "startup: a measure failed"
+  echo "startup: a case failed its bound or a measure failed: no figure printed"
 end
 .endc
 .end
