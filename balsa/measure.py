@@ -95,3 +95,59 @@ def wake_cycles(t_pd, period, t_codes, codes, settled, tol=1):
     if np.any(np.abs(codes - settled) > tol):
         return 99.0
     return float((t_codes[0] - t_pd) / period)
+
+
+LSB = 1.0 / NCODES  # V: full scale 1 V peak-to-peak differential, offset binary
+# The converter's static error for the wake bench's code check, in LSB (derived in wake_code_check).
+WAKE_STATIC_LSB = 1
+# Codes after the first DVALID code from which the settled code is taken (R-6).
+WAKE_SETTLE_AFTER = 6
+
+
+def ideal_code(vin):
+    """Ideal offset-binary code of a differential input vin (V): floor((vin + 0.5) / LSB), 0..255.
+
+    This is the code that six ideal 1.5-bit stages (thresholds +-125 mV, residue 2 x - (d - 1)
+    0.5 V) and the 2-bit flash (thresholds -250, 0, +250 mV) give, summed with weights 2^(7-k) and
+    1: their transitions lie at vin = k LSB - 0.5 V.
+    """
+    return int(min(NCODES - 1, max(0, np.floor((vin + 0.5) / LSB))))
+
+
+def wake_code_check(vin, codes, static_lsb=WAKE_STATIC_LSB, settle_after=WAKE_SETTLE_AFTER):
+    """Holds the DVALID codes of one wake run against the ideal code of its held input (R-6).
+
+    vin: the held differential input (V); codes: the DVALID codes in the order read.
+    Returns (ok, settled, ideal, worst):
+      settled: the median of the codes from settle_after codes after the first on (so the code a
+               run settles to is taken at least six codes after the first); None if the run has
+               too few codes, and then ok is False;
+      ideal:   ideal_code(vin);
+      worst:   the largest |code - ideal| over every DVALID code;
+      ok:      every DVALID code and the settled code within static_lsb + 1 LSB of ideal.
+    The bound. A code is compared with an ideal quantiser, so a held input that lies near a
+    transition may read the code on either side of it: 1 LSB. The rest is the untrimmed
+    converter's static error, input-referred (1 LSB = 3.9 mV):
+      - stage-1 residue error <= 0.2 % FS (the locked residue row) is 0.1 % FS at the input, and
+        each later stage's share is halved again: <= 0.2 % FS = 0.51 LSB in all (gain error, finite
+        OTA gain, reference and injection);
+      - comparator offsets of the 1.5-bit stages are absorbed by redundancy up to +-125 mV; the
+        flash's (3 sigma = 30 mV, the plan's sigma <= 10 mV) reach the input divided by 2^6:
+        0.12 LSB;
+      - the stage-1 OTA's offset, untrimmed, reaches the input at about 1/(2 beta) = 1.5 x: with
+        an lvt 32/1 pair (sigma about 1 mV) under 0.5 LSB at 3 sigma.
+    About 1 LSB in all, so static_lsb = 1 and a code may differ from the ideal by 2 LSB. A stage
+    whose residue is lost reads far off: with WAKE stuck high every residue is held at zero and
+    an input of +0.9 FS (ideal 243) reads 191 or 192, 51 LSB away.
+    """
+    codes = np.asarray(codes, dtype=int)
+    ideal = ideal_code(vin)
+    if len(codes) == 0:
+        return False, None, ideal, None
+    worst = int(np.max(np.abs(codes - ideal)))
+    tol = static_lsb + 1
+    if len(codes) <= settle_after:
+        return False, None, ideal, worst
+    settled = int(np.median(codes[settle_after:]))
+    ok = worst <= tol and abs(settled - ideal) <= tol
+    return bool(ok), settled, ideal, worst

@@ -36,6 +36,23 @@ def test_wake(case):
     assert got == pytest.approx(e["cycles"], abs=1e-6)
 
 
+@pytest.mark.parametrize("case", ["wake_check_good", "wake_check_stuck", "wake_check_drift",
+                                  "wake_check_short", "wake_check_edge"])
+def test_wake_code_check(case):
+    codes = np.atleast_1d(load(case + ".csv")["code"]).astype(int)
+    e = EXPECTED[case]
+    ok, settled, ideal, _ = measure.wake_code_check(e["vin"], codes)
+    assert ideal == e["ideal"]
+    assert ok == e["ok"]
+    assert settled == e["settled"]
+
+
+def test_ideal_code_ends():
+    assert measure.ideal_code(-0.6) == 0
+    assert measure.ideal_code(+0.6) == 255
+    assert measure.ideal_code(0.0 + 0.5 / 256) == 128
+
+
 def test_edges_and_codes():
     # A 1.8 V square wave falling at 10 ns and 30 ns; bits read there.
     t = np.linspace(0, 40e-9, 4001)

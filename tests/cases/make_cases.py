@@ -3,7 +3,7 @@
 Each case is a code record made by an ideal 8-bit quantiser, whose answer is known by
 construction; expected.json holds those answers, worked out here from the construction (not
 from balsa.measure). Generated files: ramp_ideal.csv, ramp_missing100.csv, sine_ideal.csv,
-wake_*.csv, expected.json.
+wake_*.csv, wake_check_*.csv, expected.json.
 """
 import json
 import math
@@ -39,6 +39,24 @@ def main():
     write("wake_good.csv", [[3.475e-6, 200], [3.805e-6, 201], [4.135e-6, 200]], ["t", "code"])
     # The first DVALID code is 3 LSB off the settled 200: the figure is 99.
     write("wake_bad.csv", [[3.475e-6, 197], [3.805e-6, 200], [4.135e-6, 200]], ["t", "code"])
+    # Wake code check (R-6): DVALID codes of one run against the ideal code of its held input,
+    # floor((vin + 0.5 V) / (1 V / 256)), within 2 LSB (1 LSB quantiser edge + 1 LSB static
+    # error), the settled code taken from the sixth code after the first on (median of an odd
+    # count, so one of the codes).
+    # +0.45 V (+0.9 FS): ideal floor(0.95 x 256) = 243. A converter that wakes cleanly.
+    checks = {
+        "wake_check_good": (0.45, [242, 243, 243, 243, 244, 243, 243, 243, 243], True, 243, 243),
+        # WAKE stuck high: every residue held at zero, the code reads 191/192 steadily: 51 LSB off.
+        "wake_check_stuck": (0.45, [191, 192, 192, 191, 192, 192, 192, 191, 192], False, 192, 243),
+        # Settles to a code 3 LSB off the ideal after good first codes: fails on the settled code.
+        "wake_check_drift": (0.45, [243, 243, 243, 243, 243, 240, 240, 240, 240], False, 240, 243),
+        # -0.45 V: ideal floor(0.05 x 256) = 12; only six codes: no settled code six after the first.
+        "wake_check_short": (-0.45, [12, 12, 12, 12, 12, 12], False, None, 12),
+        # +127 mV, half an LSB from a transition: ideal floor(0.627 x 256) = 160; 160/161 pass.
+        "wake_check_edge": (0.127, [161, 160, 161, 161, 160, 161, 160, 161, 161], True, 161, 160),
+    }
+    for name, (vin, codes, ok, settled, ideal) in checks.items():
+        write(name + ".csv", [[c] for c in codes], ["code"])
     expected = {
         "ramp_ideal": {"missing": 0, "max_dnl": 0.0},
         "ramp_missing100": {"missing": 1, "max_dnl": 1.0},
@@ -46,6 +64,8 @@ def main():
         "wake_good": {"t_pd": 1.0e-6, "period": 330e-9, "settled": 200, "cycles": 7.5},
         "wake_bad": {"t_pd": 1.0e-6, "period": 330e-9, "settled": 200, "cycles": 99.0},
     }
+    for name, (vin, codes, ok, settled, ideal) in checks.items():
+        expected[name] = {"vin": vin, "ok": ok, "settled": settled, "ideal": ideal}
     with open(os.path.join(HERE, "expected.json"), "w") as f:
         json.dump(expected, f, indent=1)
         f.write("\n")
