@@ -1,11 +1,20 @@
 * residue: stage-1 residue at the end of amplify, loaded by stage 2 and its comparators
 * Real clocks (clkgen from CLK through 50 ohm), real bias and ladder, references through 50 ohm
-* with the top level's 11 pF decoupling. Inputs, one a cycle (DR-4, DR-2): 0, +-0.40 V (DP, DM),
-* 0 (DZ), +-0.30 V, +-1 mV about +-125 mV, full-scale steps +-0.49 V, +-0.45 V. The post script
-* (benches/residue_post.py) reads each sample's input at CLK falling and the residue 2 ns before
-* the next CLK rising (end of stage 1's amplify phase, before P2 falls), and prints
-* err_pct = the largest |residue - (2 vin - d Vref)| as % of the 1 V full scale, with d the
-* stage's own decision and Vref the nominal 0.5 V (so reference error counts).
+* with the top level's 11 pF decoupling. Inputs, one a cycle after two start-up cycles at 0
+* (DR-4, DR-2): 0 (DZ), +0.40 V (DP), -0.40 V (DM), 0, +-0.30 V, +-1 mV about +-125 mV
+* (+124, +126, -124, -126 mV: DZ, DP, DZ, DM), full-scale steps +0.49, -0.49, +0.49 V: 13 samples,
+* every DAC level, both edges of both thresholds, both full-scale steps. (The first cut's 20
+* samples repeated the zero input and the full-scale steps and added +-0.45 and +0.2 V: cut to
+* 15 cycles from 22, 4.96 us from 7.27 us.)
+* The post script (benches/residue_post.py) reads each sample's input at CLK falling and the
+* residue 2 ns before the next CLK rising (end of stage 1's amplify phase, before P2 falls), and
+* prints err_pct = the largest |residue - (2 vin - d Vref)| as % of the 1 V full scale, with d the
+* stage's own decision and Vref the nominal 0.5 V (so reference error counts), and beside it the
+* budget's terms (the plan, Budgets; method in the post script): static_pct (finite gain and
+* capacitor ratio), settle_pct (extrapolated from the residue's last 20 ns), ref_pct (VREFP - VREFN
+* against 0.5 V at the end of amplify, times the DAC level), inj_pct (the offset at zero input
+* with d = 0), reserve_pct = 0.2 - err_pct (room for the extraction).
+* The stage logic's latches run on method=gear, no bypass (R-1).
 *-- include ------------------------------------------------------------------
 .include $ROOT/spice/stage.spice
 *-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
@@ -26,45 +35,33 @@ Vwake wake_s 0 0
 Rwake wake_s wake 50
 Vinp vinp_s 0 pwl(0 0.8000
 + 516.0n 0.8000 517.0n 0.8000
-+ 846.0n 0.8000 847.0n 0.8000
-+ 1176.0n 0.8000 1177.0n 1.0000
-+ 1506.0n 1.0000 1507.0n 0.6000
-+ 1836.0n 0.6000 1837.0n 0.8000
-+ 2166.0n 0.8000 2167.0n 0.9500
-+ 2496.0n 0.9500 2497.0n 0.6500
-+ 2826.0n 0.6500 2827.0n 0.8620
-+ 3156.0n 0.8620 3157.0n 0.8630
-+ 3486.0n 0.8630 3487.0n 0.7380
-+ 3816.0n 0.7380 3817.0n 0.7370
-+ 4146.0n 0.7370 4147.0n 1.0450
-+ 4476.0n 1.0450 4477.0n 0.5550
-+ 4806.0n 0.5550 4807.0n 1.0450
-+ 5136.0n 1.0450 5137.0n 0.5550
-+ 5466.0n 0.5550 5467.0n 0.8000
-+ 5796.0n 0.8000 5797.0n 1.0250
-+ 6126.0n 1.0250 6127.0n 0.5750
-+ 6456.0n 0.5750 6457.0n 0.9000)
++ 846.0n 0.8000 847.0n 1.0000
++ 1176.0n 1.0000 1177.0n 0.6000
++ 1506.0n 0.6000 1507.0n 0.8000
++ 1836.0n 0.8000 1837.0n 0.9500
++ 2166.0n 0.9500 2167.0n 0.6500
++ 2496.0n 0.6500 2497.0n 0.8620
++ 2826.0n 0.8620 2827.0n 0.8630
++ 3156.0n 0.8630 3157.0n 0.7380
++ 3486.0n 0.7380 3487.0n 0.7370
++ 3816.0n 0.7370 3817.0n 1.0450
++ 4146.0n 1.0450 4147.0n 0.5550
++ 4476.0n 0.5550 4477.0n 1.0450)
 Rinp vinp_s vinp 50
 Vinn vinn_s 0 pwl(0 0.8000
 + 516.0n 0.8000 517.0n 0.8000
-+ 846.0n 0.8000 847.0n 0.8000
-+ 1176.0n 0.8000 1177.0n 0.6000
-+ 1506.0n 0.6000 1507.0n 1.0000
-+ 1836.0n 1.0000 1837.0n 0.8000
-+ 2166.0n 0.8000 2167.0n 0.6500
-+ 2496.0n 0.6500 2497.0n 0.9500
-+ 2826.0n 0.9500 2827.0n 0.7380
-+ 3156.0n 0.7380 3157.0n 0.7370
-+ 3486.0n 0.7370 3487.0n 0.8620
-+ 3816.0n 0.8620 3817.0n 0.8630
-+ 4146.0n 0.8630 4147.0n 0.5550
-+ 4476.0n 0.5550 4477.0n 1.0450
-+ 4806.0n 1.0450 4807.0n 0.5550
-+ 5136.0n 0.5550 5137.0n 1.0450
-+ 5466.0n 1.0450 5467.0n 0.8000
-+ 5796.0n 0.8000 5797.0n 0.5750
-+ 6126.0n 0.5750 6127.0n 1.0250
-+ 6456.0n 1.0250 6457.0n 0.7000)
++ 846.0n 0.8000 847.0n 0.6000
++ 1176.0n 0.6000 1177.0n 1.0000
++ 1506.0n 1.0000 1507.0n 0.8000
++ 1836.0n 0.8000 1837.0n 0.6500
++ 2166.0n 0.6500 2167.0n 0.9500
++ 2496.0n 0.9500 2497.0n 0.7380
++ 2826.0n 0.7380 2827.0n 0.7370
++ 3156.0n 0.7370 3157.0n 0.8620
++ 3486.0n 0.8620 3487.0n 0.8630
++ 3816.0n 0.8630 3817.0n 0.5550
++ 4146.0n 0.5550 4147.0n 1.0450
++ 4476.0n 1.0450 4477.0n 0.5550)
 Rinn vinn_s vinn 50
 *-- device under test: bias, clocks, ladder, stage 1, stage 2 as its load ------
 Xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib6 vicm biasok bias
@@ -85,13 +82,16 @@ XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latches in the stage logic: gear, no bypass (the review's trusted setting, R-1)
+.option method=gear
 *-- analysis and saves: only the nodes the post script reads -----------------
 .control
 set num_threads=1
-save clk vinp vinn r1p r1n b1h b1l
-tran 0.5n 7.27u 0 2n
+save clk p1e vinp vinn r1p r1n b1h b1l vrefp vrefn
+tran 0.5n 4.960u 0 2n
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata residue.dat clk vinp vinn r1p r1n b1h b1l
+wrdata residue.dat clk p1e vinp vinn r1p r1n b1h b1l vrefp vrefn
 .endc
 .end

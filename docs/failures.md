@@ -112,3 +112,23 @@ fourth rising edge and then neither it nor count[1] moves again, although their 
 2; the DOUT registers on the same clock advance. The same netlist counts correctly at the four
 other corners and alone at ff, 1.98 V, 125 C with ideal inputs (own run). Cause not found yet;
 the row stands in signoff/pending.
+
+## Bench repairs R-5 to R-8: what failed while building the benches
+
+### A quarter of the bias current did not move the loop's phase margins (loop bench)
+Seen: with the bias cell's six output sinks drawn at a quarter width (own run on a patched copy,
+loop bench biased from the bias cell): dm margin 74 deg, cm 72 deg at tt_1v80_27, as before.
+Cause: in the load-compensated folded cascode the loop's unity gain (input pair gm) and the
+folding-node pole (cascode gm) move together with the current. Fix: the loop bench checks its own
+operating point (BIASOK high, IB1 within 0.5x..2x of 10 uA) before it prints a margin, so a bias
+fault fails it; its planted failing case is a fault that moves the margin itself (the OTA's
+cascodes at L = 20: 20 deg at tt, -3 deg at ss_1v62_m40). The start-up bench bounds the current.
+
+### The offset search never ended (offset bench)
+Seen: the first offset deck ran for over 10 minutes. Cause: `destroy all` after each trial run
+also deleted the loop counter, a vector of that run's plot. Fix: a `repeat` loop, with the search
+state in shell variables (`set`), which outlive each run's plot.
+
+### A measure on an expression found nothing (offset bench)
+Seen: "no such vector as v(rawp)-v(rawn)". Cause: `meas ... FIND` takes a vector, not an
+expression. Fix: `let dv = v(rawp) - v(rawn)` first, then measure dv.
