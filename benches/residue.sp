@@ -13,7 +13,8 @@
 * budget's terms (the plan, Budgets; method in the post script): static_pct (finite gain and
 * capacitor ratio), settle_pct (extrapolated from the residue's last 20 ns), ref_pct (VREFP - VREFN
 * against 0.5 V at the end of amplify, times the DAC level), inj_pct (the offset at zero input
-* with d = 0), reserve_pct = 0.2 - err_pct (room for the extraction).
+* with d = 0), reserve_pct = 0.2 - err_pct (room for the extraction), err_nooffset_pct (the error
+* with the offset common to all samples removed, which redundancy absorbs).
 * The stage logic's latches run on method=gear, no bypass (R-1).
 *-- include ------------------------------------------------------------------
 .include $ROOT/spice/stage.spice

@@ -27,6 +27,10 @@ extraction >= 0.04 % of the 1 V full scale). For each sample, in V:
 Each term is printed as the largest magnitude over the samples in % of full scale (static_pct,
 settle_pct, ref_pct, inj_pct), with reserve_pct = 0.2 - err_pct, the room left for the
 extraction (budget >= 0.04). The terms need not add up to err_pct: each is its own worst sample.
+Also printed: err_nooffset_pct = max |r - ideal - e_inj|, the error with the stage's offset
+removed. An offset common to every sample (a mismatch run's OTA offset times 1/beta) shifts the
+whole converter's transfer and is absorbed by the stages' redundancy; it causes no DNL, but the
+locked row (err_pct) counts it.
 Fails when the file, a column or a sample is missing.
 """
 import os
@@ -95,6 +99,7 @@ def main():
     print(f"ref_pct = {max(abs(x['e_ref']) for x in rows) * 100:.4f}")
     print(f"inj_pct = {abs(e_inj) * 100:.4f}")
     print(f"reserve_pct = {0.2 - err:.4f}")
+    print(f"err_nooffset_pct = {max(abs(x['e_tot'] - e_inj) for x in rows) * 100:.4f}")
 
 
 if __name__ == "__main__":
