@@ -23,7 +23,8 @@
 * If any case misses its bound or its BIASOK, settle_ns does not print (the row then fails).
 * Also printed, as own figures: biasok_ns = PD falling to BIASOK rising (A); pd_na = bias VDDA
 * current asleep (A, 1.5-2 us); vicm_settle10_ns / vicm_settle20_ns = PD falling to VICM staying
-* within 10 / 20 mV of its final value (A, final = mean of 4.5-5 us).
+* within 10 / 20 mV of its final value (A, final = mean of 4.5-5 us); here VICM carries only the
+* cell's own 3 pF, not the six MDACs' top-plate switching of the converter, so it settles sooner.
 * The signoff tool adds models, temperature and the cells; the supply is the parameter vdd.
 
 *-- sources: PD through 50 ohm with 1 ns edges ----------------------------------
