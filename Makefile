@@ -4,19 +4,20 @@
 #   make build      both
 #   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
-#   make corners    the ramp at the four other corners (2 to 3 CPU-hours each; not in CI)
-# Not built yet (signoff/pending): the mismatch run of stage 1 in `corners`, core, model, datasheet.
+#   make corners    the ramp at the four other corners and stage 1's residue with mismatch (not in CI)
+#   make crossed    each block's shortest bench at the crossed corners (corners/crossed.toml)
+# Not built yet (signoff/pending): model, datasheet.
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIB_TT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SC   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CELLS    := ota mdac bootsw comparator srlatch stagelogic clkgen bias ladder
+CELLS    := ota mdac mdac_tg bootsw comparator srlatch stagelogic clkgen bias ladder
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical corners test clean
+.PHONY: all build netlists logic typical corners crossed test clean
 all: build
 build: netlists logic
 
@@ -45,14 +46,25 @@ build/logic/balsa_logic_cosim.vvp: rtl/balsa_logic.sv rtl/balsa_logic_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s balsa_logic_cosim -o $@ rtl/balsa_logic_cosim.sv rtl/balsa_logic.sv
 
+# The ramp runs only here, not in CI (benches/ramp.py; README, CI time table).
 typical: build
-	signoff sim signoff/balsa_pipe.toml ramp --corner tt_1v80_27
+	BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp --corner tt_1v80_27
 	signoff sim signoff/balsa_pipe.toml wake --corner tt_1v80_27
 
 OTHER_CORNERS := ss_1v62_125 ss_1v62_m40 ff_1v98_125 ff_1v98_m40
 corners: build
 	@for c in $(OTHER_CORNERS); do \
-	  BALSA_RAMP_CORNERS=all signoff sim signoff/balsa_pipe.toml ramp --corner $$c || exit 1; done
+	  BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp --corner $$c || exit 1; done
+	@for c in tt_1v80_27 ss_1v62_m40; do \
+	  signoff sim corners/corners.toml residue --corner $$c --samples 8 || exit 1; done
+
+# Crossed corners (the issue "Crossed corners"): each block's shortest bench, outside CI.
+CROSSED         := ss_1v98_m40 ff_1v62_125 sf_1v62_m40 fs_1v62_m40 sf_1v62_125 fs_1v62_125 \
+                   ss_1v62_m40_rclow ff_1v98_125_rchigh
+CROSSED_BENCHES := comparator loop headroom startup taps switch residue
+crossed: build
+	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED); do \
+	  signoff sim corners/crossed.toml $$b --corner $$c || exit 1; done; done
 
 test: build
 	$(PYTHON) -m pytest -q tests

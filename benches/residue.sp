@@ -74,7 +74,7 @@ XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
 Xs1 vdda 0 vinp vinn r1p r1n vcm vrefp vrefn vicm ib1 tp125 tn125
 + p1 p1b p1e p1eb p2 p2b clkc1 dl1 wake b1h b1l stage
 Xs2 vdda 0 r1p r1n r2p r2n vcm vrefp vrefn vicm ib2 tp125 tn125
-+ p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b2h b2l stage
++ p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b2h b2l stage_tg
 * stage 3's sampling capacitors and comparators on stage 2's output (estimate)
 C3p r2p 0 420f
 C3n r2n 0 420f

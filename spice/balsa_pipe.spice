@@ -25,15 +25,15 @@ XCcm VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
 Xs1 VDDA VSS VINP VINN R1P R1N VCM VREFP VREFN VICM IB1 TP125 TN125
 + P1 P1B P1E P1EB P2 P2B CLKC1 DL1 WAKE B1H B1L stage
 Xs2 VDDA VSS R1P R1N R2P R2N VCM VREFP VREFN VICM IB2 TP125 TN125
-+ P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B2H B2L stage
++ P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B2H B2L stage_tg
 Xs3 VDDA VSS R2P R2N R3P R3N VCM VREFP VREFN VICM IB3 TP125 TN125
-+ P1 P1B P1E P1EB P2 P2B CLKC1 DL1 WAKE B3H B3L stage
++ P1 P1B P1E P1EB P2 P2B CLKC1 DL1 WAKE B3H B3L stage_tg
 Xs4 VDDA VSS R3P R3N R4P R4N VCM VREFP VREFN VICM IB4 TP125 TN125
-+ P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B4H B4L stage
++ P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B4H B4L stage_tg
 Xs5 VDDA VSS R4P R4N R5P R5N VCM VREFP VREFN VICM IB5 TP125 TN125
-+ P1 P1B P1E P1EB P2 P2B CLKC1 DL1 WAKE B5H B5L stage
++ P1 P1B P1E P1EB P2 P2B CLKC1 DL1 WAKE B5H B5L stage_tg
 Xs6 VDDA VSS R5P R5N R6P R6N VCM VREFP VREFN VICM IB6 TP125 TN125
-+ P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B6H B6L stage
++ P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B6H B6L stage_tg
 
 * Flash: thresholds +250 mV, 0, -250 mV on stage 6's residue; a latch on each comparator's raw
 * outputs holds its decision until the next, across the logic's capture edge (CLK rising).

@@ -178,3 +178,20 @@ state in shell variables (`set`), which outlive each run's plot.
 ### A measure on an expression found nothing (offset bench)
 Seen: "no such vector as v(rawp)-v(rawn)". Cause: `meas ... FIND` takes a vector, not an
 expression. Fix: `let dv = v(rawp) - v(rawn)` first, then measure dv.
+
+## The bootstrapped switch in stages 2 to 6 turned their decisions wrong (whole converter)
+Seen: the wake bench at tt_1v80_27 (signoff sim, schematic, gear) read 223 for +0.9 FS (ideal 243),
+32 for -0.9 FS (ideal 12), 176 and 79 for the +-125 mV runs (ideal 160, 96): all four runs 99. An
+own run with the stage residues saved (held +0.45 V, tt): stage 1 right (+0.400 V), stage 2
++0.799 V where +0.300 V is right: its comparators had read d = 0 for a 0.40 V input; with the first
+cut's MDAC in every stage the same run reads 243 and every residue right. Cause: a stage's
+comparators decide as its input switch turns off (CLKC rises as the sampling phase falls, after the
+early phase), and that input is the previous stage's output, no longer held by its feedback
+capacitor. The booster's turn-off pulls that node: its bottom-plate device MBOT turns on while the
+input device MIN still conducts, and the boosted gate's fall couples into it. A weaker MBOT (0.42/1)
+mended stage 2 but not stage 3 (own run: stage 3 read d = 0 for 0.30 V). Fix for now: stage 1 alone
+samples through the bootstrapped switch (its input is the converter's pin, through 50 ohm, where the
+kick dies at once); stages 2 to 6 keep the first cut's lvt transmission gates (cells/mdac_tg.sch),
+which is what DR-9 asks (the stage-1 input switch), and a held residue does not care for the TG's
+signal-dependent Ron. Open: the stages are no longer identical (signoff/pending); a booster that
+enters hold after its comparators decide (its own delayed phase) would allow one MDAC again.
