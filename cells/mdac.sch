@@ -29,18 +29,36 @@ C {ipin.sym} -600 630 0 0 {name=p22 lab=DZB}
 C {iopin.sym} -600 660 0 0 {name=p23 lab=VDDA}
 C {iopin.sym} -600 690 0 0 {name=p24 lab=VSS}
 T {mdac: 1.5-bit flip-around MDAC, gain 2, one side drawn for each of P and N} -600 -260 0 0 0.3 0.3 {}
-T {Cs = Cf = 200 fF a side (9.8 x 9.8 um cap_mim_m3_1: 2 fF/um2 over the drawn size plus 0.15 um): kT/C of stage 1 about 0.2 mV rms at 125 C,} -600 -220 0 0 0.2 0.2 {}
+T {Cs = Cf = 200 fF a side (four 4.83 x 4.83 um cap_mim_m3_1 units: 2 fF/um2 over the drawn size plus 0.15 um): kT/C of stage 1 about 0.2 mV rms at 125 C,} -600 -220 0 0 0.2 0.2 {}
 T {Cs/Cf sigma 0.05% (0.47%/sqrt(100 um2)); top plates (c0) on the summing nodes, bottom plates driven.} -600 -195 0 0 0.2 0.2 {}
 T {All switches are lvt transmission gates (DR-9): n W=4 L=0.15, p W=8 L=0.35 give Ron < 1 kOhm over 0.55..1.05 V;} -600 -170 0 0 0.2 0.2 {}
 T {the top-plate switch opens on P1E, before the bottom-plate input switches (bottom-plate sampling).} -600 -145 0 0 0.2 0.2 {}
 T {side P} 0 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CSP W=9.8 L=9.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 560 -30 0 0 {name=l25 lab=SUMP}
-C {lab_pin.sym} 560 30 0 0 {name=l26 lab=BSP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 0 0 0 {name=CFP W=9.8 L=9.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 760 -30 0 0 {name=l27 lab=SUMP}
-C {lab_pin.sym} 760 30 0 0 {name=l28 lab=BFP}
-T {Cs, Cf: 198 fF each, 9.8 x 9.8 um} 520 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 0 0 0 {name=CSP1 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l900 lab=SUMP}
+C {lab_pin.sym} 500 30 0 0 {name=l901 lab=BSP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 0 0 0 {name=CSP2 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l902 lab=SUMP}
+C {lab_pin.sym} 540 30 0 0 {name=l903 lab=BSP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 0 0 0 {name=CSP3 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 580 -30 0 0 {name=l904 lab=SUMP}
+C {lab_pin.sym} 580 30 0 0 {name=l905 lab=BSP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 0 0 0 {name=CSP4 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l906 lab=SUMP}
+C {lab_pin.sym} 620 30 0 0 {name=l907 lab=BSP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=CFP1 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l908 lab=SUMP}
+C {lab_pin.sym} 700 30 0 0 {name=l909 lab=BFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 0 0 0 {name=CFP2 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l910 lab=SUMP}
+C {lab_pin.sym} 740 30 0 0 {name=l911 lab=BFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=CFP3 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l912 lab=SUMP}
+C {lab_pin.sym} 780 30 0 0 {name=l913 lab=BFP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 0 0 0 {name=CFP4 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 0 {name=l914 lab=SUMP}
+C {lab_pin.sym} 820 30 0 0 {name=l915 lab=BFP}
+T {Cs, Cf: 198 fF each, four separate 4.83 x 4.83 um units (own mismatch draws), common centroid in layout} 520 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=MTOPPn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l29 lab=SUMP}
 C {lab_pin.sym} -20 150 0 0 {name=l30 lab=P1E}
@@ -119,13 +137,31 @@ C {lab_pin.sym} 220 1020 0 1 {name=l83 lab=BSP}
 C {lab_pin.sym} 220 990 0 1 {name=l84 lab=VDDA}
 T {Cs bottom to VCM when d = 0} -40 1040 0 0 0.15 0.15 {}
 T {side N} 1400 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 0 0 0 {name=CSN W=9.8 L=9.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1960 -30 0 0 {name=l85 lab=SUMN}
-C {lab_pin.sym} 1960 30 0 0 {name=l86 lab=BSN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2160 0 0 0 {name=CFN W=9.8 L=9.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 2160 -30 0 0 {name=l87 lab=SUMN}
-C {lab_pin.sym} 2160 30 0 0 {name=l88 lab=BFN}
-T {Cs, Cf: 198 fF each, 9.8 x 9.8 um} 1920 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=CSN1 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l916 lab=SUMN}
+C {lab_pin.sym} 1900 30 0 0 {name=l917 lab=BSN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 0 0 0 {name=CSN2 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=l918 lab=SUMN}
+C {lab_pin.sym} 1940 30 0 0 {name=l919 lab=BSN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 0 0 0 {name=CSN3 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1980 -30 0 0 {name=l920 lab=SUMN}
+C {lab_pin.sym} 1980 30 0 0 {name=l921 lab=BSN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 0 0 0 {name=CSN4 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=l922 lab=SUMN}
+C {lab_pin.sym} 2020 30 0 0 {name=l923 lab=BSN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CFN1 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l924 lab=SUMN}
+C {lab_pin.sym} 2100 30 0 0 {name=l925 lab=BFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2140 0 0 0 {name=CFN2 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2140 -30 0 0 {name=l926 lab=SUMN}
+C {lab_pin.sym} 2140 30 0 0 {name=l927 lab=BFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 0 0 0 {name=CFN3 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l928 lab=SUMN}
+C {lab_pin.sym} 2180 30 0 0 {name=l929 lab=BFN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 0 0 0 {name=CFN4 W=4.83 L=4.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=l930 lab=SUMN}
+C {lab_pin.sym} 2220 30 0 0 {name=l931 lab=BFN}
+T {Cs, Cf: 198 fF each, four separate 4.83 x 4.83 um units (own mismatch draws), common centroid in layout} 1920 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 150 0 0 {name=MTOPNn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 120 0 1 {name=l89 lab=SUMN}
 C {lab_pin.sym} 1380 150 0 0 {name=l90 lab=P1E}
