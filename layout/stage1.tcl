@@ -1,0 +1,528 @@
+# stage1.tcl: the drawn stage 1 of balsa-pipe (Magic, sky130A), from the kit's device generators.
+#
+#   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       ../../layout/stage1.tcl            (make layout does this)
+#
+# Each leaf (ota, mdac, comparator, stagelogic) is its own cell and matches its own schematic;
+# the cell `stage` places the four leaves and wires them as spice/stage.spice's `stage`.
+#
+# How a leaf is drawn (one plan for every leaf, so that a reader can check it by eye):
+#   - the devices stand in one row, in the order written below; the order is the matching:
+#     pairs are interleaved ABBA (common centroid) and the P and N halves are mirrored about the
+#     row's middle down to the DAC branches;
+#   - every MOS has its own guard ring (the body: VSS or VDDA) and its gate contacts at the
+#     bottom; every source/drain column rises on metal2 to the upper channel, every gate
+#     falls on metal2 to the lower channel, every body rises from the ring's left side;
+#   - each channel is one metal3 track per net, in the order written below (the summing nodes
+#     sit between grounded shield tracks); metal2 crosses metal3 freely and joins it only
+#     through a via2 where the net is its own;
+#   - right of the row, a net on both channels gets a metal2 column that joins its tracks, and
+#     a port rises on its own column to the cell's top edge, where the level above meets it;
+#   - MIM units bring their top plate (metal4) and bottom plate (metal3) out above the unit
+#     through via stacks and rise on metal2 like any other terminal.
+# Coordinates are in um; the grid is 5 nm.
+
+drc off
+snap internal
+set PDK_TECH sky130A
+
+# ---- geometry constants (um): the rules they keep are named ----------------------------------
+set GAP      1.40   ;# between devices' outer edges: nwell spacing 1.27 (nwell.2a)
+set TRK      0.80   ;# channel pitch: met3 0.40 wide + 0.40 space (met3.1, met3.2 = 0.30)
+set TRKW     0.20   ;# half width of a metal3 track
+set CHGAP    1.20   ;# from the row to the first track of a channel
+set COLP     0.80   ;# pitch of the metal2 columns right of the row
+
+# ---- small painting helpers ------------------------------------------------------------------
+proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+proc pbox {layer x1 y1 x2 y2} {
+    set a [r5 [expr {min($x1,$x2)}]]; set b [r5 [expr {min($y1,$y2)}]]
+    set c [r5 [expr {max($x1,$x2)}]]; set d [r5 [expr {max($y1,$y2)}]]
+    box ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+# via1 (0.26 square, metal1 and metal2 0.03 beyond it in y: via.5a, met2.5)
+proc via1 {x y} {
+    pbox metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    pbox metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    pbox via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via1 on a gate pad: metal1 0.03 beyond in x, so that the pad keeps 0.14 from the columns
+proc via1g {x y} {
+    pbox metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    pbox metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    pbox via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+# via2 (0.28 square, metal2 0.045 beyond in y: via2.4a)
+proc via2 {x y} {
+    pbox metal2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    pbox metal3 [expr {$x-0.20}] [expr {$y-0.20}] [expr {$x+0.20}] [expr {$y+0.20}]
+    pbox via2   [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+# via3 (0.32 square) with metal3 0.50 square around it (met3.6 area) and metal4 over it
+proc via3 {x y} {
+    pbox metal3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    pbox metal4 [expr {$x-0.20}] [expr {$y-0.20}] [expr {$x+0.20}] [expr {$y+0.20}]
+    pbox via3   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+}
+
+# ---- reading a generated device: its rectangles by layer, in um, about its own origin --------
+proc readmag {cd} {
+    set f [open $cd.mag r]; set layer ""; set out [dict create]
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend out $layer [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict set out FBB [list [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]]
+        }
+    }
+    close $f
+    return $out
+}
+proc bbox_of {g} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    dict for {k rs} $g {
+        if {$k eq "FBB"} continue
+        foreach r $rs { lassign $r a b c d
+            set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+            set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}] }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# ---- the cell being drawn --------------------------------------------------------------------
+# CUR: cell name; X: next free x; Y0: row bottom; TOP/BOT: row extents;
+# UP(net), LO(net): x of the columns that reach each channel
+proc begin_cell {name} {
+    global CUR X Y0 ROWTOP ROWBOT UP LO
+    set CUR $name; set X 0.0; set Y0 0.0; set ROWTOP 0.0; set ROWBOT 0.0
+    array unset UP; array unset LO; array set UP {}; array set LO {}
+    load $name
+}
+
+# one generated device at the row's cursor; returns its geometry (absolute um)
+proc gen {inst gencmd params} {
+    global CUR X Y0
+    load $CUR
+    box [r5 [expr {$X + 0.6}]]um ${Y0}um [r5 [expr {$X + 0.6}]]um ${Y0}um
+    eval magic::gencell $gencmd $inst $params
+    load $CUR
+    select cell $inst
+    set cd [instance list celldef]
+    select clear
+    load $cd; save $cd; load $CUR
+    set g [readmag $cd]
+    # gencell puts the generator's FIXED_BBOX lower left at the box
+    lassign [lindex [dict get $g FBB] 0] fx fy
+    set ox [expr {$X + 0.6 - $fx}]; set oy [expr {$Y0 - $fy}]
+    set abs [dict create]
+    dict for {k rs} $g {
+        foreach r $rs { lassign $r a b c d
+            dict lappend abs $k [list [expr {$a+$ox}] [expr {$b+$oy}] [expr {$c+$ox}] [expr {$d+$oy}]] }
+    }
+    return $abs
+}
+
+proc advance {g} {
+    global X GAP ROWTOP ROWBOT
+    lassign [bbox_of $g] x1 y1 x2 y2
+    set X [expr {$x2 + $GAP}]
+    set ROWTOP [expr {max($ROWTOP,$y2)}]; set ROWBOT [expr {min($ROWBOT,$y1)}]
+}
+
+# a MOS: model, finger width and L, fingers, nets D G S B. Short gates (L < 0.35) alternate
+# their contacts between top and bottom when fingered, so they are drawn one finger a device.
+proc mos {inst model fw L nf D G S B} {
+    global UP LO
+    if {$L < 0.35} { set copies $nf; set fn 1 } else { set copies 1; set fn $nf }
+    for {set k 0} {$k < $copies} {incr k} {
+        set nm $inst; if {$copies > 1} { set nm ${inst}_$k }
+        set g [gen $nm sky130::sky130_fd_pr__$model \
+                   [list w $fw l $L nf $fn guard 1 topc 0 botc 1 viagl 100 viagr 0 viagt 0 viagb 0]]
+        set dc [expr {[string match n* $model] ? "ndiffc" : "pdiffc"}]
+        set tc [expr {[string match n* $model] ? "psubdiffcont" : "nsubdiffcont"}]
+        # source/drain columns, left to right: S D S D ...
+        set cols [lsort -real -index 0 [dict get $g $dc]]
+        set i 0
+        foreach c $cols { lassign $c a b cc d
+            set xc [expr {($a+$cc)/2.0}]
+            set yv [expr {$d - 0.13}]
+            via1 $xc $yv
+            lappend UP([expr {$i % 2 ? $D : $S}]) [list $xc $yv]
+            incr i }
+        # gate contacts (all at the bottom)
+        foreach c [dict get $g polycont] { lassign $c a b cc d
+            set xc [expr {($a+$cc)/2.0}]; set yc [expr {($b+$d)/2.0}]
+            via1g $xc $yc
+            lappend LO($G) [list $xc $yc] }
+        # body: the guard ring's left side
+        set left [lindex [lsort -real -index 0 [dict get $g $tc]] 0]
+        lassign $left a b cc d
+        set xc [expr {($a+$cc)/2.0}]
+        pbox metal1 [expr {$xc-0.13}] [expr {$d-0.45}] [expr {$xc+0.13}] [expr {$d-0.13}]
+        via1 $xc [expr {$d - 0.29}]
+        lappend UP($B) [list $xc [expr {$d - 0.29}]]
+        advance $g
+    }
+}
+
+# a MIM unit: top plate (capm, on metal4) and bottom plate (metal3); both come out above it
+proc mim {inst W L top bot} {
+    global UP
+    set g [gen $inst sky130::sky130_fd_pr__cap_mim_m3_1 [list w $W l $L nx 1 ny 1]]
+    lassign [bbox_of [dict create m [dict get $g metal3]]] x1 y1 x2 y2
+    lassign [lindex [dict get $g mimcapcontact] 0] tx1 ty1 tx2 ty2
+    # top plate: metal4 up past the bottom plate, via3 to a metal3 pad 1.34 clear of the capm (capm.11), via2
+    set xt [expr {$tx1 + 0.6}]; set yp [expr {$y2 + 1.45}]
+    pbox metal4 [expr {$xt-0.2}] [expr {$ty2-0.5}] [expr {$xt+0.2}] $yp
+    via3 $xt $yp
+    via2 $xt $yp
+    lappend UP($top) [list $xt $yp]
+    # bottom plate: metal3 up from the plate's right part, via2
+    set xb [expr {$x2 - 0.5}]
+    pbox metal3 [expr {$xb-0.25}] [expr {$y2-0.5}] [expr {$xb+0.25}] [expr {$yp+0.25}]
+    via2 $xb $yp
+    lappend UP($bot) [list $xb $yp]
+    global ROWTOP
+    advance $g
+    set ROWTOP [expr {max($ROWTOP, $yp + 0.3)}]
+}
+
+# ---- channels ----------------------------------------------------------------------------
+# upper: list of nets, lowest track first; lower: list, highest track first; ports: the cell's
+# ports (labelled on their upper track, and each rising on a column to the cell's top edge).
+# NET:k in the upper list is a shield: one more track of NET (a port) across the whole row,
+# joined to NET's column.
+proc channels {upper lower ports} {
+    global UP LO ROWTOP ROWBOT X TRK TRKW CHGAP COLP CUR PORTX TOPY
+    foreach n [array names UP] { if {[lsearch $upper $n] < 0} { lappend upper $n } }
+    foreach n [array names LO] { if {[lsearch $lower $n] < 0} { lappend lower $n } }
+    foreach n $ports { if {[lsearch $upper $n] < 0} { lappend upper $n } }
+    set yu [expr {$ROWTOP + $CHGAP}]
+    set yl [expr {$ROWBOT - $CHGAP}]
+    set i 0; foreach n $upper { set TU($n) [expr {$yu + $i*$TRK}]; incr i }
+    set TOPY [expr {$yu + $i*$TRK + 0.6}]
+    set i 0; foreach n $lower { set TL($n) [expr {$yl - $i*$TRK}]; incr i }
+    # columns right of the row: the ports in their order (the summing nodes first, so that
+    # their tracks end before the other columns), then other nets on both channels
+    set cx [expr {$X + 0.6}]
+    set xr($CUR) 0
+    foreach n [concat $ports $lower] {
+        if {[info exists done($n)]} continue
+        set isport [expr {[lsearch $ports $n] >= 0}]
+        set inlo [info exists TL($n)]
+        if {!$isport && !($inlo && [info exists TU($n)])} continue
+        set done($n) 1
+        set ybot [expr {$inlo ? $TL($n) : $TU($n)}]
+        set ytop [expr {$isport ? $TOPY : $TU($n)}]
+        pbox metal2 [expr {$cx-0.13}] [expr {$ybot-0.185}] [expr {$cx+0.13}] [expr {$ytop}]
+        if {$inlo} { via2 $cx $TL($n); lappend LO($n) [list $cx $TL($n)] }
+        via2 $cx $TU($n); lappend UP($n) [list $cx $TU($n)]
+        if {$isport} { set PORTX($CUR,$n) $cx }
+        set cx [expr {$cx + $COLP}]
+    }
+    # shields, then stubs and tracks
+    foreach n $upper {
+        if {![regexp {^([^:]+):} $n -> net]} continue
+        set x $PORTX($CUR,$net)
+        pbox metal3 -0.5 [expr {$TU($n)-$TRKW}] [expr {$x+0.2}] [expr {$TU($n)+$TRKW}]
+        via2 $x $TU($n)
+    }
+    foreach n $upper {
+        if {![info exists UP($n)]} continue
+        set xs {}
+        foreach p $UP($n) { lassign $p x y
+            lappend xs $x
+            if {abs($y - $TU($n)) > 0.01} {
+                pbox metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] $TU($n)
+                via2 $x $TU($n) } }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $xa + 0.8)}]
+        pbox metal3 $xa [expr {$TU($n)-$TRKW}] $xb [expr {$TU($n)+$TRKW}]
+    }
+    foreach n $lower {
+        if {![info exists LO($n)]} continue
+        set xs {}
+        foreach p $LO($n) { lassign $p x y
+            lappend xs $x
+            if {abs($y - $TL($n)) > 0.01} {
+                pbox metal2 [expr {$x-0.13}] $TL($n) [expr {$x+0.13}] [expr {$y+0.16}]
+                via2 $x $TL($n) } }
+        set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+        set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $xa + 0.8)}]
+        pbox metal3 $xa [expr {$TL($n)-$TRKW}] $xb [expr {$TL($n)+$TRKW}]
+    }
+    # port labels on metal3, at the track's right end column
+    foreach n $ports {
+        set x $PORTX($CUR,$n)
+        box [r5 [expr {$x-0.1}]]um [r5 [expr {$TU($n)-0.1}]]um [r5 [expr {$x+0.1}]]um [r5 [expr {$TU($n)+0.1}]]um
+        label $n c metal3
+        port make
+    }
+}
+
+proc end_cell {} {
+    global CUR
+    load $CUR
+    select top cell
+    save $CUR
+}
+
+# ==== OTA (cells/ota.sch) ====================================================================
+# Row, left to right: the P-side switched-capacitor CMFB switches, its capacitors, the P-side
+# cascodes, the NMOS sinks and CMFB devices interleaved, the input pair ABBA about the tail,
+# then the same for the N side in mirror; the bias mirrors sit at the right end.
+# Finger widths: the schematic's W over its fingers; a schematic m becomes fingers.
+begin_cell ota
+foreach d {
+  {SR1N nfet_01v8_lvt 0.42 0.15 1 RP P1 VCM VSS}
+  {SR1P pfet_01v8_lvt 0.42 0.35 1 VCM P1B RP VDDA}
+  {SA1N nfet_01v8_lvt 0.42 0.15 1 RP P2 OUTP VSS}
+  {SA1P pfet_01v8_lvt 0.42 0.35 1 OUTP P2B RP VDDA}
+  {SR2N nfet_01v8_lvt 0.42 0.15 1 RC1 P1 VBN VSS}
+  {SR2P pfet_01v8_lvt 0.42 0.35 1 VBN P1B RC1 VDDA}
+  {SA2N nfet_01v8_lvt 0.42 0.15 1 RC1 P2 CMC VSS}
+  {SA2P pfet_01v8_lvt 0.42 0.35 1 CMC P2B RC1 VDDA}
+  {SW1N nfet_01v8_lvt 2 0.15 1 OUTP WAKE VCM VSS}
+  {SW1P pfet_01v8_lvt 4 0.35 1 VCM WAKEB OUTP VDDA}
+  {SON nfet_01v8_lvt 1 0.15 1 OUTP P1 OUTN VSS}
+  {SOP pfet_01v8_lvt 1 0.35 1 OUTN P1B OUTP VDDA}
+  {SW3N nfet_01v8_lvt 0.42 0.15 1 CMC WAKE VBN VSS}
+  {SW3P pfet_01v8_lvt 0.42 0.35 1 VBN WAKEB CMC VDDA}
+} { mos {*}$d }
+mim CR1 4 4 RP RC1
+mim CC1 4 4 OUTP CMC
+mim CC2 4 4 OUTN CMC
+mim CR2 4 4 RN RC2
+foreach d {
+  {MPK1 pfet_01v8_lvt 32 2 1 OUTN VBPC SN VDDA}
+  {MNK1 nfet_01v8 24 2 1 OUTN VBNC FN VSS}
+  {MNC1a nfet_01v8 4 2 1 FN CMC VSS VSS}
+  {MNC2a nfet_01v8 4 2 2 FP CMC VSS VSS}
+  {MNC1b nfet_01v8 4 2 2 FN CMC VSS VSS}
+  {MNC2b nfet_01v8 4 2 1 FP CMC VSS VSS}
+  {MNS1a nfet_01v8 4 2 1 FN VBN VSS VSS}
+  {MNS2a nfet_01v8 4 2 2 FP VBN VSS VSS}
+  {MNS1b nfet_01v8 4 2 2 FN VBN VSS VSS}
+  {MNS2b nfet_01v8 4 2 2 FP VBN VSS VSS}
+  {MNS1c nfet_01v8 4 2 2 FN VBN VSS VSS}
+  {MNS2c nfet_01v8 4 2 1 FP VBN VSS VSS}
+  {M1a pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
+  {M2 pfet_01v8_lvt 8 1 4 FP INN TAIL VDDA}
+  {M1b pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
+  {MPT pfet_01v8 16 2 12 TAIL IBIAS VDDA VDDA}
+  {MNK2 nfet_01v8 24 2 1 OUTP VBNC FP VSS}
+  {MPK2 pfet_01v8_lvt 32 2 1 OUTP VBPC SP VDDA}
+  {MPS1a pfet_01v8 16 2 1 SN IBIAS VDDA VDDA}
+  {MPS2 pfet_01v8 16 2 2 SP IBIAS VDDA VDDA}
+  {MPS1b pfet_01v8 16 2 1 SN IBIAS VDDA VDDA}
+  {MPB pfet_01v8 16 2 2 IBIAS IBIAS VDDA VDDA}
+  {MPB1 pfet_01v8 16 2 2 VBN IBIAS VDDA VDDA}
+  {MPB2 pfet_01v8 16 2 1 VBNC IBIAS VDDA VDDA}
+  {MNB nfet_01v8 4 2 2 VBN VBN VSS VSS}
+  {MNB3 nfet_01v8 4 2 1 VBPC VBN VSS VSS}
+  {MNBT nfet_01v8 12 2 1 VBNC VBNC XN VSS}
+  {MNBB nfet_01v8 0.85 2 1 XN VBNC VSS VSS}
+  {MPBT pfet_01v8_lvt 16 2 1 VBPC VBPC XP VDDA}
+  {MPBB pfet_01v8_lvt 1.5 1 1 XP VBPC VDDA VDDA}
+} { mos {*}$d }
+foreach d {
+  {SW2P pfet_01v8_lvt 4 0.35 1 VCM WAKEB OUTN VDDA}
+  {SW2N nfet_01v8_lvt 2 0.15 1 OUTN WAKE VCM VSS}
+  {SA4P pfet_01v8_lvt 0.42 0.35 1 CMC P2B RC2 VDDA}
+  {SA4N nfet_01v8_lvt 0.42 0.15 1 RC2 P2 CMC VSS}
+  {SR4P pfet_01v8_lvt 0.42 0.35 1 VBN P1B RC2 VDDA}
+  {SR4N nfet_01v8_lvt 0.42 0.15 1 RC2 P1 VBN VSS}
+  {SA3P pfet_01v8_lvt 0.42 0.35 1 OUTN P2B RN VDDA}
+  {SA3N nfet_01v8_lvt 0.42 0.15 1 RN P2 OUTN VSS}
+  {SR3P pfet_01v8_lvt 0.42 0.35 1 VCM P1B RN VDDA}
+  {SR3N nfet_01v8_lvt 0.42 0.15 1 RN P1 VCM VSS}
+  {MWN nfet_01v8 0.42 0.5 1 WAKEB WAKE VSS VSS}
+  {MWP pfet_01v8 0.42 1 1 WAKEB WAKE VDDA VDDA}
+} { mos {*}$d }
+channels {VSS VDDA OUTP OUTN} {} {VDDA VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE}
+end_cell
+
+# ==== MDAC (cells/mdac.sch) ==================================================================
+# Row: P-side switches (DAC branch outermost, the top-plate switch next to the array), the MIM
+# array, then the N-side switches in mirror. The array is one row of 4.83 um units, a dummy at
+# each end: A = Cs(P), B = Cf(P), C = Cs(N), D = Cf(N) in the order A C B D D B C A C A D B B D A C,
+# so each capacitor's centroid is the row's middle and the P and N units mirror each other.
+# Dummies have both plates on VSS.
+# Upper channel: the summing nodes on top, each between grounded shields; nothing that switches
+# during amplify crosses them but their own stubs (the gates sit in the lower channel).
+begin_cell mdac
+set half {
+  {MDZPn nfet_01v8_lvt 4 0.15 1 BSP DZ VCM VSS}
+  {MDZPp pfet_01v8_lvt 8 0.35 1 BSP DZB VCM VDDA}
+  {MDMPn nfet_01v8_lvt 4 0.15 1 BSP DM VREFN VSS}
+  {MDMPp pfet_01v8_lvt 8 0.35 1 BSP DMB VREFN VDDA}
+  {MDPPn nfet_01v8_lvt 4 0.15 1 BSP DP VREFP VSS}
+  {MDPPp pfet_01v8_lvt 8 0.35 1 BSP DPB VREFP VDDA}
+  {MFBPn nfet_01v8_lvt 4 0.15 1 BFP P2 OUTP VSS}
+  {MFBPp pfet_01v8_lvt 8 0.35 1 BFP P2B OUTP VDDA}
+  {MINFPn nfet_01v8_lvt 4 0.15 1 BFP P1 INP VSS}
+  {MINFPp pfet_01v8_lvt 8 0.35 1 BFP P1B INP VDDA}
+  {MINSPn nfet_01v8_lvt 4 0.15 1 BSP P1 INP VSS}
+  {MINSPp pfet_01v8_lvt 8 0.35 1 BSP P1B INP VDDA}
+  {MTOPPn nfet_01v8_lvt 2 0.15 1 SUMP P1E VICM VSS}
+  {MTOPPp pfet_01v8_lvt 4 0.35 1 SUMP P1EB VICM VDDA}
+}
+foreach d $half { mos {*}$d }
+set unit(A) {SUMP BSP}; set unit(B) {SUMP BFP}; set unit(C) {SUMN BSN}; set unit(D) {SUMN BFN}
+set unit(X) {VSS VSS}
+set k 0
+foreach u {X A C B D D B C A C A D B B D A C X} {
+    mim CU$k 4.83 4.83 {*}$unit($u); incr k
+}
+# the N half: the P half in mirror, P nets for N nets (DP and DM swap their references)
+foreach d [lreverse $half] {
+    lassign $d nm model w l nf D G S B
+    set nm [string map {P N} [string range $nm 0 end-1]][string index $nm end]
+    set map {BSP BSN BFP BFN SUMP SUMN INP INN OUTP OUTN}
+    set D [string map $map $D]; set S [string map $map $S]
+    if {$G in {DP DPB}} { set S [string map {VREFP VREFN} $S] }
+    if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
+    mos $nm $model $w $l $nf $D $G $S $B
+}
+channels {VSS VDDA VREFP VREFN VCM VICM INP INN OUTP OUTN BSP BSN BFP BFN VSS:1 SUMP VSS:2 SUMN VSS:3} \
+         {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
+         {SUMP SUMN VSS VDDA INP INN OUTP OUTN VREFP VREFN VCM VICM P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB}
+end_cell
+
+# ==== comparator (cells/comparator.sch) =======================================================
+# Row in mirror about the tails: the A side (DA, RAWN, OUTN) left, the B side right. The signal
+# pair (M1, M2) and the threshold pair (M3, M4) are each split in two and interleaved
+# M1 M2 M3 M4 | M4 M3 M2 M1, so both pairs share one centroid; the latch pairs M6/M7 and M8/M9
+# stand at mirrored places.
+begin_cell comparator
+foreach d {
+  {M14 pfet_01v8 0.42 1.0 1 AN RAWN VDDA VDDA}
+  {M15 nfet_01v8 0.84 0.15 1 AN RAWN VSS VSS}
+  {M18 pfet_01v8 0.42 0.35 1 SN AN VDDA VDDA}
+  {M19 pfet_01v8 0.42 0.35 1 OUTN OUTP SN VDDA}
+  {M20 nfet_01v8 0.42 0.15 1 OUTN AN VSS VSS}
+  {M21 nfet_01v8 0.42 0.15 1 OUTN OUTP VSS VSS}
+  {M10 pfet_01v8_hvt 0.6 0.15 1 RAWN CLKC VDDA VDDA}
+  {M12 pfet_01v8_hvt 0.6 0.15 1 DA CLKC VDDA VDDA}
+  {M8 pfet_01v8_hvt 2.0 0.3 1 RAWN RAWP VDDA VDDA}
+  {M6 nfet_01v8 2.0 0.3 1 RAWN RAWP DA VSS}
+  {M5 nfet_01v8 2.0 0.15 1 TAILS CLKC VSS VSS}
+  {M1a nfet_01v8 1.65 0.35 1 DA INP TAILS VSS}
+  {M2a nfet_01v8 1.65 0.35 1 DB INN TAILS VSS}
+  {M3a nfet_01v8 1.65 0.35 1 DB THP TAILT VSS}
+  {M4a nfet_01v8 1.65 0.35 1 DA THN TAILT VSS}
+  {M4b nfet_01v8 1.65 0.35 1 DA THN TAILT VSS}
+  {M3b nfet_01v8 1.65 0.35 1 DB THP TAILT VSS}
+  {M2b nfet_01v8 1.65 0.35 1 DB INN TAILS VSS}
+  {M1b nfet_01v8 1.65 0.35 1 DA INP TAILS VSS}
+  {M5B nfet_01v8 2.0 0.15 1 TAILT CLKC VSS VSS}
+  {M7 nfet_01v8 2.0 0.3 1 RAWP RAWN DB VSS}
+  {M9 pfet_01v8_hvt 2.0 0.3 1 RAWP RAWN VDDA VDDA}
+  {M13 pfet_01v8_hvt 0.6 0.15 1 DB CLKC VDDA VDDA}
+  {M11 pfet_01v8_hvt 0.6 0.15 1 RAWP CLKC VDDA VDDA}
+  {M25 nfet_01v8 0.42 0.15 1 OUTP OUTN VSS VSS}
+  {M24 nfet_01v8 0.42 0.15 1 OUTP AP VSS VSS}
+  {M23 pfet_01v8 0.42 0.35 1 OUTP OUTN SP VDDA}
+  {M22 pfet_01v8 0.42 0.35 1 SP AP VDDA VDDA}
+  {M17 nfet_01v8 0.84 0.15 1 AP RAWP VSS VSS}
+  {M16 pfet_01v8 0.42 1.0 1 AP RAWP VDDA VDDA}
+} { mos {*}$d }
+channels {VSS VDDA DA DB TAILS TAILT RAWN RAWP AN AP SN SP OUTN OUTP} {CLKC INP INN THP THN RAWP RAWN AN AP OUTP OUTN} \
+         {VDDA VSS INP INN THP THN CLKC OUTP OUTN RAWP RAWN}
+end_cell
+
+# ==== stage logic (cells/stagelogic.sch) =====================================================
+# Row: the gates in the schematic's order, each pull-up beside its pull-down; the H path left of
+# the L path where the schematic draws them apart.
+begin_cell stagelogic
+foreach d {
+  {IAHp pfet_01v8 0.42 1.0 1 AH RAWNH VDDA VDDA}
+  {IAHn nfet_01v8 0.84 0.15 1 AH RAWNH VSS VSS}
+  {IBHp pfet_01v8 0.42 1.0 1 BLWH RAWPH VDDA VDDA}
+  {IBHn nfet_01v8 0.84 0.15 1 BLWH RAWPH VSS VSS}
+  {IALp pfet_01v8 0.42 1.0 1 AL RAWNL VDDA VDDA}
+  {IALn nfet_01v8 0.84 0.15 1 AL RAWNL VSS VSS}
+  {IBLp pfet_01v8 0.42 1.0 1 BLWL RAWPL VDDA VDDA}
+  {IBLn nfet_01v8 0.84 0.15 1 BLWL RAWPL VSS VSS}
+  {NDHp0 pfet_01v8 0.84 0.35 1 NDH_s0 AH VDDA VDDA}
+  {NDHp1 pfet_01v8 0.84 0.35 1 NDH BLWH NDH_s0 VDDA}
+  {NDHn0 nfet_01v8 0.42 0.15 1 NDH AH VSS VSS}
+  {NDHn1 nfet_01v8 0.42 0.15 1 NDH BLWH VSS VSS}
+  {NDLp0 pfet_01v8 0.84 0.35 1 NDL_s0 AL VDDA VDDA}
+  {NDLp1 pfet_01v8 0.84 0.35 1 NDL BLWL NDL_s0 VDDA}
+  {NDLn0 nfet_01v8 0.42 0.15 1 NDL AL VSS VSS}
+  {NDLn1 nfet_01v8 0.42 0.15 1 NDL BLWL VSS VSS}
+  {BOTHp0 pfet_01v8 0.84 0.35 1 BOTH_s0 NDH VDDA VDDA}
+  {BOTHp1 pfet_01v8 0.84 0.35 1 BOTH NDL BOTH_s0 VDDA}
+  {BOTHn0 nfet_01v8 0.42 0.15 1 BOTH NDH VSS VSS}
+  {BOTHn1 nfet_01v8 0.42 0.15 1 BOTH NDL VSS VSS}
+  {FRZpa pfet_01v8 0.84 0.35 1 FRZB CLKC VDDA VDDA}
+  {FRZpb1 pfet_01v8 0.84 0.35 1 FRZ_p DL VDDA VDDA}
+  {FRZpb2 pfet_01v8 0.84 0.35 1 FRZB BOTH FRZ_p VDDA}
+  {FRZna nfet_01v8 0.42 0.15 1 FRZB CLKC FRZ_n VSS}
+  {FRZnb1 nfet_01v8 0.42 0.15 1 FRZ_n DL VSS VSS}
+  {FRZnb2 nfet_01v8 0.42 0.15 1 FRZ_n BOTH VSS VSS}
+  {ENBp0 pfet_01v8 0.84 0.35 1 ENB CLKC VDDA VDDA}
+  {ENBp1 pfet_01v8 0.84 0.35 1 ENB FRZB VDDA VDDA}
+  {ENBn0 nfet_01v8 0.42 0.15 1 ENB CLKC ENB_s0 VSS}
+  {ENBn1 nfet_01v8 0.42 0.15 1 ENB_s0 FRZB VSS VSS}
+  {IENp pfet_01v8 0.84 0.35 1 EN ENB VDDA VDDA}
+  {IENn nfet_01v8 0.42 0.15 1 EN ENB VSS VSS}
+  {IAHBp pfet_01v8 0.84 0.35 1 AHB AH VDDA VDDA}
+  {IAHBn nfet_01v8 0.42 0.15 1 AHB AH VSS VSS}
+  {TIHn nfet_01v8 0.42 0.15 1 XH EN AHB VSS}
+  {TIHp pfet_01v8 0.84 0.35 1 XH ENB AHB VDDA}
+  {IBHOp pfet_01v8 0.84 0.35 1 BH XH VDDA VDDA}
+  {IBHOn nfet_01v8 0.42 0.15 1 BH XH VSS VSS}
+  {IYHp pfet_01v8 0.84 0.35 1 YH BH VDDA VDDA}
+  {IYHn nfet_01v8 0.42 0.15 1 YH BH VSS VSS}
+  {TFHn nfet_01v8 0.42 0.15 1 XH ENB YH VSS}
+  {TFHp pfet_01v8 0.84 0.35 1 XH EN YH VDDA}
+  {IALBp pfet_01v8 0.84 0.35 1 ALB AL VDDA VDDA}
+  {IALBn nfet_01v8 0.42 0.15 1 ALB AL VSS VSS}
+  {TILn nfet_01v8 0.42 0.15 1 XL EN ALB VSS}
+  {TILp pfet_01v8 0.84 0.35 1 XL ENB ALB VDDA}
+  {IBLOp pfet_01v8 0.84 0.35 1 BL XL VDDA VDDA}
+  {IBLOn nfet_01v8 0.42 0.15 1 BL XL VSS VSS}
+  {IYLp pfet_01v8 0.84 0.35 1 YL BL VDDA VDDA}
+  {IYLn nfet_01v8 0.42 0.15 1 YL BL VSS VSS}
+  {TFLn nfet_01v8 0.42 0.15 1 XL ENB YL VSS}
+  {TFLp pfet_01v8 0.84 0.35 1 XL EN YL VDDA}
+  {Gp0 pfet_01v8 0.84 0.35 1 G_s0 P2B VDDA VDDA}
+  {Gp1 pfet_01v8 0.84 0.35 1 G FRZB G_s0 VDDA}
+  {Gn0 nfet_01v8 0.42 0.15 1 G P2B VSS VSS}
+  {Gn1 nfet_01v8 0.42 0.15 1 G FRZB VSS VSS}
+  {DPBp0 pfet_01v8 0.84 0.35 1 DPB G VDDA VDDA}
+  {DPBp1 pfet_01v8 0.84 0.35 1 DPB BH VDDA VDDA}
+  {DPBp2 pfet_01v8 0.84 0.35 1 DPB BL VDDA VDDA}
+  {DPBn0 nfet_01v8 0.42 0.15 1 DPB G DPB_s0 VSS}
+  {DPBn1 nfet_01v8 0.42 0.15 1 DPB_s0 BH DPB_s1 VSS}
+  {DPBn2 nfet_01v8 0.42 0.15 1 DPB_s1 BL VSS VSS}
+  {IDPp pfet_01v8 0.84 0.35 1 DP DPB VDDA VDDA}
+  {IDPn nfet_01v8 0.42 0.15 1 DP DPB VSS VSS}
+  {DMBp0 pfet_01v8 0.84 0.35 1 DMB G VDDA VDDA}
+  {DMBp1 pfet_01v8 0.84 0.35 1 DMB YH VDDA VDDA}
+  {DMBp2 pfet_01v8 0.84 0.35 1 DMB YL VDDA VDDA}
+  {DMBn0 nfet_01v8 0.42 0.15 1 DMB G DMB_s0 VSS}
+  {DMBn1 nfet_01v8 0.42 0.15 1 DMB_s0 YH DMB_s1 VSS}
+  {DMBn2 nfet_01v8 0.42 0.15 1 DMB_s1 YL VSS VSS}
+  {IDMp pfet_01v8 0.84 0.35 1 DM DMB VDDA VDDA}
+  {IDMn nfet_01v8 0.42 0.15 1 DM DMB VSS VSS}
+  {DZBpg pfet_01v8 0.84 0.35 1 DZB G VDDA VDDA}
+  {DZBpa1 pfet_01v8 0.84 0.35 1 DZB_p BH VDDA VDDA}
+  {DZBpa2 pfet_01v8 0.84 0.35 1 DZB_p YL VDDA VDDA}
+  {DZBpb1 pfet_01v8 0.84 0.35 1 DZB YH DZB_p VDDA}
+  {DZBpb2 pfet_01v8 0.84 0.35 1 DZB BL DZB_p VDDA}
+  {DZBng nfet_01v8 0.42 0.15 1 DZB G DZB_n VSS}
+  {DZBna1 nfet_01v8 0.42 0.15 1 DZB_n BH DZB_na VSS}
+  {DZBna2 nfet_01v8 0.42 0.15 1 DZB_na YL VSS VSS}
+  {DZBnb1 nfet_01v8 0.42 0.15 1 DZB_n YH DZB_nb VSS}
+  {DZBnb2 nfet_01v8 0.42 0.15 1 DZB_nb BL VSS VSS}
+  {IDZp pfet_01v8 0.84 0.35 1 DZ DZB VDDA VDDA}
+  {IDZn nfet_01v8 0.42 0.15 1 DZ DZB VSS VSS}
+} { mos {*}$d }
+channels {VSS VDDA} {} {VDDA VSS CLKC P2 P2B DL RAWPH RAWNH RAWPL RAWNL DP DPB DM DMB DZ DZB BH BL}
+end_cell
