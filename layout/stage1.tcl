@@ -204,6 +204,7 @@ proc channels {upper lower ports} {
     set yl [expr {$ROWBOT - $CHGAP}]
     set i 0; foreach n $upper { set TU($n) [expr {$yu + $i*$TRK}]; incr i }
     set TOPY [expr {$yu + $i*$TRK + 0.6}]
+    global TOPYC; set TOPYC($CUR) $TOPY
     set i 0; foreach n $lower { set TL($n) [expr {$yl - $i*$TRK}]; incr i }
     # columns right of the row: the ports in their order (the summing nodes first, so that
     # their tracks end before the other columns), then other nets on both channels
@@ -264,10 +265,36 @@ proc channels {upper lower ports} {
 }
 
 proc end_cell {} {
-    global CUR
+    global CUR BB
     load $CUR
     select top cell
+    set BB($CUR) [lmap v [box values] {expr {$v * 0.005}}]
+    select clear
     save $CUR
+}
+
+# ---- the stage: leaves side by side, their tops on y = 0, and the stage's channel above ----
+# netmap: leaf port -> stage net ("" leaves the port to the leaf alone)
+set LEAFGAP 3.0
+proc leaf {cell inst flip netmap} {
+    global X ROWBOT BB TOPYC PORTX UP LEAFGAP
+    lassign $BB($cell) bx1 by1 bx2 by2
+    set dx [r5 [expr {$X - $bx1}]]; set dy [r5 [expr {-$TOPYC($cell)}]]
+    box ${dx}um ${dy}um ${dx}um ${dy}um
+    set u [getcell $cell child 0 0]
+    select cell $u
+    identify $inst
+    set a [expr {$bx1 + $dx}]; set b [expr {$bx2 + $dx}]
+    if {$flip} { sideways }
+    select clear
+    foreach {p n} $netmap {
+        if {$n eq ""} continue
+        set x [expr {$PORTX($cell,$p) + $dx}]
+        if {$flip} { set x [expr {$a + $b - $x}] }
+        lappend UP($n) [list $x -0.16]
+    }
+    set ROWBOT [expr {min($ROWBOT, $by1 + $dy)}]
+    set X [expr {$b + $LEAFGAP}]
 }
 
 # ==== OTA (cells/ota.sch) ====================================================================
@@ -342,7 +369,7 @@ foreach d {
   {MWN nfet_01v8 0.42 0.5 1 WAKEB WAKE VSS VSS}
   {MWP pfet_01v8 0.42 1 1 WAKEB WAKE VDDA VDDA}
 } { mos {*}$d }
-channels {VSS VDDA OUTP OUTN} {} {VDDA VSS INP INN OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE}
+channels {VSS VDDA OUTP OUTN} {} {VDDA VSS OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE INP INN}
 end_cell
 
 # ==== MDAC (cells/mdac.sch) ==================================================================
@@ -389,7 +416,7 @@ foreach d [lreverse $half] {
 }
 channels {VSS VDDA VREFP VREFN VCM VICM INP INN OUTP OUTN BSP BSN BFP BFN VSS:1 SUMP VSS:2 SUMN VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
-         {SUMP SUMN VSS VDDA INP INN OUTP OUTN VREFP VREFN VCM VICM P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB}
+         {VSS VDDA INP INN OUTP OUTN VREFP VREFN VCM VICM P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB SUMN SUMP}
 end_cell
 
 # ==== comparator (cells/comparator.sch) =======================================================
@@ -525,4 +552,29 @@ foreach d {
   {IDZn nfet_01v8 0.42 0.15 1 DZ DZB VSS VSS}
 } { mos {*}$d }
 channels {VSS VDDA} {} {VDDA VSS CLKC P2 P2B DL RAWPH RAWNH RAWPL RAWNL DP DPB DM DMB DZ DZB BH BL}
+end_cell
+
+# ==== stage (spice/stage.spice, without its estimated wire loads) =============================
+# Left to right: the OTA, the MDAC turned sideways (so that the OTA's inputs and the summing
+# nodes' columns meet between the two, and the stage's SUMP/SUMN tracks are a few um long),
+# the stage logic, then the comparators H and L. The stage's channel puts the summing nodes
+# lowest, each between grounded shields; the DAC drives and the comparators' raw nodes run
+# above them and cross them only at the few columns between the OTA and the MDAC.
+begin_cell stage
+set ROWTOP 0.0
+leaf ota Xota 0 {VDDA VDDA VSS VSS INP SUMN INN SUMP OUTP OUTP OUTN OUTN VCM VCM IBIAS IBIAS
+                 P1 P1 P1B P1B P2 P2 P2B P2B WAKE WAKE}
+leaf mdac Xmdac 1 {INP INP INN INN SUMP SUMP SUMN SUMN OUTP OUTP OUTN OUTN VREFP VREFP VREFN VREFN
+                   VCM VCM VICM VICM P1 P1 P1B P1B P1E P1E P1EB P1EB P2 P2 P2B P2B DP DP DPB DPB
+                   DM DM DMB DMB DZ DZ DZB DZB VDDA VDDA VSS VSS}
+leaf stagelogic Xlog 0 {VDDA VDDA VSS VSS CLKC CLKC P2 P2 P2B P2B DL DL RAWPH RPH RAWNH RNH
+                        RAWPL RPL RAWNL RNL DP DP DPB DPB DM DM DMB DMB DZ DZ DZB DZB BH BH BL BL}
+leaf comparator Xch 0 {VDDA VDDA VSS VSS INP INP INN INN THP TP125 THN TN125 CLKC CLKC
+                       OUTP "" OUTN "" RAWP RPH RAWN RNH}
+leaf comparator Xcl 0 {VDDA VDDA VSS VSS INP INP INN INN THP TN125 THN TP125 CLKC CLKC
+                       OUTP "" OUTN "" RAWP RPL RAWN RNL}
+channels {VSS:1 SUMP VSS:2 SUMN VSS:3 VSS VDDA IBIAS VICM VCM VREFP VREFN TP125 TN125 INP INN OUTP OUTN
+          P1 P1B P1E P1EB P2 P2B CLKC DL WAKE RPH RNH RPL RNL DP DPB DM DMB DZ DZB BH BL} {} \
+         {VSS VDDA INP INN OUTP OUTN VCM VREFP VREFN VICM IBIAS TP125 TN125 P1 P1B P1E P1EB P2 P2B
+          CLKC DL WAKE BH BL}
 end_cell
