@@ -5,7 +5,12 @@
 #   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
 #   make corners    the ramp at the four other corners (2 to 3 CPU-hours each; not in CI)
-# Not built yet (signoff/pending): the mismatch run of stage 1 in `corners`, core, model, datasheet.
+#   make layout     stage 1 drawn by layout/stage1.tcl (Magic) into build/layout/
+#   make core       layout, then `signoff run signoff/stage1.toml`: DRC (KLayout and Magic),
+#                   netgen LVS of each leaf and of the stage, C-only extraction, and the
+#                   stage-1 residue bench on the extracted stage
+#   make layout-png docs/stage1_layout.png from the drawn stage (layout/plot.py)
+# Not built yet (signoff/pending): the mismatch run of stage 1 in `corners`, model, datasheet.
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -16,7 +21,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical corners test clean
+.PHONY: all build netlists logic typical corners test clean layout core layout-png
 all: build
 build: netlists logic
 
@@ -54,6 +59,31 @@ corners: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# ---- stage 1 drawn (make core) ----
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES   := ota mdac comparator stagelogic
+PYTHON_EXE ?= python3
+
+layout: build/layout/stage.mag build/layout/stage_lvs.spice
+
+# Magic writes every cell of the script into build/layout (emptied first: the script is the source).
+build/layout/stage.mag: layout/stage1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stage1.tcl \
+	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@for c in $(LEAVES) stage; do test -s build/layout/$$c.mag || { echo "layout: $$c.mag missing"; exit 1; }; done
+
+# The stage's LVS schematic: the leaf netlists and spice/stage.spice without its estimated
+# wire loads (Cw_*), which the drawn stage replaces by its extracted wiring.
+build/layout/stage_lvs.spice: spice/stage.spice $(LEAVES:%=build/cells/%.spice) build/layout/stage.mag
+	{ cat $(LEAVES:%=build/cells/%.spice); sed '/^Cw_/d' spice/stage.spice; } > $@
+
+core: netlists layout
+	signoff run signoff/stage1.toml
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_layout.png
 
 clean:
 	rm -rf build

@@ -193,7 +193,7 @@ proc mim {inst W L top bot} {
 # ---- channels ----------------------------------------------------------------------------
 # upper: list of nets, lowest track first; lower: list, highest track first; ports: the cell's
 # ports (labelled on their upper track, and each rising on a column to the cell's top edge).
-# NET:k in the upper list is a shield: one more track of NET (a port) across the whole row,
+# NET:k in either list is a shield: one more track of NET (a port) across the whole row,
 # joined to NET's column.
 proc channels {upper lower ports} {
     global UP LO ROWTOP ROWBOT X TRK TRKW CHGAP COLP CUR PORTX TOPY
@@ -217,6 +217,8 @@ proc channels {upper lower ports} {
         if {!$isport && !($inlo && [info exists TU($n)])} continue
         set done($n) 1
         set ybot [expr {$inlo ? $TL($n) : $TU($n)}]
+        foreach k [array names TU "$n:*"] { set ybot [expr {min($ybot, $TU($k))}] }
+        foreach k [array names TL "$n:*"] { set ybot [expr {min($ybot, $TL($k))}] }
         set ytop [expr {$isport ? $TOPY : $TU($n)}]
         pbox metal2 [expr {$cx-0.13}] [expr {$ybot-0.185}] [expr {$cx+0.13}] [expr {$ytop}]
         if {$inlo} { via2 $cx $TL($n); lappend LO($n) [list $cx $TL($n)] }
@@ -230,6 +232,12 @@ proc channels {upper lower ports} {
         set x $PORTX($CUR,$net)
         pbox metal3 -0.5 [expr {$TU($n)-$TRKW}] [expr {$x+0.2}] [expr {$TU($n)+$TRKW}]
         via2 $x $TU($n)
+    }
+    foreach n $lower {
+        if {![regexp {^([^:]+):} $n -> net]} continue
+        set x $PORTX($CUR,$net)
+        pbox metal3 -0.5 [expr {$TL($n)-$TRKW}] [expr {$x+0.2}] [expr {$TL($n)+$TRKW}]
+        via2 $x $TL($n)
     }
     foreach n $upper {
         if {![info exists UP($n)]} continue
@@ -299,8 +307,10 @@ proc leaf {cell inst flip netmap} {
 
 # ==== OTA (cells/ota.sch) ====================================================================
 # Row, left to right: the P-side switched-capacitor CMFB switches, its capacitors, the P-side
-# cascodes, the NMOS sinks and CMFB devices interleaved, the input pair ABBA about the tail,
-# then the same for the N side in mirror; the bias mirrors sit at the right end.
+# cascodes, the NMOS sinks and CMFB devices interleaved, the N-side cascodes, the cascode
+# sources and bias mirrors, the N-side CMFB switches in mirror of the P side; then the tail and
+# the input pair ABBA at the right end, next to the columns, so that the gate tracks INP and
+# INN (the summing nodes) are short and lie each between grounded shields.
 # Finger widths: the schematic's W over its fingers; a schematic m becomes fingers.
 begin_cell ota
 foreach d {
@@ -336,10 +346,6 @@ foreach d {
   {MNS2b nfet_01v8 4 2 2 FP VBN VSS VSS}
   {MNS1c nfet_01v8 4 2 2 FN VBN VSS VSS}
   {MNS2c nfet_01v8 4 2 1 FP VBN VSS VSS}
-  {M1a pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
-  {M2 pfet_01v8_lvt 8 1 4 FP INN TAIL VDDA}
-  {M1b pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
-  {MPT pfet_01v8 16 2 12 TAIL IBIAS VDDA VDDA}
   {MNK2 nfet_01v8 24 2 1 OUTP VBNC FP VSS}
   {MPK2 pfet_01v8_lvt 32 2 1 OUTP VBPC SP VDDA}
   {MPS1a pfet_01v8 16 2 1 SN IBIAS VDDA VDDA}
@@ -354,8 +360,8 @@ foreach d {
   {MNBB nfet_01v8 0.85 2 1 XN VBNC VSS VSS}
   {MPBT pfet_01v8_lvt 16 2 1 VBPC VBPC XP VDDA}
   {MPBB pfet_01v8_lvt 1.5 1 1 XP VBPC VDDA VDDA}
-} { mos {*}$d }
-foreach d {
+  {MWN nfet_01v8 0.42 0.5 1 WAKEB WAKE VSS VSS}
+  {MWP pfet_01v8 0.42 1 1 WAKEB WAKE VDDA VDDA}
   {SW2P pfet_01v8_lvt 4 0.35 1 VCM WAKEB OUTN VDDA}
   {SW2N nfet_01v8_lvt 2 0.15 1 OUTN WAKE VCM VSS}
   {SA4P pfet_01v8_lvt 0.42 0.35 1 CMC P2B RC2 VDDA}
@@ -366,10 +372,14 @@ foreach d {
   {SA3N nfet_01v8_lvt 0.42 0.15 1 RN P2 OUTN VSS}
   {SR3P pfet_01v8_lvt 0.42 0.35 1 VCM P1B RN VDDA}
   {SR3N nfet_01v8_lvt 0.42 0.15 1 RN P1 VCM VSS}
-  {MWN nfet_01v8 0.42 0.5 1 WAKEB WAKE VSS VSS}
-  {MWP pfet_01v8 0.42 1 1 WAKEB WAKE VDDA VDDA}
+  {MPT pfet_01v8 16 2 12 TAIL IBIAS VDDA VDDA}
+  {M1a pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
+  {M2 pfet_01v8_lvt 8 1 4 FP INN TAIL VDDA}
+  {M1b pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
 } { mos {*}$d }
-channels {VSS VDDA OUTP OUTN} {} {VDDA VSS OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE INP INN}
+channels {VSS VDDA OUTP OUTN FN FP TAIL} \
+         {VSS:1 INP VSS:2 INN VSS:3 IBIAS VBN VBNC VBPC CMC WAKE WAKEB P1 P1B P2 P2B} \
+         {VDDA OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE VSS INP INN}
 end_cell
 
 # ==== MDAC (cells/mdac.sch) ==================================================================
@@ -416,7 +426,7 @@ foreach d [lreverse $half] {
 }
 channels {VSS VDDA VREFP VREFN VCM VICM INP INN OUTP OUTN BSP BSN BFP BFN VSS:1 SUMP VSS:2 SUMN VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
-         {VSS VDDA INP INN OUTP OUTN VREFP VREFN VCM VICM P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB SUMN SUMP}
+         {VDDA INP INN OUTP OUTN P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB VREFP VREFN VCM VICM VSS SUMN SUMP}
 end_cell
 
 # ==== comparator (cells/comparator.sch) =======================================================
@@ -578,3 +588,8 @@ channels {VSS:1 SUMP VSS:2 SUMN VSS:3 VSS VDDA IBIAS VICM VCM VREFP VREFN TP125 
          {VSS VDDA INP INN OUTP OUTN VCM VREFP VREFN VICM IBIAS TP125 TN125 P1 P1B P1E P1EB P2 P2B
           CLKC DL WAKE BH BL}
 end_cell
+
+# GDS of the stage for the picture (layout/plot.py); signoff reads the .mag files.
+load stage
+gds write stage.gds
+quit -noprompt

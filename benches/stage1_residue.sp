@@ -1,0 +1,99 @@
+* stage1_residue: the residue bench of the locked row, on the drawn stage 1, extracted
+* The deck of benches/residue.sp (same sources, inputs, timing and post measurement), with the
+* stage from its layout: signoff/stage1.toml lists the drawn stage as its cell, so both stage 1
+* and its load, stage 2, are the extracted layout (C only, with every wire of the stage in
+* place of spice/stage.spice's estimated wire loads). Bias, clock generator and ladder stay
+* schematic. The post script (benches/stage1_residue_post.py) prints err_pct as residue_post.py
+* does, and beside it the extracted coupling of each net that switches during amplify (the DAC
+* drives, the comparators' raw nodes, the code bits) to the two summing nodes (R-9).
+*-- include ------------------------------------------------------------------
+.include $ROOT/build/cells/bias.spice
+.include $ROOT/build/cells/clkgen.spice
+.include $ROOT/build/cells/ladder.spice
+*-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vcm vcm_s 0 0.8
+Rcm vcm_s vcm 50
+Vrp vrefp_s 0 1.05
+Rrp vrefp_s vrefp 50
+Vrn vrefn_s 0 0.55
+Rrn vrefn_s vrefn 50
+Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)
+Rclk clk_s clk 50
+Vpd pd_s 0 0
+Rpd pd_s pd 50
+* WAKE stands for the logic's output, low (converting); through 50 ohm like a pin
+Vwake wake_s 0 0
+Rwake wake_s wake 50
+Vinp vinp_s 0 pwl(0 0.8000
++ 516.0n 0.8000 517.0n 0.8000
++ 846.0n 0.8000 847.0n 0.8000
++ 1176.0n 0.8000 1177.0n 1.0000
++ 1506.0n 1.0000 1507.0n 0.6000
++ 1836.0n 0.6000 1837.0n 0.8000
++ 2166.0n 0.8000 2167.0n 0.9500
++ 2496.0n 0.9500 2497.0n 0.6500
++ 2826.0n 0.6500 2827.0n 0.8620
++ 3156.0n 0.8620 3157.0n 0.8630
++ 3486.0n 0.8630 3487.0n 0.7380
++ 3816.0n 0.7380 3817.0n 0.7370
++ 4146.0n 0.7370 4147.0n 1.0450
++ 4476.0n 1.0450 4477.0n 0.5550
++ 4806.0n 0.5550 4807.0n 1.0450
++ 5136.0n 1.0450 5137.0n 0.5550
++ 5466.0n 0.5550 5467.0n 0.8000
++ 5796.0n 0.8000 5797.0n 1.0250
++ 6126.0n 1.0250 6127.0n 0.5750
++ 6456.0n 0.5750 6457.0n 0.9000)
+Rinp vinp_s vinp 50
+Vinn vinn_s 0 pwl(0 0.8000
++ 516.0n 0.8000 517.0n 0.8000
++ 846.0n 0.8000 847.0n 0.8000
++ 1176.0n 0.8000 1177.0n 0.6000
++ 1506.0n 0.6000 1507.0n 1.0000
++ 1836.0n 1.0000 1837.0n 0.8000
++ 2166.0n 0.8000 2167.0n 0.6500
++ 2496.0n 0.6500 2497.0n 0.9500
++ 2826.0n 0.9500 2827.0n 0.7380
++ 3156.0n 0.7380 3157.0n 0.7370
++ 3486.0n 0.7370 3487.0n 0.8620
++ 3816.0n 0.8620 3817.0n 0.8630
++ 4146.0n 0.8630 4147.0n 0.5550
++ 4476.0n 0.5550 4477.0n 1.0450
++ 4806.0n 1.0450 4807.0n 0.5550
++ 5136.0n 0.5550 5137.0n 1.0450
++ 5466.0n 1.0450 5467.0n 0.8000
++ 5796.0n 0.8000 5797.0n 0.5750
++ 6126.0n 0.5750 6127.0n 1.0250
++ 6456.0n 1.0250 6457.0n 0.7000)
+Rinn vinn_s vinn 50
+*-- device under test: bias, clocks, ladder, stage 1, stage 2 as its load ------
+Xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib6 vicm biasok bias
+Xclk vddd 0 clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkc1 clkc2 dl1 dl2 clkl clkgen
+Xlad vrefp vrefn 0 tp250 tp125 tmid tn125 tn250 ladder
+XCrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+XCrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+Xs1 vdda 0 vinp vinn r1p r1n vcm vrefp vrefn vicm ib1 tp125 tn125
++ p1 p1b p1e p1eb p2 p2b clkc1 dl1 wake b1h b1l stage
+Xs2 vdda 0 r1p r1n r2p r2n vcm vrefp vrefn vicm ib2 tp125 tn125
++ p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b2h b2l stage
+* stage 3's sampling capacitors and comparators on stage 2's output (estimate)
+C3p r2p 0 420f
+C3n r2n 0 420f
+* IB3..IB6 load: each an OTA's diode-connected input mirror, as at the top level
+XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*-- analysis and saves: only the nodes the post script reads -----------------
+.control
+set num_threads=1
+save clk vinp vinn r1p r1n b1h b1l
+tran 0.5n 7.27u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata residue.dat clk vinp vinn r1p r1n b1h b1l
+.endc
+.end
