@@ -1,7 +1,7 @@
 # balsa-pipe: 8-bit 3 MS/s pipeline ADC macro on SKY130.
 #   make netlists   leaf cells from xschem (cells/*.sch -> build/cells/*.spice)
 #   make logic      balsa_logic: kit-cell SPICE netlist (Yosys) and the d_cosim image (Icarus)
-#   make build      both
+#   make build      netlists, logic and the drawn stage 1 (layout)
 #   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
 #   make corners    the ramp at the four other corners (2 to 3 CPU-hours each; not in CI)
@@ -23,7 +23,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all build netlists logic typical corners test clean layout core layout-png
 all: build
-build: netlists logic
+build: netlists logic layout
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
