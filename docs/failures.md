@@ -112,3 +112,29 @@ fourth rising edge and then neither it nor count[1] moves again, although their 
 2; the DOUT registers on the same clock advance. The same netlist counts correctly at the four
 other corners and alone at ff, 1.98 V, 125 C with ideal inputs (own run). Cause not found yet;
 the row stands in signoff/pending.
+
+## Shield tracks of the drawn stage left floating (stage 1 layout)
+Seen: the first extraction of the drawn stage had three nets named after their place
+(net_1292_78_1_015_m2 and two more); LVS still matched, since they carried only parasitic
+capacitance. Cause: in layout/stage1.tcl a port's metal2 column started at the port's own
+track, and the stage's three grounded shield tracks lay below the VSS track, so their vias
+hung on pieces of metal2 that reached nothing. Fix: a port's column starts at the lowest of
+its tracks, shields included; no net of the extracted stage is named by its place now.
+
+## A DAC drive's column beside a summing node's (stage 1 layout, R-9)
+Seen: first extraction of the drawn stage: DZB coupled 1.01 fF to SUMN and 0.12 fF to SUMP, a
+P-to-N difference of 0.90 fF, more than five times the 0.17 fF that moves the residue from
+0.045 % to the 0.2 % limit (R-9). Cause: the MDAC's metal2 port columns stood in port order,
+and DZB's column ran beside SUMN's for the whole height of the channel. Fix: the references and
+VSS stand between the DAC drives' columns and the summing nodes' (MDAC), and VSS between the
+clocks' and the inputs' (OTA): the largest P-to-N difference of any switching net is now
+0.0001 fF (extracted, printed by the stage1_residue bench).
+
+## A clock track beside the OTA's input (stage 1 layout)
+Seen: first extraction of the drawn stage: SUMP coupled 17.7 fF to P2B, SUMN 22.4 fF to WAKE,
+and both about 20 fF to the bias node VBN. P2B falling at the start of amplify would leave about
+32 fC on SUMP alone, 0.16 V at the output (hand arithmetic). Cause: the OTA's gate tracks took
+Tcl's array order, so INP and INN sat beside whatever came, and they ran about 120 um from the
+input pair in the middle of the row to the columns at its end. Fix: the tail and the input pair
+moved to the end of the OTA's row beside its columns, and INP and INN are the first gate
+tracks, each between VSS shields: SUMP to P2B is now under 0.01 fF, to VBN 3.0 fF (extracted).
