@@ -194,7 +194,7 @@ proc mim {inst W L top bot} {
 # upper: list of nets, lowest track first; lower: list, highest track first; ports: the cell's
 # ports (labelled on their upper track, and each rising on a column to the cell's top edge).
 # NET:k in either list is a shield: one more track of NET (a port) across the whole row,
-# joined to NET's column.
+# joined to NET's column. A "-" leaves a track empty.
 proc channels {upper lower ports} {
     global UP LO ROWTOP ROWBOT X TRK TRKW CHGAP COLP CUR PORTX TOPY
     foreach n [array names UP] { if {[lsearch $upper $n] < 0} { lappend upper $n } }
@@ -388,8 +388,9 @@ end_cell
 # each end: A = Cs(P), B = Cf(P), C = Cs(N), D = Cf(N) in the order A C B D D B C A C A D B B D A C,
 # so each capacitor's centroid is the row's middle and the P and N units mirror each other.
 # Dummies have both plates on VSS.
-# Upper channel: the summing nodes on top, each between grounded shields; nothing that switches
-# during amplify crosses them but their own stubs (the gates sit in the lower channel).
+# Upper channel: the summing nodes on top, each between grounded shields one empty track away
+# (closer shields added 20 fF to each summing node); nothing that switches during amplify
+# crosses them but their own stubs (the gates sit in the lower channel).
 begin_cell mdac
 set half {
   {MDZPn nfet_01v8_lvt 4 0.15 1 BSP DZ VCM VSS}
@@ -424,7 +425,7 @@ foreach d [lreverse $half] {
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
-channels {VSS VDDA VREFP VREFN VCM VICM INP INN OUTP OUTN BSP BSN BFP BFN VSS:1 SUMP VSS:2 SUMN VSS:3} \
+channels {VSS VDDA VREFP VREFN VCM VICM INP INN OUTP OUTN BSP BSN BFP BFN VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
          {VDDA INP INN OUTP OUTN P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB VREFP VREFN VCM VICM VSS SUMN SUMP}
 end_cell
