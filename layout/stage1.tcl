@@ -28,7 +28,8 @@ set PDK_TECH sky130A
 
 # ---- geometry constants (um): the rules they keep are named ----------------------------------
 set GAP      1.40   ;# between devices' outer edges: nwell spacing 1.27 (nwell.2a)
-set TRK      0.80   ;# channel pitch: met3 0.40 wide + 0.40 space (met3.1, met3.2 = 0.30)
+set TRK      1.20   ;# channel pitch: met3 0.40 wide + 0.80 space (met3.1, met3.2 = 0.30);
+                    ;# at 0.80 the longest tracks took up to 130 fF from their neighbours
 set TRKW     0.20   ;# half width of a metal3 track
 set CHGAP    1.20   ;# from the row to the first track of a channel
 set COLP     0.80   ;# pitch of the metal2 columns right of the row
@@ -195,7 +196,10 @@ proc mim {inst W L top bot} {
 # ports (labelled on their upper track, and each rising on a column to the cell's top edge).
 # NET:k in either list is a shield: one more track of NET (a port) across the whole row,
 # joined to NET's column. A "-" leaves a track empty.
-proc channels {upper lower ports} {
+# top = 1 (the stage, which no level above meets): no port columns; each port is labelled on
+# its track, and a shield spans only from the VSS stub left of the nets it shields to the one
+# right of them, through which VSS rises to its own track above.
+proc channels {upper lower ports {top 0}} {
     global UP LO ROWTOP ROWBOT X TRK TRKW CHGAP COLP CUR PORTX TOPY
     foreach n [array names UP] { if {[lsearch $upper $n] < 0} { lappend upper $n } }
     foreach n [array names LO] { if {[lsearch $lower $n] < 0} { lappend lower $n } }
@@ -211,7 +215,7 @@ proc channels {upper lower ports} {
     set cx [expr {$X + 0.6}]
     set xr($CUR) 0
     foreach n [concat $ports $lower] {
-        if {[info exists done($n)]} continue
+        if {[info exists done($n)] || $top} continue
         set isport [expr {[lsearch $ports $n] >= 0}]
         set inlo [info exists TL($n)]
         if {!$isport && !($inlo && [info exists TU($n)])} continue
@@ -227,8 +231,25 @@ proc channels {upper lower ports} {
         set cx [expr {$cx + $COLP}]
     }
     # shields, then stubs and tracks
+    # the stubs of the nets between the first shield and the last
+    set shielded {}; set pending {}; set inside 0
+    foreach n $upper {
+        if {[regexp {^([^:]+):} $n]} { set inside 1; lappend shielded {*}$pending; set pending {}; continue }
+        if {$inside && [info exists UP($n)]} { foreach p $UP($n) { lappend pending [lindex $p 0] } }
+    }
     foreach n $upper {
         if {![regexp {^([^:]+):} $n -> net]} continue
+        if {$top} {
+            set lo -1e9; set hi 1e9
+            set smin [tcl::mathfunc::min {*}$shielded]; set smax [tcl::mathfunc::max {*}$shielded]
+            foreach p $UP($net) { set x [lindex $p 0]
+                if {$x < $smin} { set lo [expr {max($lo, $x)}] }
+                if {$x > $smax} { set hi [expr {min($hi, $x)}] } }
+            if {$lo < -1e8 || $hi > 1e8} { error "shield $n: no $net stub on both sides of [list $smin $smax]" }
+            pbox metal3 [expr {$lo-0.2}] [expr {$TU($n)-$TRKW}] [expr {$hi+0.2}] [expr {$TU($n)+$TRKW}]
+            via2 $lo $TU($n); via2 $hi $TU($n)
+            continue
+        }
         set x $PORTX($CUR,$net)
         pbox metal3 -0.5 [expr {$TU($n)-$TRKW}] [expr {$x+0.2}] [expr {$TU($n)+$TRKW}]
         via2 $x $TU($n)
@@ -263,9 +284,9 @@ proc channels {upper lower ports} {
         set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $xa + 0.8)}]
         pbox metal3 $xa [expr {$TL($n)-$TRKW}] $xb [expr {$TL($n)+$TRKW}]
     }
-    # port labels on metal3, at the track's right end column
+    # port labels on metal3, at the port's column (top: at its first stub)
     foreach n $ports {
-        set x $PORTX($CUR,$n)
+        if {$top} { set x [lindex $UP($n) 0 0] } else { set x $PORTX($CUR,$n) }
         box [r5 [expr {$x-0.1}]]um [r5 [expr {$TU($n)-0.1}]]um [r5 [expr {$x+0.1}]]um [r5 [expr {$TU($n)+0.1}]]um
         label $n c metal3
         port make
@@ -292,17 +313,24 @@ proc leaf {cell inst flip netmap} {
     set u [getcell $cell child 0 0]
     select cell $u
     identify $inst
+    select clear; select cell $inst
     set a [expr {$bx1 + $dx}]; set b [expr {$bx2 + $dx}]
-    if {$flip} { sideways }
+    set a2 $a
+    if {$flip} {
+        # Magic flips about the grid point nearest the middle: read where the cell went
+        sideways
+        select clear; select cell $inst
+        set a2 [expr {[lindex [box values] 0] * 0.005}]
+    }
     select clear
     foreach {p n} $netmap {
         if {$n eq ""} continue
         set x [expr {$PORTX($cell,$p) + $dx}]
-        if {$flip} { set x [expr {$a + $b - $x}] }
+        if {$flip} { set x [expr {$a2 + $b - $x}] }
         lappend UP($n) [list $x -0.16]
     }
     set ROWBOT [expr {min($ROWBOT, $by1 + $dy)}]
-    set X [expr {$b + $LEAFGAP}]
+    set X [expr {$a2 + ($b - $a) + $LEAFGAP}]
 }
 
 # ==== OTA (cells/ota.sch) ====================================================================
@@ -377,7 +405,7 @@ foreach d {
   {M2 pfet_01v8_lvt 8 1 4 FP INN TAIL VDDA}
   {M1b pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
 } { mos {*}$d }
-channels {VSS VDDA OUTP OUTN FN FP TAIL} \
+channels {OUTP VSS OUTN VDDA FN TAIL FP} \
          {VSS:1 INP VSS:2 INN VSS:3 IBIAS VBN VBNC VBPC CMC WAKE WAKEB P1 P1B P2 P2B} \
          {VDDA OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE VSS INP INN}
 end_cell
@@ -425,7 +453,7 @@ foreach d [lreverse $half] {
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
-channels {VSS VDDA VREFP VREFN VCM VICM INP INN OUTP OUTN BSP BSN BFP BFN VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
+channels {VSS INP VDDA INN VREFP OUTP VREFN OUTN VCM BSP VICM BSN - BFP - BFN VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
          {VDDA INP INN OUTP OUTN P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB VREFP VREFN VCM VICM VSS SUMN SUMP}
 end_cell
@@ -568,7 +596,9 @@ end_cell
 # ==== stage (spice/stage.spice, without its estimated wire loads) =============================
 # Left to right: the OTA, the MDAC turned sideways (so that the OTA's inputs and the summing
 # nodes' columns meet between the two, and the stage's SUMP/SUMN tracks are a few um long),
-# the stage logic, then the comparators H and L. The stage's channel puts the summing nodes
+# the stage logic, then the comparators H and L turned sideways (their raw outputs' columns
+# next to the logic's inputs). The stage's ports are labelled on its tracks, which run only
+# between the leaves they join. The stage's channel puts the summing nodes
 # lowest, each between grounded shields; the DAC drives and the comparators' raw nodes run
 # above them and cross them only at the few columns between the OTA and the MDAC.
 begin_cell stage
@@ -580,14 +610,14 @@ leaf mdac Xmdac 1 {INP INP INN INN SUMP SUMP SUMN SUMN OUTP OUTP OUTN OUTN VREFP
                    DM DM DMB DMB DZ DZ DZB DZB VDDA VDDA VSS VSS}
 leaf stagelogic Xlog 0 {VDDA VDDA VSS VSS CLKC CLKC P2 P2 P2B P2B DL DL RAWPH RPH RAWNH RNH
                         RAWPL RPL RAWNL RNL DP DP DPB DPB DM DM DMB DMB DZ DZ DZB DZB BH BH BL BL}
-leaf comparator Xch 0 {VDDA VDDA VSS VSS INP INP INN INN THP TP125 THN TN125 CLKC CLKC
+leaf comparator Xch 1 {VDDA VDDA VSS VSS INP INP INN INN THP TP125 THN TN125 CLKC CLKC
                        OUTP "" OUTN "" RAWP RPH RAWN RNH}
-leaf comparator Xcl 0 {VDDA VDDA VSS VSS INP INP INN INN THP TN125 THN TP125 CLKC CLKC
+leaf comparator Xcl 1 {VDDA VDDA VSS VSS INP INP INN INN THP TN125 THN TP125 CLKC CLKC
                        OUTP "" OUTN "" RAWP RPL RAWN RNL}
-channels {VSS:1 SUMP VSS:2 SUMN VSS:3 VSS VDDA IBIAS VICM VCM VREFP VREFN TP125 TN125 INP INN OUTP OUTN
+channels {VSS:1 SUMP VSS:2 SUMN VSS:3 VSS OUTP VDDA OUTN IBIAS INP VICM INN VCM VREFP TP125 VREFN TN125
           P1 P1B P1E P1EB P2 P2B CLKC DL WAKE RPH RNH RPL RNL DP DPB DM DMB DZ DZB BH BL} {} \
          {VSS VDDA INP INN OUTP OUTN VCM VREFP VREFN VICM IBIAS TP125 TN125 P1 P1B P1E P1EB P2 P2B
-          CLKC DL WAKE BH BL}
+          CLKC DL WAKE BH BL} 1
 end_cell
 
 # GDS of the stage for the picture (layout/plot.py); signoff reads the .mag files.
