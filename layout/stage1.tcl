@@ -97,8 +97,8 @@ proc bbox_of {g} {
 # CUR: cell name; X: next free x; Y0: row bottom; TOP/BOT: row extents;
 # UP(net), LO(net): x of the columns that reach each channel
 proc begin_cell {name} {
-    global CUR X Y0 ROWTOP ROWBOT UP LO
-    set CUR $name; set X 0.0; set Y0 0.0; set ROWTOP 0.0; set ROWBOT 0.0
+    global CUR X Y0 ROWTOP ROWBOT UP LO EQUAL
+    set CUR $name; set X 0.0; set Y0 0.0; set ROWTOP 0.0; set ROWBOT 0.0; set EQUAL {}
     array unset UP; array unset LO; array set UP {}; array set LO {}
     load $name
 }
@@ -175,14 +175,17 @@ proc mim {inst W L top bot} {
     set g [gen $inst sky130::sky130_fd_pr__cap_mim_m3_1 [list w $W l $L nx 1 ny 1]]
     lassign [bbox_of [dict create m [dict get $g metal3]]] x1 y1 x2 y2
     lassign [lindex [dict get $g mimcapcontact] 0] tx1 ty1 tx2 ty2
+    # Both plates come out at the unit's left end, so that each unit's top plate couples to its
+    # own bottom plate and to no neighbour's (with one at each end, a Cf unit beside another
+    # took 0.7 fF more from SUMP than a Cs unit did: Cs/Cf off by 0.34 %).
     # top plate: metal4 up past the bottom plate, via3 to a metal3 pad 1.34 clear of the capm (capm.11), via2
-    set xt [expr {$tx1 + 0.6}]; set yp [expr {$y2 + 1.45}]
+    set xt [expr {$x1 + 2.0}]; set yp [expr {$y2 + 1.45}]
     pbox metal4 [expr {$xt-0.2}] [expr {$ty2-0.5}] [expr {$xt+0.2}] $yp
     via3 $xt $yp
     via2 $xt $yp
     lappend UP($top) [list $xt $yp]
-    # bottom plate: metal3 up from the plate's right part, via2
-    set xb [expr {$x2 - 0.5}]
+    # bottom plate: metal3 up from the plate's left edge, via2
+    set xb [expr {$x1 + 0.25}]
     pbox metal3 [expr {$xb-0.25}] [expr {$y2-0.5}] [expr {$xb+0.25}] [expr {$yp+0.25}]
     via2 $xb $yp
     lappend UP($bot) [list $xb $yp]
@@ -201,6 +204,9 @@ proc mim {inst W L top bot} {
 # right of them, through which VSS rises to its own track above.
 proc channels {upper lower ports {top 0}} {
     global UP LO ROWTOP ROWBOT X TRK TRKW CHGAP COLP CUR PORTX TOPY
+    # a port written <NET rises on a column left of the row instead of right of it
+    set left {}
+    set ports [lmap n $ports { if {[string index $n 0] eq "<"} { lappend left [string range $n 1 end]; string range $n 1 end } else { set n } }]
     foreach n [array names UP] { if {[lsearch $upper $n] < 0} { lappend upper $n } }
     foreach n [array names LO] { if {[lsearch $lower $n] < 0} { lappend lower $n } }
     foreach n $ports { if {[lsearch $upper $n] < 0} { lappend upper $n } }
@@ -212,10 +218,10 @@ proc channels {upper lower ports {top 0}} {
     set i 0; foreach n $lower { set TL($n) [expr {$yl - $i*$TRK}]; incr i }
     # columns right of the row: the ports in their order (the summing nodes first, so that
     # their tracks end before the other columns), then other nets on both channels
-    set cx [expr {$X + 0.6}]
-    set xr($CUR) 0
+    set cx [expr {$X + 0.6}]; set cxl -1.0; set xleft -0.5
     foreach n [concat $ports $lower] {
         if {[info exists done($n)] || $top} continue
+        set isleft [expr {[lsearch $left $n] >= 0}]
         set isport [expr {[lsearch $ports $n] >= 0}]
         set inlo [info exists TL($n)]
         if {!$isport && !($inlo && [info exists TU($n)])} continue
@@ -224,11 +230,12 @@ proc channels {upper lower ports {top 0}} {
         foreach k [array names TU "$n:*"] { set ybot [expr {min($ybot, $TU($k))}] }
         foreach k [array names TL "$n:*"] { set ybot [expr {min($ybot, $TL($k))}] }
         set ytop [expr {$isport ? $TOPY : $TU($n)}]
-        pbox metal2 [expr {$cx-0.13}] [expr {$ybot-0.185}] [expr {$cx+0.13}] [expr {$ytop}]
-        if {$inlo} { via2 $cx $TL($n); lappend LO($n) [list $cx $TL($n)] }
-        via2 $cx $TU($n); lappend UP($n) [list $cx $TU($n)]
-        if {$isport} { set PORTX($CUR,$n) $cx }
-        set cx [expr {$cx + $COLP}]
+        set x [expr {$isleft ? $cxl : $cx}]
+        pbox metal2 [expr {$x-0.13}] [expr {$ybot-0.185}] [expr {$x+0.13}] [expr {$ytop}]
+        if {$inlo} { via2 $x $TL($n); lappend LO($n) [list $x $TL($n)] }
+        via2 $x $TU($n); lappend UP($n) [list $x $TU($n)]
+        if {$isport} { set PORTX($CUR,$n) $x }
+        if {$isleft} { set xleft [expr {$cxl - 0.3}]; set cxl [expr {$cxl - $COLP}] } else { set cx [expr {$cx + $COLP}] }
     }
     # shields, then stubs and tracks
     # the stubs of the nets between the first shield and the last
@@ -251,25 +258,34 @@ proc channels {upper lower ports {top 0}} {
             continue
         }
         set x $PORTX($CUR,$net)
-        pbox metal3 -0.5 [expr {$TU($n)-$TRKW}] [expr {$x+0.2}] [expr {$TU($n)+$TRKW}]
+        pbox metal3 [expr {min($xleft, $x - 0.2)}] [expr {$TU($n)-$TRKW}] [expr {max($X, $x+0.2)}] [expr {$TU($n)+$TRKW}]
         via2 $x $TU($n)
     }
     foreach n $lower {
         if {![regexp {^([^:]+):} $n -> net]} continue
         set x $PORTX($CUR,$net)
-        pbox metal3 -0.5 [expr {$TL($n)-$TRKW}] [expr {$x+0.2}] [expr {$TL($n)+$TRKW}]
+        pbox metal3 [expr {min($xleft, $x - 0.2)}] [expr {$TL($n)-$TRKW}] [expr {max($X, $x+0.2)}] [expr {$TL($n)+$TRKW}]
         via2 $x $TL($n)
     }
+    # EQUAL: groups of nets whose stubs all rise to the highest track of the group, so that
+    # each runs the same length beside its unit's other stub (the Cs and Cf bottom plates)
+    global EQUAL
+    foreach g $EQUAL { set ytop 0; foreach n $g { if {[info exists TU($n)]} { set ytop [expr {max($ytop, $TU($n))}] } }
+                       foreach n $g { set YS($n) $ytop } }
     foreach n $upper {
         if {![info exists UP($n)]} continue
         set xs {}
+        set yend [expr {[info exists YS($n)] ? $YS($n) + 0.185 : $TU($n)}]
         foreach p $UP($n) { lassign $p x y
             lappend xs $x
             if {abs($y - $TU($n)) > 0.01} {
-                pbox metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] $TU($n)
+                pbox metal2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {max($yend, $TU($n))}]
                 via2 $x $TU($n) } }
         set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $xa + 0.8)}]
+        # a group's tracks span the same length, so that the other stubs cross each alike
+        foreach g $EQUAL { if {$n in $g} { foreach m $g { if {[info exists UP($m)]} { foreach p $UP($m) {
+            set xa [expr {min($xa, [lindex $p 0] - 0.2)}]; set xb [expr {max($xb, [lindex $p 0] + 0.2)}] } } } } }
         pbox metal3 $xa [expr {$TU($n)-$TRKW}] $xb [expr {$TU($n)+$TRKW}]
     }
     foreach n $lower {
@@ -453,9 +469,10 @@ foreach d [lreverse $half] {
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
-channels {VSS INP VDDA INN VREFP OUTP VREFN OUTN VCM BSP VICM BSN - BFP - BFN VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
+set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN}}
+channels {VSS INP VDDA INN VREFP OUTP VREFN OUTN VCM VICM BSP BFP BSN BFN - VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
-         {VDDA INP INN OUTP OUTN P1 P1B P1E P1EB P2 P2B DP DPB DM DMB DZ DZB VREFP VREFN VCM VICM VSS SUMN SUMP}
+         {<DZB <DZ <DMB <DM <DPB <DP <INN <INP <P1E <P1EB VDDA P1 P1B P2 P2B OUTP OUTN VREFP VREFN VCM VICM VSS SUMN SUMP}
 end_cell
 
 # ==== comparator (cells/comparator.sch) =======================================================
@@ -590,30 +607,30 @@ foreach d {
   {IDZp pfet_01v8 0.84 0.35 1 DZ DZB VDDA VDDA}
   {IDZn nfet_01v8 0.42 0.15 1 DZ DZB VSS VSS}
 } { mos {*}$d }
-channels {VSS VDDA} {} {VDDA VSS CLKC P2 P2B DL RAWPH RAWNH RAWPL RAWNL DP DPB DM DMB DZ DZB BH BL}
+channels {VSS VDDA} {} {<RAWPH <RAWNH <RAWPL <RAWNL <CLKC <DL VDDA VSS P2 P2B BH BL DP DPB DM DMB DZ DZB}
 end_cell
 
 # ==== stage (spice/stage.spice, without its estimated wire loads) =============================
-# Left to right: the OTA, the MDAC turned sideways (so that the OTA's inputs and the summing
-# nodes' columns meet between the two, and the stage's SUMP/SUMN tracks are a few um long),
-# the stage logic, then the comparators H and L turned sideways (their raw outputs' columns
-# next to the logic's inputs). The stage's ports are labelled on its tracks, which run only
-# between the leaves they join. The stage's channel puts the summing nodes
-# lowest, each between grounded shields; the DAC drives and the comparators' raw nodes run
-# above them and cross them only at the few columns between the OTA and the MDAC.
+# Left to right: the comparators L and H, the stage logic, the MDAC, and the OTA turned
+# sideways. Each leaf brings a port out on the side of the leaf it meets: the comparators' raw
+# outputs meet the logic's inputs, the logic's DAC drives meet the MDAC's left columns, and the
+# MDAC's summing nodes meet the OTA's inputs, so that the stage's SUMP and SUMN tracks are a
+# few um long. The stage's ports are labelled on its tracks, which run only between the leaves
+# they join. The stage's channel puts the summing nodes lowest, each between grounded shields
+# that span the junction of the MDAC and the OTA.
 begin_cell stage
 set ROWTOP 0.0
-leaf ota Xota 0 {VDDA VDDA VSS VSS INP SUMN INN SUMP OUTP OUTP OUTN OUTN VCM VCM IBIAS IBIAS
-                 P1 P1 P1B P1B P2 P2 P2B P2B WAKE WAKE}
-leaf mdac Xmdac 1 {INP INP INN INN SUMP SUMP SUMN SUMN OUTP OUTP OUTN OUTN VREFP VREFP VREFN VREFN
-                   VCM VCM VICM VICM P1 P1 P1B P1B P1E P1E P1EB P1EB P2 P2 P2B P2B DP DP DPB DPB
-                   DM DM DMB DMB DZ DZ DZB DZB VDDA VDDA VSS VSS}
+leaf comparator Xcl 0 {VDDA VDDA VSS VSS INP INP INN INN THP TN125 THN TP125 CLKC CLKC
+                       OUTP "" OUTN "" RAWP RPL RAWN RNL}
+leaf comparator Xch 0 {VDDA VDDA VSS VSS INP INP INN INN THP TP125 THN TN125 CLKC CLKC
+                       OUTP "" OUTN "" RAWP RPH RAWN RNH}
 leaf stagelogic Xlog 0 {VDDA VDDA VSS VSS CLKC CLKC P2 P2 P2B P2B DL DL RAWPH RPH RAWNH RNH
                         RAWPL RPL RAWNL RNL DP DP DPB DPB DM DM DMB DMB DZ DZ DZB DZB BH BH BL BL}
-leaf comparator Xch 1 {VDDA VDDA VSS VSS INP INP INN INN THP TP125 THN TN125 CLKC CLKC
-                       OUTP "" OUTN "" RAWP RPH RAWN RNH}
-leaf comparator Xcl 1 {VDDA VDDA VSS VSS INP INP INN INN THP TN125 THN TP125 CLKC CLKC
-                       OUTP "" OUTN "" RAWP RPL RAWN RNL}
+leaf mdac Xmdac 0 {INP INP INN INN SUMP SUMP SUMN SUMN OUTP OUTP OUTN OUTN VREFP VREFP VREFN VREFN
+                   VCM VCM VICM VICM P1 P1 P1B P1B P1E P1E P1EB P1EB P2 P2 P2B P2B DP DP DPB DPB
+                   DM DM DMB DMB DZ DZ DZB DZB VDDA VDDA VSS VSS}
+leaf ota Xota 1 {VDDA VDDA VSS VSS INP SUMN INN SUMP OUTP OUTP OUTN OUTN VCM VCM IBIAS IBIAS
+                 P1 P1 P1B P1B P2 P2 P2B P2B WAKE WAKE}
 channels {VSS:1 SUMP VSS:2 SUMN VSS:3 VSS OUTP VDDA OUTN IBIAS INP VICM INN VCM VREFP TP125 VREFN TN125
           P1 P1B P1E P1EB P2 P2B CLKC DL WAKE RPH RNH RPL RNL DP DPB DM DMB DZ DZB BH BL} {} \
          {VSS VDDA INP INN OUTP OUTN VCM VREFP VREFN VICM IBIAS TP125 TN125 P1 P1B P1E P1EB P2 P2B
