@@ -138,3 +138,23 @@ Tcl's array order, so INP and INN sat beside whatever came, and they ran about 1
 input pair in the middle of the row to the columns at its end. Fix: the tail and the input pair
 moved to the end of the OTA's row beside its columns, and INP and INN are the first gate
 tracks, each between VSS shields: SUMP to P2B is now under 0.01 fF, to VBN 3.0 fF (extracted).
+
+## A via2 the size of a comparator (stage 1 layout)
+Seen: 1,152 Magic DRC errors over the low comparator, KLayout via2 errors there, and the stage's
+ports shorted to VDDA. Cause: a shield track of the stage found no VSS stub on one side of the
+nets it shielded (the span took every net after the first shield, not only those between
+shields), so its box was 1e9 um wide; Magic refused that box, kept the last one (the
+comparator's outline, left by selecting it) and painted the via2 there. Fix: the span takes
+only the nets between the first and the last shield, and the script stops with an error when a
+shield has no VSS stub on a side.
+
+## Cs/Cf off by 0.34 % in the drawn MDAC (stage 1 layout)
+Seen: extracted residue at tt_1v80_27 (own run, stage1_residue bench) 0.16 % of full scale
+against 0.036 % on the schematic, a static error of 0.004 x (0.5 V - vin) for d = +1 and
+-0.004 x (vin + 0.5 V) for d = -1: the signature of Cs/Cf = 1 - 0.004. The extracted stage
+had 12.08 fF from SUMP to Cf's bottom plate and 11.40 fF to Cs's, beside the 198 fF units.
+Cause: each bottom-plate stub ran beside its unit's top-plate stub up to its own track, and
+the Cf tracks lay four tracks above the Cs tracks; each unit also brought its top plate out at
+its left end and its bottom plate at its right, beside the next unit's top plate. Fix: both
+plates come out at the unit's left end, and the Cs and Cf stubs of a side rise to the same
+height over tracks of the same length: 13.27 against 13.50 fF now (0.12 %), on both sides.
