@@ -205,7 +205,10 @@ proc mim {inst W L top bot} {
 proc channels {upper lower ports {top 0}} {
     global UP LO ROWTOP ROWBOT X TRK TRKW CHGAP COLP CUR PORTX TOPY
     # a port written <NET rises on a column left of the row instead of right of it
-    set left {}
+    # a "|" leaves 2.4 um before the next column (columns run the whole height of the cell)
+    set left {}; set gapafter {}; set prev ""
+    foreach n $ports { if {$n eq "|"} { lappend gapafter $prev } else { set prev [string trimleft $n <] } }
+    set ports [lsearch -all -inline -not -exact $ports |]
     set ports [lmap n $ports { if {[string index $n 0] eq "<"} { lappend left [string range $n 1 end]; string range $n 1 end } else { set n } }]
     foreach n [array names UP] { if {[lsearch $upper $n] < 0} { lappend upper $n } }
     foreach n [array names LO] { if {[lsearch $lower $n] < 0} { lappend lower $n } }
@@ -235,7 +238,8 @@ proc channels {upper lower ports {top 0}} {
         if {$inlo} { via2 $x $TL($n); lappend LO($n) [list $x $TL($n)] }
         via2 $x $TU($n); lappend UP($n) [list $x $TU($n)]
         if {$isport} { set PORTX($CUR,$n) $x }
-        if {$isleft} { set xleft [expr {$cxl - 0.3}]; set cxl [expr {$cxl - $COLP}] } else { set cx [expr {$cx + $COLP}] }
+        set step [expr {$COLP * (1 + 3 * [llength [lsearch -all -exact $gapafter $n]])}]
+        if {$isleft} { set xleft [expr {$cxl - 0.3}]; set cxl [expr {$cxl - $step}] } else { set cx [expr {$cx + $step}] }
     }
     # shields, then stubs and tracks
     # the stubs of the nets between the first shield and the last
@@ -270,12 +274,14 @@ proc channels {upper lower ports {top 0}} {
     # EQUAL: groups of nets whose stubs all rise to the highest track of the group, so that
     # each runs the same length beside its unit's other stub (the Cs and Cf bottom plates)
     global EQUAL
-    foreach g $EQUAL { set ytop 0; foreach n $g { if {[info exists TU($n)]} { set ytop [expr {max($ytop, $TU($n))}] } }
-                       foreach n $g { set YS($n) $ytop } }
+    foreach g $EQUAL { set ytop -1e9; set ybot 1e9
+                       foreach n $g { if {[info exists TU($n)]} { set ytop [expr {max($ytop, $TU($n))}] }
+                                      if {[info exists TL($n)]} { set ybot [expr {min($ybot, $TL($n))}] } }
+                       foreach n $g { set YS($n) $ytop; set YL($n) $ybot } }
     foreach n $upper {
         if {![info exists UP($n)]} continue
         set xs {}
-        set yend [expr {[info exists YS($n)] ? $YS($n) + 0.185 : $TU($n)}]
+        set yend [expr {[info exists YS($n)] && $YS($n) > -1e8 ? $YS($n) + 0.185 : $TU($n)}]
         foreach p $UP($n) { lassign $p x y
             lappend xs $x
             if {abs($y - $TU($n)) > 0.01} {
@@ -291,13 +297,16 @@ proc channels {upper lower ports {top 0}} {
     foreach n $lower {
         if {![info exists LO($n)]} continue
         set xs {}
+        set yend [expr {[info exists YL($n)] && $YL($n) < 1e8 ? $YL($n) - 0.185 : $TL($n)}]
         foreach p $LO($n) { lassign $p x y
             lappend xs $x
             if {abs($y - $TL($n)) > 0.01} {
-                pbox metal2 [expr {$x-0.13}] $TL($n) [expr {$x+0.13}] [expr {$y+0.16}]
+                pbox metal2 [expr {$x-0.13}] [expr {min($yend, $TL($n))}] [expr {$x+0.13}] [expr {$y+0.16}]
                 via2 $x $TL($n) } }
         set xa [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
         set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $xa + 0.8)}]
+        foreach g $EQUAL { if {$n in $g} { foreach m $g { if {[info exists LO($m)]} { foreach p $LO($m) {
+            set xa [expr {min($xa, [lindex $p 0] - 0.2)}]; set xb [expr {max($xb, [lindex $p 0] + 0.2)}] } } } } }
         pbox metal3 $xa [expr {$TL($n)-$TRKW}] $xb [expr {$TL($n)+$TRKW}]
     }
     # port labels on metal3, at the port's column (top: at its first stub)
@@ -421,9 +430,10 @@ foreach d {
   {M2 pfet_01v8_lvt 8 1 4 FP INN TAIL VDDA}
   {M1b pfet_01v8_lvt 8 1 2 FN INP TAIL VDDA}
 } { mos {*}$d }
-channels {OUTP VSS OUTN VDDA FN TAIL FP} \
-         {VSS:1 INP VSS:2 INN VSS:3 IBIAS VBN VBNC VBPC CMC WAKE WAKEB P1 P1B P2 P2B} \
-         {VDDA OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE VSS INP INN}
+set EQUAL {{INP INN} {OUTP OUTN} {FN FP}}
+channels {VSS VDDA TAIL FN - FP - OUTP - OUTN} \
+         {VSS:1 - INP - VSS:2 - INN - VSS:3 IBIAS VBN VBNC VBPC CMC WAKE WAKEB P1 P1B P2 P2B} \
+         {VDDA OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE VSS | | INP | | INN}
 end_cell
 
 # ==== MDAC (cells/mdac.sch) ==================================================================
@@ -469,8 +479,8 @@ foreach d [lreverse $half] {
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
-set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN}}
-channels {VSS INP VDDA INN VREFP OUTP VREFN OUTN VCM VICM BSP BFP BSN BFN - VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
+set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN} {OUTP OUTN} {INP INN}}
+channels {VSS VDDA VREFP VREFN VCM VICM INP - INN OUTP - OUTN BSP BFP BSN BFN - VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
          {<DZB <DZ <DMB <DM <DPB <DP <INN <INP <P1E <P1EB VDDA P1 P1B P2 P2B OUTP OUTN VREFP VREFN VCM VICM VSS SUMN SUMP}
 end_cell
@@ -631,6 +641,7 @@ leaf mdac Xmdac 0 {INP INP INN INN SUMP SUMP SUMN SUMN OUTP OUTP OUTN OUTN VREFP
                    DM DM DMB DMB DZ DZ DZB DZB VDDA VDDA VSS VSS}
 leaf ota Xota 1 {VDDA VDDA VSS VSS INP SUMN INN SUMP OUTP OUTP OUTN OUTN VCM VCM IBIAS IBIAS
                  P1 P1 P1B P1B P2 P2 P2B P2B WAKE WAKE}
+set EQUAL {{SUMP SUMN} {OUTP OUTN} {INP INN}}
 channels {VSS:1 SUMP VSS:2 SUMN VSS:3 VSS OUTP VDDA OUTN IBIAS INP VICM INN VCM VREFP TP125 VREFN TN125
           P1 P1B P1E P1EB P2 P2B CLKC DL WAKE RPH RNH RPL RNL DP DPB DM DMB DZ DZB BH BL} {} \
          {VSS VDDA INP INN OUTP OUTN VCM VREFP VREFN VICM IBIAS TP125 TN125 P1 P1B P1E P1EB P2 P2B
