@@ -9,7 +9,7 @@
 #   make core       layout, then `signoff run signoff/stage1.toml`: DRC (KLayout and Magic),
 #                   netgen LVS of each leaf and of the stage, C-only extraction, and the
 #                   stage-1 residue bench on the extracted stage
-#   make layout-png docs/stage1_layout.png from the drawn stage (layout/plot.py)
+#   make layout-png docs/stage1_layout.png and stage1_mdac.png from the drawn stage (layout/plot.py)
 # Not built yet (signoff/pending): the mismatch run of stage 1 in `corners`, model, datasheet.
 
 PDK_ROOT ?= /opt/pdk
@@ -84,6 +84,7 @@ core: netlists layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_mdac.png 760 -72 960 4
 
 clean:
 	rm -rf build
