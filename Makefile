@@ -65,10 +65,10 @@ test: build
 
 # ---- stage 1 drawn (make core) ----
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES   := ota mdac comparator stagelogic
+LEAVES   := ota mdac bootsw comparator stagelogic
 PYTHON_EXE ?= python3
 
-layout: build/layout/stage.mag build/layout/stage_lvs.spice
+layout: build/layout/stage.mag build/layout/stage_lvs.spice $(LEAVES:%=build/layout/%_lvs.spice)
 
 # Magic writes every cell of the script into build/layout (emptied first: the script is the source).
 build/layout/stage.mag: layout/stage1.tcl
@@ -77,10 +77,14 @@ build/layout/stage.mag: layout/stage1.tcl
 	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@for c in $(LEAVES) stage; do test -s build/layout/$$c.mag || { echo "layout: $$c.mag missing"; exit 1; }; done
 
-# The stage's LVS schematic: the leaf netlists and spice/stage.spice without its estimated
-# wire loads (Cw_*), which the drawn stage replaces by its extracted wiring.
-build/layout/stage_lvs.spice: spice/stage.spice $(LEAVES:%=build/cells/%.spice) build/layout/stage.mag
-	{ cat $(LEAVES:%=build/cells/%.spice); sed '/^Cw_/d' spice/stage.spice; } > $@
+# LVS schematics: each netlist without its estimated wire loads (capacitors named Cw*: the
+# bootstrapped switch's and spice/stage.spice's), which the drawn cell replaces by its
+# extracted wiring; the stage's is the leaves' and spice/stage.spice's.
+build/layout/%_lvs.spice: build/cells/%.spice build/layout/stage.mag
+	sed '/^Cw/d' $< > $@
+
+build/layout/stage_lvs.spice: spice/stage.spice $(LEAVES:%=build/layout/%_lvs.spice)
+	{ cat $(LEAVES:%=build/layout/%_lvs.spice); sed '/^Cw/d' spice/stage.spice; } > $@
 
 core: netlists layout
 	signoff run signoff/stage1.toml

@@ -436,33 +436,56 @@ channels {VSS VDDA TAIL FN - FP - OUTP - OUTN} \
          {VDDA OUTP OUTN VCM IBIAS P1 P1B P2 P2B WAKE VSS | | INP | | INN}
 end_cell
 
+# ==== bootstrapped input switch (cells/bootsw.sch) ===========================================
+# Its own cell for its own LVS; the MDAC draws the same devices in its row (one a side). The
+# PMOS whose body is the boosted node TOP sit in their own guard rings on TOP.
+set BOOTSW {
+  {mos MDIS nfet_01v8 1 0.15 1 DIS P1B VSS VSS}
+  {mos MPROT nfet_01v8 1 0.15 1 GATE VDDA DIS VSS}
+  {mos M4 pfet_01v8 0.5 0.35 1 XG P1 VDDA VDDA}
+  {mos MX nfet_01v8_lvt 0.5 0.5 1 XG P1 BOT VSS}
+  {mos M3 pfet_01v8 2 0.35 1 GATE XG TOP TOP}
+  {mos MPRE pfet_01v8_hvt 1 0.35 1 TOP GATE VDDA TOP}
+  {mim CB 9.8 9.8 TOP BOT}
+  {mos MBOT nfet_01v8 1 0.15 1 BOT P1B VSS VSS}
+  {mos MIN nfet_01v8_lvt 1 0.15 1 BOT GATE IN VSS}
+  {mos MSF nfet_01v8_lvt 4 0.15 1 OUTF GATE IN VSS}
+  {mos MSS nfet_01v8_lvt 4 0.15 1 OUTS GATE IN VSS}
+}
+begin_cell bootsw
+foreach d $BOOTSW { {*}$d }
+channels {VSS VDDA TOP BOT IN OUTS OUTF} {} {IN OUTS OUTF P1 P1B VDDA VSS}
+end_cell
+
 # ==== MDAC (cells/mdac.sch) ==================================================================
-# Row: P-side switches (DAC branch outermost, the top-plate switch next to the array), the MIM
-# array, then the N-side switches in mirror. The array is one row of 4.83 um units, a dummy at
-# each end: A = Cs(P), B = Cf(P), C = Cs(N), D = Cf(N) in the order A C B D D B C A C A D B B D A C,
-# so each capacitor's centroid is the row's middle and the P and N units mirror each other.
-# Dummies have both plates on VSS.
+# Row: P-side switches (DAC branch outermost, then the feedback switch, the bootstrapped input
+# switch XBP with its boost capacitor, the top-plate switch next to the array), the MIM array,
+# then the N side in mirror. The array is one row of 4.83 um units, a dummy at each end: A = Cs(P),
+# B = Cf(P), C = Cs(N), D = Cf(N) in the order A C B D D B C A C A D B B D A C, so each
+# capacitor's centroid is the row's middle and the P and N units mirror each other. Dummies
+# have both plates on VSS.
 # Upper channel: the summing nodes on top, each between grounded shields one empty track away
 # (closer shields added 20 fF to each summing node); nothing that switches during amplify
 # crosses them but their own stubs (the gates sit in the lower channel).
 begin_cell mdac
-set half {
-  {MDZPn nfet_01v8_lvt 4 0.15 1 BSP DZ VCM VSS}
-  {MDZPp pfet_01v8_lvt 8 0.35 1 BSP DZB VCM VDDA}
-  {MDMPn nfet_01v8_lvt 4 0.15 1 BSP DM VREFN VSS}
-  {MDMPp pfet_01v8_lvt 8 0.35 1 BSP DMB VREFN VDDA}
-  {MDPPn nfet_01v8_lvt 4 0.15 1 BSP DP VREFP VSS}
-  {MDPPp pfet_01v8_lvt 8 0.35 1 BSP DPB VREFP VDDA}
-  {MFBPn nfet_01v8_lvt 4 0.15 1 BFP P2 OUTP VSS}
-  {MFBPp pfet_01v8_lvt 8 0.35 1 BFP P2B OUTP VDDA}
-  {MINFPn nfet_01v8_lvt 4 0.15 1 BFP P1 INP VSS}
-  {MINFPp pfet_01v8_lvt 8 0.35 1 BFP P1B INP VDDA}
-  {MINSPn nfet_01v8_lvt 4 0.15 1 BSP P1 INP VSS}
-  {MINSPp pfet_01v8_lvt 8 0.35 1 BSP P1B INP VDDA}
-  {MTOPPn nfet_01v8_lvt 2 0.15 1 SUMP P1E VICM VSS}
-  {MTOPPp pfet_01v8_lvt 4 0.35 1 SUMP P1EB VICM VDDA}
+set half [list \
+  {mos MDZPn nfet_01v8_lvt 4 0.15 1 BSP DZ VCM VSS} \
+  {mos MDZPp pfet_01v8_lvt 8 0.35 1 BSP DZB VCM VDDA} \
+  {mos MDMPn nfet_01v8_lvt 4 0.15 1 BSP DM VREFN VSS} \
+  {mos MDMPp pfet_01v8_lvt 8 0.35 1 BSP DMB VREFN VDDA} \
+  {mos MDPPn nfet_01v8_lvt 4 0.15 1 BSP DP VREFP VSS} \
+  {mos MDPPp pfet_01v8_lvt 8 0.35 1 BSP DPB VREFP VDDA} \
+  {mos MFBPn nfet_01v8_lvt 4 0.15 1 BFP P2 OUTP VSS} \
+  {mos MFBPp pfet_01v8_lvt 8 0.35 1 BFP P2B OUTP VDDA}]
+# XBP's nets: its ports on the P side's, its inner nets with a P
+set pmap {IN INP OUTS BSP OUTF BFP GATE GATEP TOP TOPP BOT BOTP XG XGP DIS DISP}
+foreach d $BOOTSW {
+    set t [lrange $d 0 1]
+    foreach w [lrange $d 2 end] { lappend t [expr {[dict exists $pmap $w] ? [dict get $pmap $w] : $w}] }
+    lappend half $t
 }
-foreach d $half { mos {*}$d }
+lappend half {mos MTOPPn nfet_01v8_lvt 2 0.15 1 SUMP P1E VICM VSS} {mos MTOPPp pfet_01v8_lvt 4 0.35 1 SUMP P1EB VICM VDDA}
+foreach d $half { {*}[string trim $d] }
 set unit(A) {SUMP BSP}; set unit(B) {SUMP BFP}; set unit(C) {SUMN BSN}; set unit(D) {SUMN BFN}
 set unit(X) {VSS VSS}
 set k 0
@@ -471,33 +494,35 @@ foreach u {X A C B D D B C A C A D B B D A C X} {
 }
 # the N half: the P half in mirror, P nets for N nets (DP and DM swap their references)
 foreach d [lreverse $half] {
-    lassign $d nm model w l nf D G S B
-    set nm [string map {P N} [string range $nm 0 end-1]][string index $nm end]
-    set map {BSP BSN BFP BFN SUMP SUMN INP INN OUTP OUTN}
-    set D [string map $map $D]; set S [string map $map $S]
+    set d [string trim $d]
+    set kind [lindex $d 0]; set nm N_[lindex $d 1]
+    set map {BSP BSN BFP BFN SUMP SUMN INP INN OUTP OUTN GATEP GATEN TOPP TOPN BOTP BOTN XGP XGN DISP DISN}
+    if {$kind eq "mim"} {
+        lassign $d - - w l t bt
+        mim $nm $w $l [string map $map $t] [string map $map $bt]
+        continue
+    }
+    lassign $d - - model w l nf D G S B
+    set D [string map $map $D]; set S [string map $map $S]; set B [string map $map $B]
+    set G [string map {GATEP GATEN XGP XGN} $G]
     if {$G in {DP DPB}} { set S [string map {VREFP VREFN} $S] }
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
-set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN} {OUTP OUTN} {INP INN}}
-channels {VSS VDDA VREFP VREFN VCM VICM INP - INN OUTP - OUTN BSP BFP BSN BFN - VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
-         {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB} \
+set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN} {OUTP OUTN} {INP INN} {TOPP TOPN} {BOTP BOTN} {GATEP GATEN} {XGP XGN} {DISP DISN}}
+channels {VSS VDDA VREFP VREFN VCM VICM DISP DISN XGP XGN TOPP TOPN BOTP BOTN GATEP GATEN INP - INN OUTP - OUTN
+          BSP BFP BSN BFN - VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
+         {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB VDDA GATEP GATEN XGP XGN} \
          {<DZB <DZ <DMB <DM <DPB <DP <INN <INP <P1E <P1EB VDDA P1 P1B P2 P2B OUTP OUTN VREFP VREFN VCM VICM VSS SUMN SUMP}
 end_cell
 
 # ==== comparator (cells/comparator.sch) =======================================================
-# Row in mirror about the tails: the A side (DA, RAWN, OUTN) left, the B side right. The signal
-# pair (M1, M2) and the threshold pair (M3, M4) are each split in two and interleaved
+# Row in mirror about the tails: the A side (DA, RAWN) left, the B side (DB, RAWP) right. The
+# signal pair (M1, M2) and the threshold pair (M3, M4) are each split in two and interleaved
 # M1 M2 M3 M4 | M4 M3 M2 M1, so both pairs share one centroid; the latch pairs M6/M7 and M8/M9
-# stand at mirrored places.
+# and the reset devices stand at mirrored places. RAWP and RAWN are equal-length tracks.
 begin_cell comparator
 foreach d {
-  {M14 pfet_01v8 0.42 1.0 1 AN RAWN VDDA VDDA}
-  {M15 nfet_01v8 0.84 0.15 1 AN RAWN VSS VSS}
-  {M18 pfet_01v8 0.42 0.35 1 SN AN VDDA VDDA}
-  {M19 pfet_01v8 0.42 0.35 1 OUTN OUTP SN VDDA}
-  {M20 nfet_01v8 0.42 0.15 1 OUTN AN VSS VSS}
-  {M21 nfet_01v8 0.42 0.15 1 OUTN OUTP VSS VSS}
   {M10 pfet_01v8_hvt 0.6 0.15 1 RAWN CLKC VDDA VDDA}
   {M12 pfet_01v8_hvt 0.6 0.15 1 DA CLKC VDDA VDDA}
   {M8 pfet_01v8_hvt 2.0 0.3 1 RAWN RAWP VDDA VDDA}
@@ -516,15 +541,10 @@ foreach d {
   {M9 pfet_01v8_hvt 2.0 0.3 1 RAWP RAWN VDDA VDDA}
   {M13 pfet_01v8_hvt 0.6 0.15 1 DB CLKC VDDA VDDA}
   {M11 pfet_01v8_hvt 0.6 0.15 1 RAWP CLKC VDDA VDDA}
-  {M25 nfet_01v8 0.42 0.15 1 OUTP OUTN VSS VSS}
-  {M24 nfet_01v8 0.42 0.15 1 OUTP AP VSS VSS}
-  {M23 pfet_01v8 0.42 0.35 1 OUTP OUTN SP VDDA}
-  {M22 pfet_01v8 0.42 0.35 1 SP AP VDDA VDDA}
-  {M17 nfet_01v8 0.84 0.15 1 AP RAWP VSS VSS}
-  {M16 pfet_01v8 0.42 1.0 1 AP RAWP VDDA VDDA}
 } { mos {*}$d }
-channels {VSS VDDA DA DB TAILS TAILT RAWN RAWP AN AP SN SP OUTN OUTP} {CLKC INP INN THP THN RAWP RAWN AN AP OUTP OUTN} \
-         {VDDA VSS INP INN THP THN CLKC OUTP OUTN RAWP RAWN}
+set EQUAL {{RAWP RAWN} {DA DB} {INP INN}}
+channels {VSS VDDA TAILS TAILT DA - DB RAWN - RAWP} {CLKC INP - INN THP THN RAWP - RAWN} \
+         {VDDA VSS INP INN THP THN CLKC RAWP RAWN}
 end_cell
 
 # ==== stage logic (cells/stagelogic.sch) =====================================================
@@ -631,9 +651,9 @@ end_cell
 begin_cell stage
 set ROWTOP 0.0
 leaf comparator Xcl 0 {VDDA VDDA VSS VSS INP INP INN INN THP TN125 THN TP125 CLKC CLKC
-                       OUTP "" OUTN "" RAWP RPL RAWN RNL}
+                       RAWP RPL RAWN RNL}
 leaf comparator Xch 0 {VDDA VDDA VSS VSS INP INP INN INN THP TP125 THN TN125 CLKC CLKC
-                       OUTP "" OUTN "" RAWP RPH RAWN RNH}
+                       RAWP RPH RAWN RNH}
 leaf stagelogic Xlog 0 {VDDA VDDA VSS VSS CLKC CLKC P2 P2 P2B P2B DL DL RAWPH RPH RAWNH RNH
                         RAWPL RPL RAWNL RNL DP DP DPB DPB DM DM DMB DMB DZ DZ DZB DZB BH BH BL BL}
 leaf mdac Xmdac 0 {INP INP INN INN SUMP SUMP SUMN SUMN OUTP OUTP OUTN OUTN VREFP VREFP VREFN VREFN
