@@ -97,8 +97,8 @@ proc bbox_of {g} {
 # CUR: cell name; X: next free x; Y0: row bottom; TOP/BOT: row extents;
 # UP(net), LO(net): x of the columns that reach each channel
 proc begin_cell {name} {
-    global CUR X Y0 ROWTOP ROWBOT UP LO EQUAL
-    set CUR $name; set X 0.0; set Y0 0.0; set ROWTOP 0.0; set ROWBOT 0.0; set EQUAL {}
+    global CUR X Y0 ROWTOP ROWBOT UP LO EQUAL LEFTNETS
+    set CUR $name; set X 0.0; set Y0 0.0; set ROWTOP 0.0; set ROWBOT 0.0; set EQUAL {}; set LEFTNETS {}
     array unset UP; array unset LO; array set UP {}; array set LO {}
     load $name
 }
@@ -210,6 +210,8 @@ proc channels {upper lower ports {top 0}} {
     foreach n $ports { if {$n eq "|"} { lappend gapafter $prev } else { set prev [string trimleft $n <] } }
     set ports [lsearch -all -inline -not -exact $ports |]
     set ports [lmap n $ports { if {[string index $n 0] eq "<"} { lappend left [string range $n 1 end]; string range $n 1 end } else { set n } }]
+    # LEFTNETS: inner nets on both channels whose joining column stands left of the row
+    global LEFTNETS; lappend left {*}$LEFTNETS
     foreach n [array names UP] { if {[lsearch $upper $n] < 0} { lappend upper $n } }
     foreach n [array names LO] { if {[lsearch $lower $n] < 0} { lappend lower $n } }
     foreach n $ports { if {[lsearch $upper $n] < 0} { lappend upper $n } }
@@ -509,7 +511,10 @@ foreach d [lreverse $half] {
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
-set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN} {OUTP OUTN} {INP INN} {TOPP TOPN} {BOTP BOTN} {GATEP GATEN} {XGP XGN} {DISP DISN}}
+# (the switches' own nets stay out of these groups: a group's tracks span the row between its
+# nets' stubs, which for P and N nets at the two ends of the row is the whole row)
+set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN} {OUTP OUTN} {INP INN}}
+set LEFTNETS {GATEP XGP}
 channels {VSS VDDA VREFP VREFN VCM VICM DISP DISN XGP XGN TOPP TOPN BOTP BOTN GATEP GATEN INP - INN OUTP - OUTN
           BSP BFP BSN BFN - VSS:1 - SUMP - VSS:2 - SUMN - VSS:3} \
          {P1 P1B P2 P2B P1E P1EB DP DPB DM DMB DZ DZB VDDA GATEP GATEN XGP XGN} \
