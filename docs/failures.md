@@ -204,3 +204,14 @@ Seen: Ron against the input was not monotonic at ss_1v62_m40 (253.9 ohm at 0.90 
 one time point carries the integration's step-to-step ringing, about 1 uA of the 40 uA. Fix: mean
 VDS over mean current in a 40 ns window about mid-track: 244.5 to 260.1 ohm, monotonic, at
 ss_1v62_m40.
+
+## Drawn stage 1 dead at ss_1v62_m40 after the bootstrapped switch came in (stage 1 layout)
+Seen: signoff run of signoff/stage1.toml on the merged cells: residue 70 % of full scale at
+ss_1v62_m40 (residues of -0.6 V for +0.1 V), 0.22 % at ss_1v62_125, 0.155 % at tt_1v80_27 and
+0.154 % at ff_1v98_125 (extracted). Cause: the boost nodes of the bootstrapped switches carried
+62 to 112 fF of wiring against a 198 fF boost capacitor (the schematic estimates 5 fF each):
+their tracks were put in span-equal groups, which stretched each P net's track to its N twin
+at the far end of the MDAC, and GATE and XG, on both channels, joined at columns at the row's
+right end. The boosted gate then rose too little to close the input switch at the slow, cold
+corner. Fix: the switch's inner nets left out of the groups, and GATE and XG joined beside
+their devices: 25 to 39 fF now (extracted).
