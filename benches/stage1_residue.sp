@@ -1,11 +1,12 @@
 * stage1_residue: the residue bench of the locked row, on the drawn stage 1, extracted
-* The deck of benches/residue.sp (same sources, inputs, timing and post measurement), with the
-* stage from its layout: signoff/stage1.toml lists the drawn stage as its cell, so both stage 1
-* and its load, stage 2, are the extracted layout (C only, with every wire of the stage in
-* place of spice/stage.spice's estimated wire loads). Bias, clock generator and ladder stay
-* schematic. The post script (benches/stage1_residue_post.py) prints err_pct as residue_post.py
-* does, and beside it the extracted coupling of each net that switches during amplify (the DAC
-* drives, the comparators' raw nodes, the code bits) to the two summing nodes (R-9).
+* The deck of benches/residue.sp (same sources, inputs, timing, solver settings and post
+* measurement), with the stage from its layout: signoff/stage1.toml lists the drawn stage as its
+* cell, so both stage 1 and its load, stage 2, are the extracted layout (C only, with every wire
+* of the stage in place of spice/stage.spice's estimated wire loads). Bias, clock generator and
+* ladder stay schematic. The post script (benches/stage1_residue_post.py) prints err_pct and its
+* terms as residue_post.py does, and beside them the extracted coupling of each net that
+* switches during amplify (the DAC drives, the comparators' raw nodes, the code bits) to the two
+* summing nodes (R-9).
 *-- include ------------------------------------------------------------------
 .include $ROOT/build/cells/bias.spice
 .include $ROOT/build/cells/clkgen.spice
@@ -28,45 +29,33 @@ Vwake wake_s 0 0
 Rwake wake_s wake 50
 Vinp vinp_s 0 pwl(0 0.8000
 + 516.0n 0.8000 517.0n 0.8000
-+ 846.0n 0.8000 847.0n 0.8000
-+ 1176.0n 0.8000 1177.0n 1.0000
-+ 1506.0n 1.0000 1507.0n 0.6000
-+ 1836.0n 0.6000 1837.0n 0.8000
-+ 2166.0n 0.8000 2167.0n 0.9500
-+ 2496.0n 0.9500 2497.0n 0.6500
-+ 2826.0n 0.6500 2827.0n 0.8620
-+ 3156.0n 0.8620 3157.0n 0.8630
-+ 3486.0n 0.8630 3487.0n 0.7380
-+ 3816.0n 0.7380 3817.0n 0.7370
-+ 4146.0n 0.7370 4147.0n 1.0450
-+ 4476.0n 1.0450 4477.0n 0.5550
-+ 4806.0n 0.5550 4807.0n 1.0450
-+ 5136.0n 1.0450 5137.0n 0.5550
-+ 5466.0n 0.5550 5467.0n 0.8000
-+ 5796.0n 0.8000 5797.0n 1.0250
-+ 6126.0n 1.0250 6127.0n 0.5750
-+ 6456.0n 0.5750 6457.0n 0.9000)
++ 846.0n 0.8000 847.0n 1.0000
++ 1176.0n 1.0000 1177.0n 0.6000
++ 1506.0n 0.6000 1507.0n 0.8000
++ 1836.0n 0.8000 1837.0n 0.9500
++ 2166.0n 0.9500 2167.0n 0.6500
++ 2496.0n 0.6500 2497.0n 0.8620
++ 2826.0n 0.8620 2827.0n 0.8630
++ 3156.0n 0.8630 3157.0n 0.7380
++ 3486.0n 0.7380 3487.0n 0.7370
++ 3816.0n 0.7370 3817.0n 1.0450
++ 4146.0n 1.0450 4147.0n 0.5550
++ 4476.0n 0.5550 4477.0n 1.0450)
 Rinp vinp_s vinp 50
 Vinn vinn_s 0 pwl(0 0.8000
 + 516.0n 0.8000 517.0n 0.8000
-+ 846.0n 0.8000 847.0n 0.8000
-+ 1176.0n 0.8000 1177.0n 0.6000
-+ 1506.0n 0.6000 1507.0n 1.0000
-+ 1836.0n 1.0000 1837.0n 0.8000
-+ 2166.0n 0.8000 2167.0n 0.6500
-+ 2496.0n 0.6500 2497.0n 0.9500
-+ 2826.0n 0.9500 2827.0n 0.7380
-+ 3156.0n 0.7380 3157.0n 0.7370
-+ 3486.0n 0.7370 3487.0n 0.8620
-+ 3816.0n 0.8620 3817.0n 0.8630
-+ 4146.0n 0.8630 4147.0n 0.5550
-+ 4476.0n 0.5550 4477.0n 1.0450
-+ 4806.0n 1.0450 4807.0n 0.5550
-+ 5136.0n 0.5550 5137.0n 1.0450
-+ 5466.0n 1.0450 5467.0n 0.8000
-+ 5796.0n 0.8000 5797.0n 0.5750
-+ 6126.0n 0.5750 6127.0n 1.0250
-+ 6456.0n 1.0250 6457.0n 0.7000)
++ 846.0n 0.8000 847.0n 0.6000
++ 1176.0n 0.6000 1177.0n 1.0000
++ 1506.0n 1.0000 1507.0n 0.8000
++ 1836.0n 0.8000 1837.0n 0.6500
++ 2166.0n 0.6500 2167.0n 0.9500
++ 2496.0n 0.9500 2497.0n 0.7380
++ 2826.0n 0.7380 2827.0n 0.7370
++ 3156.0n 0.7370 3157.0n 0.8620
++ 3486.0n 0.8620 3487.0n 0.8630
++ 3816.0n 0.8630 3817.0n 0.5550
++ 4146.0n 0.5550 4147.0n 1.0450
++ 4476.0n 1.0450 4477.0n 0.5550)
 Rinn vinn_s vinn 50
 *-- device under test: bias, clocks, ladder, stage 1, stage 2 as its load ------
 Xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib6 vicm biasok bias
@@ -87,13 +76,16 @@ XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latches in the stage logic: gear, no bypass (the review's trusted setting, R-1)
+.option method=gear
 *-- analysis and saves: only the nodes the post script reads -----------------
 .control
 set num_threads=1
-save clk vinp vinn r1p r1n b1h b1l
-tran 0.5n 7.27u 0 2n
+save clk p1e vinp vinn r1p r1n b1h b1l vrefp vrefn
+tran 0.5n 4.960u 0 2n
+rusage all
 set wr_singlescale
 set wr_vecnames
-wrdata residue.dat clk vinp vinn r1p r1n b1h b1l
+wrdata residue.dat clk p1e vinp vinn r1p r1n b1h b1l vrefp vrefn
 .endc
 .end
