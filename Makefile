@@ -91,7 +91,7 @@ core: netlists layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_layout.png
-	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_mdac.png 760 -72 960 4
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_mdac.png 720 -78 960 4
 
 clean:
 	rm -rf build
