@@ -1,6 +1,7 @@
 """Post script of the stage1_residue bench (the drawn stage 1, extracted).
 
-First the residue, measured exactly as benches/residue_post.py measures it (err_pct). Then, from
+First the residue, measured exactly as benches/residue_post.py measures it (err_pct and the
+budget's terms). Then, from
 the extracted netlist of the stage that this run simulated (the subcircuit `stage` in the run's
 cells.spice), the coupling capacitance of each net that switches during amplify to the summing
 nodes SUMP and SUMN, and their difference (R-9: a 0.17 fF P-to-N difference moves the residue
