@@ -55,10 +55,17 @@ Residue on the extracted stage (stage1_residue bench, locked limit 0.2 % FS):
 |---|---|---|---|---|---|---|
 | before the merge (TG input switches, comparator with latch), commit 67496ac | 0.152 % (own ngspice run of the signoff deck) | | 0.105 % | | | signoff sim |
 | merged cells, boost nodes long, commit 528cf8f | 0.155 % | 0.220 % (not met) | 70 % (dead) | 0.154 % | not run | signoff run -j 2 (stopped after four corners) |
-| merged cells, boost nodes local, commit 0d156cd | | | SS_M40_RESULT | | | signoff sim |
+| merged cells, boost nodes local, commit 0d156cd, the first cut's deck (20 samples) | | | 0.162 % | | | signoff sim; its post failed on main's new post script, err_pct read with the first cut's post script (own run) |
+| the same layout, main's deck (13 samples, budget terms), commit 4c6c303 and after | 0.168 % (static 0.129, settling 0.001, reference 0.016, injection 0.023) | 0.155 % (static 0.139, settling 0.025, reference 0.013, injection 0.005) | | | 0.198 % (static 0.145, injection 0.034, reference 0.019) | signoff sim --out (own folder) |
 
 The schematic gives 0.036 % at tt_1v80_27 with the four-unit capacitors (own run, signoff sim of
 balsa_pipe.toml's residue bench before the merge). What the extraction adds is mainly a
 Cs/Cf-like error (the residue's error goes as -delta x vin + delta x d x 0.5 V, delta 0.2 to 0.5 %):
 the wiring between each summing node and the bottom plates of both sides, which no longer
 cancels to better than about 0.3 fF, and the P/N parasitic sums.
+
+Every corner run meets the 0.2 % row, but with little room (0.198 % at ff_1v98_m40). Not run on
+the final layout with main's deck: ss_1v62_m40 (0.162 % with the first cut's deck) and
+ff_1v98_125 (0.154 % before the boost-node fix). The main term is the static, Cs/Cf-like one
+(0.13 to 0.15 %, against 0.06 % in the plan's budget); the next cut should bring the summing
+nodes' cross wiring to the other side's bottom plates into balance, or shorten it.
