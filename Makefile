@@ -1,11 +1,16 @@
 # balsa-pipe: 8-bit 3 MS/s pipeline ADC macro on SKY130.
 #   make netlists   leaf cells from xschem (cells/*.sch -> build/cells/*.spice)
 #   make logic      balsa_logic: kit-cell SPICE netlist (Yosys) and the d_cosim image (Icarus)
-#   make build      both
+#   make build      netlists, logic and the drawn stage 1 (layout)
 #   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
 #   make corners    the ramp at the four other corners and stage 1's residue with mismatch (not in CI)
 #   make crossed    each block's shortest bench at the crossed corners (corners/crossed.toml)
+#   make layout     stage 1 drawn by layout/stage1.tcl (Magic) into build/layout/
+#   make core       layout, then `signoff run signoff/stage1.toml`: DRC (KLayout and Magic),
+#                   netgen LVS of each leaf and of the stage, C-only extraction, and the
+#                   stage-1 residue bench on the extracted stage
+#   make layout-png docs/stage1_layout.png and stage1_mdac.png from the drawn stage (layout/plot.py)
 # Not built yet (signoff/pending): model, datasheet.
 
 PDK_ROOT ?= /opt/pdk
@@ -17,9 +22,9 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical corners crossed test clean
+.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png
 all: build
-build: netlists logic
+build: netlists logic layout
 
 netlists: $(CELLS:%=build/cells/%.spice)
 
@@ -69,6 +74,36 @@ crossed: build
 test: build
 	$(PYTHON) -m pytest -q tests
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# ---- stage 1 drawn (make core) ----
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES   := ota mdac bootsw comparator stagelogic
+PYTHON_EXE ?= python3
+
+layout: build/layout/stage.mag build/layout/stage_lvs.spice $(LEAVES:%=build/layout/%_lvs.spice)
+
+# Magic writes every cell of the script into build/layout (emptied first: the script is the source).
+build/layout/stage.mag: layout/stage1.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stage1.tcl \
+	  </dev/null >magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@for c in $(LEAVES) stage; do test -s build/layout/$$c.mag || { echo "layout: $$c.mag missing"; exit 1; }; done
+
+# LVS schematics: each netlist without its estimated wire loads (capacitors named Cw*: the
+# bootstrapped switch's and spice/stage.spice's), which the drawn cell replaces by its
+# extracted wiring; the stage's is the leaves' and spice/stage.spice's.
+build/layout/%_lvs.spice: build/cells/%.spice build/layout/stage.mag
+	sed '/^Cw/d' $< > $@
+
+build/layout/stage_lvs.spice: spice/stage.spice $(LEAVES:%=build/layout/%_lvs.spice)
+	{ cat $(LEAVES:%=build/layout/%_lvs.spice); sed '/^Cw/d' spice/stage.spice; } > $@
+
+core: netlists layout
+	signoff run signoff/stage1.toml
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_mdac.png 720 -78 960 4
 
 clean:
 	rm -rf build

@@ -113,6 +113,52 @@ fourth rising edge and then neither it nor count[1] moves again, although their 
 other corners and alone at ff, 1.98 V, 125 C with ideal inputs (own run). Cause not found yet;
 the row stands in signoff/pending.
 
+## Shield tracks of the drawn stage left floating (stage 1 layout)
+Seen: the first extraction of the drawn stage had three nets named after their place
+(net_1292_78_1_015_m2 and two more); LVS still matched, since they carried only parasitic
+capacitance. Cause: in layout/stage1.tcl a port's metal2 column started at the port's own
+track, and the stage's three grounded shield tracks lay below the VSS track, so their vias
+hung on pieces of metal2 that reached nothing. Fix: a port's column starts at the lowest of
+its tracks, shields included; no net of the extracted stage is named by its place now.
+
+## A DAC drive's column beside a summing node's (stage 1 layout, R-9)
+Seen: first extraction of the drawn stage: DZB coupled 1.01 fF to SUMN and 0.12 fF to SUMP, a
+P-to-N difference of 0.90 fF, more than five times the 0.17 fF that moves the residue from
+0.045 % to the 0.2 % limit (R-9). Cause: the MDAC's metal2 port columns stood in port order,
+and DZB's column ran beside SUMN's for the whole height of the channel. Fix: the references and
+VSS stand between the DAC drives' columns and the summing nodes' (MDAC), and VSS between the
+clocks' and the inputs' (OTA): the largest P-to-N difference of any switching net is now
+0.0001 fF (extracted, printed by the stage1_residue bench).
+
+## A clock track beside the OTA's input (stage 1 layout)
+Seen: first extraction of the drawn stage: SUMP coupled 17.7 fF to P2B, SUMN 22.4 fF to WAKE,
+and both about 20 fF to the bias node VBN. P2B falling at the start of amplify would leave about
+32 fC on SUMP alone, 0.16 V at the output (hand arithmetic). Cause: the OTA's gate tracks took
+Tcl's array order, so INP and INN sat beside whatever came, and they ran about 120 um from the
+input pair in the middle of the row to the columns at its end. Fix: the tail and the input pair
+moved to the end of the OTA's row beside its columns, and INP and INN are the first gate
+tracks, each between VSS shields: SUMP to P2B is now under 0.01 fF, to VBN 3.0 fF (extracted).
+
+## A via2 the size of a comparator (stage 1 layout)
+Seen: 1,152 Magic DRC errors over the low comparator, KLayout via2 errors there, and the stage's
+ports shorted to VDDA. Cause: a shield track of the stage found no VSS stub on one side of the
+nets it shielded (the span took every net after the first shield, not only those between
+shields), so its box was 1e9 um wide; Magic refused that box, kept the last one (the
+comparator's outline, left by selecting it) and painted the via2 there. Fix: the span takes
+only the nets between the first and the last shield, and the script stops with an error when a
+shield has no VSS stub on a side.
+
+## Cs/Cf off by 0.34 % in the drawn MDAC (stage 1 layout)
+Seen: extracted residue at tt_1v80_27 (own run, stage1_residue bench) 0.16 % of full scale
+against 0.036 % on the schematic, a static error of 0.004 x (0.5 V - vin) for d = +1 and
+-0.004 x (vin + 0.5 V) for d = -1: the signature of Cs/Cf = 1 - 0.004. The extracted stage
+had 12.08 fF from SUMP to Cf's bottom plate and 11.40 fF to Cs's, beside the 198 fF units.
+Cause: each bottom-plate stub ran beside its unit's top-plate stub up to its own track, and
+the Cf tracks lay four tracks above the Cs tracks; each unit also brought its top plate out at
+its left end and its bottom plate at its right, beside the next unit's top plate. Fix: both
+plates come out at the unit's left end, and the Cs and Cf stubs of a side rise to the same
+height over tracks of the same length: 13.27 against 13.50 fF now (0.12 %), on both sides.
+
 ## Stage-1 input switch not flat: the fix (mdac, bootsw, R-4)
 Seen: the entry "Stage-1 input switch not flat" above. Fix: the input transmission gates of every
 stage replaced by cells/bootsw, a constant-VGS bootstrapped NMOS pair with one booster a side; the
@@ -158,6 +204,17 @@ Seen: Ron against the input was not monotonic at ss_1v62_m40 (253.9 ohm at 0.90 
 one time point carries the integration's step-to-step ringing, about 1 uA of the 40 uA. Fix: mean
 VDS over mean current in a 40 ns window about mid-track: 244.5 to 260.1 ohm, monotonic, at
 ss_1v62_m40.
+
+## Drawn stage 1 dead at ss_1v62_m40 after the bootstrapped switch came in (stage 1 layout)
+Seen: signoff run of signoff/stage1.toml on the merged cells: residue 70 % of full scale at
+ss_1v62_m40 (residues of -0.6 V for +0.1 V), 0.22 % at ss_1v62_125, 0.155 % at tt_1v80_27 and
+0.154 % at ff_1v98_125 (extracted). Cause: the boost nodes of the bootstrapped switches carried
+62 to 112 fF of wiring against a 198 fF boost capacitor (the schematic estimates 5 fF each):
+their tracks were put in span-equal groups, which stretched each P net's track to its N twin
+at the far end of the MDAC, and GATE and XG, on both channels, joined at columns at the row's
+right end. The boosted gate then rose too little to close the input switch at the slow, cold
+corner. Fix: the switch's inner nets left out of the groups, and GATE and XG joined beside
+their devices: 25 to 39 fF now (extracted).
 
 ## Bench repairs R-5 to R-8: what failed while building the benches
 
