@@ -95,8 +95,10 @@ build/layout/stage.mag: layout/stage1.tcl
 build/layout/%_lvs.spice: build/cells/%.spice build/layout/stage.mag
 	sed '/^Cw/d' $< > $@
 
+# (stage 1 only: spice/stage.spice's `stage`, not `stage_tg`, the undrawn stages 2 to 6)
 build/layout/stage_lvs.spice: spice/stage.spice $(LEAVES:%=build/layout/%_lvs.spice)
-	{ cat $(LEAVES:%=build/layout/%_lvs.spice); sed '/^Cw/d' spice/stage.spice; } > $@
+	{ cat $(LEAVES:%=build/layout/%_lvs.spice); \
+	  sed -n '/^\.subckt stage /,/^\.ends stage$$/p' spice/stage.spice | sed '/^Cw/d'; } > $@
 
 core: netlists layout
 	signoff run signoff/stage1.toml

@@ -17,6 +17,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # The kit cells that the logic uses, copied from the kit's library by `make logic`.
 STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")
+# The integration setting of every whole-converter deck (review of the first cut, R-1): ngspice's
+# defaults lose latch states, and bypass changes results. Chosen and shown equal to a tighter
+# reference in docs/review.md (R-1); never with bypass.
+TRUSTED = [".option method=gear"]
 PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55
 DOUT = [f"dout{k}" for k in range(8)]
@@ -76,7 +80,7 @@ def build_deck(path, title, logic, sources, analysis, saves, extra=(), ics=()):
     # KLU for these large transients. With XSPICE parts present (d_cosim and its bridges)
     # ngspice cuts trtol to 1, tripling the time points; xtrtol keeps the analog default of 7.
     lines += [".option klu xtrtol=7" if logic == "cosim" else ".option klu"]
-    lines += list(extra)
+    lines += TRUSTED + list(extra)
     lines += [".control", "set num_threads=1", "save " + " ".join(saves)] + list(analysis) + [".endc", ".end"]
     with open(path, "w") as f:
         f.write("\n".join(lines) + "\n")
@@ -88,9 +92,47 @@ def clock_source(t0=0.0):
     return f"Vclk clk_s 0 pulse(0 {{vdd}} {t0 + 1e-9:.4g} 1n 1n {half - 1e-9:.6g} {PERIOD:.6g})"
 
 
-def run(deck, log, timeout=None):
-    """Runs one deck in its folder; an ngspice error, a crash or a time-out fails the bench."""
-    with open(log, "w") as f:
+SLOTS_DIR = "/tmp/balsa-pipe-slots"
+
+
+class Slot:
+    """One of os.cpu_count() machine-wide slots for a whole-converter ngspice run.
+
+    The signoff tool runs up to eight bench-corner runs at once, and the ramp and wake benches each
+    start four whole-converter runs: without a limit, forty runs of 1 to 2 GB would share eight
+    cores and 24 GB. Each run takes a slot (an exclusive lock on one of N files) before it starts
+    and frees it when it ends, so that at most N whole-converter runs are under way on the machine.
+    A run marked first (the sine bench's single 75-cycle run, CI's longest) may also take one more
+    slot kept for such runs, so that it does not wait behind the wake runs and lengthen CI.
+    """
+
+    def __init__(self, first=False):
+        self.f = None
+        self.first = first
+
+    def __enter__(self):
+        import fcntl
+        import time
+        n = os.cpu_count() or 2
+        os.makedirs(SLOTS_DIR, exist_ok=True)
+        while True:
+            for k in (range(n, -1, -1) if self.first else range(n)):
+                f = open(os.path.join(SLOTS_DIR, f"slot{k}"), "w")
+                try:
+                    fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    self.f = f
+                    return self
+                except OSError:
+                    f.close()
+            time.sleep(2)
+
+    def __exit__(self, *exc):
+        self.f.close()  # closing the file releases its lock
+
+
+def run(deck, log, timeout=None, first=False):
+    """Runs one deck in its folder, in a slot; an ngspice error, a crash or a time-out fails the bench."""
+    with Slot(first), open(log, "w") as f:
         p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
                            stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
     text = open(log, errors="replace").read()
@@ -100,16 +142,33 @@ def run(deck, log, timeout=None):
         raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
 
 
-def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=()):
+def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False):
     """Writes folder/run.sp (one whole-converter transient to tstop), runs it, returns its
     waveforms: a dict of arrays named as saved, plus "time"."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
-    analysis = [f"tran 1n {tstop:.6g} 0 10n{' uic' if uic else ''}", "set wr_singlescale",
+    analysis = [f"tran 1n {tstop:.6g} 0 10n{' uic' if uic else ''}", "rusage all", "set wr_singlescale",
                 "set wr_vecnames", "wrdata run.dat " + " ".join(saves)]
     build_deck(path, title, logic, sources, analysis, saves, ics=ics)
-    run(path, os.path.join(folder, "ngspice.log"))
+    run(path, os.path.join(folder, "ngspice.log"), first=first)
     return read_wrdata(os.path.join(folder, "run.dat"), saves)
+
+
+def cost(folder, tstop):
+    """The run's cost from its log (ngspice's `rusage all`): CPU-seconds and time points a clock
+    cycle, for the README's CI time table."""
+    import re
+    log = open(os.path.join(folder, "ngspice.log"), errors="replace").read()
+
+    def get(key):
+        m = re.search(re.escape(key) + r"\s*=\s*([0-9.eE+-]+)", log)
+        if m is None:
+            raise RuntimeError(f"{folder}: no '{key}' in the ngspice log")
+        return float(m.group(1))
+    cyc = tstop / PERIOD
+    return (f"{get('Transient analysis time') / cyc:.2f} CPU-s a cycle, "
+            f"{get('Accepted timepoints') / cyc:.0f} accepted and "
+            f"{get('Rejected timepoints') / cyc:.0f} rejected time points a cycle, {cyc:.1f} cycles")
 
 
 READ_BEFORE = 20e-9  # DOUT changes on CLK rising; it is read 20 ns before the next CLK falling

@@ -1,18 +1,34 @@
 """ramp: the whole converter on transistors converts a slow ramp (command bench).
 
-Four overlapping quarter runs, side by side, each one deck of the whole converter with the logic
-in d_cosim (Icarus): PD falls 0.5 us into the run, the input holds the quarter's first value
-through the wake, then ramps at 1 LSB every RATE samples. Codes are read at CLK falling while
-DVALID is high. The union of the four quarters' codes gives the missing codes over 0..255.
-The model's agreement (agree_lsb) comes with the model, in a later issue: not printed here.
+Four segments side by side, each one deck of the whole converter with the logic in d_cosim
+(Icarus): PD falls 1 ns into the run (no simulated sleep: the wake is the wake bench's job), the
+input holds the segment's first value until stage 1 takes its first good sample (the plan's wake
+timeline: <= 3.5 cycles), then ramps by STEP a cycle. Codes are read at CLK falling while DVALID
+is high. The segments continue one another, so their codes together are one ramp of the whole
+range; the union gives the missing codes over 0..255.
 
-Prints: missing_codes = N, and the codes read in each quarter.
+Step (review of the first cut, R-1): a code of zero width is missed at any step, so the step sets
+only the risk of a false alarm on a narrow code. STEP = 0.8 LSB (1.25 samples a code) finds every
+code at least 0.8 LSB wide; the transistors have narrower ones (codes 33 and 46 were under 0.7 LSB
+wide at tt_1v80_27, own run, docs/review.md R-2). So a code that the coarse ramp does not read is
+looked for again: a short run holds the input still through the wake, then steps it by STEP/8
+across the one coarse step between the last sample below the code and the first above it (where
+the code must lie, if it exists), and reads the codes there. The figure counts the codes that
+neither pass read. A code of zero width stays missing at any step; a false alarm costs one short
+run, about 20 cycles.
+Span: -0.508 to +0.508 V differential, 2 LSB past full scale on each side, so codes 0 and 255
+occur under the converter's offset and gain error. 260 LSB / 0.8 = 325 samples, plus 3.5 cycles
+of wake and 4.5 of latency a segment: 4 segments of about 90 cycles, 357 cycles a corner
+(the plan's CI budget: at most 360).
 
-CI time (README, CI time table; DR-13): the whole converter costs 12 to 17 CPU-seconds a clock
-cycle in ngspice, so one corner's ramp (660 cycles) is 2.2 to 3 CPU-hours. CI's two hours hold it
-at the typical corner only. At the other corners this bench refuses to run (it prints no figure
-and exits 1, so the row fails and stands in signoff/pending) unless BALSA_RAMP_CORNERS=all is set,
-as `make corners` does; those runs are recorded in the README.
+The integration method is deck.TRUSTED (balsa/deck.py says on which window it was shown equal
+to a tighter reference). The model's agreement (agree_lsb) comes with the model, in a later
+issue: not printed here.
+
+Prints: missing_codes = N, the codes read in each segment, and the CPU cost of each segment.
+CI does not run it (it prints no figure there and exits 1, so its rows fail and stand in
+signoff/pending with the figures of the last `make typical` and `make corners` runs): its cost on
+the trusted setting is over CI's budget. `make typical` and `make corners` set BALSA_RAMP=run.
 """
 import os
 import sys
@@ -24,56 +40,100 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
 
 LSB = 1.0 / 256
-RATE = 2.0            # samples a code (>= 2, architecture: ramp bench)
-SPAN = (-0.52, 0.52)  # beyond full scale (+-0.5 V) on both sides, so codes 0 and 255 occur
-OVERLAP = 4 * LSB     # each quarter reaches 4 LSB into its neighbours
-T_PD = 0.5e-6
-WAKE_CYCLES = 10      # input held until the first DVALID code (<= 10 cycles by design)
-LATENCY = 5           # cycles from the last ramp sample to its code, with margin
+STEP = 0.8 * LSB       # a cycle: 1.25 samples a code
+SPAN = (-0.508, 0.508)
+SEGMENTS = 4
+T_PD = 1e-9
+HEAD = 3.5             # cycles from PD falling to the first good sample (plan, wake timeline)
+TAIL = 5               # cycles from the last sample to its code being read, with margin
+LATENCY = 4            # a code read before CLK falling F_m is the sample taken at F_(m-4)
 
 
-def quarter(k, workdir):
-    lo = SPAN[0] + k * (SPAN[1] - SPAN[0]) / 4 - (OVERLAP if k > 0 else 0)
-    hi = SPAN[0] + (k + 1) * (SPAN[1] - SPAN[0]) / 4 + (OVERLAP if k < 3 else 0)
-    ncyc = int(np.ceil((hi - lo) / LSB * RATE))
-    t0 = T_PD + WAKE_CYCLES * deck.PERIOD
-    t1 = t0 + ncyc * deck.PERIOD
-    tstop = t1 + LATENCY * deck.PERIOD
+def vin_sources(lo, hi, t0, t1):
     vp = lambda v: deck.VCM + v / 2  # noqa: E731
     vn = lambda v: deck.VCM - v / 2  # noqa: E731
-    sources = [
-        deck.clock_source(),
-        f"Vpd pd_s 0 pwl(0 {{vdd}} {T_PD:.4g} {{vdd}} {T_PD + 1e-9:.4g} 0)",
-        f"Vinp vinp_s 0 pwl(0 {vp(lo):.6f} {t0:.6g} {vp(lo):.6f} {t1:.6g} {vp(hi):.6f})",
-        f"Vinn vinn_s 0 pwl(0 {vn(lo):.6f} {t0:.6g} {vn(lo):.6f} {t1:.6g} {vn(hi):.6f})",
-    ]
+    return [f"Vinp vinp_s 0 pwl(0 {vp(lo):.6f} {t0:.6g} {vp(lo):.6f} {t1:.6g} {vp(hi):.6f})",
+            f"Vinn vinn_s 0 pwl(0 {vn(lo):.6f} {t0:.6g} {vn(lo):.6f} {t1:.6g} {vn(hi):.6f})"]
+
+
+def ramp_run(folder, title, lo, hi, n):
+    """One whole-converter run: PD falls at T_PD, the input holds lo until the first good sample,
+    then ramps to hi over n cycles; returns (sampled inputs, codes) of the DVALID codes."""
+    t0 = T_PD + HEAD * deck.PERIOD
+    t1 = t0 + n * deck.PERIOD
+    tstop = t1 + TAIL * deck.PERIOD
+    sources = [deck.clock_source(), f"Vpd pd_s 0 pwl(0 {{vdd}} {T_PD:.4g} {{vdd}} {T_PD + 1e-9:.4g} 0)"]
+    sources += vin_sources(lo, hi, t0, t1)
     saves = ["clk", "dvalid"] + deck.DOUT
-    w = deck.simulate(os.path.join(workdir, f"ramp_q{k}"),
-                      f"ramp quarter {k}: {lo:+.4f} to {hi:+.4f} V differential", "cosim",
-                      sources, tstop, saves)
-    _, codes = deck.read_codes(w, float(os.environ["SIGNOFF_VDD"]))
-    return codes
+    w = deck.simulate(folder, title, "cosim", sources, tstop, saves)
+    tr, codes = deck.read_codes(w, float(os.environ["SIGNOFF_VDD"]))
+    # each code read before CLK falling F_m is the sample taken at F_(m-LATENCY)
+    ts = tr + deck.READ_BEFORE - LATENCY * deck.PERIOD
+    vin = np.interp(ts, [0.0, t0, t1, t1 + 1.0], [lo, lo, hi, hi])
+    return vin, codes, deck.cost(folder, tstop)
+
+
+def segment(k, workdir):
+    n_total = int(np.ceil((SPAN[1] - SPAN[0]) / STEP))
+    n = int(np.ceil(n_total / SEGMENTS))
+    lo = SPAN[0] + k * n * STEP
+    hi = lo + n * STEP
+    return ramp_run(os.path.join(workdir, f"ramp_s{k}"),
+                    f"ramp segment {k}: {lo:+.4f} to {hi:+.4f} V differential", lo, hi, n)
+
+
+def refine(code, vin, codes, workdir):
+    """A second look for a code that the coarse ramp did not read: the input steps by STEP/8
+    across the coarse step between the last sample that read below it and the first that read
+    above it. Returns (codes read, cost)."""
+    below = vin[codes < code]
+    above = vin[codes > code]
+    if len(below) == 0 or len(above) == 0:
+        raise SystemExit(f"ramp: code {code} has no coarse sample on one side; the span is short")
+    lo, hi = below.max(), above.min()
+    if hi - lo > 1.5 * STEP:
+        raise SystemExit(f"ramp: code {code} lies in a gap of {(hi - lo) / LSB:.2f} LSB, "
+                         "more than one coarse step: the codes are not monotonic there")
+    n = int(np.ceil((hi - lo) / (STEP / 8)))
+    _, c, cost = ramp_run(os.path.join(workdir, f"ramp_r{code}"),
+                          f"ramp, second look for code {code}: {lo:+.5f} to {hi:+.5f} V", lo, hi, n)
+    return c, cost
 
 
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner != "tt_1v80_27" and os.environ.get("BALSA_RAMP_CORNERS") != "all":
-        raise SystemExit(f"ramp: not run at {corner} in CI: about 2.5 CPU-hours a corner "
-                         "(README, CI time table); `make corners` runs it")
-    # Four quarters at once (about 1.1 GB each): at the typical corner this bench is the
-    # longest run of CI, so its quarters go side by side.
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        results = list(pool.map(lambda k: quarter(k, workdir), range(4)))
-    allcodes = np.concatenate(results)
-    for k, c in enumerate(results):
+    if os.environ.get("BALSA_RAMP") != "run":
+        raise SystemExit("ramp: not run in CI: on the trusted integration setting a corner's ramp costs "
+                         "about 4.5 CPU-hours under CI's load (README, CI time table), more than CI's "
+                         "budget holds; `make typical` and `make corners` run it (BALSA_RAMP=run)")
+    # The segments run side by side: each is one ngspice thread of about 1.1 GB.
+    with ThreadPoolExecutor(max_workers=SEGMENTS) as pool:
+        results = list(pool.map(lambda k: segment(k, workdir), range(SEGMENTS)))
+    vins, allcodes = [], []
+    for k, (v, c, cost) in enumerate(results):
         if len(c) == 0:
-            raise SystemExit(f"ramp: quarter {k} read no DVALID code")
-        print(f"quarter {k}: {len(c)} codes, {c.min()} to {c.max()}")
-    np.savetxt(os.path.join(workdir, "ramp_codes.txt"), allcodes, fmt="%d")
-    print(f"codes read: {len(allcodes)} (quarters overlap, so this record gives no DNL)")
-    print(f"missing_codes = {measure.missing_codes(allcodes)}")
+            raise SystemExit(f"ramp: segment {k} read no DVALID code")
+        print(f"segment {k}: {len(c)} codes, {c.min()} to {c.max()}; {cost}")
+        print("  codes: " + " ".join(str(int(x)) for x in c))
+        vins.append(v)
+        allcodes.append(c)
+    vin, coarse = np.concatenate(vins), np.concatenate(allcodes)
+    np.savetxt(os.path.join(workdir, "ramp_codes.txt"), np.c_[vin, coarse], fmt=["%.6f", "%d"],
+               header="vin_V code (coarse ramp)")
+    alarms = [int(c) for c in np.nonzero(np.bincount(coarse, minlength=256) == 0)[0]]
+    print(f"coarse ramp: {len(coarse)} codes read; not read: {alarms if alarms else 'none'}")
+    found = []
+    if alarms:
+        with ThreadPoolExecutor(max_workers=min(len(alarms), SEGMENTS)) as pool:
+            second = list(pool.map(lambda c: refine(c, vin, coarse, workdir), alarms))
+        for code, (c, cost) in zip(alarms, second):
+            seen = code in set(int(x) for x in c)
+            print(f"second look for code {code}: read {' '.join(str(int(x)) for x in c)}"
+                  f" -> {'present' if seen else 'missing'}; {cost}")
+            found += list(c)
+    allread = np.concatenate([coarse, np.array(found, dtype=int)])
+    print(f"missing_codes = {measure.missing_codes(allread)}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 """sine: the whole converter on transistors converts a -1 dBFS sine near Nyquist (DR-1 check).
 
-One deck of the whole converter, logic in d_cosim as in the ramp bench: PD falls 0.5 us into the
+One deck of the whole converter, logic in d_cosim as in the ramp bench: PD falls 1 ns into the
 run; the input is a -1 dBFS differential sine (0.4456 V peak) at 29/64 of the sample rate
 (1.373 MHz), through 50 ohm; the first 64 DVALID codes, read at CLK falling, are one coherent
 record (29 periods in 64 samples). With one comparator strobe for stages that decide on opposite
@@ -18,7 +18,7 @@ from balsa import deck, measure  # noqa: E402
 
 N = 64
 CYCLES = 29
-T_PD = 0.5e-6
+T_PD = 1e-9
 AMP = 0.5 * 10 ** (-1 / 20)
 
 
@@ -34,13 +34,15 @@ def main():
         f"Vinn vinn_s 0 sin({deck.VCM} {-AMP / 2:.6f} {fin:.6g} 0 0 0)",
     ]
     saves = ["clk", "dvalid"] + deck.DOUT
-    w = deck.simulate(os.path.join(workdir, "sine"), f"sine: -1 dBFS at {fin / 1e6:.4f} MHz",
-                      "cosim", sources, tstop, saves)
+    folder = os.path.join(workdir, "sine")
+    w = deck.simulate(folder, f"sine: -1 dBFS at {fin / 1e6:.4f} MHz",
+                      "cosim", sources, tstop, saves, first=True)
     _, codes = deck.read_codes(w, vdd)
     if len(codes) < N:
         raise SystemExit(f"sine: only {len(codes)} DVALID codes, {N} needed")
     rec = codes[:N]
     print("codes: " + " ".join(str(int(c)) for c in rec))
+    print(f"cost: {deck.cost(folder, tstop)}")
     print(f"sndr_db = {measure.sndr_db(rec, signal_bin=CYCLES):.2f}")
 
 

@@ -1,8 +1,11 @@
 """wake: wake-up from full power-down, power asleep and active power (command bench).
 
-The whole converter on transistors, the logic as its synthesised netlist of kit cells (DR-12).
-Four runs (DR-5, DR-11), PD falling at four phases of CLK, each from a different
-stored state and with its own held input:
+The whole converter on transistors. Four runs side by side (DR-5, DR-11), PD falling at four
+phases of CLK, each from a different stored state and with its own held input. The logic is its
+synthesised netlist of kit cells (DR-12) in run C, where its transistors decide the figures: the
+asleep current and the wake count on transistors; runs A, B and D take it in d_cosim (the same
+RTL, compiled by Icarus), at about a third of the cost a cycle, since there the analog blocks'
+wake is what they test:
   A  storage nodes at VSS (transient from zero, uic)      PD falls at CLK rising     +0.9 FS
   B  storage nodes at VDDA (uic, .ic on every stored node) PD falls 90 deg later      -0.9 FS
   C  from the operating point asleep                       PD falls 180 deg later     +125 mV + 2 mV
@@ -11,7 +14,10 @@ stored state and with its own held input:
      steps while asleep, PD falls two cycles later)
 Figures:
   wake_cycles: PD falling to the first DVALID code, in clock cycles, the worst of the four; 99
-     when any DVALID code lies more than 1 LSB from the settled code (median of the last three).
+     when any DVALID code lies more than 1 LSB from the settled code (the median of the codes
+     from the sixth after the first on), or when a DVALID code lies further from the ideal code
+     of the held input than the converter's static error allows (review of the first cut, R-6:
+     with WAKE stuck high every residue stays at zero and the codes settle, steadily wrong).
   pd_ua: supply current (VDDA + VDDD) asleep with CLK running, run C (operating point asleep),
      mean over the clock period that ends 2 ns before PD falls; reference pins excluded.
   active_mw: power into the supply and reference pins (VDDA, VDDD, VREFP, VREFN, VCM), run C,
@@ -27,7 +33,23 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
 
 T = deck.PERIOD
-AFTER = 11  # cycles simulated after PD falls: DVALID by design at <= 8, then three codes or more
+AFTER = 15  # cycles simulated after PD falls: DVALID by design at <= 8, then seven codes or more (R-6: six after the first)
+
+
+def comparator_nodesets(vdd):
+    """Run C starts from the operating point asleep. Asleep the clock generator holds the odd
+    stages' and the flash's strobe high, so those comparators sit in evaluation; the operating
+    point may find a StrongARM at its balanced, metastable point, drawing about 4 uA a comparator
+    where a real one decides in a nanosecond (own run at tt_1v80_27: 23 uA on VDDA). A nodeset on
+    each comparator's raw nodes starts the solver from a decided latch; ngspice drops the nodesets
+    for its final solution, which stays decided."""
+    lines = []
+    for s in range(1, 7):
+        for p, n in (("rph", "rnh"), ("rpl", "rnl")):
+            lines.append(f".nodeset v(xdut.xs{s}.{p})={vdd:.3f} v(xdut.xs{s}.{n})=0")
+    for k in range(3):
+        lines.append(f".nodeset v(xdut.rf{k}p)={vdd:.3f} v(xdut.rf{k}n)=0")
+    return lines
 
 
 def stored_nodes():
@@ -46,10 +68,10 @@ def stored_nodes():
 OTA_STORED = ["cmc", "rp", "rn", "rc1", "rc2"]
 
 RUNS = {
-    "A": dict(start="uic", phase=0.00, vin=+0.45),
-    "B": dict(start="vdda", phase=0.25, vin=-0.45),
-    "C": dict(start="op", phase=0.50, vin=+0.127),
-    "D": dict(start="fs", phase=0.75, vin=-0.123),
+    "A": dict(start="uic", phase=0.00, vin=+0.45, logic="cosim"),
+    "B": dict(start="vdda", phase=0.25, vin=-0.45, logic="cosim"),
+    "C": dict(start="op", phase=0.50, vin=+0.127, logic="cells"),
+    "D": dict(start="fs", phase=0.75, vin=-0.123, logic="cosim"),
 }
 
 
@@ -75,16 +97,25 @@ def one(name, workdir, vdd):
     uic = r["start"] in ("uic", "vdda", "fs")
     if r["start"] == "vdda":
         ics = [f".ic v({n})={vdd:.3f}" for n in stored_nodes()]
+    if r["start"] == "op":
+        ics = comparator_nodesets(vdd)
     saves = ["clk", "dvalid", "pd"] + deck.DOUT + ["i(vdda)", "i(vddd)", "i(vrp)", "i(vrn)", "i(vcm)",
                                                    "vrefp", "vrefn", "vcm"]
-    w = deck.simulate(os.path.join(workdir, f"wake_{name}"), f"wake run {name}: {r}", "cells",
+    folder = os.path.join(workdir, f"wake_{name}")
+    w = deck.simulate(folder, f"wake run {name}: {r}", r["logic"],
                       [deck.clock_source()] + [pd] + vin, tstop, saves, uic=uic, ics=ics)
+    cost = deck.cost(folder, tstop)
     tc, codes = deck.read_codes(w, vdd, after=t_pd)
-    if len(codes) < 3:
-        return dict(cycles=99.0, codes=list(codes), w=w, t_pd=t_pd)
-    settled = int(np.median(codes[-3:]))
-    cyc = measure.wake_cycles(t_pd, T, tc + deck.READ_BEFORE, codes, settled)
-    return dict(cycles=cyc, codes=list(codes), settled=settled, w=w, t_pd=t_pd)
+    # R-6: every DVALID code against the ideal code of the held input, within the converter's
+    # static error (balsa/measure.py derives the bound), the settled code taken from the sixth
+    # code after the first on; and every code within 1 LSB of that settled code.
+    ok, settled, ideal, worst = measure.wake_code_check(r["vin"], codes)
+    if ok:
+        cyc = measure.wake_cycles(t_pd, T, tc + deck.READ_BEFORE, codes, settled)
+    else:
+        cyc = 99.0
+    return dict(cycles=cyc, codes=list(codes), settled=settled, ideal=ideal, worst=worst, w=w,
+                t_pd=t_pd, cost=cost)
 
 
 def mean_between(t, y, a, b):
@@ -98,12 +129,13 @@ def mean_between(t, y, a, b):
 def main():
     vdd, _, _ = deck.corner()
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
-    # One run at a time: the signoff tool already runs up to eight benches and corners at once,
-    # and a whole-converter run with the kit-cell logic takes about 2 GB.
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # Side by side; each whole-converter run waits for a machine-wide slot (balsa/deck.py), so
+    # that the signoff tool's parallel bench runs do not overload the cores or the memory.
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
         res = dict(zip(RUNS, pool.map(lambda n: one(n, workdir, vdd), RUNS)))
     for n, r in res.items():
-        print(f"run {n}: codes {r['codes']} settled {r.get('settled')} -> {r['cycles']:.2f} cycles")
+        print(f"run {n} ({RUNS[n]['logic']} logic): codes {r['codes']}, settled {r['settled']}, "
+              f"ideal {r['ideal']}, worst {r['worst']} LSB off -> {r['cycles']:.2f} cycles; {r['cost']}")
     c = res["C"]
     w, t_pd = c["w"], c["t_pd"]
     t = w["time"]
