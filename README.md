@@ -70,8 +70,17 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 | model against transistors (ramp.agree_lsb) | <= 1 LSB | not built | | model | |
 | logic bench, reset, slack, routing | | not built | | | |
 
-Crossed corners (the issue "Crossed corners"; `make crossed`, corners/crossed.toml, own runs
-outside CI, schematic): CROSSED_SUMMARY
+Crossed corners (the issue "Crossed corners"; `make crossed`, corners/crossed.toml, own
+`signoff sim` runs outside CI, schematic, at ss_1v98_m40, ff_1v62_125, sf and fs at 1.62 V and
+both temperature ends, ss_1v62_m40 with low resistors and capacitors and ff_1v98_125 with high
+ones): every row of the comparator, taps, switch, startup, loop and headroom benches met at all
+eight. Worst of each: comparator decision 0.75 ns (fs_1v62_m40), switch Ron 406 ohm
+(fs_1v62_125) and spread 8.0 % (ss_1v62_m40 with low passives), boosted VGS 1.77 V (ss_1v98_m40),
+start-up 215 ns, dm margin 74.8 deg and tail headroom 242 mV (sf_1v62_m40), cm margin 71.1 deg
+(ss_1v62_m40 with low passives), input-pair headroom 392 mV (ff_1v62_125), tap error 0.048 mV and
+ladder current 1.91 uA (ss_1v62_m40 with low passives). Nothing failed, so no crossed case became
+a row. The residue bench (the clock generator, stage logic and MDAC) was not run at the crossed
+corners (pending).
 
 ## Using it
 
@@ -83,9 +92,10 @@ installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
 
 - Main job: `make typical` builds the cell netlists, the logic and stage 1's layout, then runs the
   whole converter on transistors at tt_1v80_27: the slow ramp (`ramp`, four segments side by side)
-  and the wake from power-down (`wake`, four runs side by side). On this machine's 8 cores it
-  takes about 75 minutes of wall time under gear (each ramp segment about 90 cycles at 45 to 57
-  CPU-s a cycle), not the plan's 15.
+  and the wake from power-down (`wake`, four runs side by side). Not timed whole this session:
+  from the cost a cycle measured under gear (23 CPU-s with d_cosim on a quiet machine, about 50
+  with eight runs at once, wake bench at tt_1v80_27), a ramp segment of about 90 cycles takes 35
+  to 75 minutes, so `make typical` takes over an hour on 8 cores, not the plan's 15 minutes.
 - Tests: `make test` runs pytest (the measurement code against cases of known answer in
   `tests/cases/`), then `signoff run` whole on each configuration in `signoff/`
   (`balsa_pipe.toml`, kind models; `stage1.toml`, kind analog, the drawn stage).
