@@ -36,19 +36,20 @@ T = deck.PERIOD
 AFTER = 15  # cycles simulated after PD falls: DVALID by design at <= 8, then seven codes or more (R-6: six after the first)
 
 
-def comparator_nodesets(vdd):
+def comparator_ics(vdd):
     """Run C starts from the operating point asleep. Asleep the clock generator holds the odd
     stages' and the flash's strobe high, so those comparators sit in evaluation; the operating
-    point may find a StrongARM at its balanced, metastable point, drawing about 4 uA a comparator
-    where a real one decides in a nanosecond (own run at tt_1v80_27: 23 uA on VDDA). A nodeset on
-    each comparator's raw nodes starts the solver from a decided latch; ngspice drops the nodesets
-    for its final solution, which stays decided."""
+    point may find a StrongARM at a balanced, conducting point, about 3 to 4 uA a comparator, where
+    a real one decides within a nanosecond (own runs: 23 uA on VDDA at tt_1v80_27, 35 uA at
+    ss_1v62_125). A nodeset did not hold at ss_1v62_125; an .ic on each comparator's raw nodes holds
+    them during the operating point and releases them at the start of the transient, so the
+    latches start decided (own run at ss_1v62_125: 35 nA on VDDA asleep instead of 35 uA)."""
     lines = []
     for s in range(1, 7):
         for p, n in (("rph", "rnh"), ("rpl", "rnl")):
-            lines.append(f".nodeset v(xdut.xs{s}.{p})={vdd:.3f} v(xdut.xs{s}.{n})=0")
+            lines.append(f".ic v(xdut.xs{s}.{p})={vdd:.3f} v(xdut.xs{s}.{n})=0")
     for k in range(3):
-        lines.append(f".nodeset v(xdut.rf{k}p)={vdd:.3f} v(xdut.rf{k}n)=0")
+        lines.append(f".ic v(xdut.rf{k}p)={vdd:.3f} v(xdut.rf{k}n)=0")
     return lines
 
 
@@ -98,7 +99,7 @@ def one(name, workdir, vdd):
     if r["start"] == "vdda":
         ics = [f".ic v({n})={vdd:.3f}" for n in stored_nodes()]
     if r["start"] == "op":
-        ics = comparator_nodesets(vdd)
+        ics = comparator_ics(vdd)
     saves = ["clk", "dvalid", "pd"] + deck.DOUT + ["i(vdda)", "i(vddd)", "i(vrp)", "i(vrn)", "i(vcm)",
                                                    "vrefp", "vrefn", "vcm"]
     folder = os.path.join(workdir, f"wake_{name}")

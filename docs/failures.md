@@ -253,15 +253,16 @@ which is what DR-9 asks (the stage-1 input switch), and a held residue does not 
 signal-dependent Ron. Open: the stages are no longer identical (signoff/pending); a booster that
 enters hold after its comparators decide (its own delayed phase) would allow one MDAC again.
 
-## 26.7 uA asleep at tt from an operating point with metastable comparators (wake bench)
+## 26.7 uA asleep at tt, 35 uA at ss_1v62_125: comparators held conducting by the operating point (wake bench)
 Seen: wake bench at tt_1v80_27 (signoff sim, schematic): pd_ua 26.7 uA (23.4 on VDDA, 3.3 on
 VDDD) in run C, which starts from the operating point asleep; the run before it, with other
 cells, read 0.003 uA. Cause: asleep the clock generator holds CLKC1 high, so stage 1's, 3's, 5's
 and the flash's comparators sit in evaluation, and the operating point found stage 1's comparator
 H and the flash's top comparator at the StrongARM's balanced point, about 4 uA through each
 (`show` of the operating point, own run); a transient of a noiseless, symmetric circuit never
-leaves it. A real comparator decides within a nanosecond. Fix: run C's deck sets a nodeset on
-each comparator's raw nodes, so the solver starts from a decided latch; the final solution drops
-the nodesets and stays decided: 1.5 nA on VDDA and 2.1 nA on VDDD at the same operating point
-(own run). Open: holding the strobes low asleep (the comparators in reset) would make the asleep
+leaves it. A real comparator decides within a nanosecond. Fix: a nodeset on each comparator's raw
+nodes mended tt (0.003 uA) but not ss_1v62_125, where the CI run read 35.4 uA; run C's deck now
+holds the raw nodes by .ic through the operating point and releases them at the start of the
+transient, so the latches start decided: 35 nA on VDDA asleep at ss_1v62_125 (own run, 1.5 cycles
+asleep from that operating point). Open: holding the strobes low asleep (the comparators in reset) would make the asleep
 state one that needs no decision.
