@@ -4,8 +4,8 @@ The whole converter on transistors. Four runs side by side (DR-5, DR-11), PD fal
 phases of CLK, each from a different stored state and with its own held input. The logic is its
 synthesised netlist of kit cells (DR-12) in run C, where its transistors decide the figures: the
 asleep current and the wake count on transistors; runs A, B and D take it in d_cosim (the same
-RTL, compiled by Icarus), at about a third of the cost a cycle, since there the analog blocks'
-wake is what they test:
+RTL, compiled by Icarus), at about half the cost a cycle (README, CI time table), since there
+the analog blocks' wake is what they test:
   A  storage nodes at VSS (transient from zero, uic)      PD falls at CLK rising     +0.9 FS
   B  storage nodes at VDDA (uic, .ic on every stored node) PD falls 90 deg later      -0.9 FS
   C  from the operating point asleep                       PD falls 180 deg later     +125 mV + 2 mV
