@@ -29,7 +29,7 @@ VTN tn_s 0 0.7375
 RTN tn_s TN125 50
 
 *-- device under test ---------------------------------------------------------
-XH VDDA 0 INP INN TP125 TN125 CLKC OUTP OUTN RAWP RAWN comparator
+XH VDDA 0 INP INN TP125 TN125 CLKC RAWP RAWN comparator
 
 *-- loads: the stage logic's input inverter on each RAW node (own supply VLD) --
 .subckt rawload A VLD VSS
@@ -42,8 +42,6 @@ XLD2 RAWN VLD 0 rawload
 * estimated wire loads
 CW1 RAWP 0 3f
 CW2 RAWN 0 3f
-CW5 OUTP 0 5f
-CW6 OUTN 0 5f
 
 * latches: gear, no bypass (the trusted setting, R-1)
 .options method=gear
