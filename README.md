@@ -46,25 +46,25 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 
 | figure | limit | tt_1v80_27 | worst corner | source | run |
 |---|---|---|---|---|---|
-| wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | CI_WAKE_TT | CI_WAKE_WORST | schematic | CI |
-| active power (wake.active_mw) | <= 4 mW at tt | CI_ACTIVE | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | CI_PD_TT | CI_PD_FF (ff_1v98_125) | schematic | CI |
-| stage-1 residue error (residue.err_pct) | <= 0.2 % FS | CI_RES_TT | CI_RES_WORST | schematic | CI |
-| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | CI_XRES_TT | CI_XRES_WORST | extracted | CI (signoff/stage1.toml) |
-| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | CI_SINE | (tt only) | schematic | CI |
+| wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
+| active power (wake.active_mw) | <= 4 mW at tt | 1.335 mW | (tt only) | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0031 uA | 0.2673 uA (ff_1v98_125); the stretch row read 35 uA (ss_1v62_125) and 132 uA (ff_1v98_m40) from comparators held conducting by the operating point, mended after that run (docs/failures.md): 35 nA at ss_1v62_125 (own run) | schematic | CI |
+| stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0314 % | 0.0391 % (ff_1v98_125) | schematic | CI |
+| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.168 % | 0.198 % (ff_1v98_m40) | extracted | own `signoff run signoff/stage1.toml` on a clean clone of commit fe7eeee: SIGNOFF PASS |
+| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 47.34 dB | (tt only) | schematic | CI |
 | slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | not run (CI budget, R-1) | not run | schematic | pending |
-| OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | CI_DM_TT | CI_DM_WORST | schematic | CI |
-| OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | CI_CM_TT | CI_CM_WORST | schematic | CI |
-| bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | CI_SU_TT | CI_SU_WORST | schematic | CI |
-| OTA tail headroom over Vdsat (headroom.tail_margin_mv, own row, DR-10) | >= 50 mV | CI_HR_TT | CI_HR_WORST | schematic | CI |
-| threshold taps, largest error (taps.tap_err_mv, own row, DR-3) | <= 1 mV | CI_TAP_TT | CI_TAP_WORST | schematic | CI |
-| ladder current (taps.ladder_ua, own row, DR-2) | <= 2 uA | CI_LAD_TT | CI_LAD_WORST | schematic | CI |
-| comparator decision at 95 mV (comparator.decide_ns, own row) | <= 10 ns | CI_CMP_TT | CI_CMP_WORST | schematic | CI |
-| comparator offset, each of 8 samples (offset.offset_mv, own row) | within +-30 mV | CI_OFF8 | | schematic | CI |
+| OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
+| OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
+| bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
+| OTA tail headroom over Vdsat (headroom.tail_margin_mv, own row, DR-10) | >= 50 mV | 324.3 mV | 238.7 mV (ss_1v62_m40) | schematic | CI |
+| threshold taps, largest error (taps.tap_err_mv, own row, DR-3) | <= 1 mV | 0.03896 mV | 0.04628 mV (ff_1v98_m40) | schematic | CI |
+| ladder current (taps.ladder_ua, own row, DR-2) | <= 2 uA | 1.559 uA | 1.851 uA (ff_1v98_m40) | schematic | CI |
+| comparator decision at 95 mV (comparator.decide_ns, own row) | <= 10 ns | 0.4169 ns | 0.6614 ns (ss_1v62_m40) | schematic | CI |
+| comparator offset, each of 8 samples (offset.offset_mv, own row) | within +-30 mV | -17.6 to 11.2 mV | -21.1 to 13.1 mV (ss_1v62_m40) | schematic | own, `signoff sim --samples 8` at commit fe7eeee (CI's offset runs failed on the comparator's former ports: CI time, below) |
 | comparator offset sigma, 30 samples (own row, the plan's budget) | <= 10 mV | 10.9 mV | 11.8 mV (ss_1v62_m40): not met, pending | schematic | own, --samples 30 |
-| stage-1 input switch Ron (switch.ron_max_ohm, own row, DR-9) | <= 1 kOhm | CI_RON_TT | CI_RON_WORST | schematic | CI |
-| stage-1 input switch flatness (switch.ron_flat_pct, own row, DR-9) | <= 20 % | CI_FLAT_TT | CI_FLAT_WORST | schematic | CI |
-| boosted switch's largest VGS, VGD (switch.boot_vgs_max_v, own row, R-4) | <= 1.98 V | CI_BVGS_TT | CI_BVGS_WORST | schematic | CI |
+| stage-1 input switch Ron (switch.ron_max_ohm, own row, DR-9) | <= 1 kOhm | 259.4 ohm | 419 ohm (ss_1v62_125) | schematic | CI |
+| stage-1 input switch flatness (switch.ron_flat_pct, own row, DR-9) | <= 20 % | 4.641 % | 7.207 % (ss_1v62_125) | schematic | CI |
+| boosted switch's largest VGS, VGD (switch.boot_vgs_max_v, own row, R-4) | <= 1.98 V | 1.58 V | 1.707 V (ff_1v98_m40) | schematic | CI |
 | stage-1 residue with mismatch, 8 samples (own row, `make corners`) | <= 0.2 % FS | 0.07 to 1.21 % | 0.09 to 1.16 % (ss_1v62_m40): not met, the stage's common offset; 0.065 % without it | schematic | own, --samples 8 |
 | SNDR, DNL, missing codes with mismatch (model rows) | >= 45 dB, 0.5 LSB, 0 | not built | | model | |
 | model against transistors (ramp.agree_lsb) | <= 1 LSB | not built | | model | |
@@ -127,4 +127,54 @@ docs/        review.md (design-review table), failures.md, stage1_layout.md and 
 
 ## CI time
 
-CI_TIME_SECTION
+Measured in the CI run of commit 6e99809 (`.ci/run` on a clean clone with an empty HOME, this
+machine's 8 cores, 2026-12-20): the build took about a minute and `signoff run signoff/balsa_pipe.toml` 3,264 s (54 minutes); it
+failed on the offset bench, whose deck still had the comparator's former eleven ports after a
+merge (mended at commit fe7eeee, its rows rerun by own `signoff sim`), so `.ci/run` stopped there
+and did not reach signoff/stage1.toml (run on its own on a clean clone of commit fe7eeee: SIGNOFF PASS, 13 minutes). Core-minutes are the sum of each
+bench's ngspice analysis times; wall is from its first deck written to its last file written at
+that corner (the whole-converter runs may wait for a slot). All under CI's load: eight runs at
+once cost about twice what one run alone costs (own runs: 23 CPU-s a cycle alone, 51 to 58 in CI).
+The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles a corner, CI
+<= 90 minutes with every row; missed (pending `ci-budget`): the ramp is not in CI. The CI that lands this commit should take
+about 56 + 13 = 70 minutes (the two configurations run one after the other).
+
+| bench | corner | CPU-s a cycle | time points a cycle (accepted + rejected) |
+|---|---|---|---|
+| wake A (cosim logic) | ff_1v98_125 | 27.6 | 328 + 131 |
+| wake B (cosim logic) | ff_1v98_125 | 27.9 | 338 + 133 |
+| wake C (cells logic) | ff_1v98_125 | 56.2 | 328 + 139 |
+| wake D (cosim logic) | ff_1v98_125 | 32.6 | 364 + 151 |
+| wake A (cosim logic) | ff_1v98_m40 | 43.3 | 393 + 167 |
+| wake B (cosim logic) | ff_1v98_m40 | 45.4 | 403 + 173 |
+| wake C (cells logic) | ff_1v98_m40 | 90.8 | 394 + 168 |
+| wake D (cosim logic) | ff_1v98_m40 | 47.8 | 434 + 189 |
+| wake A (cosim logic) | ss_1v62_125 | 30.9 | 332 + 135 |
+| wake B (cosim logic) | ss_1v62_125 | 30.4 | 338 + 137 |
+| wake C (cells logic) | ss_1v62_125 | 60.5 | 323 + 129 |
+| wake D (cosim logic) | ss_1v62_125 | 33.5 | 363 + 148 |
+| wake A (cosim logic) | ss_1v62_m40 | 37.6 | 395 + 167 |
+| wake B (cosim logic) | ss_1v62_m40 | 36.1 | 398 + 167 |
+| wake C (cells logic) | ss_1v62_m40 | 68.3 | 364 + 151 |
+| wake D (cosim logic) | ss_1v62_m40 | 36.7 | 414 + 175 |
+| wake A (cosim logic) | tt_1v80_27 | 34.2 | 350 + 148 |
+| wake B (cosim logic) | tt_1v80_27 | 33.1 | 356 + 148 |
+| wake C (cells logic) | tt_1v80_27 | 64.7 | 342 + 148 |
+| wake D (cosim logic) | tt_1v80_27 | 37.0 | 386 + 164 |
+| sine (cosim logic) | tt_1v80_27 | 32.6 | 404 + 176 |
+
+| configuration | bench | corners (runs) | core-minutes a corner | wall a corner |
+|---|---|---|---|---|
+| balsa_pipe | wake | 5 (4 runs each) | 45 to 72 | 18 to 54 min (ff_1v98_m40 the longest) |
+| balsa_pipe | sine | tt only (1) | 41 | 41 min |
+| balsa_pipe | residue | 5 (1 each) | 5.3 to 9.5 | 5 to 10 min |
+| balsa_pipe | comparator, loop, startup, switch, taps, headroom | 5 each | under 1 | under 1 min |
+| balsa_pipe | offset | tt and ss_1v62_m40, 30 samples each | under 0.5 a sample | (failed in this run; 17 s a sample in own runs) |
+| balsa_pipe | ramp | refused in CI (not run) | - | - |
+| stage1 | DRC, LVS, extraction, extracted residue at 5 corners, layout fault | 5 | about 8 a corner (residue) | 13 min in all |
+
+The whole-converter runs take machine-wide slots (balsa/deck.py), so the wake's twenty runs never
+oversubscribe the cores; the sine, CI's longest single run, is first in the configuration and
+may take one slot more. A ramp at one corner on the trusted setting would add about 360 cycles at
+33 to 45 CPU-s (d_cosim, under load): 200 to 270 core-minutes, 50 to 70 minutes of wall time in
+four segments; that is why it runs in `make typical` and `make corners`, not in CI.

@@ -14,18 +14,18 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 
 | id | finding, in short | fix in the design | shown by | result now |
 |---|---|---|---|---|
-| DR-1 | one comparator strobe for stages deciding on opposite edges | CLKC1 (odd stages, flash) after P1E falls, CLKC2 (even) after P2E falls; odd codes captured on CLK rising, even on falling (rtl/balsa_logic.sv) | `sine`, -1 dBFS at 29/64 fs, 64 samples, tt (CI); `ramp` at tt (`make typical`, not CI: R-1) | sine in the README's results table; the ramp: pending (R-2) |
-| DR-2 | residue budget had no share for reference, injection, extraction; a 25 uA ladder moved the references | ladder 321 kOhm (1.56 uA at tt); 11 pF MIM on each reference pin at the top level | `residue`, its terms printed beside err_pct (static, settling, reference, injection, reserve; CI, every corner); `taps` (ladder_ua, CI) | own runs (schematic, gear): static 0.020 to 0.035 %, settling <= 0.0003 %, reference 0.013 to 0.019 %, injection <= 0.0001 %, reserve >= 0.153 % of FS, every term within its budget; CI figures in the README |
+| DR-1 | one comparator strobe for stages deciding on opposite edges | CLKC1 (odd stages, flash) after P1E falls, CLKC2 (even) after P2E falls; odd codes captured on CLK rising, even on falling (rtl/balsa_logic.sv) | `sine`, -1 dBFS at 29/64 fs, 64 samples, tt (CI); `ramp` at tt (`make typical`, not CI: R-1) | sine 47.3 dB at tt (CI run of commit 6e99809); the ramp: pending (R-2) |
+| DR-2 | residue budget had no share for reference, injection, extraction; a 25 uA ladder moved the references | ladder 321 kOhm (1.56 uA at tt); 11 pF MIM on each reference pin at the top level | `residue`, its terms printed beside err_pct (static, settling, reference, injection, reserve; CI, every corner); `taps` (ladder_ua, CI) | own runs (schematic, gear): static 0.020 to 0.035 %, settling <= 0.0003 %, reference 0.013 to 0.019 %, injection <= 0.0001 %, reserve >= 0.153 % of FS, every term within its budget; CI run of commit 6e99809: err_pct 0.030 to 0.039 % |
 | DR-3 | thresholds written as taps gave +-250 mV and +-0.5 V | thresholds as differential tap pairs from an eight-segment string (cells/ladder.sch) | `taps` (tap_err_mv <= 1 mV, every corner, CI); planted fault `ladder_segment_length` | results table; the fault's catch is CI's faults check |
 | DR-4 | the SR latch hid "not yet decided"; the DAC used the last sample's level | stage logic: DAC switches close only when both comparators decided or at the deadline DL, an undecided comparator reads "not past"; the frozen code drives both the DAC and the logic | `residue` at ss_1v62_m40 with +-0.40 V and +-1 mV about +-125 mV (CI); stage-logic check with a comparator held undecided (own run of the first cut, all five corners) | residue in the results table; own run: DP/DM/DZ never before the later decision, deadline freezes with the undecided comparator read as 0 |
 | DR-5 | the wake budget did not close | bias settles in parallel (<= 400 ns), WAKE from the logic one cycle after reset ends, ladder always on, DVALID after five rising edges | `wake`, PD at four clock phases, every corner (CI); `startup` (CI) | results table |
 | DR-6 | start-up only on a PD edge; power-up with PD low left the bias dead | level-sensing start-up; BIASOK holds the logic in reset and WAKE high | `startup`: supply ramps of 1 us and 1 ms with PD low, each case's final current bounded and BIASOK high at its end (R-8, CI); `wake` run D powers up from zero with PD low (CI) | settle_ns in the results table; the logic bench's power-up from X is not built yet (pending) |
 | DR-7 | settling budgeted at typical | OTA loop unity gain 22 to 32 MHz, gain >= 68 dB over the swing | `residue` and `loop` (biased from the bias cell, R-7) at both ss corners (CI) | results table |
 | DR-8 | the ramp compared the transistors with a model fitted elsewhere | the ramp bench is to fit the model itself at its corner | `ramp` (agree_lsb) | not built yet: the model comes in a later issue (pending) |
-| DR-9 | mid-rail transmission gates nearly off at ss, 1.62 V, -40 C | the stage-1 input switch bootstrapped (cells/bootsw.sch, R-4); the other switches lvt transmission gates | `switch` (every corner, CI): Ron of the bootstrapped switch over 0.55 to 1.05 V, first track after a long hold and in steady state | met in own runs (schematic): 184 to 419 ohm, spread 2.6 to 7.2 % over the five corners; CI figures in the README. The other transmission gates have no Ron bench yet |
-| DR-10 | VICM had no source; tail headroom at the corners | VICM from a replica of the OTA's lvt input device at its current density (cells/bias.sch) | `headroom` (R-5): the OTA in its amplify-phase network biased from the bias cell, tail and input-pair Vsd over Vdsat from kit replicas (CI, every corner) | own runs: tail margin 239 (ss_1v62_m40) to 473 mV, input pair >= 540 mV, against 50 mV; CI figures in the README |
+| DR-9 | mid-rail transmission gates nearly off at ss, 1.62 V, -40 C | the stage-1 input switch bootstrapped (cells/bootsw.sch, R-4); the other switches lvt transmission gates | `switch` (every corner, CI): Ron of the bootstrapped switch over 0.55 to 1.05 V, first track after a long hold and in steady state | met in the CI run of commit 6e99809 (schematic): 184 to 419 ohm, spread 2.6 to 7.2 % over the five corners. The other transmission gates have no Ron bench yet |
+| DR-10 | VICM had no source; tail headroom at the corners | VICM from a replica of the OTA's lvt input device at its current density (cells/bias.sch) | `headroom` (R-5): the OTA in its amplify-phase network biased from the bias cell, tail and input-pair Vsd over Vdsat from kit replicas (CI, every corner) | CI run of commit 6e99809: tail margin 239 (ss_1v62_m40) to 473 mV, input pair >= 540 mV, against 50 mV |
 | DR-11 | the wake bench could pass falsely | four runs from VSS, VDDA, a PD-high operating point and after a full-scale input; inputs +-0.9 FS and about +-125 mV; 99 if any DVALID code is off by more than 1 LSB of the settled code, or (R-6) by more than the static error from its input's ideal code | `wake` (CI) | results table |
-| DR-12 | PD current counted as leakage only | PD gates CLK at the clock generator's first gate; the wake bench's run C runs the logic's synthesised kit-cell netlist | `wake` at ff_1v98_125, pd_ua (CI) | results table. The PD-switched header is not needed: 0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch (R-5) |
+| DR-12 | PD current counted as leakage only | PD gates CLK at the clock generator's first gate; the wake bench's run C runs the logic's synthesised kit-cell netlist | `wake` at ff_1v98_125, pd_ua (CI) | 0.27 uA at ff_1v98_125 (CI run of commit 6e99809). The PD-switched header is not needed: 0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch (R-5) |
 | DR-13 | CI time | measured and kept in the README | README, CI time table | not met: on the trusted setting (R-1) the whole-converter ramp costs about 5.7 CPU-hours a corner under load, so CI does not run it (pending `ci-budget`) |
 
 ## Second review
@@ -39,12 +39,12 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 
 | id | finding, in short | fix | shown by | result now |
 |---|---|---|---|---|
-| R-1 | ngspice's defaults lose latch states; bypass changes results; a trusted cycle cost 25 to 30 CPU-s, CI 5,414 s with the ramp at one corner | every deck with latches integrates with `method=gear`, never with bypass (balsa/deck.py `TRUSTED` for the whole-converter benches; residue and comparator decks). Cost: the stage comparators' latches, which drove nothing, removed (144 devices; the flash's latch is cells/srlatch.sch); wake runs side by side, d_cosim in runs A, B and D, the kit-cell logic in run C; machine-wide slots for whole-converter runs (balsa/deck.py); the ramp in four segments with a 0.8 LSB step and a second look at any code the coarse pass misses | own runs at tt_1v80_27 on a 45-cycle ramp window over codes 27 to 48 (first cut's cells; a code a cycle, 0.7 LSB steps): the trapezoidal rule with defaults, gear, and the trapezoidal rule at chgtol=1e-16 read the same 38 codes sample for sample; on the same window with the comparator change, chgtol=1e-15 read a stray 128 and a backward step (46, 45), the R-2 signature. Own runs of the wake run A deck at ff_1v98_125 (R-3): defaults and xmu=0.4 lose the flip-flop state (DVALID never, or three cycles late); gear and chgtol=1e-15 count, DVALID at 7.5 cycles with 243 | trusted: gear. Cost on that window: gear 397 accepted and 172 rejected time points a cycle against 222 and 81 for the defaults (about 1.9 times); CPU-s a cycle in the README's CI time table. Not met: the plan's 14 CPU-s a trusted cycle (51 to 58 with d_cosim, 81 with the kit-cell logic, under load), so the ramp is not in CI (pending `ci-budget`); latches not resized (pending `latch-keepers`) |
+| R-1 | ngspice's defaults lose latch states; bypass changes results; a trusted cycle cost 25 to 30 CPU-s, CI 5,414 s with the ramp at one corner | every deck with latches integrates with `method=gear`, never with bypass (balsa/deck.py `TRUSTED` for the whole-converter benches; residue and comparator decks). Cost: the stage comparators' latches, which drove nothing, removed (144 devices; the flash's latch is cells/srlatch.sch); wake runs side by side, d_cosim in runs A, B and D, the kit-cell logic in run C; machine-wide slots for whole-converter runs (balsa/deck.py); the ramp in four segments with a 0.8 LSB step and a second look at any code the coarse pass misses | own runs at tt_1v80_27 on a 45-cycle ramp window over codes 27 to 48 (first cut's cells; a code a cycle, 0.7 LSB steps): the trapezoidal rule with defaults, gear, and the trapezoidal rule at chgtol=1e-16 read the same 38 codes sample for sample; on the same window with the comparator change, chgtol=1e-15 read a stray 128 and a backward step (46, 45), the R-2 signature. Own runs of the wake run A deck at ff_1v98_125 (R-3): defaults and xmu=0.4 lose the flip-flop state (DVALID never, or three cycles late); gear and chgtol=1e-15 count, DVALID at 7.5 cycles with 243 | trusted: gear. Cost on that window: gear 397 accepted and 172 rejected time points a cycle against 222 and 81 for the defaults (about 1.9 times); CPU-s a cycle in the README's CI time table. Not met: the plan's 14 CPU-s a trusted cycle (CI run of commit 6e99809, under load: 28 to 48 with d_cosim, 56 to 91 with the kit-cell logic; 23 alone, own run), so the ramp is not in CI (pending `ci-budget`); latches not resized (pending `latch-keepers`) |
 | R-2 | the typical ramp missed code 38 and read two gross errors | rerun under gear; the cause of what remains from the stage codes | own run (gear, first cut's cells) over codes 27 to 48, where the first cut's quarter 0 read `37 64 39 ... 40 128 41 40`: no gross error, monotonic; codes 33 and 46 read by no sample at 0.7 LSB steps: each under 0.7 LSB wide (from the sampled inputs: 33 between 33.39 and 34.09 LSB) | the gross errors were the integration's (the same window under chgtol=1e-15 read 128). A full ramp under gear on the final cells: not run (one was stopped when R-4's switch was found to spoil stages 2 to 6); pending. The narrow codes are why the ramp looks again at a missed code. The DVALID count against the latency at every PD phase and BIASOK timing comes with the logic bench (pending) |
-| R-3 | DVALID never rose at ff_1v98_125 with the kit-cell logic; 40 flip-flops on one clock and one reset gate | gear (R-1); buffer trees of at most ten loads on the clock and the reset (rtl/cells2spice.py) until the flow's netlist replaces it | own runs of the wake run A deck at ff_1v98_125: first cut's netlist and the buffered one under defaults: DVALID never rises; first cut's netlist under gear: DVALID at 7.5 cycles, 243 | confirmed a simulation artefact; the first cut's wake 99 at ff_1v98_125 and its ramp's stray codes (R-2) change; wake in CI now (results table) |
+| R-3 | DVALID never rose at ff_1v98_125 with the kit-cell logic; 40 flip-flops on one clock and one reset gate | gear (R-1); buffer trees of at most ten loads on the clock and the reset (rtl/cells2spice.py) until the flow's netlist replaces it | own runs of the wake run A deck at ff_1v98_125: first cut's netlist and the buffered one under defaults: DVALID never rises; first cut's netlist under gear: DVALID at 7.5 cycles, 243 | confirmed a simulation artefact; the first cut's wake 99 at ff_1v98_125 and its ramp's stray codes (R-2) change. CI run of commit 6e99809: run C (kit-cell logic) counts at every corner, DVALID 7.0 cycles after PD with the ideal code 160; wake_cycles 7.50 to 7.75 over the corners |
 | R-4 | the stage-1 input switch missed DR-9 | bootstrapped switch, cells/bootsw.sch: one booster a side, constant VGS, within the supply settled; charged on the first track after sleep and at power-up. Stage 1 only: in stages 2 to 6 its turn-off disturbed the previous stage's output as their comparators decided (docs/failures.md), so they keep transmission gates (cells/mdac_tg.sch) | `switch` (every corner, CI): Ron, spread, boot_vgs_max_v (row switch_boot_vgs <= 1.98 V); planted fault `switch_no_boost` (CI); wake and sine (CI) for the whole converter | own runs: 184 to 419 ohm, 2.6 to 7.2 %, boosted devices at 1.45 to 1.71 V; the fault read 3.94 MOhm at ss_1v62_m40. Residue with the switch (own runs): 0.030 to 0.036 %, injection cancels between the sides (0.0000 % at zero input); kT/C is unchanged (Cs + Cf unchanged) and does not show in a noiseless transient. Open: other booster devices see up to 2.08 V for under 0.5 ns at clock edges (pending `bootsw-edges`); stages not identical (pending `identical-stages`) |
 | R-5 | DR-10 and DR-2 shown by own runs only; PD header not needed | `headroom` bench; the residue's terms printed; pd-header dropped from the pending list (0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch) | `headroom`, `residue` (CI, every corner); failing cases on patched copies (own runs): `vicm_replica_resistor` tail margin -14 mV at tt, `mdac_feedback_cap` err_pct 0.396 % at tt | DR-2, DR-10 rows above |
-| R-6 | wake: codes held only against their own median, four codes after the first; WAKE stuck high would pass at 7.5 cycles | every DVALID code held against the ideal code of its held input within 2 LSB (1 LSB for the quantiser edge plus 1 LSB of the untrimmed converter's static error, derived in balsa/measure.py), the settled code taken from the sixth code after the first on (wake runs 15 cycles after PD) | pytest known-answer cases incl. WAKE stuck high reading 191/192 against 243 (tests/cases); the patched copy `tests/faults/wake_stuck_high.patch`, run A at tt (own run, README); and the bench itself caught a real fault: with the bootstrapped switch in every stage it printed 99 at tt (codes 223 against 243, 176 against 160), where the first cut's check would have passed runs C and D | met in CI when the wake row is (results table) |
-| R-7 | loop bench biased from ideal sources | the OTAs biased from the bias cell (IB, VICM, PD low), its operating point checked (BIASOK high, IB1 5 to 20 uA) before any margin prints | `loop` (CI, every corner); failing case `ota_cascode_length` (own run: dm margin 20.2 deg at tt, -3.5 deg at ss_1v62_m40); `bias_sinks_quarter` fails the operating-point check | own runs: dm 75.1 to 77.8 deg, cm 70.0 to 77.2 deg over the corners |
-| R-8 | start-up judged against its own final current; BIASOK in one case only | each case's final IB1 within 0.85 to 1.15 of the corner's current solved from kit replicas of the core; BIASOK > 0.9 vdd at the end of every case; VICM settling printed (vicm_settle10_ns, vicm_settle20_ns) | `startup` (CI, every corner); failing case `bias_startup_dead` (own run: IB1 0.8 pA, BIASOK low: no settle_ns) | own runs: settle_ns 117 to 241 ns; VICM within 10 mV 232 to 532 ns after PD falls with the cell's own 3 pF on it (the wake timeline's 3.5 cycles hold it) |
-| R-9 | layout: switching nets' coupling to the summing nodes | stage 1 drawn with P and N mirrored down to the DAC branches and the summing nodes between VSS shields (layout/stage1.tcl, docs/stage1_layout.md) | `stage1_residue` on the extracted stage, with each switching net's extracted coupling to SUMP and SUMN and their difference printed (signoff/stage1.toml, CI) | own runs (extracted): coupling differences 0 fF (Magic extracts none at threshold 0), err_pct 0.155 to 0.198 %; CI figures in the README. The models configuration still simulates the schematic stage (pending `core-models`) |
+| R-6 | wake: codes held only against their own median, four codes after the first; WAKE stuck high would pass at 7.5 cycles | every DVALID code held against the ideal code of its held input within 2 LSB (1 LSB for the quantiser edge plus 1 LSB of the untrimmed converter's static error, derived in balsa/measure.py), the settled code taken from the sixth code after the first on (wake runs 15 cycles after PD) | pytest known-answer cases incl. WAKE stuck high reading 191/192 against 243 (tests/cases); the patched copy `tests/faults/wake_stuck_high.patch`, run A at tt (own run, README); and the bench itself caught a real fault: with the bootstrapped switch in every stage it printed 99 at tt (codes 223 against 243, 176 against 160), where the first cut's check would have passed runs C and D | CI run of commit 6e99809: every DVALID code of the four runs at all five corners equals its input's ideal code (243, 12, 160, 96); wake_cycles 7.50 to 7.75 |
+| R-7 | loop bench biased from ideal sources | the OTAs biased from the bias cell (IB, VICM, PD low), its operating point checked (BIASOK high, IB1 5 to 20 uA) before any margin prints | `loop` (CI, every corner); failing case `ota_cascode_length` (own run: dm margin 20.2 deg at tt, -3.5 deg at ss_1v62_m40); `bias_sinks_quarter` fails the operating-point check | CI run of commit 6e99809: dm 75.1 to 77.8 deg, cm 70.0 to 77.2 deg over the corners |
+| R-8 | start-up judged against its own final current; BIASOK in one case only | each case's final IB1 within 0.85 to 1.15 of the corner's current solved from kit replicas of the core; BIASOK > 0.9 vdd at the end of every case; VICM settling printed (vicm_settle10_ns, vicm_settle20_ns) | `startup` (CI, every corner); failing case `bias_startup_dead` (own run: IB1 0.8 pA, BIASOK low: no settle_ns) | CI run of commit 6e99809: settle_ns 117 to 241 ns; own runs: VICM within 10 mV 232 to 532 ns after PD falls with the cell's own 3 pF on it (the wake timeline's 3.5 cycles hold it) |
+| R-9 | layout: switching nets' coupling to the summing nodes | stage 1 drawn with P and N mirrored down to the DAC branches and the summing nodes between VSS shields (layout/stage1.tcl, docs/stage1_layout.md) | `stage1_residue` on the extracted stage, with each switching net's extracted coupling to SUMP and SUMN and their difference printed (signoff/stage1.toml, CI) | own `signoff run signoff/stage1.toml` on a clean clone of commit fe7eeee (extracted): SIGNOFF PASS, DRC and LVS clean, the layout fault caught, err_pct 0.155 (ss_1v62_125) to 0.198 % (ff_1v98_m40), coupling differences 0 fF (Magic extracts none at threshold 0). The static term, 0.13 to 0.15 %, is over the plan's 0.06 %: the summing nodes' wiring to the bottom plates still differs by about 0.3 fF (docs/stage1_layout.md). The models configuration still simulates the schematic stage (pending `core-models`) |
