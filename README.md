@@ -48,7 +48,7 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
 | active power (wake.active_mw) | <= 4 mW at tt | 1.335 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0031 uA | 0.2673 uA (ff_1v98_125); the stretch row read 35 uA (ss_1v62_125) and 132 uA (ff_1v98_m40) from comparators held conducting by the operating point, mended after that run (docs/failures.md): 35 nA at ss_1v62_125 (own run) | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0031 uA | 0.2673 uA (ff_1v98_125); the stretch row read 35 uA (ss_1v62_125) and 132 uA (ff_1v98_m40) from comparators held conducting by the operating point, mended after that run (docs/failures.md): 0.039 uA at ss_1v62_125, own `signoff sim` of the wake bench on a clean clone of commit 36ea186, which also read wake 7.75 cycles with every code ideal | schematic | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0314 % | 0.0391 % (ff_1v98_125) | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.168 % | 0.198 % (ff_1v98_m40) | extracted | own `signoff run signoff/stage1.toml` on a clean clone of commit fe7eeee: SIGNOFF PASS |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 47.34 dB | (tt only) | schematic | CI |

@@ -264,5 +264,6 @@ leaves it. A real comparator decides within a nanosecond. Fix: a nodeset on each
 nodes mended tt (0.003 uA) but not ss_1v62_125, where the CI run read 35.4 uA; run C's deck now
 holds the raw nodes by .ic through the operating point and releases them at the start of the
 transient, so the latches start decided: 35 nA on VDDA asleep at ss_1v62_125 (own run, 1.5 cycles
-asleep from that operating point). Open: holding the strobes low asleep (the comparators in reset) would make the asleep
+asleep from that operating point); the whole wake bench there then read pd_ua 0.039 uA (own
+`signoff sim` on a clean clone of commit 36ea186). Open: holding the strobes low asleep (the comparators in reset) would make the asleep
 state one that needs no decision.
