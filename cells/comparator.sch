@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=DA}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=TAILS}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 20 0 0 1 {name=l15 lab=VSS}
-T {M1: signal +, side A. W=3.3 L=0.35: WL=1.15 um2, kit sigma(Vt) 4.0 mV a device; each pair has its own tail, so every device's Vt error reaches the input one to one: 2 x 4.0 = 8.0 mV for both pairs (target 10 mV). gate load 9.6 fF in evaluation, 0.9 fF in reset (measured at tt, limit 10 fF)} 90 -20 0 0 0.2 0.2 {}
+T {M1: signal +, side A. W=3.3 L=0.35: WL=1.15 um2, kit sigma(Vt) 4.0 mV a device; each pair has its own tail, so every device's Vt error reaches the input one to one: 2 x 4.0 = 8.0 mV for both pairs by hand, but the offset bench reads a sigma of 10.9 mV at tt over 30 samples against the 10 mV target (pending). gate load 9.6 fF in evaluation, 0.9 fF in reset (measured at tt, limit 10 fF)} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2
 L=0.35
 W=3.3

@@ -17,7 +17,7 @@ C {ipin.sym} -400 -840 0 0 {name=p9 lab=P1B}
 C {ipin.sym} -400 -800 0 0 {name=p10 lab=P2}
 C {ipin.sym} -400 -760 0 0 {name=p11 lab=P2B}
 C {ipin.sym} -400 -720 0 0 {name=p12 lab=WAKE}
-T {ota: fully differential folded cascode. PMOS lvt input pair at VICM ~0.45 V NMOS folding sinks and cascodes, PMOS cascode loads, wide-swing (Sooch) cascode biases, switched-capacitor CMFB (CC sense, CR refresh on P1), output reset on P1, WAKE preset of the CMFB capacitors.} -400 -1500 0 0 0.2 0.2 {}
+T {ota: fully differential folded cascode. PMOS lvt input pair at VICM (0.35 to 0.84 V over the corners, from the bias cell's replica), NMOS folding sinks and cascodes, PMOS cascode loads, wide-swing (Sooch) cascode biases, switched-capacitor CMFB (CC sense, CR refresh on P1), output reset on P1, WAKE preset of the CMFB capacitors.} -400 -1500 0 0 0.2 0.2 {}
 T {Currents (from IBIAS = 10 uA, 5 uA a PMOS unit): tail 60, output branches 2 x 10, bias branches 10 + 5 + 5, IBIAS 10: ~109 uA in all. Sinks 40 uA a side: 25 from VBN, 15 from CMC.} -400 -1440 0 0 0.2 0.2 {}
 T {Schematic figures (own runs, kit MIM network Cf = Cs = 200 fF, 460 fF load): tt_1v80_27: loop PM 76 deg (dm), 75 deg (cm); loop unity gain 27 MHz at beta 0.38 (GBW ~69 MHz); DC gain 71.5..72.5 dB over outputs 0.55..1.05 V; ss_1v62_125: PM 77/75 deg, GBW ~58 MHz, gain 68.2..71.8 dB; x2 step 0.5 V settled well inside 0.05% at 140 ns at all five corners.} -400 -1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MPB W=16 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 -730 0 0 {name=l5 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -670 0 0 {name=l6 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 -700 0 0 {name=l7 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 -700 0 0 {name=l8 sig_type=std_logic lab=VDDA}
-T {tail: 12 units = 60 uA: 30 uA an input device; Vsd 0.28..0.92 V left by VICM 0.45 V over corners} 60 -720 0 0 0.2 0.2 {}
+T {tail: 12 units = 60 uA: 30 uA an input device; Vsd over Vdsat 239 to 473 mV at the bias cell's VICM over the corners (headroom bench)} 60 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPS1 W=16 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l9 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -470 0 0 {name=l10 sig_type=std_logic lab=SN}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 2420 -930 0 0 {name=l49 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2420 -870 0 0 {name=l50 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2380 -900 0 0 {name=l51 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 2420 -900 0 0 {name=l52 sig_type=std_logic lab=VDDA}
-T {input, INP: lvt (VICM 0.45 V leaves the tail >= 0.17 V over Vdsat at ss -40 C); W/L=32/1.0 nf=4 at 30 uA: gm 0.27..0.38 mS over corners; L=1 halves its gds at the folding node (gain); common-centroid with M2} 2460 -920 0 0 0.2 0.2 {}
+T {input, INP: lvt (VICM from the replica leaves the tail >= 0.239 V over Vdsat at ss_1v62_m40, headroom bench); W/L=32/1.0 nf=4 at 30 uA: gm 0.27..0.38 mS over corners; L=1 halves its gds at the folding node (gain); common-centroid with M2} 2460 -920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -700 0 0 {name=M2 W=32 L=1.0 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -730 0 0 {name=l53 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2420 -670 0 0 {name=l54 sig_type=std_logic lab=FP}

@@ -15,7 +15,7 @@
 *   INP INN             stage input (previous stage's output, or the converter's input)
 *   OUTP OUTN           residue to the next stage
 *   VCM VREFP VREFN     0.80, 1.05, 0.55 V references (decoupled at the top level)
-*   VICM                OTA input common mode from the bias cell (~0.45 V)
+*   VICM                OTA input common mode from the bias cell (0.35 to 0.84 V over the corners)
 *   IBIAS               10 uA sunk by the bias cell
 *   TP125 TN125         ladder taps 0.8625 and 0.7375 V
 *   P1 P1B P1E P1EB     own sample phase, its bar, its early copy and bar

@@ -267,3 +267,10 @@ transient, so the latches start decided: 35 nA on VDDA asleep at ss_1v62_125 (ow
 asleep from that operating point); the whole wake bench there then read pd_ua 0.039 uA (own
 `signoff sim` on a clean clone of commit 36ea186). Open: holding the strobes low asleep (the comparators in reset) would make the asleep
 state one that needs no decision.
+
+## The offset bench still called the comparator with its former eleven ports (offset bench)
+Seen: the CI run of commit 6e99809: all 76 offset runs stopped at "Too many parameters for
+subcircuit type comparator". Cause: the bench was written on a branch before the comparator lost
+its latch outputs, and the merge did not touch its deck. Fix: the bench instantiates the
+comparator with its raw outputs only (commit fe7eeee); own `signoff sim --samples 8` at tt_1v80_27
+and ss_1v62_m40 then met its row. A whole CI run after the fix was not made this session.
