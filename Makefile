@@ -2,7 +2,7 @@
 #   make netlists   leaf cells from xschem (cells/*.sch -> build/cells/*.spice)
 #   make logic      balsa_logic: kit-cell SPICE netlist (Yosys) and the d_cosim image (Icarus)
 #   make build      netlists, logic and the drawn stage 1 (layout)
-#   make typical    ramp and wake at tt_1v80_27 on transistors (signoff sim)
+#   make typical    ramp and wake at tt_1v80_27 on transistors, side by side (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
 #   make corners    the ramp at the four other corners and stage 1's residue with mismatch (not in CI)
 #   make crossed    each block's shortest bench at the crossed corners (corners/crossed.toml)
@@ -51,17 +51,19 @@ build/logic/balsa_logic_cosim.vvp: rtl/balsa_logic.sv rtl/balsa_logic_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s balsa_logic_cosim -o $@ rtl/balsa_logic_cosim.sv rtl/balsa_logic.sv
 
-# The ramp runs only here, not in CI (benches/ramp.py; README, CI time table).
+# The main job: ramp and wake at tt_1v80_27 side by side (four whole-converter runs each). The ramp
+# runs only here and in `make corners`, not in CI (benches/ramp.py; README, CI time table).
 typical: build
-	BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp --corner tt_1v80_27
-	signoff sim signoff/balsa_pipe.toml wake --corner tt_1v80_27
+	BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp wake --corner tt_1v80_27 -j 2
 
 OTHER_CORNERS := ss_1v62_125 ss_1v62_m40 ff_1v98_125 ff_1v98_m40
+comma := ,
+space := $(subst ,, )
+# The four ramps start together; their sixteen segments share the machine-wide slots (balsa/deck.py).
 corners: build
-	@for c in $(OTHER_CORNERS); do \
-	  BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp --corner $$c || exit 1; done
-	@for c in tt_1v80_27 ss_1v62_m40; do \
-	  signoff sim corners/corners.toml residue --corner $$c --samples 8 || exit 1; done
+	BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp --corner $(subst $(space),$(comma),$(OTHER_CORNERS)) \
+	  -j 4 --out build/signoff/corners.ramp
+	signoff sim corners/corners.toml residue --corner tt_1v80_27,ss_1v62_m40 --samples 8
 
 # Crossed corners (the issue "Crossed corners"): each block's shortest bench, outside CI.
 CROSSED         := ss_1v98_m40 ff_1v62_125 sf_1v62_m40 fs_1v62_m40 sf_1v62_125 fs_1v62_125 \
@@ -71,16 +73,25 @@ crossed: build
 	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED); do \
 	  signoff sim corners/crossed.toml $$b --corner $$c || exit 1; done; done
 
+# The configurations run side by side (the whole-converter runs of balsa_pipe.toml wait for the
+# machine-wide slots of balsa/deck.py, stage1.toml's short runs fill the cores between them); each
+# one's output is printed whole when both have ended, and any verdict with a non-zero exit fails.
 test: build
 	$(PYTHON) -m pytest -q tests
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/signoff
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/signoff/$$n.out 2>&1; echo $$? > build/signoff/$$n.rc ) & done; wait; \
+	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/signoff/$$n.out; r=$$(cat build/signoff/$$n.rc 2>/dev/null || echo 1); \
+	  echo "== exit $$r"; [ "$$r" = 0 ] || rc=1; done; exit $$rc
 
 # ---- stage 1 drawn (make core) ----
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES   := ota mdac bootsw comparator stagelogic
 PYTHON_EXE ?= python3
 
-layout: build/layout/stage.mag build/layout/stage_lvs.spice $(LEAVES:%=build/layout/%_lvs.spice)
+layout: build/layout/stage.mag build/layout/stage_lvs.spice $(LEAVES:%=build/layout/%_lvs.spice) \
+        build/layout/stage_tg.spice
 
 # Magic writes every cell of the script into build/layout (emptied first: the script is the source).
 build/layout/stage.mag: layout/stage1.tcl
@@ -99,6 +110,12 @@ build/layout/%_lvs.spice: build/cells/%.spice build/layout/stage.mag
 build/layout/stage_lvs.spice: spice/stage.spice $(LEAVES:%=build/layout/%_lvs.spice)
 	{ cat $(LEAVES:%=build/layout/%_lvs.spice); \
 	  sed -n '/^\.subckt stage /,/^\.ends stage$$/p' spice/stage.spice | sed '/^Cw/d'; } > $@
+
+# stage_tg (stages 2 to 6, not drawn) alone, for the drawn stage 1's residue bench, where stage 2
+# is the load (benches/stage1_residue.sp).
+build/layout/stage_tg.spice: spice/stage.spice build/layout/stage.mag
+	sed -n '/^\.subckt stage_tg /,/^\.ends stage_tg$$/p' $< > $@
+	@grep -q '^\.ends stage_tg' $@ || { echo "no stage_tg in $<"; rm -f $@; exit 1; }
 
 core: netlists layout
 	signoff run signoff/stage1.toml

@@ -9,26 +9,31 @@ range; the union gives the missing codes over 0..255.
 
 Step (review of the first cut, R-1): a code of zero width is missed at any step, so the step sets
 only the risk of a false alarm on a narrow code. STEP = 0.8 LSB (1.25 samples a code) finds every
-code at least 0.8 LSB wide; the transistors have narrower ones (codes 33 and 46 were under 0.7 LSB
-wide at tt_1v80_27, own run, docs/review.md R-2). So a code that the coarse ramp does not read is
+code at least 0.8 LSB wide; the transistors have narrower ones (at tt_1v80_27 every code 4k + 2 is
+0.6 to 0.7 LSB wide, own run, docs/review.md R-2). So a code that the coarse ramp does not read is
 looked for again: a short run holds the input still through the wake, then steps it by STEP/8
 across the one coarse step between the last sample below the code and the first above it (where
-the code must lie, if it exists), and reads the codes there. The figure counts the codes that
-neither pass read. A code of zero width stays missing at any step; a false alarm costs one short
-run, about 20 cycles.
+the code must lie, if it exists), and reads the codes there. A code of zero width stays missing at
+any step; a false alarm costs one short run, about 17 cycles. The figure counts the codes that
+neither pass read. At most four codes get a second look (SECOND_LOOKS); any more count as missing
+without one, so a converter with many unread codes costs no more than one with four, and the
+figure can only err towards a miss.
 Span: -0.508 to +0.508 V differential, 2 LSB past full scale on each side, so codes 0 and 255
 occur under the converter's offset and gain error. 260 LSB / 0.8 = 325 samples, plus 3.5 cycles
-of wake and 4.5 of latency a segment: 4 segments of about 90 cycles, 357 cycles a corner
-(the plan's CI budget: at most 360).
+of wake and 4.5 of latency a segment: 4 segments of 90 cycles, 360 cycles a corner (the plan's
+CI budget: at most 360).
 
-The integration method is deck.TRUSTED (balsa/deck.py says on which window it was shown equal
-to a tighter reference). The model's agreement (agree_lsb) comes with the model, in a later
-issue: not printed here.
+The integration method is deck.TRUSTED, gear (balsa/deck.py says on which window it was shown
+equal to a tighter reference). Gear at reltol 2e-3 costs about 30 % less, but on a mid-scale window
+of its own it read one code of a transition differently from gear, so it is not used (docs/review.md,
+R-1). The model's agreement (agree_lsb) comes with the model, in a later issue: not printed here.
 
 Prints: missing_codes = N, the codes read in each segment, and the CPU cost of each segment.
-CI does not run it (it prints no figure there and exits 1, so its rows fail and stand in
-signoff/pending with the figures of the last `make typical` and `make corners` runs): its cost on
-the trusted setting is over CI's budget. `make typical` and `make corners` set BALSA_RAMP=run.
+CI does not run it: it prints no figure there and exits 1, so its rows fail and stand in
+signoff/pending with the figures of the last `make typical` and `make corners` runs. At the
+trusted setting a corner's ramp costs about 220 core-minutes (own run at tt_1v80_27, eight runs on
+the machine: 31 CPU-s a cycle), which with the rest of CI would come near CI's 120-minute limit.
+`make typical` and `make corners` set BALSA_RAMP=run.
 """
 import os
 import sys
@@ -45,8 +50,10 @@ SPAN = (-0.508, 0.508)
 SEGMENTS = 4
 T_PD = 1e-9
 HEAD = 3.5             # cycles from PD falling to the first good sample (plan, wake timeline)
-TAIL = 5               # cycles from the last sample to its code being read, with margin
+TAIL = 4.5             # the last sample (at a CLK falling edge) is read 4 cycles less 20 ns later
 LATENCY = 4            # a code read before CLK falling F_m is the sample taken at F_(m-4)
+SECOND_LOOKS = 4       # at most this many second looks (about 20 cycles each); a code not read
+                       # and not looked at again counts as missing, so the cap can only fail a ramp
 
 
 def vin_sources(lo, hi, t0, t1):
@@ -104,9 +111,9 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
     if os.environ.get("BALSA_RAMP") != "run":
-        raise SystemExit("ramp: not run in CI: on the trusted integration setting a corner's ramp costs "
-                         "about 4.5 CPU-hours under CI's load (README, CI time table), more than CI's "
-                         "budget holds; `make typical` and `make corners` run it (BALSA_RAMP=run)")
+        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 220 core-minutes on the trusted "
+                         "setting (own run at tt_1v80_27, README), which with the rest of CI would come "
+                         "near its 120-minute limit; `make typical` and `make corners` run it (BALSA_RAMP=run)")
     # The segments run side by side: each is one ngspice thread of about 1.1 GB.
     with ThreadPoolExecutor(max_workers=SEGMENTS) as pool:
         results = list(pool.map(lambda k: segment(k, workdir), range(SEGMENTS)))
@@ -124,10 +131,14 @@ def main():
     alarms = [int(c) for c in np.nonzero(np.bincount(coarse, minlength=256) == 0)[0]]
     print(f"coarse ramp: {len(coarse)} codes read; not read: {alarms if alarms else 'none'}")
     found = []
-    if alarms:
-        with ThreadPoolExecutor(max_workers=min(len(alarms), SEGMENTS)) as pool:
-            second = list(pool.map(lambda c: refine(c, vin, coarse, workdir), alarms))
-        for code, (c, cost) in zip(alarms, second):
+    looked = alarms[:SECOND_LOOKS]
+    if len(alarms) > SECOND_LOOKS:
+        print(f"{len(alarms)} codes not read: a second look at the first {SECOND_LOOKS} only; "
+              f"the other {len(alarms) - SECOND_LOOKS} count as missing")
+    if looked:
+        with ThreadPoolExecutor(max_workers=min(len(looked), SEGMENTS)) as pool:
+            second = list(pool.map(lambda c: refine(c, vin, coarse, workdir), looked))
+        for code, (c, cost) in zip(looked, second):
             seen = code in set(int(x) for x in c)
             print(f"second look for code {code}: read {' '.join(str(int(x)) for x in c)}"
                   f" -> {'present' if seen else 'missing'}; {cost}")

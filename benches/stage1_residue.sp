@@ -1,16 +1,20 @@
 * stage1_residue: the residue bench of the locked row, on the drawn stage 1, extracted
 * The deck of benches/residue.sp (same sources, inputs, timing, solver settings and post
 * measurement), with the stage from its layout: signoff/stage1.toml lists the drawn stage as its
-* cell, so both stage 1 and its load, stage 2, are the extracted layout (C only, with every wire
-* of the stage in place of spice/stage.spice's estimated wire loads). Bias, clock generator and
-* ladder stay schematic. The post script (benches/stage1_residue_post.py) prints err_pct and its
-* terms as residue_post.py does, and beside them the extracted coupling of each net that
-* switches during amplify (the DAC drives, the comparators' raw nodes, the code bits) to the two
-* summing nodes (R-9).
+* cell, so stage 1 is the extracted layout (C only, with every wire of the stage in place of
+* spice/stage.spice's estimated wire loads). Its load is stage 2 as in the converter: `stage_tg`
+* (spice/stage.spice, copied alone to build/layout/stage_tg.spice by `make layout`), whose MDAC
+* (mdac_tg) is schematic and whose OTA, comparators and stage logic are the drawn leaves. Bias,
+* clock generator and ladder stay schematic. The post script (benches/stage1_residue_post.py)
+* prints err_pct and its terms as residue_post.py does, and beside them the extracted coupling of
+* each net that switches during amplify (the DAC drives, the comparators' raw nodes, the code
+* bits) to the two summing nodes (R-9).
 *-- include ------------------------------------------------------------------
 .include $ROOT/build/cells/bias.spice
 .include $ROOT/build/cells/clkgen.spice
 .include $ROOT/build/cells/ladder.spice
+.include $ROOT/build/cells/mdac_tg.spice
+.include $ROOT/build/layout/stage_tg.spice
 *-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -67,7 +71,7 @@ XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
 Xs1 vdda 0 vinp vinn r1p r1n vcm vrefp vrefn vicm ib1 tp125 tn125
 + p1 p1b p1e p1eb p2 p2b clkc1 dl1 wake b1h b1l stage
 Xs2 vdda 0 r1p r1n r2p r2n vcm vrefp vrefn vicm ib2 tp125 tn125
-+ p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b2h b2l stage
++ p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b2h b2l stage_tg
 * stage 3's sampling capacitors and comparators on stage 2's output (estimate)
 C3p r2p 0 420f
 C3n r2n 0 420f

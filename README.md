@@ -11,7 +11,9 @@ State: every block is a transistor-level schematic; stage 1 is also drawn in Mag
 (`make core`, docs/stage1_layout.md). Every whole-converter deck integrates with ngspice's gear
 method, the setting shown to keep the latches' states (docs/review.md, R-1). The real-number
 model, the logic's own bench and flow, and the datasheet come in a later issue; `signoff/pending`
-lists all that is open, among it the whole-converter ramp, which costs more than CI's budget.
+lists all that is open, among it the whole-converter ramp, which costs more than CI's budget and,
+at tt_1v80_27 (own run), reads every fourth code narrow, 0.6 to 0.7 LSB wide, a systematic DNL not
+traced yet (docs/failures.md).
 
 ## Block diagram
 
@@ -52,7 +54,7 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0314 % | 0.0391 % (ff_1v98_125) | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.168 % | 0.198 % (ff_1v98_m40) | extracted | own `signoff run signoff/stage1.toml` on a clean clone of commit fe7eeee: SIGNOFF PASS |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 47.34 dB | (tt only) | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | not run (CI budget, R-1) | not run | schematic | pending |
+| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 40: the coarse ramp (0.8 LSB a sample) left 44 codes unread, 42 of them codes 2, 6, 10, ... (4k + 2); the second look found the four it looked at (2, 6, 10, 14) present, 0.6 to 0.7 LSB wide; the bench counts the other 40 as missing (at most four second looks). One sample read 247 among 250 and 252. Not met, pending | not run at the other corners | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run, gear), this commit's cells, 56 minutes of wall time |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -78,9 +80,13 @@ eight. Worst of each: comparator decision 0.75 ns (fs_1v62_m40), switch Ron 406 
 (fs_1v62_125) and spread 8.0 % (ss_1v62_m40 with low passives), boosted VGS 1.77 V (ss_1v98_m40),
 start-up 215 ns, dm margin 74.8 deg and tail headroom 242 mV (sf_1v62_m40), cm margin 71.1 deg
 (ss_1v62_m40 with low passives), input-pair headroom 392 mV (ff_1v62_125), tap error 0.048 mV and
-ladder current 1.91 uA (ss_1v62_m40 with low passives). Nothing failed, so no crossed case became
-a row. The residue bench (the clock generator, stage logic and MDAC) was not run at the crossed
-corners (pending).
+ladder current 1.91 uA (ss_1v62_m40 with low passives). The residue bench (stage 1 with the clock generator, its stage logic and stage 2 as its load;
+own `signoff sim --corner` of all eight, schematic, this commit's cells) met its 0.2 % at six of
+them (0.029 to 0.037 %) and missed it at the two fast-NMOS corners at 1.62 V and 125 C:
+0.406 % (ff_1v62_125) and 0.392 % (fs_1v62_125), both from one sample, the first one judged
+(third cycle after start-up, +0.4 V in, 4.1 mV low); the same deck with that input moved to the
+sixth sample read 0.010 % there (own run). Not mended: listed in signoff/pending
+(`crossed-residue`, with what the probe ruled out).
 
 ## Using it
 
@@ -91,14 +97,14 @@ read_slang), Icarus Verilog, GNU make, and Python 3 with numpy, scipy and pytest
 installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
 
 - Main job: `make typical` builds the cell netlists, the logic and stage 1's layout, then runs the
-  whole converter on transistors at tt_1v80_27: the slow ramp (`ramp`, four segments side by side)
-  and the wake from power-down (`wake`, four runs side by side). Not timed whole this session:
-  from the cost a cycle measured under gear (23 CPU-s with d_cosim on a quiet machine, about 50
-  with eight runs at once, wake bench at tt_1v80_27), a ramp segment of about 90 cycles takes 35
-  to 75 minutes, so `make typical` takes over an hour on 8 cores, not the plan's 15 minutes.
+  whole converter on transistors at tt_1v80_27: the slow ramp (`ramp`, four segments of 90
+  cycles) and the wake from power-down (`wake`, four runs), side by side on 8 cores. The ramp
+  alone took 56 minutes of wall time (own run: 47 minutes for the segments at 31 CPU-s a cycle,
+  9 for four second looks), so `make typical` takes about an hour, not the plan's 15 minutes.
 - Tests: `make test` runs pytest (the measurement code against cases of known answer in
   `tests/cases/`), then `signoff run` whole on each configuration in `signoff/`
-  (`balsa_pipe.toml`, kind models; `stage1.toml`, kind analog, the drawn stage).
+  (`balsa_pipe.toml`, kind models; `stage1.toml`, kind analog, the drawn stage), the two side by
+  side, each one's output printed when both have ended.
 - `make core` draws stage 1 and runs `signoff run signoff/stage1.toml` (DRC, LVS, extraction,
   extracted residue, the layout fault).
 - `make corners` runs the ramp at the four other corners and stage 1's residue with mismatch
@@ -136,8 +142,8 @@ bench's ngspice analysis times; wall is from its first deck written to its last 
 that corner (the whole-converter runs may wait for a slot). All under CI's load: eight runs at
 once cost about twice what one run alone costs (own runs: 23 CPU-s a cycle alone, 51 to 58 in CI).
 The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles a corner, CI
-<= 90 minutes with every row; missed (pending `ci-budget`): the ramp is not in CI. The CI that lands this commit should take
-about 56 + 13 = 70 minutes (the two configurations run one after the other).
+<= 90 minutes with every row; missed (pending `ci-budget`): the ramp is not in CI. The two configurations now run side by side
+(`make test`).
 
 | bench | corner | CPU-s a cycle | time points a cycle (accepted + rejected) |
 |---|---|---|---|
@@ -170,11 +176,12 @@ about 56 + 13 = 70 minutes (the two configurations run one after the other).
 | balsa_pipe | residue | 5 (1 each) | 5.3 to 9.5 | 5 to 10 min |
 | balsa_pipe | comparator, loop, startup, switch, taps, headroom | 5 each | under 1 | under 1 min |
 | balsa_pipe | offset | tt and ss_1v62_m40, 30 samples each | under 0.5 a sample | (failed in this run; 17 s a sample in own runs) |
-| balsa_pipe | ramp | refused in CI (not run) | - | - |
+| balsa_pipe | ramp | refused in CI (not run); own run at tt_1v80_27: 360 cycles in four segments at 31.2 CPU-s a cycle (397 + 172 time points), four second looks of 16 to 17 cycles | about 220 (own run) | 56 min (own run, eight whole-converter runs on the machine) |
 | stage1 | DRC, LVS, extraction, extracted residue at 5 corners, layout fault | 5 | about 8 a corner (residue) | 13 min in all |
 
 The whole-converter runs take machine-wide slots (balsa/deck.py), so the wake's twenty runs never
 oversubscribe the cores; the sine, CI's longest single run, is first in the configuration and
-may take one slot more. A ramp at one corner on the trusted setting would add about 360 cycles at
-33 to 45 CPU-s (d_cosim, under load): 200 to 270 core-minutes, 50 to 70 minutes of wall time in
-four segments; that is why it runs in `make typical` and `make corners`, not in CI.
+may take one slot more. A ramp at one corner on the trusted setting adds about 220 core-minutes and 56 minutes of wall
+time (own run at tt_1v80_27); with the rest of CI, about 450 core-minutes in the run named above,
+that would bring CI near its 120-minute limit, so the ramp runs in `make typical` and
+`make corners`, not in CI.

@@ -274,3 +274,32 @@ subcircuit type comparator". Cause: the bench was written on a branch before the
 its latch outputs, and the merge did not touch its deck. Fix: the bench instantiates the
 comparator with its raw outputs only (commit fe7eeee); own `signoff sim --samples 8` at tt_1v80_27
 and ss_1v62_m40 then met its row. A whole CI run after the fix was not made this session.
+
+## Looser tolerances lost the count flip-flop's state again (whole-converter cost, R-1)
+Seen: own runs of the wake run A deck at ff_1v98_125 (schematic, kit-cell logic, 11 cycles after
+PD falls): gear at reltol 2e-3 and gear at trtol 14 each read no DVALID code, as the default
+trapezoidal rule did (R-3); gear at the default tolerances counts, DVALID at 7.5 cycles with 243.
+Gear at reltol 2e-3 also read one code of a transition one LSB apart from gear on a mid-scale ramp
+window at tt_1v80_27 (codes 120 to 135, 20 cycles at 0.77 LSB: the 14th sample 125 for 124),
+while it read the same codes as gear on the window over codes 27 to 48 (30 cycles); gear at
+vntol 1e-5 read a gross error (31 where gear read 35) on an 8-cycle window. Cause: the time-step
+control's tolerances set how finely a latch's fast internal transition is integrated; the kit's
+flip-flop and the stage code latches have nodes of a few fF (R-1). Fix: none taken; every
+whole-converter deck stays on gear at the default tolerances, at about 1.4 times the cost of
+reltol 2e-3 (30 % fewer CPU-s a cycle on those windows).
+
+## Every fourth code narrow: the flash's +-250 mV comparators do not resolve their thresholds (whole converter) - open
+Seen: the ramp at tt_1v80_27 (own `signoff sim`, gear, schematic): the coarse pass at 0.8 LSB left
+44 codes unread, 42 of them codes 4k + 2; the second looks found codes 2, 6, 10 and 14 present,
+0.6 to 0.7 LSB wide, and the codes 4k and 4k + 3 average about 1.4 LSB. Probe (own runs, two
+25-cycle windows at 0.2 LSB a cycle over codes 19 to 24 and 131 to 136, stage 6's residue and the
+flash's latched decisions saved): the flash's 0 mV comparator switches between residues of -6.6
+and +6.6 mV, but its +250 mV comparator never set, up to +333 mV, and its -250 mV comparator never
+cleared, down to -377 mV; stage 6's output common mode was 0.793 to 0.796 V at the strobe, so not
+that. Likely cause, not yet shown by a bench of its own: each StrongARM input pair (W/L 3.3/0.35,
+switched tail) is fully steered well before 250 mV of differential input, so at +-250 mV both the
+signal and the threshold pair carry all their current on one side and the comparator cannot tell
+250 from 330 mV. The stages' +-125 mV comparators work in the same way, but redundancy absorbs
+their threshold errors; the flash has none. Fix, next: flash comparators with a linear range past
++-350 mV (longer, narrower input devices or degeneration; the flash's offset budget, a quarter of
+its 250 mV step, allows it), and a comparator bench row on the threshold at +-250 mV.
