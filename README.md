@@ -50,11 +50,11 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
 | active power (wake.active_mw) | <= 4 mW at tt | 1.335 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0031 uA | 0.2673 uA (ff_1v98_125); the stretch row read 35 uA (ss_1v62_125) and 132 uA (ff_1v98_m40) from comparators held conducting by the operating point, mended after that run (docs/failures.md): 0.039 uA at ss_1v62_125, own `signoff sim` of the wake bench on a clean clone of commit 36ea186, which also read wake 7.75 cycles with every code ideal | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0077 uA | 0.2711 uA (ff_1v98_125); 0.0061 to 0.0388 uA at the three other corners, so the stretch row (<= 2 uA at every corner) is met too | schematic | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0314 % | 0.0391 % (ff_1v98_125) | schematic | CI |
-| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.168 % | 0.198 % (ff_1v98_m40) | extracted | own `signoff run signoff/stage1.toml` on a clean clone of commit fe7eeee: SIGNOFF PASS |
+| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1675 % | 0.1985 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 47.34 dB | (tt only) | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 40: the coarse ramp (0.8 LSB a sample) left 44 codes unread, 42 of them codes 2, 6, 10, ... (4k + 2); the second look found the four it looked at (2, 6, 10, 14) present, 0.6 to 0.7 LSB wide; the bench counts the other 40 as missing (at most four second looks). One sample read 247 among 250 and 252. Not met, pending | not run at the other corners | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run, gear), this commit's cells, 56 minutes of wall time |
+| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 40: the coarse ramp (0.8 LSB a sample) left 44 codes unread, 42 of them codes 2, 6, 10, ... (4k + 2); the second look found the four it looked at (2, 6, 10, 14) present, 0.6 to 0.7 LSB wide; the bench counts the other 40 as missing (at most four second looks). One sample read 247 among 250 and 252. Not met, pending | not run at the other corners | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run, gear), the cells of commit 645f3bf, 56 minutes of wall time |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -62,8 +62,8 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 | threshold taps, largest error (taps.tap_err_mv, own row, DR-3) | <= 1 mV | 0.03896 mV | 0.04628 mV (ff_1v98_m40) | schematic | CI |
 | ladder current (taps.ladder_ua, own row, DR-2) | <= 2 uA | 1.559 uA | 1.851 uA (ff_1v98_m40) | schematic | CI |
 | comparator decision at 95 mV (comparator.decide_ns, own row) | <= 10 ns | 0.4169 ns | 0.6614 ns (ss_1v62_m40) | schematic | CI |
-| comparator offset, each of 8 samples (offset.offset_mv, own row) | within +-30 mV | -17.6 to 11.2 mV | -21.1 to 13.1 mV (ss_1v62_m40) | schematic | own, `signoff sim --samples 8` at commit fe7eeee (CI's offset runs failed on the comparator's former ports: CI time, below) |
-| comparator offset sigma, 30 samples (own row, the plan's budget) | <= 10 mV | 10.9 mV | 11.8 mV (ss_1v62_m40): not met, pending | schematic | own, --samples 30 |
+| comparator offset, each of 8 samples (offset.offset_mv, own row) | within +-30 mV | -17.6 to 11.2 mV | -21.1 to 13.1 mV (ss_1v62_m40) | schematic | CI |
+| comparator offset sigma, 30 samples (own row, the plan's budget) | <= 10 mV | 11.0 mV | 11.8 mV (ss_1v62_m40): not met, pending | schematic | CI |
 | stage-1 input switch Ron (switch.ron_max_ohm, own row, DR-9) | <= 1 kOhm | 259.4 ohm | 419 ohm (ss_1v62_125) | schematic | CI |
 | stage-1 input switch flatness (switch.ron_flat_pct, own row, DR-9) | <= 20 % | 4.641 % | 7.207 % (ss_1v62_125) | schematic | CI |
 | boosted switch's largest VGS, VGD (switch.boot_vgs_max_v, own row, R-4) | <= 1.98 V | 1.58 V | 1.707 V (ff_1v98_m40) | schematic | CI |
@@ -81,7 +81,7 @@ eight. Worst of each: comparator decision 0.75 ns (fs_1v62_m40), switch Ron 406 
 start-up 215 ns, dm margin 74.8 deg and tail headroom 242 mV (sf_1v62_m40), cm margin 71.1 deg
 (ss_1v62_m40 with low passives), input-pair headroom 392 mV (ff_1v62_125), tap error 0.048 mV and
 ladder current 1.91 uA (ss_1v62_m40 with low passives). The residue bench (stage 1 with the clock generator, its stage logic and stage 2 as its load;
-own `signoff sim --corner` of all eight, schematic, this commit's cells) met its 0.2 % at six of
+own `signoff sim --corner` of all eight, schematic, the cells of commit 645f3bf) met its 0.2 % at six of
 them (0.029 to 0.037 %) and missed it at the two fast-NMOS corners at 1.62 V and 125 C:
 0.406 % (ff_1v62_125) and 0.392 % (fs_1v62_125), both from one sample, the first one judged
 (third cycle after start-up, +0.4 V in, 4.1 mV low); the same deck with that input moved to the
@@ -133,55 +133,58 @@ docs/        review.md (design-review table), failures.md, stage1_layout.md and 
 
 ## CI time
 
-Measured in the CI run of commit 6e99809 (`.ci/run` on a clean clone with an empty HOME, this
-machine's 8 cores, 2026-12-20): the build took about a minute and `signoff run signoff/balsa_pipe.toml` 3,264 s (54 minutes); it
-failed on the offset bench, whose deck still had the comparator's former eleven ports after a
-merge (mended at commit fe7eeee, its rows rerun by own `signoff sim`), so `.ci/run` stopped there
-and did not reach signoff/stage1.toml (run on its own on a clean clone of commit fe7eeee: SIGNOFF PASS, 13 minutes). Core-minutes are the sum of each
-bench's ngspice analysis times; wall is from its first deck written to its last file written at
-that corner (the whole-converter runs may wait for a slot). All under CI's load: eight runs at
-once cost about twice what one run alone costs (own runs: 23 CPU-s a cycle alone, 51 to 58 in CI).
-The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles a corner, CI
-<= 90 minutes with every row; missed (pending `ci-budget`): the ramp is not in CI. The two configurations now run side by side
-(`make test`).
+Measured in the CI run of commit 645f3bf (`.ci/run` on a clean clone with an empty HOME, this
+machine's 8 cores, 2026-12-20, no other work on the machine): `.ci/run` took 3,865 s (64 minutes)
+and ended green: `signoff run signoff/balsa_pipe.toml` SIGNOFF OPEN (everything that failed is in
+signoff/pending), `signoff run signoff/stage1.toml` SIGNOFF PASS, the two side by side
+(`make test`). Core-minutes are the sum of each bench's ngspice analysis times, about 570 in all;
+wall is from its first deck written to its last file written at that corner (the whole-converter
+runs may wait for a slot). All under CI's load: eight runs at once cost about twice what one run
+alone costs (own runs: 23 CPU-s a cycle alone), and with stage1.toml's runs beside them up to
+four times (the wake's cosim runs 27 to 86 CPU-s a cycle in this run, 28 to 48 in the CI run of
+commit 6e99809, where the configurations ran one after the other). The plan's budget (DR-13, R-1): a trusted cycle
+<= 14 CPU-s, <= 360 ramp cycles a corner, CI <= 90 minutes with every row; missed (pending
+`ci-budget`): the ramp is not in CI.
 
 | bench | corner | CPU-s a cycle | time points a cycle (accepted + rejected) |
 |---|---|---|---|
-| wake A (cosim logic) | ff_1v98_125 | 27.6 | 328 + 131 |
-| wake B (cosim logic) | ff_1v98_125 | 27.9 | 338 + 133 |
-| wake C (cells logic) | ff_1v98_125 | 56.2 | 328 + 139 |
-| wake D (cosim logic) | ff_1v98_125 | 32.6 | 364 + 151 |
-| wake A (cosim logic) | ff_1v98_m40 | 43.3 | 393 + 167 |
-| wake B (cosim logic) | ff_1v98_m40 | 45.4 | 403 + 173 |
-| wake C (cells logic) | ff_1v98_m40 | 90.8 | 394 + 168 |
-| wake D (cosim logic) | ff_1v98_m40 | 47.8 | 434 + 189 |
-| wake A (cosim logic) | ss_1v62_125 | 30.9 | 332 + 135 |
-| wake B (cosim logic) | ss_1v62_125 | 30.4 | 338 + 137 |
-| wake C (cells logic) | ss_1v62_125 | 60.5 | 323 + 129 |
-| wake D (cosim logic) | ss_1v62_125 | 33.5 | 363 + 148 |
-| wake A (cosim logic) | ss_1v62_m40 | 37.6 | 395 + 167 |
-| wake B (cosim logic) | ss_1v62_m40 | 36.1 | 398 + 167 |
-| wake C (cells logic) | ss_1v62_m40 | 68.3 | 364 + 151 |
-| wake D (cosim logic) | ss_1v62_m40 | 36.7 | 414 + 175 |
-| wake A (cosim logic) | tt_1v80_27 | 34.2 | 350 + 148 |
-| wake B (cosim logic) | tt_1v80_27 | 33.1 | 356 + 148 |
-| wake C (cells logic) | tt_1v80_27 | 64.7 | 342 + 148 |
-| wake D (cosim logic) | tt_1v80_27 | 37.0 | 386 + 164 |
+| wake A (cosim logic) | ff_1v98_125 | 27.9 | 328 + 131 |
+| wake B (cosim logic) | ff_1v98_125 | 28.4 | 338 + 133 |
+| wake C (cells logic) | ff_1v98_125 | 51.2 | 329 + 139 |
+| wake D (cosim logic) | ff_1v98_125 | 26.8 | 364 + 151 |
+| wake A (cosim logic) | ff_1v98_m40 | 85.9 | 393 + 167 |
+| wake B (cosim logic) | ff_1v98_m40 | 47.0 | 403 + 173 |
+| wake C (cells logic) | ff_1v98_m40 | 94.0 | 392 + 167 |
+| wake D (cosim logic) | ff_1v98_m40 | 57.8 | 434 + 189 |
+| wake A (cosim logic) | ss_1v62_125 | 54.0 | 332 + 135 |
+| wake B (cosim logic) | ss_1v62_125 | 54.2 | 338 + 137 |
+| wake C (cells logic) | ss_1v62_125 | 91.9 | 324 + 131 |
+| wake D (cosim logic) | ss_1v62_125 | 41.4 | 363 + 148 |
+| wake A (cosim logic) | ss_1v62_m40 | 66.5 | 395 + 167 |
+| wake B (cosim logic) | ss_1v62_m40 | 66.3 | 398 + 167 |
+| wake C (cells logic) | ss_1v62_m40 | 104.1 | 364 + 151 |
+| wake D (cosim logic) | ss_1v62_m40 | 63.3 | 414 + 175 |
+| wake A (cosim logic) | tt_1v80_27 | 30.7 | 350 + 148 |
+| wake B (cosim logic) | tt_1v80_27 | 45.1 | 356 + 148 |
+| wake C (cells logic) | tt_1v80_27 | 62.7 | 343 + 149 |
+| wake D (cosim logic) | tt_1v80_27 | 35.6 | 386 + 164 |
 | sine (cosim logic) | tt_1v80_27 | 32.6 | 404 + 176 |
 
 | configuration | bench | corners (runs) | core-minutes a corner | wall a corner |
 |---|---|---|---|---|
-| balsa_pipe | wake | 5 (4 runs each) | 45 to 72 | 18 to 54 min (ff_1v98_m40 the longest) |
+| balsa_pipe | wake | 5 (4 runs each) | 42 to 95 | 31 to 55 min (ff_1v98_125 and ff_1v98_m40 the longest) |
 | balsa_pipe | sine | tt only (1) | 41 | 41 min |
-| balsa_pipe | residue | 5 (1 each) | 5.3 to 9.5 | 5 to 10 min |
-| balsa_pipe | comparator, loop, startup, switch, taps, headroom | 5 each | under 1 | under 1 min |
-| balsa_pipe | offset | tt and ss_1v62_m40, 30 samples each | under 0.5 a sample | (failed in this run; 17 s a sample in own runs) |
+| balsa_pipe | residue | 5 (1 each) | 10.6 to 15.3 | 11 to 15 min |
+| balsa_pipe | comparator, loop, startup, switch, taps, headroom | 5 each | under 0.1 | under 2.5 min |
+| balsa_pipe | offset | tt and ss_1v62_m40, 30 samples each | under 0.1 a sample | 2.3 and 3.0 min |
 | balsa_pipe | ramp | refused in CI (not run); own run at tt_1v80_27: 360 cycles in four segments at 31.2 CPU-s a cycle (397 + 172 time points), four second looks of 16 to 17 cycles | about 220 (own run) | 56 min (own run, eight whole-converter runs on the machine) |
-| stage1 | DRC, LVS, extraction, extracted residue at 5 corners, layout fault | 5 | about 8 a corner (residue) | 13 min in all |
+| stage1 | DRC, LVS, extraction, extracted residue at 5 corners, layout fault | 5 | 19 to 25 a corner (residue) | 28 min in all, beside balsa_pipe |
 
 The whole-converter runs take machine-wide slots (balsa/deck.py), so the wake's twenty runs never
 oversubscribe the cores; the sine, CI's longest single run, is first in the configuration and
-may take one slot more. A ramp at one corner on the trusted setting adds about 220 core-minutes and 56 minutes of wall
-time (own run at tt_1v80_27); with the rest of CI, about 450 core-minutes in the run named above,
-that would bring CI near its 120-minute limit, so the ramp runs in `make typical` and
-`make corners`, not in CI.
+may take one slot more, but in the run named signoff started it 23 minutes in, and it was the last
+run to end (19:13 to 19:54): splitting it into two runs side by side would shorten CI by about 20
+minutes. A ramp at one corner on the trusted setting adds about 220 core-minutes and 56 minutes of wall
+time (own run at tt_1v80_27); with the rest of CI, about 570 core-minutes in the run named above,
+that would bring CI to about 90 minutes at one corner and near its 120-minute limit at two, so the
+ramp runs in `make typical` and `make corners`, not in CI.
