@@ -52,7 +52,7 @@ T_PD = 1e-9
 HEAD = 3.5             # cycles from PD falling to the first good sample (plan, wake timeline)
 TAIL = 4.5             # the last sample (at a CLK falling edge) is read 4 cycles less 20 ns later
 LATENCY = 4            # a code read before CLK falling F_m is the sample taken at F_(m-4)
-SECOND_LOOKS = 4       # at most this many second looks (about 20 cycles each); a code not read
+SECOND_LOOKS = 4       # at most this many second looks (about 17 cycles each); a code not read
                        # and not looked at again counts as missing, so the cap can only fail a ramp
 
 

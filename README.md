@@ -84,7 +84,7 @@ ladder current 1.91 uA (ss_1v62_m40 with low passives). The residue bench (stage
 own `signoff sim --corner` of all eight, schematic, the cells of commit 645f3bf) met its 0.2 % at six of
 them (0.029 to 0.037 %) and missed it at the two fast-NMOS corners at 1.62 V and 125 C:
 0.406 % (ff_1v62_125) and 0.392 % (fs_1v62_125), both from one sample, the first one judged
-(third cycle after start-up, +0.4 V in, 4.1 mV low); the same deck with that input moved to the
+(third cycle after start-up, +0.4 V in, 3.9 to 4.1 mV low); the same deck with that input moved to the
 sixth sample read 0.010 % there (own run). Not mended: listed in signoff/pending
 (`crossed-residue`, with what the probe ruled out).
 
@@ -100,7 +100,9 @@ installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
   whole converter on transistors at tt_1v80_27: the slow ramp (`ramp`, four segments of 90
   cycles) and the wake from power-down (`wake`, four runs), side by side on 8 cores. The ramp
   alone took 56 minutes of wall time (own run: 47 minutes for the segments at 31 CPU-s a cycle,
-  9 for four second looks), so `make typical` takes about an hour, not the plan's 15 minutes.
+  9 for four second looks), so `make typical` should take about an hour, not the plan's 15
+  minutes; it was not timed whole, since this form (ramp and wake in one `signoff sim`) has not
+  been run yet, nor has `make corners`.
 - Tests: `make test` runs pytest (the measurement code against cases of known answer in
   `tests/cases/`), then `signoff run` whole on each configuration in `signoff/`
   (`balsa_pipe.toml`, kind models; `stage1.toml`, kind analog, the drawn stage), the two side by

@@ -303,3 +303,15 @@ signal and the threshold pair carry all their current on one side and the compar
 their threshold errors; the flash has none. Fix, next: flash comparators with a linear range past
 +-350 mV (longer, narrower input devices or degeneration; the flash's offset budget, a quarter of
 its 250 mV step, allows it), and a comparator bench row on the threshold at +-250 mV.
+
+## Residue 0.4 % at the first judged sample at ff_1v62_125 and fs_1v62_125 (crossed corners) - open
+Seen: the residue bench at the eight crossed corners (own `signoff sim`, schematic): met at six,
+0.029 to 0.037 %; 0.406 % at ff_1v62_125 and 0.392 % at fs_1v62_125, both from sample 3 alone
+(the third cycle after start-up, +0.4 V in, residue 3.9 to 4.1 mV low); every later sample under
+0.05 %. Probe (own reruns of the ff_1v62_125 deck): with +0.4 V moved to the sixth sample, that
+sample read 0.010 % and the third, now +0.3 V, 0.066 %; the boosted switch's VGS stays 1.34 to
+1.37 V and the bottom plate tracks the input to 0.1 mV at every sample, so not the switch; VICM
+there is 0.37 to 0.40 V and moves by 20 mV over the first samples. Cause: not found; likely the
+OTA's common mode still settling after start-up at fast NMOS, low supply and heat. Fix: none yet
+(signoff/pending, crossed-residue); next, the OTA's output common mode through the first cycles
+at that crossing, and the wake bench there.
