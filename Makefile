@@ -68,7 +68,7 @@ corners: build
 # Crossed corners (the issue "Crossed corners"): each block's shortest bench, outside CI.
 CROSSED         := ss_1v98_m40 ff_1v62_125 sf_1v62_m40 fs_1v62_m40 sf_1v62_125 fs_1v62_125 \
                    ss_1v62_m40_rclow ff_1v98_125_rchigh
-CROSSED_BENCHES := comparator loop headroom startup taps switch residue
+CROSSED_BENCHES := comparator loop headroom startup taps switch residue flash
 crossed: build
 	@for b in $(CROSSED_BENCHES); do for c in $(CROSSED); do \
 	  signoff sim corners/crossed.toml $$b --corner $$c || exit 1; done; done

@@ -59,7 +59,8 @@ def cosim_logic(vvp):
 def build_deck(path, title, logic, sources, analysis, saves, extra=(), ics=()):
     vdd, header, netlist = corner()
     lines = [f"* {title}", f".include {header}", f".include {netlist}",
-             f".include {ROOT}/spice/stage.spice", f".include {ROOT}/spice/balsa_pipe.spice",
+             f".include {ROOT}/spice/stage.spice", f".include {ROOT}/spice/flash.spice",
+             f".include {ROOT}/spice/balsa_pipe.spice",
              f".include {STDCELLS}"]
     if logic == "cells":
         lines.append(f".include {ROOT}/build/logic/balsa_logic_cells.spice")

@@ -151,3 +151,31 @@ def wake_code_check(vin, codes, static_lsb=WAKE_STATIC_LSB, settle_after=WAKE_SE
     settled = int(np.median(codes[settle_after:]))
     ok = worst <= tol and abs(settled - ideal) <= tol
     return bool(ok), settled, ideal, worst
+
+
+def trip_error(residues, bits, nominal, window):
+    """A comparator's trip point from decisions on stepped inputs (the flash bench).
+
+    Of the inputs within `window` of `nominal`, lo is the highest decided 0 and hi the lowest
+    decided 1; the trip point lies between them. Returns (lo, hi, err) with err =
+    max(|lo - nominal|, |hi - nominal|), the bound on the trip point's error at the step; or
+    (lo, hi, None) when one side has no input, or when a 1 lies below a 0 (out of order)."""
+    r = np.asarray(residues, dtype=float)
+    b = np.asarray(bits, dtype=int)
+    near = np.abs(r - nominal) <= window
+    zeros, ones = r[near & (b == 0)], r[near & (b == 1)]
+    if len(zeros) == 0 or len(ones) == 0:
+        return (zeros.max() if len(zeros) else None, ones.min() if len(ones) else None, None)
+    lo, hi = zeros.max(), ones.min()
+    if lo > hi:
+        return lo, hi, None
+    return lo, hi, max(abs(lo - nominal), abs(hi - nominal))
+
+
+def sparkles(vin, codes, tol=2):
+    """Samples of a ramp more than tol LSB from the ramp around them: each code, in input order,
+    against the median of the five samples centred on it. Returns their indices (input order)."""
+    order = np.argsort(np.asarray(vin, dtype=float), kind="stable")
+    cs = np.asarray(codes, dtype=float)[order]
+    med = np.array([np.median(cs[max(0, i - 2):i + 3]) for i in range(len(cs))])
+    return order[np.nonzero(np.abs(cs - med) > tol)[0]]

@@ -9,15 +9,15 @@ range; the union gives the missing codes over 0..255.
 
 Step (review of the first cut, R-1): a code of zero width is missed at any step, so the step sets
 only the risk of a false alarm on a narrow code. STEP = 0.8 LSB (1.25 samples a code) finds every
-code at least 0.8 LSB wide; the transistors have narrower ones (at tt_1v80_27 every code 4k + 2 is
-0.6 to 0.7 LSB wide, own run, docs/review.md R-2). So a code that the coarse ramp does not read is
-looked for again: a short run holds the input still through the wake, then steps it by STEP/8
-across the one coarse step between the last sample below the code and the first above it (where
-the code must lie, if it exists), and reads the codes there. A code of zero width stays missing at
-any step; a false alarm costs one short run, about 17 cycles. The figure counts the codes that
-neither pass read. At most four codes get a second look (SECOND_LOOKS); any more count as missing
-without one, so a converter with many unread codes costs no more than one with four, and the
-figure can only err towards a miss.
+code at least 0.8 LSB wide; the transistors can have narrower ones (with the first cut's flash
+every code 4k + 2 was 0.6 to 0.7 LSB wide at tt_1v80_27, own run, docs/review.md R-2). So a code
+that the coarse ramp does not read is looked for again: a short run holds the input still through
+the wake, then steps it by STEP/8 from the last sample of the nearest lower code to the first of
+the nearest higher one (where the code must lie, if it exists), and reads the codes there. A code
+of zero width stays missing at any step; a false alarm costs one short run, about 17 cycles. The
+figure counts the codes that neither pass read. At most four codes get a second look
+(SECOND_LOOKS); any more count as missing without one, so a converter with many unread codes costs
+no more than one with four, and the figure can only err towards a miss.
 Span: -0.508 to +0.508 V differential, 2 LSB past full scale on each side, so codes 0 and 255
 occur under the converter's offset and gain error. 260 LSB / 0.8 = 325 samples, plus 3.5 cycles
 of wake and 4.5 of latency a segment: 4 segments of 90 cycles, 360 cycles a corner (the plan's
@@ -28,11 +28,13 @@ equal to a tighter reference). Gear at reltol 2e-3 costs about 30 % less, but on
 of its own it read one code of a transition differently from gear, so it is not used (docs/review.md,
 R-1). The model's agreement (agree_lsb) comes with the model, in a later issue: not printed here.
 
-Prints: missing_codes = N, the codes read in each segment, and the CPU cost of each segment.
+Prints: missing_codes = N, the codes read in each segment, the CPU cost of each segment, and the
+samples more than 2 LSB off the ramp around them (stray codes, reported but not a figure).
 CI does not run it: it prints no figure there and exits 1, so its rows fail and stand in
 signoff/pending with the figures of the last `make typical` and `make corners` runs. At the
-trusted setting a corner's ramp costs about 220 core-minutes (own run at tt_1v80_27, eight runs on
-the machine: 31 CPU-s a cycle), which with the rest of CI would come near CI's 120-minute limit.
+trusted setting a corner's ramp costs about 200 core-minutes (own runs at tt_1v80_27, eight runs on
+the machine: 28 to 31 CPU-s a cycle), which with the rest of CI would come near CI's 120-minute
+limit.
 `make typical` and `make corners` set BALSA_RAMP=run.
 """
 import os
@@ -91,16 +93,21 @@ def segment(k, workdir):
 
 def refine(code, vin, codes, workdir):
     """A second look for a code that the coarse ramp did not read: the input steps by STEP/8
-    across the coarse step between the last sample that read below it and the first that read
-    above it. Returns (codes read, cost)."""
-    below = vin[codes < code]
-    above = vin[codes > code]
-    if len(below) == 0 or len(above) == 0:
+    from the last sample that read the nearest lower code read to the first that read the nearest
+    higher one (where the code must lie, if it exists). Taking the neighbouring codes, not every
+    code below and above, keeps a stray sample far off (a sparkle) from setting the window; up to
+    four coarse steps apart, so that two stray samples in the code's place still leave a window.
+    Returns (codes read, cost)."""
+    lower = codes[codes < code]
+    upper = codes[codes > code]
+    if len(lower) == 0 or len(upper) == 0:
         raise SystemExit(f"ramp: code {code} has no coarse sample on one side; the span is short")
-    lo, hi = below.max(), above.min()
-    if hi - lo > 1.5 * STEP:
-        raise SystemExit(f"ramp: code {code} lies in a gap of {(hi - lo) / LSB:.2f} LSB, "
-                         "more than one coarse step: the codes are not monotonic there")
+    lo = vin[codes == lower.max()].max()
+    hi = vin[codes == upper.min()].min()
+    if not 0 < hi - lo <= 4 * STEP:
+        raise SystemExit(f"ramp: code {code}: code {lower.max()} last read at {lo:+.5f} V and code "
+                         f"{upper.min()} first read at {hi:+.5f} V, not one to four coarse steps apart: "
+                         "the codes are not monotonic there")
     n = int(np.ceil((hi - lo) / (STEP / 8)))
     _, c, cost = ramp_run(os.path.join(workdir, f"ramp_r{code}"),
                           f"ramp, second look for code {code}: {lo:+.5f} to {hi:+.5f} V", lo, hi, n)
@@ -111,7 +118,7 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
     if os.environ.get("BALSA_RAMP") != "run":
-        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 220 core-minutes on the trusted "
+        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 200 core-minutes on the trusted "
                          "setting (own run at tt_1v80_27, README), which with the rest of CI would come "
                          "near its 120-minute limit; `make typical` and `make corners` run it (BALSA_RAMP=run)")
     # The segments run side by side: each is one ngspice thread of about 1.1 GB.
@@ -128,6 +135,11 @@ def main():
     vin, coarse = np.concatenate(vins), np.concatenate(allcodes)
     np.savetxt(os.path.join(workdir, "ramp_codes.txt"), np.c_[vin, coarse], fmt=["%.6f", "%d"],
                header="vin_V code (coarse ramp)")
+    # sparkles: samples more than 2 LSB off the ramp around them (balsa.measure.sparkles);
+    # reported, not a figure of a row
+    far = measure.sparkles(vin, coarse)
+    print(f"coarse ramp: {len(far)} samples more than 2 LSB off the ramp around them"
+          + (": " + ", ".join(f"{int(coarse[i])} at {vin[i]:+.5f} V" for i in far) if len(far) else ""))
     alarms = [int(c) for c in np.nonzero(np.bincount(coarse, minlength=256) == 0)[0]]
     print(f"coarse ramp: {len(coarse)} codes read; not read: {alarms if alarms else 'none'}")
     found = []

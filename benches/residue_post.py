@@ -3,8 +3,8 @@
 For each sample: vin = v(vinp) - v(vinn) at CLK falling (stage 1 samples there); the residue
 r = v(r1p) - v(r1n) 2 ns before the next CLK rising (end of amplify, before P2 falls); the
 stage's decision d = BH + BL - 1 read at the same instant; the ideal 2 vin - d 0.5 V.
-err_pct = max |r - ideal| / 1 V * 100 over the samples after the first two cycles (bias and
-CMFB start-up), as before.
+err_pct = max |r - ideal| / 1 V * 100 over the samples after the first three cycles (bias start-up,
+and WAKE high as the logic holds it: the CMFB preset).
 
 The same error split into the terms of the plan's residue budget (the plan, Budgets: static
 <= 0.06 %, settling <= 0.05 %, reference <= 0.02 %, injection <= 0.03 %, reserve for the
@@ -41,7 +41,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
 
-NSAMPLES = 13  # samples after the two start-up cycles (benches/residue.sp)
+START = 3  # CLK fallings before the first judged sample: WAKE high until the third CLK rising
+NSAMPLES = 13  # samples after the three start-up cycles (benches/residue.sp)
 COLS = ["clk", "p1e", "vinp", "vinn", "r1p", "r1n", "b1h", "b1l", "vrefp", "vrefn"]
 
 
@@ -64,7 +65,7 @@ def main():
     rows = []
     for k, tf in enumerate(falls):
         t_meas = tf + deck.PERIOD / 2 - 2e-9
-        if k < 2 or t_meas > t[-1]:
+        if k < START or t_meas > t[-1]:
             continue
         vin = at("vinp", tf) - at("vinn", tf)
         res = lambda tt: at("r1p", tt) - at("r1n", tt)  # noqa: E731

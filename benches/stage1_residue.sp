@@ -28,38 +28,40 @@ Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)
 Rclk clk_s clk 50
 Vpd pd_s 0 0
 Rpd pd_s pd 50
-* WAKE stands for the logic's output, low (converting); through 50 ohm like a pin
-Vwake wake_s 0 0
+* WAKE stands for the logic's output, through 50 ohm like a pin: high from power-up until the third
+* CLK rising (991 ns), as rtl/balsa_logic.sv holds it (in reset, and one running cycle more), so
+* that the OTAs' CMFB starts from its preset as in the converter
+Vwake wake_s 0 pwl(0 {vdd} 992n {vdd} 993n 0)
 Rwake wake_s wake 50
 Vinp vinp_s 0 pwl(0 0.8000
-+ 516.0n 0.8000 517.0n 0.8000
-+ 846.0n 0.8000 847.0n 1.0000
-+ 1176.0n 1.0000 1177.0n 0.6000
-+ 1506.0n 0.6000 1507.0n 0.8000
-+ 1836.0n 0.8000 1837.0n 0.9500
-+ 2166.0n 0.9500 2167.0n 0.6500
-+ 2496.0n 0.6500 2497.0n 0.8620
-+ 2826.0n 0.8620 2827.0n 0.8630
-+ 3156.0n 0.8630 3157.0n 0.7380
-+ 3486.0n 0.7380 3487.0n 0.7370
-+ 3816.0n 0.7370 3817.0n 1.0450
-+ 4146.0n 1.0450 4147.0n 0.5550
-+ 4476.0n 0.5550 4477.0n 1.0450)
++ 846.0n 0.8000 847.0n 0.8000
++ 1176.0n 0.8000 1177.0n 1.0000
++ 1506.0n 1.0000 1507.0n 0.6000
++ 1836.0n 0.6000 1837.0n 0.8000
++ 2166.0n 0.8000 2167.0n 0.9500
++ 2496.0n 0.9500 2497.0n 0.6500
++ 2826.0n 0.6500 2827.0n 0.8620
++ 3156.0n 0.8620 3157.0n 0.8630
++ 3486.0n 0.8630 3487.0n 0.7380
++ 3816.0n 0.7380 3817.0n 0.7370
++ 4146.0n 0.7370 4147.0n 1.0450
++ 4476.0n 1.0450 4477.0n 0.5550
++ 4806.0n 0.5550 4807.0n 1.0450)
 Rinp vinp_s vinp 50
 Vinn vinn_s 0 pwl(0 0.8000
-+ 516.0n 0.8000 517.0n 0.8000
-+ 846.0n 0.8000 847.0n 0.6000
-+ 1176.0n 0.6000 1177.0n 1.0000
-+ 1506.0n 1.0000 1507.0n 0.8000
-+ 1836.0n 0.8000 1837.0n 0.6500
-+ 2166.0n 0.6500 2167.0n 0.9500
-+ 2496.0n 0.9500 2497.0n 0.7380
-+ 2826.0n 0.7380 2827.0n 0.7370
-+ 3156.0n 0.7370 3157.0n 0.8620
-+ 3486.0n 0.8620 3487.0n 0.8630
-+ 3816.0n 0.8630 3817.0n 0.5550
-+ 4146.0n 0.5550 4147.0n 1.0450
-+ 4476.0n 1.0450 4477.0n 0.5550)
++ 846.0n 0.8000 847.0n 0.8000
++ 1176.0n 0.8000 1177.0n 0.6000
++ 1506.0n 0.6000 1507.0n 1.0000
++ 1836.0n 1.0000 1837.0n 0.8000
++ 2166.0n 0.8000 2167.0n 0.6500
++ 2496.0n 0.6500 2497.0n 0.9500
++ 2826.0n 0.9500 2827.0n 0.7380
++ 3156.0n 0.7380 3157.0n 0.7370
++ 3486.0n 0.7370 3487.0n 0.8620
++ 3816.0n 0.8620 3817.0n 0.8630
++ 4146.0n 0.8630 4147.0n 0.5550
++ 4476.0n 0.5550 4477.0n 1.0450
++ 4806.0n 1.0450 4807.0n 0.5550)
 Rinn vinn_s vinn 50
 *-- device under test: bias, clocks, ladder, stage 1, stage 2 as its load ------
 Xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib6 vicm biasok bias
@@ -86,7 +88,7 @@ XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 .control
 set num_threads=1
 save clk p1e vinp vinn r1p r1n b1h b1l vrefp vrefn
-tran 0.5n 4.960u 0 2n
+tran 0.5n 5.290u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames

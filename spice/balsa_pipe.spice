@@ -1,7 +1,8 @@
 * balsa_pipe: the whole converter (hand-written top level)
 *
 * bias -> IB1..IB6, VICM, BIASOK; clkgen -> phases, strobes, deadlines, gated logic clock;
-* ladder -> threshold taps; six identical stages; a 2-bit flash of three comparators on stage 6;
+* ladder -> threshold taps; six identical stages; a 2-bit flash of three comparators on stage 6
+* (spice/flash.spice);
 * balsa_logic -> DOUT[7:0], DVALID, WAKE. The logic is a subcircuit named balsa_logic that the
 * bench supplies: the synthesised kit-cell netlist (wake bench) or the d_cosim wrapper (ramp).
 *
@@ -35,14 +36,9 @@ Xs5 VDDA VSS R4P R4N R5P R5N VCM VREFP VREFN VICM IB5 TP125 TN125
 Xs6 VDDA VSS R5P R5N R6P R6N VCM VREFP VREFN VICM IB6 TP125 TN125
 + P2 P2B P2E P2EB P1 P1B CLKC2 DL2 WAKE B6H B6L stage_tg
 
-* Flash: thresholds +250 mV, 0, -250 mV on stage 6's residue; a latch on each comparator's raw
-* outputs holds its decision until the next, across the logic's capture edge (CLK rising).
-Xfp VDDA VSS R6P R6N TP250 TN250 CLKC1 RF2P RF2N comparator
-Xfz VDDA VSS R6P R6N TMID TMID CLKC1 RF1P RF1N comparator
-Xfm VDDA VSS R6P R6N TN250 TP250 CLKC1 RF0P RF0N comparator
-Xlp VDDA VSS RF2P RF2N TH2 TH2B srlatch
-Xlz VDDA VSS RF1P RF1N TH1 TH1B srlatch
-Xlm VDDA VSS RF0P RF0N TH0 TH0B srlatch
+* Flash (spice/flash.spice): thresholds +250 mV, 0, -250 mV on stage 6's residue, strobed by CLKC1;
+* its latches hold the decisions across the logic's capture edge (CLK rising).
+Xflash VDDA VSS R6P R6N TP250 TMID TN250 CLKC1 TH2 TH1 TH0 flash
 
 * Logic: bh/bl bit k-1 is stage k; th = {+250 mV, 0, -250 mV} as bits 2, 1, 0.
 Xlogic VDDD VSS CLKL PD BIASOK B1H B2H B3H B4H B5H B6H B1L B2L B3L B4L B5L B6L TH0 TH1 TH2

@@ -67,3 +67,22 @@ def test_edges_and_codes():
 
 def test_missing_codes_empty_record_counts_all():
     assert measure.missing_codes(np.array([0, 255])) == 254
+
+
+@pytest.mark.parametrize("case", ["flash_trip_good", "flash_trip_order"])
+def test_trip_error(case):
+    d = load(case + ".csv")
+    e = EXPECTED[case]
+    lo, hi, err = measure.trip_error(d["residue"], d["bit"].astype(int), e["nominal"], e["window"])
+    assert lo == pytest.approx(e["lo"], abs=1e-9)
+    assert hi == pytest.approx(e["hi"], abs=1e-9)
+    if e["err"] is None:
+        assert err is None
+    else:
+        assert err == pytest.approx(e["err"], abs=1e-9)
+
+
+def test_sparkles():
+    d = load("ramp_sparkle.csv")
+    got = measure.sparkles(d["vin"], d["code"].astype(int))
+    assert list(got) == EXPECTED["ramp_sparkle"]["index"]

@@ -3,7 +3,7 @@
 Each case is a code record made by an ideal 8-bit quantiser, whose answer is known by
 construction; expected.json holds those answers, worked out here from the construction (not
 from balsa.measure). Generated files: ramp_ideal.csv, ramp_missing100.csv, sine_ideal.csv,
-wake_*.csv, wake_check_*.csv, expected.json.
+wake_*.csv, wake_check_*.csv, flash_trip_*.csv, ramp_sparkle.csv, expected.json.
 """
 import json
 import math
@@ -57,7 +57,22 @@ def main():
     }
     for name, (vin, codes, ok, settled, ideal) in checks.items():
         write(name + ".csv", [[c] for c in codes], ["code"])
+    # Flash trip points (the flash bench): residues in 5 mV steps about +250 mV, a comparator that
+    # trips between 265 and 270 mV: the bound is 20 mV (|270 - 250|). The same with one input at
+    # 240 mV decided 1 below 0s at 255..265: out of order, no figure.
+    steps = [215, 230, 240, 245, 250, 255, 260, 265, 270, 275, 280, 290, 305]
+    write("flash_trip_good.csv", [[r / 1000, int(r >= 270)] for r in steps], ["residue", "bit"])
+    write("flash_trip_order.csv", [[r / 1000, int(r >= 270 or r == 240)] for r in steps], ["residue", "bit"])
+    # Ramp with one stray sample: 0.8 LSB steps over codes 102..121, the sample at step 10 reads
+    # 9 LSB high: exactly one sample more than 2 LSB off the five around it (step 10).
+    lsb = 1.0 / 256
+    sp = [(-0.1 + 0.8 * lsb * i, int(math.floor((0.4 + 0.8 * lsb * i) / lsb)) % 256) for i in range(25)]
+    sp[10] = (sp[10][0], sp[10][1] + 9)
+    write("ramp_sparkle.csv", [[f"{v:.6f}", c] for v, c in sp], ["vin", "code"])
     expected = {
+        "flash_trip_good": {"nominal": 0.250, "window": 0.060, "lo": 0.265, "hi": 0.270, "err": 0.020},
+        "flash_trip_order": {"nominal": 0.250, "window": 0.060, "lo": 0.265, "hi": 0.240, "err": None},
+        "ramp_sparkle": {"index": [10]},
         "ramp_ideal": {"missing": 0, "max_dnl": 0.0},
         "ramp_missing100": {"missing": 1, "max_dnl": 1.0},
         "sine_ideal": {"sndr_db": 6.02 * 8 + 1.76 - 1.0, "tol_db": 0.5},

@@ -1,0 +1,131 @@
+* flash: the 2-bit flash's trip points on stage 6's residue, as at the top level
+* Real clocks (clkgen from CLK through 50 ohm), real bias and ladder, references through 50 ohm
+* with the top level's 11 pF decoupling; stage 6 (stage_tg, sampling on P2, amplifying on P1)
+* drives the flash (spice/flash.spice: three comparators, their latches and stage 6's load),
+* strobed by CLKC1 as in spice/balsa_pipe.spice. Stage 6's input is set 21 ns after each CLK
+* rising, so that the stage samples it through P2 and its residue is judged at the next CLKC1.
+* Four start-up cycles at 0 (WAKE high through the first three, as the logic holds it, presetting
+* the OTA's CMFB; stage 6 first samples with its OTA released in the fourth), then one input a
+* cycle, chosen so that the residue r = 2 vin - d 0.5 V steps by 5 mV across each threshold:
+* r = 215, 230, 240, 245, ..., 280, 290, 305 mV (vin = (r + 0.5) / 2, d = +1), the same negative
+* (d = -1), then +5, -5, +10, -10 mV (vin = r / 2, d = 0): 30 samples, 35 cycles.
+* The post script (benches/flash_post.py) reads the residue 0.3 ns before each CLKC1 rising and
+* the three decisions 8 ns after it, and prints flash_err_mv: the largest distance from a
+* threshold's nominal (+250, 0, -250 mV) to the residues on either side of its trip point (the
+* trip point's error to within the 5 mV step). A decision out of order (a 1 below a 0 near one
+* threshold) or a trip point outside the steps fails the figure.
+* Its failing case: the first cut's flash, without stage 6's load (tests/faults/flash_no_load.patch).
+* The stage logic's latches and the flash's run on method=gear, no bypass (R-1).
+*-- include ------------------------------------------------------------------
+.include $ROOT/spice/stage.spice
+.include $ROOT/spice/flash.spice
+*-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vcm vcm_s 0 0.8
+Rcm vcm_s vcm 50
+Vrp vrefp_s 0 1.05
+Rrp vrefp_s vrefp 50
+Vrn vrefn_s 0 0.55
+Rrn vrefn_s vrefn 50
+Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)
+Rclk clk_s clk 50
+Vpd pd_s 0 0
+Rpd pd_s pd 50
+* WAKE stands for the logic's output, through 50 ohm like a pin: high from power-up until the third
+* CLK rising (991 ns), as rtl/balsa_logic.sv holds it (in reset, and one running cycle more)
+Vwake wake_s 0 pwl(0 {vdd} 992n {vdd} 993n 0)
+Rwake wake_s wake 50
+Vinp vinp_s 0 pwl(0 0.80000
++ 1341.0n 0.80000 1342.0n 0.97875
++ 1671.0n 0.97875 1672.0n 0.98250
++ 2001.0n 0.98250 2002.0n 0.98500
++ 2331.0n 0.98500 2332.0n 0.98625
++ 2661.0n 0.98625 2662.0n 0.98750
++ 2991.0n 0.98750 2992.0n 0.98875
++ 3321.0n 0.98875 3322.0n 0.99000
++ 3651.0n 0.99000 3652.0n 0.99125
++ 3981.0n 0.99125 3982.0n 0.99250
++ 4311.0n 0.99250 4312.0n 0.99375
++ 4641.0n 0.99375 4642.0n 0.99500
++ 4971.0n 0.99500 4972.0n 0.99750
++ 5301.0n 0.99750 5302.0n 1.00125
++ 5631.0n 1.00125 5632.0n 0.62125
++ 5961.0n 0.62125 5962.0n 0.61750
++ 6291.0n 0.61750 6292.0n 0.61500
++ 6621.0n 0.61500 6622.0n 0.61375
++ 6951.0n 0.61375 6952.0n 0.61250
++ 7281.0n 0.61250 7282.0n 0.61125
++ 7611.0n 0.61125 7612.0n 0.61000
++ 7941.0n 0.61000 7942.0n 0.60875
++ 8271.0n 0.60875 8272.0n 0.60750
++ 8601.0n 0.60750 8602.0n 0.60625
++ 8931.0n 0.60625 8932.0n 0.60500
++ 9261.0n 0.60500 9262.0n 0.60250
++ 9591.0n 0.60250 9592.0n 0.59875
++ 9921.0n 0.59875 9922.0n 0.80125
++ 10251.0n 0.80125 10252.0n 0.79875
++ 10581.0n 0.79875 10582.0n 0.80250
++ 10911.0n 0.80250 10912.0n 0.79750)
+Rinp vinp_s vinp 50
+Vinn vinn_s 0 pwl(0 0.80000
++ 1341.0n 0.80000 1342.0n 0.62125
++ 1671.0n 0.62125 1672.0n 0.61750
++ 2001.0n 0.61750 2002.0n 0.61500
++ 2331.0n 0.61500 2332.0n 0.61375
++ 2661.0n 0.61375 2662.0n 0.61250
++ 2991.0n 0.61250 2992.0n 0.61125
++ 3321.0n 0.61125 3322.0n 0.61000
++ 3651.0n 0.61000 3652.0n 0.60875
++ 3981.0n 0.60875 3982.0n 0.60750
++ 4311.0n 0.60750 4312.0n 0.60625
++ 4641.0n 0.60625 4642.0n 0.60500
++ 4971.0n 0.60500 4972.0n 0.60250
++ 5301.0n 0.60250 5302.0n 0.59875
++ 5631.0n 0.59875 5632.0n 0.97875
++ 5961.0n 0.97875 5962.0n 0.98250
++ 6291.0n 0.98250 6292.0n 0.98500
++ 6621.0n 0.98500 6622.0n 0.98625
++ 6951.0n 0.98625 6952.0n 0.98750
++ 7281.0n 0.98750 7282.0n 0.98875
++ 7611.0n 0.98875 7612.0n 0.99000
++ 7941.0n 0.99000 7942.0n 0.99125
++ 8271.0n 0.99125 8272.0n 0.99250
++ 8601.0n 0.99250 8602.0n 0.99375
++ 8931.0n 0.99375 8932.0n 0.99500
++ 9261.0n 0.99500 9262.0n 0.99750
++ 9591.0n 0.99750 9592.0n 1.00125
++ 9921.0n 1.00125 9922.0n 0.79875
++ 10251.0n 0.79875 10252.0n 0.80125
++ 10581.0n 0.80125 10582.0n 0.79750
++ 10911.0n 0.79750 10912.0n 0.80250)
+Rinn vinn_s vinn 50
+*-- device under test: bias, clocks, ladder, stage 6 and the flash -----------
+Xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib6 vicm biasok bias
+Xclk vddd 0 clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb clkc1 clkc2 dl1 dl2 clkl clkgen
+Xlad vrefp vrefn 0 tp250 tp125 tmid tn125 tn250 ladder
+XCrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+XCrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
+Xs6 vdda 0 vinp vinn r6p r6n vcm vrefp vrefn vicm ib6 tp125 tn125
++ p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b6h b6l stage_tg
+Xflash vdda 0 r6p r6n tp250 tmid tn250 clkc1 th2 th1 th0 flash
+* IB1..IB5 load: each an OTA's diode-connected input mirror, as at the top level
+XMl1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latches in the stage logic and the flash: gear, no bypass (the review's trusted setting, R-1)
+.option method=gear
+*-- analysis and saves: only the nodes the post script reads -----------------
+.control
+set num_threads=1
+save clkc1 r6p r6n th0 th1 th2
+tran 0.5n 11.55u 0 2n
+rusage all
+set wr_singlescale
+set wr_vecnames
+wrdata flash.dat clkc1 r6p r6n th0 th1 th2
+.endc
+.end

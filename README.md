@@ -11,9 +11,10 @@ State: every block is a transistor-level schematic; stage 1 is also drawn in Mag
 (`make core`, docs/stage1_layout.md). Every whole-converter deck integrates with ngspice's gear
 method, the setting shown to keep the latches' states (docs/review.md, R-1). The real-number
 model, the logic's own bench and flow, and the datasheet come in a later issue; `signoff/pending`
-lists all that is open, among it the whole-converter ramp, which costs more than CI's budget and,
-at tt_1v80_27 (own run), reads every fourth code narrow, 0.6 to 0.7 LSB wide, a systematic DNL not
-traced yet (docs/failures.md).
+lists all that is open, among it the whole-converter ramp, which costs more than CI's budget. Its
+own run at tt_1v80_27 reads every code but one since the flash got its load (spice/flash.spice,
+docs/failures.md): the coarse ramp read 255 of the 256 codes, and two samples at code 151's place
+read 160 and 127, a fault not traced yet.
 
 ## Block diagram
 
@@ -33,7 +34,10 @@ decision and holds the code until the next one (no DAC switch closes before a de
 deadline). Stage 1 samples the input through a bootstrapped switch (cells/bootsw.sch, DR-9);
 stages 2 to 6 sample the held residue through lvt transmission gates (cells/mdac_tg.sch: the
 bootstrapped switch disturbed their comparators' decision there, docs/failures.md). The flash
-holds its decisions in a latch cell (cells/srlatch.sch).
+(spice/flash.spice) is three of the same comparators, each with a latch cell (cells/srlatch.sch)
+that holds its decision, and stage 6 carries a next stage's sampling capacitors as its load, like
+stages 1 to 5, so that the comparators' strobes do not pull its output's common mode away from the
+thresholds'.
 
 The ten-cycle wake from full power-down: a level-sensing start-up with BIASOK, the WAKE preset of
 every CMFB capacitor, glitch-free gating of CLK by PD at the clock generator's first gate, and a
@@ -53,8 +57,9 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 | power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0077 uA | 0.2711 uA (ff_1v98_125); 0.0061 to 0.0388 uA at the three other corners, so the stretch row (<= 2 uA at every corner) is met too | schematic | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0314 % | 0.0391 % (ff_1v98_125) | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1675 % | 0.1985 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
+| flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40), 17.8 mV (ss_1v62_m40); 5.1 to 23.6 mV at the eight crossed corners | schematic | own `signoff sim` (CI figures below when run) |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 47.34 dB | (tt only) | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 40: the coarse ramp (0.8 LSB a sample) left 44 codes unread, 42 of them codes 2, 6, 10, ... (4k + 2); the second look found the four it looked at (2, 6, 10, 14) present, 0.6 to 0.7 LSB wide; the bench counts the other 40 as missing (at most four second looks). One sample read 247 among 250 and 252. Not met, pending | not run at the other corners | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run, gear), the cells of commit 645f3bf, 56 minutes of wall time |
+| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 1: the coarse ramp (0.8 LSB a sample) read 255 codes; at code 151's place two samples read 160 and 127, from a code latch of stage 2 flipped in one time step (a simulation fault, docs/failures.md), and the second look did not run (bench mended since). Not met, pending | 0 at ss_1v62_m40 and at ff_1v98_125: every code read by the coarse ramp, no stray sample; not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp (BALSA_RAMP=run, gear), this commit's cells: 44 minutes of wall time at tt (28.5 CPU-s a cycle), about 60 at the two others side by side (32 and 36 CPU-s a cycle) |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -80,13 +85,14 @@ eight. Worst of each: comparator decision 0.75 ns (fs_1v62_m40), switch Ron 406 
 (fs_1v62_125) and spread 8.0 % (ss_1v62_m40 with low passives), boosted VGS 1.77 V (ss_1v98_m40),
 start-up 215 ns, dm margin 74.8 deg and tail headroom 242 mV (sf_1v62_m40), cm margin 71.1 deg
 (ss_1v62_m40 with low passives), input-pair headroom 392 mV (ff_1v62_125), tap error 0.048 mV and
-ladder current 1.91 uA (ss_1v62_m40 with low passives). The residue bench (stage 1 with the clock generator, its stage logic and stage 2 as its load;
-own `signoff sim --corner` of all eight, schematic, the cells of commit 645f3bf) met its 0.2 % at six of
-them (0.029 to 0.037 %) and missed it at the two fast-NMOS corners at 1.62 V and 125 C:
-0.406 % (ff_1v62_125) and 0.392 % (fs_1v62_125), both from one sample, the first one judged
-(third cycle after start-up, +0.4 V in, 3.9 to 4.1 mV low); the same deck with that input moved to the
-sixth sample read 0.010 % there (own run). Not mended: listed in signoff/pending
-(`crossed-residue`, with what the probe ruled out).
+ladder current 1.91 uA (ss_1v62_m40 with low passives). The residue bench (stage 1 with the
+clock generator, its stage logic and stage 2 as its load) first met its 0.2 % at six of them and
+missed it at ff_1v62_125 (0.406 %) and fs_1v62_125 (0.392 %), from its first judged sample alone
+(own runs, cells of commit 645f3bf): the bench held WAKE low from power-up, so the OTAs' CMFB
+started without the preset the logic gives it (docs/failures.md). With WAKE driven as the logic
+drives it, the bench met the row at all eight crossings: 0.031 to 0.041 % (worst ff_1v62_125; own
+`signoff sim --corner` of each, schematic, this commit's cells). What failed at the crossed
+corners: that residue case only, and it was the bench's.
 
 ## Using it
 
@@ -99,10 +105,11 @@ installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
 - Main job: `make typical` builds the cell netlists, the logic and stage 1's layout, then runs the
   whole converter on transistors at tt_1v80_27: the slow ramp (`ramp`, four segments of 90
   cycles) and the wake from power-down (`wake`, four runs), side by side on 8 cores. The ramp
-  alone took 56 minutes of wall time (own run: 47 minutes for the segments at 31 CPU-s a cycle,
-  9 for four second looks), so `make typical` should take about an hour, not the plan's 15
-  minutes; it was not timed whole, since this form (ramp and wake in one `signoff sim`) has not
-  been run yet, nor has `make corners`.
+  alone took 44 minutes of wall time at tt_1v80_27 (own run, 28.5 CPU-s a cycle, its four
+  segments side by side), so `make typical` should take about an hour, not the plan's 15
+  minutes; it was not timed whole (this form, ramp and wake in one `signoff sim`, has not been
+  run), nor has `make corners` (the ramps at ss_1v62_m40 and ff_1v98_125 ran as one own
+  `signoff sim` of the same form, about an hour for the two).
 - Tests: `make test` runs pytest (the measurement code against cases of known answer in
   `tests/cases/`), then `signoff run` whole on each configuration in `signoff/`
   (`balsa_pipe.toml`, kind models; `stage1.toml`, kind analog, the drawn stage), the two side by
@@ -118,12 +125,13 @@ installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
 ```
 cells/       xschem leaf cells: ota, mdac (stage 1), mdac_tg (stages 2-6), bootsw, comparator,
              srlatch, stagelogic, clkgen, bias, ladder
-spice/       hand-written levels: stage.spice (stage, stage_tg), balsa_pipe.spice
+spice/       hand-written levels: stage.spice (stage, stage_tg), flash.spice, balsa_pipe.spice
 layout/      stage1.tcl (Magic: stage 1 and its leaves), plot.py (the layout PNG)
 rtl/         balsa_logic.sv; its d_cosim wrapper; synth.tcl and cells2spice.py (kit-cell netlist)
-benches/     one bench a file: ramp, wake, sine (commands); residue, stage1_residue, loop, startup,
-             headroom, switch, taps, comparator, offset (decks)
-balsa/       Python: waveforms to codes, missing codes, DNL, SNDR, wake cycles and code check;
+benches/     one bench a file: ramp, wake, sine (commands); residue, stage1_residue, flash, loop,
+             startup, headroom, switch, taps, comparator, offset (decks)
+balsa/       Python: waveforms to codes, missing codes, DNL, SNDR, wake cycles and code check,
+             trip points and stray ramp samples;
              the deck writer with the trusted setting and the run slots
 signoff/     balsa_pipe.toml, stage1.toml, the locked limits copy, pending
 corners/     corners.toml (mismatch run), crossed.toml (crossed corners): `make corners`, `make crossed`

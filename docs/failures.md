@@ -288,30 +288,78 @@ flip-flop and the stage code latches have nodes of a few fF (R-1). Fix: none tak
 whole-converter deck stays on gear at the default tolerances, at about 1.4 times the cost of
 reltol 2e-3 (30 % fewer CPU-s a cycle on those windows).
 
-## Every fourth code narrow: the flash's +-250 mV comparators do not resolve their thresholds (whole converter) - open
-Seen: the ramp at tt_1v80_27 (own `signoff sim`, gear, schematic): the coarse pass at 0.8 LSB left
-44 codes unread, 42 of them codes 4k + 2; the second looks found codes 2, 6, 10 and 14 present,
-0.6 to 0.7 LSB wide, and the codes 4k and 4k + 3 average about 1.4 LSB. Probe (own runs, two
-25-cycle windows at 0.2 LSB a cycle over codes 19 to 24 and 131 to 136, stage 6's residue and the
-flash's latched decisions saved): the flash's 0 mV comparator switches between residues of -6.6
-and +6.6 mV, but its +250 mV comparator never set, up to +333 mV, and its -250 mV comparator never
-cleared, down to -377 mV; stage 6's output common mode was 0.793 to 0.796 V at the strobe, so not
-that. Likely cause, not yet shown by a bench of its own: each StrongARM input pair (W/L 3.3/0.35,
-switched tail) is fully steered well before 250 mV of differential input, so at +-250 mV both the
-signal and the threshold pair carry all their current on one side and the comparator cannot tell
-250 from 330 mV. The stages' +-125 mV comparators work in the same way, but redundancy absorbs
-their threshold errors; the flash has none. Fix, next: flash comparators with a linear range past
-+-350 mV (longer, narrower input devices or degeneration; the flash's offset budget, a quarter of
-its 250 mV step, allows it), and a comparator bench row on the threshold at +-250 mV.
+## Every fourth code narrow: the flash's +-250 mV comparators tripped beyond +-334 mV (whole converter)
+Seen: the ramp at tt_1v80_27 (own `signoff sim`, gear, schematic, the cells of commit 645f3bf):
+the coarse pass at 0.8 LSB left 44 codes unread, 42 of them codes 4k + 2; the second looks found
+codes 2, 6, 10 and 14 present, 0.6 to 0.7 LSB wide, and the codes 4k and 4k + 3 average about
+1.4 LSB. Probe (own runs, two 25-cycle windows at 0.2 LSB a cycle, stage 6's residue and the
+flash's latched decisions saved): the flash's 0 mV comparator switched between residues of -6.6
+and +6.6 mV, but its +250 mV comparator never set, up to +333 mV, and its -250 mV comparator
+never cleared, down to -377 mV.
+First guess, wrong: the StrongARM's input pairs fully steered before 250 mV. The comparator alone
+(own probe at tt, inputs at a 0.79 V common mode through 50 ohm, thresholds 0.925/0.675 V) trips
+between 250 and 270 mV.
+Cause: the strobe's kickback on stage 6's output. Stage 6's output carried only the three flash
+comparators' gates; when CLKC1 rises, their tails fall and pull the gates down, and stage 6's
+output common mode drops by 60 to 75 mV within 0.2 ns and stays there while the comparators
+decide (its CMFB is switched-capacitor, slow to that). The threshold pair sits on decoupled taps at
+0.8 V and does not move. At 250 mV from balance the trip point is where the two pairs' currents
+balance, and it moves about 2 mV a mV of common-mode difference between the pairs (own probes:
+the comparator alone at a 0.73 V input common mode trips at 390 mV). Own probe of stage 6 driving
+the flash (bias, clock generator, ladder, stage_tg, the flash) reproduced the converter's reading.
+Fix: stage 6 loaded as stages 1 to 5 are, by a next stage's sampling capacitors Cs and Cf (two
+198 fF cap_mim_m3_1 a side, in spice/flash.spice): the kick falls under 10 mV and the trip points
+lie within 21 mV of +-250 mV at the five corners and sf/fs_1v62_m40 (own probes). Half of that
+(one capacitor a side) left 25 to 45 mV. Also tried: lvt input devices of a third the area, which
+kick less and move about 1 mV a mV (trip points within 14 mV), but their offset sigma over 30 samples
+at tt was 18.6 mV (W/L 1.0/0.5), 15.4 (1.5/0.5) and 13.5 (2.0/0.5) against 11.0 mV now, and the
+specification asks for one comparator design in every sub-ADC and the flash: not taken. A bench
+of its own now holds it (the flash bench, row flash_threshold); its failing case is the first
+cut's flash without the load (tests/faults/flash_no_load.patch: 999, no trip within 60 mV of
++-250 mV, own run at tt).
 
-## Residue 0.4 % at the first judged sample at ff_1v62_125 and fs_1v62_125 (crossed corners) - open
-Seen: the residue bench at the eight crossed corners (own `signoff sim`, schematic): met at six,
-0.029 to 0.037 %; 0.406 % at ff_1v62_125 and 0.392 % at fs_1v62_125, both from sample 3 alone
-(the third cycle after start-up, +0.4 V in, residue 3.9 to 4.1 mV low); every later sample under
-0.05 %. Probe (own reruns of the ff_1v62_125 deck): with +0.4 V moved to the sixth sample, that
-sample read 0.010 % and the third, now +0.3 V, 0.066 %; the boosted switch's VGS stays 1.34 to
-1.37 V and the bottom plate tracks the input to 0.1 mV at every sample, so not the switch; VICM
-there is 0.37 to 0.40 V and moves by 20 mV over the first samples. Cause: not found; likely the
-OTA's common mode still settling after start-up at fast NMOS, low supply and heat. Fix: none yet
-(signoff/pending, crossed-residue); next, the OTA's output common mode through the first cycles
-at that crossing, and the wake bench there.
+## Residue 0.4 % at the first judged sample at ff_1v62_125 and fs_1v62_125 (crossed corners)
+Seen: the residue bench at the eight crossed corners (own `signoff sim`, schematic, the cells of
+commit 645f3bf): met at six, 0.029 to 0.037 %; 0.406 % at ff_1v62_125 and 0.392 % at fs_1v62_125,
+both from sample 3 alone (the third cycle after start-up, +0.4 V in, residue 3.9 to 4.1 mV low);
+every later sample under 0.05 %. Probe (own reruns of the ff_1v62_125 deck): with +0.4 V moved to
+the sixth sample, that sample read 0.010 %; the boosted switch's VGS stays 1.34 to 1.37 V and the
+bottom plate tracks the input to 0.1 mV at every sample, so not the switch; VICM moves by 20 mV
+over the first samples.
+Cause: the bench, not the stage. It held WAKE low from power-up, as if the logic were converting,
+so the OTAs' CMFB started from no preset, and their output common mode took about five cycles to
+settle (own probe of stage 6 at tt: 0.42 V at the first sample, 0.79 V after five). In the
+converter the logic holds WAKE high in reset and one running cycle more (rtl/balsa_logic.sv),
+presetting the outputs to VCM and the CMFB's control plates, and no sample is taken before.
+Fix: the residue bench (and the drawn stage's, and the flash bench) drive WAKE as the logic does,
+high until the third CLK rising, with one start-up cycle more before the first judged sample.
+Own `signoff sim` of the residue bench at all eight crossings afterwards: 0.031 to 0.041 %, the
+worst at ff_1v62_125; at tt_1v80_27 0.0313 % (0.0314 % before).
+
+## Two stray codes at code 151 in the ramp at tt: a code latch lost its state in one time step (whole converter) - open
+Seen: the ramp at tt_1v80_27 after the flash's fix (own `signoff sim`, gear, schematic): 255
+codes read, and at code 151's place two samples read 160 and 127 (inputs 92.0 and 95.1 mV, among
+150 and 152), so 151 went unread. Probe: segment 2's own deck rerun to just past those samples
+with stage 2's and stage 3's internal nodes saved (own runs with signoff's .spiceinit; without it
+the same deck read no stray code) reproduced the codes sample for sample. At the CLKC2 edge of
+10.894 us, stage 2's comparators both decided "above" on a +190 mV residue within 0.8 ns, the
+stage froze at 2 ns with BH = BL = 1 and closed DP, and then, 15 ns after the edge, in one time
+step of 0.96 ns that followed two of 2.3 ns, with EN low and nothing driving them, both code
+latches (XH, XL) went from 0 to 1.3 V: BH = BL = 0, DM closed in place of DP, and stage 2 amplified
+with the wrong reference. At the same edge stage 4 read d = +1 on a -264 mV residue (its
+internal nodes were not saved). Cause: the simulation, as the review of the first cut (R-1) suspected: a latch
+node of a few fF swings a few fC, under ngspice's default charge tolerance (chgtol, 10 fC) in the
+truncation-error test, so a step that flips it is accepted; gear at the default tolerances is not
+enough for these latches over long quiet steps. Fix: not yet. Next: the latches' nodes and keepers
+sized so that no step can flip them unseen (pending `latch-keepers`), and the integration setting
+shown on this window (own runs of the same deck at chgtol 1e-15 and 1e-16, below).
+
+## The ramp's second look ran with a reversed window (ramp bench)
+Seen: in the same ramp, the second look for code 151 simulated 1 ns and read nothing, and the
+bench counted 151 missing. Cause: the window ran from the highest input of any sample below the
+code to the lowest of any sample above it; the stray 127 (above the code's place) and 160 (below
+it) made that window negative, and the check caught only a window too wide. Fix: the window runs
+from the last sample of the nearest lower code read to the first of the nearest higher one, up
+to four coarse steps wide, and anything else stops the bench with the reason (benches/ramp.py);
+the bench also prints the samples more than 2 LSB off the ramp around them
+(balsa.measure.sparkles, with a test case of known answer).
