@@ -132,13 +132,16 @@ class Slot:
 
 
 def run(deck, log, timeout=None, first=False):
-    """Runs one deck in its folder, in a slot; an ngspice error, a crash or a time-out fails the bench."""
+    """Runs one deck in its folder, in a slot; an ngspice error, a crash or a time-out fails the bench,
+    and so does an initial condition or a save on a node that does not exist (ngspice only warns,
+    and the run would start from a state the bench did not set)."""
     with Slot(first), open(log, "w") as f:
         p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
                            stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
     text = open(log, errors="replace").read()
     bad = [l for l in text.splitlines() if l.lower().startswith("error") or "fatal" in l.lower()
-           or "simulation interrupted" in l.lower() or "timestep too small" in l.lower()]
+           or "simulation interrupted" in l.lower() or "timestep too small" in l.lower()
+           or "non-existent node" in l.lower()]
     if p.returncode != 0 or bad:
         raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
 

@@ -49,7 +49,7 @@ def comparator_ics(vdd):
         for p, n in (("rph", "rnh"), ("rpl", "rnl")):
             lines.append(f".ic v(xdut.xs{s}.{p})={vdd:.3f} v(xdut.xs{s}.{n})=0")
     for k in range(3):
-        lines.append(f".ic v(xdut.rf{k}p)={vdd:.3f} v(xdut.rf{k}n)=0")
+        lines.append(f".ic v(xdut.xflash.rf{k}p)={vdd:.3f} v(xdut.xflash.rf{k}n)=0")
     return lines
 
 

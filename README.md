@@ -9,12 +9,15 @@ redundancy and a 2-bit flash, digital correction, full scale 1 V peak-to-peak di
 
 State: every block is a transistor-level schematic; stage 1 is also drawn in Magic and extracted
 (`make core`, docs/stage1_layout.md). Every whole-converter deck integrates with ngspice's gear
-method, the setting shown to keep the latches' states (docs/review.md, R-1). The real-number
-model, the logic's own bench and flow, and the datasheet come in a later issue; `signoff/pending`
-lists all that is open, among it the whole-converter ramp, which costs more than CI's budget. Its
-own run at tt_1v80_27 reads every code but one since the flash got its load (spice/flash.spice,
-docs/failures.md): the coarse ramp read 255 of the 256 codes, and two samples at code 151's place
-read 160 and 127, a fault not traced yet.
+method, the setting chosen to keep the latches' states, which it does not always do
+(docs/review.md, R-1). The real-number model, the logic's own bench and flow, and the datasheet
+come in a later issue; `signoff/pending` lists all that is open, among it the whole-converter
+ramp, which costs more than CI's budget. Its own run at tt_1v80_27 reads every code but one since
+the flash got its load (spice/flash.spice, docs/failures.md): the coarse ramp read 255 of the 256
+codes, and two samples at code 151's place read 160 and 127, where a code latch lost its state in
+one simulation time step with nothing driving it (the integration's fault at the default charge
+tolerance, by the runs in docs/failures.md; pending `latch-keepers`). At ss_1v62_m40 and
+ff_1v98_125 it read every code (own runs).
 
 ## Block diagram
 
@@ -54,11 +57,11 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
 | active power (wake.active_mw) | <= 4 mW at tt | 1.335 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0077 uA | 0.2711 uA (ff_1v98_125); 0.0061 to 0.0388 uA at the three other corners, so the stretch row (<= 2 uA at every corner) is met too | schematic | CI |
-| stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0314 % | 0.0391 % (ff_1v98_125) | schematic | CI |
-| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1675 % | 0.1985 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
-| flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40), 17.8 mV (ss_1v62_m40); 5.1 to 23.6 mV at the eight crossed corners | schematic | own `signoff sim` (CI figures below when run) |
-| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 47.34 dB | (tt only) | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 9.29 uA in CI, from the bench: its run C's initial conditions missed the flash's raw nodes after the flash moved into its own block, so its three comparators started balanced and conducting (ngspice warned and went on; docs/failures.md); 0.0077 uA with the bench mended (own run, after CI) | 0.2699 uA (ff_1v98_125); 0.0064 to 0.0388 uA at the three others; the stretch row (<= 2 uA at every corner) missed at tt in CI for that reason | schematic | CI; tt mended: own `signoff sim` |
+| stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125); WAKE now driven as the logic drives it | schematic | CI |
+| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
+| flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |
+| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB (47.34 with the first cut's flash) | (tt only) | schematic | CI |
 | slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 1: the coarse ramp (0.8 LSB a sample) read 255 codes; at code 151's place two samples read 160 and 127, from a code latch of stage 2 flipped in one time step (a simulation fault, docs/failures.md), and the second look did not run (bench mended since). Not met, pending | 0 at ss_1v62_m40 and at ff_1v98_125: every code read by the coarse ramp, no stray sample; not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp (BALSA_RAMP=run, gear), this commit's cells: 44 minutes of wall time at tt (28.5 CPU-s a cycle), about 60 at the two others side by side (32 and 36 CPU-s a cycle) |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
@@ -143,58 +146,64 @@ docs/        review.md (design-review table), failures.md, stage1_layout.md and 
 
 ## CI time
 
-Measured in the CI run of commit 645f3bf (`.ci/run` on a clean clone with an empty HOME, this
-machine's 8 cores, 2026-12-20, no other work on the machine): `.ci/run` took 3,865 s (64 minutes)
-and ended green: `signoff run signoff/balsa_pipe.toml` SIGNOFF OPEN (everything that failed is in
-signoff/pending), `signoff run signoff/stage1.toml` SIGNOFF PASS, the two side by side
-(`make test`). Core-minutes are the sum of each bench's ngspice analysis times, about 570 in all;
-wall is from its first deck written to its last file written at that corner (the whole-converter
-runs may wait for a slot). All under CI's load: eight runs at once cost about twice what one run
-alone costs (own runs: 23 CPU-s a cycle alone), and with stage1.toml's runs beside them up to
-four times (the wake's cosim runs 27 to 86 CPU-s a cycle in this run, 28 to 48 in the CI run of
-commit 6e99809, where the configurations ran one after the other). The plan's budget (DR-13, R-1): a trusted cycle
-<= 14 CPU-s, <= 360 ramp cycles a corner, CI <= 90 minutes with every row; missed (pending
-`ci-budget`): the ramp is not in CI.
+Measured in the CI run of commit af030d7 (`.ci/run` on a clean clone with an empty HOME, this
+machine's 8 cores, 2026-12-20): `.ci/run` took 4,430 s (74 minutes) and ended green: `signoff run
+signoff/balsa_pipe.toml` SIGNOFF OPEN (everything that failed is in signoff/pending), `signoff run
+signoff/stage1.toml` SIGNOFF PASS, the two side by side (`make test`). Not alone on the machine:
+own ngspice runs of one ramp deck at two charge tolerances (docs/failures.md) ran beside it, two
+until about 60 minutes in and one to the end. Core-minutes are the sum of each bench's ngspice
+analysis times, about 750 in all; wall is from its first deck written to its last file written
+at that corner (the whole-converter runs may wait for a slot). All under CI's load: eight runs at
+once cost about twice what one run alone costs (own runs: 23 CPU-s a cycle alone), and here 38 to
+109 CPU-s a cycle. The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles
+a corner, CI <= 90 minutes with every row; missed (pending `ci-budget`): the ramp is not in CI.
 
 | bench | corner | CPU-s a cycle | time points a cycle (accepted + rejected) |
 |---|---|---|---|
-| wake A (cosim logic) | ff_1v98_125 | 27.9 | 328 + 131 |
-| wake B (cosim logic) | ff_1v98_125 | 28.4 | 338 + 133 |
-| wake C (cells logic) | ff_1v98_125 | 51.2 | 329 + 139 |
-| wake D (cosim logic) | ff_1v98_125 | 26.8 | 364 + 151 |
-| wake A (cosim logic) | ff_1v98_m40 | 85.9 | 393 + 167 |
-| wake B (cosim logic) | ff_1v98_m40 | 47.0 | 403 + 173 |
-| wake C (cells logic) | ff_1v98_m40 | 94.0 | 392 + 167 |
-| wake D (cosim logic) | ff_1v98_m40 | 57.8 | 434 + 189 |
-| wake A (cosim logic) | ss_1v62_125 | 54.0 | 332 + 135 |
-| wake B (cosim logic) | ss_1v62_125 | 54.2 | 338 + 137 |
-| wake C (cells logic) | ss_1v62_125 | 91.9 | 324 + 131 |
-| wake D (cosim logic) | ss_1v62_125 | 41.4 | 363 + 148 |
-| wake A (cosim logic) | ss_1v62_m40 | 66.5 | 395 + 167 |
-| wake B (cosim logic) | ss_1v62_m40 | 66.3 | 398 + 167 |
-| wake C (cells logic) | ss_1v62_m40 | 104.1 | 364 + 151 |
-| wake D (cosim logic) | ss_1v62_m40 | 63.3 | 414 + 175 |
-| wake A (cosim logic) | tt_1v80_27 | 30.7 | 350 + 148 |
-| wake B (cosim logic) | tt_1v80_27 | 45.1 | 356 + 148 |
-| wake C (cells logic) | tt_1v80_27 | 62.7 | 343 + 149 |
-| wake D (cosim logic) | tt_1v80_27 | 35.6 | 386 + 164 |
-| sine (cosim logic) | tt_1v80_27 | 32.6 | 404 + 176 |
+| wake A (cosim logic) | ff_1v98_125 | 41.6 | 329 + 131 |
+| wake B (cosim logic) | ff_1v98_125 | 44.3 | 337 + 133 |
+| wake C (cells logic) | ff_1v98_125 | 95.5 | 329 + 137 |
+| wake D (cosim logic) | ff_1v98_125 | 49.3 | 362 + 148 |
+| wake A (cosim logic) | ff_1v98_m40 | 77.2 | 391 + 166 |
+| wake B (cosim logic) | ff_1v98_m40 | 69.9 | 401 + 173 |
+| wake C (cells logic) | ff_1v98_m40 | 96.3 | 394 + 168 |
+| wake D (cosim logic) | ff_1v98_m40 | 86.2 | 435 + 189 |
+| wake A (cosim logic) | ss_1v62_125 | 56.9 | 332 + 136 |
+| wake B (cosim logic) | ss_1v62_125 | 58.4 | 338 + 139 |
+| wake C (cells logic) | ss_1v62_125 | 100.0 | 323 + 133 |
+| wake D (cosim logic) | ss_1v62_125 | 60.1 | 363 + 150 |
+| wake A (cosim logic) | ss_1v62_m40 | 53.9 | 397 + 169 |
+| wake B (cosim logic) | ss_1v62_m40 | 56.0 | 402 + 171 |
+| wake C (cells logic) | ss_1v62_m40 | 72.7 | 364 + 150 |
+| wake D (cosim logic) | ss_1v62_m40 | 44.4 | 415 + 175 |
+| wake A (cosim logic) | tt_1v80_27 | 61.7 | 352 + 152 |
+| wake B (cosim logic) | tt_1v80_27 | 61.2 | 356 + 150 |
+| wake C (cells logic) | tt_1v80_27 | 108.5 | 343 + 150 |
+| wake D (cosim logic) | tt_1v80_27 | 63.2 | 385 + 163 |
+| sine (cosim logic) | tt_1v80_27 | 38.3 | 404 + 175 |
 
-| configuration | bench | corners (runs) | core-minutes a corner | wall a corner |
+| configuration | bench | corners (runs) | core-minutes a corner | wall a corner (min) |
 |---|---|---|---|---|
-| balsa_pipe | wake | 5 (4 runs each) | 42 to 95 | 31 to 55 min (ff_1v98_125 and ff_1v98_m40 the longest) |
-| balsa_pipe | sine | tt only (1) | 41 | 41 min |
-| balsa_pipe | residue | 5 (1 each) | 10.6 to 15.3 | 11 to 15 min |
-| balsa_pipe | comparator, loop, startup, switch, taps, headroom | 5 each | under 0.1 | under 2.5 min |
-| balsa_pipe | offset | tt and ss_1v62_m40, 30 samples each | under 0.1 a sample | 2.3 and 3.0 min |
-| balsa_pipe | ramp | refused in CI (not run); own run at tt_1v80_27: 360 cycles in four segments at 31.2 CPU-s a cycle (397 + 172 time points), four second looks of 16 to 17 cycles | about 220 (own run) | 56 min (own run, eight whole-converter runs on the machine) |
-| stage1 | DRC, LVS, extraction, extracted residue at 5 corners, layout fault | 5 | 19 to 25 a corner (residue) | 28 min in all, beside balsa_pipe |
+| balsa_pipe | comparator | 5 (5) | 0.0 to 0.0 | 0.4 to 0.6 |
+| balsa_pipe | flash | 5 (5) | 13.8 to 15.6 | 13.9 to 15.7 |
+| balsa_pipe | headroom | 5 (5) | 0.0 to 0.0 | 0.0 to 0.0 |
+| balsa_pipe | loop | 5 (5) | 0.0 to 0.0 | 0.0 to 0.3 |
+| balsa_pipe | offset | 2 (60) | 0.0 to 0.0 | 3.8 to 3.9 |
+| balsa_pipe | residue | 5 (5) | 11.9 to 16.6 | 11.9 to 16.7 |
+| balsa_pipe | sine | 1 (1) | 48.1 to 48.1 | 48.2 to 48.2 |
+| balsa_pipe | startup | 5 (5) | 0.0 to 0.0 | 1.3 to 2.3 |
+| balsa_pipe | switch | 5 (5) | 0.0 to 0.0 | 0.3 to 0.5 |
+| balsa_pipe | taps | 5 (5) | 0.0 to 0.0 | 0.0 to 0.0 |
+| balsa_pipe | wake | 5 (5) | 72.0 to 111.7 | 31.6 to 70.2 |
+| stage1 | stage1_residue | 5 (5) | 20.6 to 28.3 | 20.8 to 28.5 |
+| balsa_pipe | ramp | refused in CI (not run); own runs: tt_1v80_27, and ss_1v62_m40 with ff_1v98_125 side by side, 360 cycles in four segments at 28.5, 36 and 32 CPU-s a cycle | about 170 to 215 (own runs) | 44 at tt, about 60 for the two others together (own runs) |
+| stage1 | DRC, LVS, extraction, layout fault | once | | within the stage1 configuration's run, beside balsa_pipe |
 
 The whole-converter runs take machine-wide slots (balsa/deck.py), so the wake's twenty runs never
-oversubscribe the cores; the sine, CI's longest single run, is first in the configuration and
-may take one slot more, but in the run named signoff started it 23 minutes in, and it was the last
-run to end (19:13 to 19:54): splitting it into two runs side by side would shorten CI by about 20
-minutes. A ramp at one corner on the trusted setting adds about 220 core-minutes and 56 minutes of wall
-time (own run at tt_1v80_27); with the rest of CI, about 570 core-minutes in the run named above,
-that would bring CI to about 90 minutes at one corner and near its 120-minute limit at two, so the
-ramp runs in `make typical` and `make corners`, not in CI.
+oversubscribe the cores. The sine, CI's longest single run (48 minutes), and the wake at
+ff_1v98_m40 (70 minutes) were the last to end. The flash bench, new at this commit, took 14 to 16
+core-minutes a corner: 35 cycles of stage 6 with the clock generator and bias. A ramp at one
+corner on the trusted setting adds about 200 core-minutes and 45 to 60 minutes of wall time (own
+runs); with the rest of CI, about 750 core-minutes in the run named above, that would bring CI
+near its 120-minute limit at one corner, so the ramp runs in `make typical` and `make corners`,
+not in CI.

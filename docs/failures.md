@@ -350,9 +350,13 @@ with the wrong reference. At the same edge stage 4 read d = +1 on a -264 mV resi
 internal nodes were not saved). Cause: the simulation, as the review of the first cut (R-1) suspected: a latch
 node of a few fF swings a few fC, under ngspice's default charge tolerance (chgtol, 10 fC) in the
 truncation-error test, so a step that flips it is accepted; gear at the default tolerances is not
-enough for these latches over long quiet steps. Fix: not yet. Next: the latches' nodes and keepers
-sized so that no step can flip them unseen (pending `latch-keepers`), and the integration setting
-shown on this window (own runs of the same deck at chgtol 1e-15 and 1e-16, below).
+enough for these latches over long quiet steps. The same deck at gear with chgtol = 1e-15 (own
+run) read 150 151 152 153 there, no stray code, at 1.76 times the time points (38,336 against
+21,789). Fix: not yet; the setting is not changed at this commit, since its cost would have to be
+carried by every whole-converter bench. Next: the latches' nodes and keepers sized so that no
+step can flip them unseen (pending `latch-keepers`), or that setting shown and paid for (on the
+first cut's cells chgtol = 1e-15 itself read a stray 128 on another window, R-1, so it is not yet
+shown either).
 
 ## The ramp's second look ran with a reversed window (ramp bench)
 Seen: in the same ramp, the second look for code 151 simulated 1 ns and read nothing, and the
@@ -363,3 +367,15 @@ from the last sample of the nearest lower code read to the first of the nearest 
 to four coarse steps wide, and anything else stops the bench with the reason (benches/ramp.py);
 the bench also prints the samples more than 2 LSB off the ramp around them
 (balsa.measure.sparkles, with a test case of known answer).
+
+## 9.3 uA asleep at tt in CI: the wake bench's initial conditions missed the flash (wake bench)
+Seen: the CI run of commit af030d7: pd_ua 9.29 uA at tt_1v80_27 (0.0077 uA in the run before), the
+stretch row missed; 0.27 uA at ff_1v98_125, the locked row, met. Cause: the bench, after this
+commit moved the flash into its own block (spice/flash.spice): run C starts from the operating
+point asleep, with an .ic on each comparator's raw nodes so that the operating point does not
+leave a StrongARM balanced and conducting (see "26.7 uA asleep" above); the flash's raw nodes
+were now xdut.xflash.rf*, the .ic still named xdut.rf*, and ngspice only warned ("IC on
+non-existent node ... ignored") and ran on. Fix: the .ic names the flash's nodes inside its block
+(benches/wake.py), and balsa/deck.py now fails a run whose log has such a warning, as it fails an
+error. Own `signoff sim` of the mended wake bench at tt_1v80_27 (after that CI run, not a whole CI):
+pd_ua 0.0077 uA again, wake 7.502 cycles, active 1.3348 mW.
