@@ -14,7 +14,8 @@
 * difference between the pairs (own probes at tt_1v80_27): the first cut's flash read +250 mV
 * as above +334 mV and -250 mV as below -334 mV, and codes 4k + 2 came out narrow or missing
 * (docs/failures.md). With 396 fF a side the kick is under 10 mV, and the trip points lie within
-* 21 mV of +-250 mV at the five corners and sf/fs_1v62_m40 (own probes; the flash bench's row).
+* 21 mV of +-250 mV at the five corners and sf/fs_1v62_m40 (own probes); the flash bench bounds
+* them at its 5 mV step: 11.1 to 25.5 mV over the five corners (CI run of commit af030d7).
 * Stage 6's residue needs only a fraction of the flash's 250 mV step, so the heavier load costs
 * no accuracy.
 .subckt flash VDDA VSS INP INN TP250 TMID TN250 CLKC TH2 TH1 TH0
