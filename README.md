@@ -57,7 +57,7 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
 | active power (wake.active_mw) | <= 4 mW at tt | 1.335 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 9.29 uA in CI, from the bench: its run C's initial conditions missed the flash's raw nodes after the flash moved into its own block, so its three comparators started balanced and conducting (ngspice warned and went on; docs/failures.md); 0.0077 uA with the bench mended (own run, after CI) | 0.2699 uA (ff_1v98_125); 0.0064 to 0.0388 uA at the three others; the stretch row (<= 2 uA at every corner) missed at tt in CI for that reason | schematic | CI; tt mended: own `signoff sim` |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 9.29 uA in CI, from the bench: its run C's initial conditions missed the flash's raw nodes after the flash moved into its own block, so its three comparators started balanced and conducting (ngspice warned and went on; docs/failures.md); 0.0077 uA with the bench mended (own run, after CI) | 0.2699 uA (ff_1v98_125; 0.2711 uA with the bench mended, own run); 0.0064 to 0.0388 uA at the three others; the stretch row (<= 2 uA at every corner) missed at tt in CI for that reason | schematic | CI; tt mended: own `signoff sim` |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125); WAKE now driven as the logic drives it | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |

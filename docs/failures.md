@@ -378,4 +378,5 @@ were now xdut.xflash.rf*, the .ic still named xdut.rf*, and ngspice only warned 
 non-existent node ... ignored") and ran on. Fix: the .ic names the flash's nodes inside its block
 (benches/wake.py), and balsa/deck.py now fails a run whose log has such a warning, as it fails an
 error. Own `signoff sim` of the mended wake bench at tt_1v80_27 (after that CI run, not a whole CI):
-pd_ua 0.0077 uA again, wake 7.502 cycles, active 1.3348 mW.
+pd_ua 0.0077 uA again, wake 7.502 cycles, active 1.3348 mW; at ff_1v98_125 (the locked row's
+corner) 0.2711 uA, wake 7.502 cycles.
