@@ -62,7 +62,7 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB (47.34 with the first cut's flash) | (tt only) | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 1: the coarse ramp (0.8 LSB a sample) read 255 codes; at code 151's place two samples read 160 and 127, from a code latch of stage 2 flipped in one time step (a simulation fault, docs/failures.md), and the second look did not run (bench mended since). Not met, pending | 0 at ss_1v62_m40 and at ff_1v98_125: every code read by the coarse ramp, no stray sample; not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp (BALSA_RAMP=run, gear), this commit's cells: 44 minutes of wall time at tt (28.5 CPU-s a cycle), about 60 at the two others side by side (32 and 36 CPU-s a cycle) |
+| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 1: the coarse ramp (0.8 LSB a sample) read 255 codes; at code 151's place two samples read 160 and 127, from a code latch of stage 2 flipped in one time step (a simulation fault, docs/failures.md), and the second look did not run (bench mended since). Not met, pending | 0 at ss_1v62_m40 and at ff_1v98_125: every code read by the coarse ramp, no stray sample; not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp (BALSA_RAMP=run, gear), the cells of commit af030d7: 44 minutes of wall time at tt (28.5 CPU-s a cycle), about 60 at the two others side by side (32 and 36 CPU-s a cycle) |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -94,7 +94,7 @@ missed it at ff_1v62_125 (0.406 %) and fs_1v62_125 (0.392 %), from its first jud
 (own runs, cells of commit 645f3bf): the bench held WAKE low from power-up, so the OTAs' CMFB
 started without the preset the logic gives it (docs/failures.md). With WAKE driven as the logic
 drives it, the bench met the row at all eight crossings: 0.031 to 0.041 % (worst ff_1v62_125; own
-`signoff sim --corner` of each, schematic, this commit's cells). What failed at the crossed
+`signoff sim --corner` of each, schematic, the cells of commit af030d7). What failed at the crossed
 corners: that residue case only, and it was the bench's.
 
 ## Using it
@@ -201,7 +201,7 @@ a corner, CI <= 90 minutes with every row; missed (pending `ci-budget`): the ram
 
 The whole-converter runs take machine-wide slots (balsa/deck.py), so the wake's twenty runs never
 oversubscribe the cores. The sine, CI's longest single run (48 minutes), and the wake at
-ff_1v98_m40 (70 minutes) were the last to end. The flash bench, new at this commit, took 14 to 16
+ff_1v98_m40 (70 minutes) were the last to end. The flash bench, new at commit af030d7, took 14 to 16
 core-minutes a corner: 35 cycles of stage 6 with the clock generator and bias. A ramp at one
 corner on the trusted setting adds about 200 core-minutes and 45 to 60 minutes of wall time (own
 runs); with the rest of CI, about 750 core-minutes in the run named above, that would bring CI

@@ -340,7 +340,7 @@ worst at ff_1v62_125; at tt_1v80_27 0.0313 % (0.0314 % before).
 Seen: the ramp at tt_1v80_27 after the flash's fix (own `signoff sim`, gear, schematic): 255
 codes read, and at code 151's place two samples read 160 and 127 (inputs 92.0 and 95.1 mV, among
 150 and 152), so 151 went unread. Probe: segment 2's own deck rerun to just past those samples
-with stage 2's and stage 3's internal nodes saved (own runs with signoff's .spiceinit; without it
+with stage 2's and stage 3's internal nodes saved (own runs with a .spiceinit like signoff's; without it
 the same deck read no stray code) reproduced the codes sample for sample. At the CLKC2 edge of
 10.894 us, stage 2's comparators both decided "above" on a +190 mV residue within 0.8 ns, the
 stage froze at 2 ns with BH = BL = 1 and closed DP, and then, 15 ns after the edge, in one time
@@ -352,7 +352,7 @@ node of a few fF swings a few fC, under ngspice's default charge tolerance (chgt
 truncation-error test, so a step that flips it is accepted; gear at the default tolerances is not
 enough for these latches over long quiet steps. The same deck at gear with chgtol = 1e-15 (own
 run) read 150 151 152 153 there, no stray code, at 1.76 times the time points (38,336 against
-21,789). Fix: not yet; the setting is not changed at this commit, since its cost would have to be
+21,789). Fix: not yet; the setting is not changed (commit af030d7 and after), since its cost would have to be
 carried by every whole-converter bench. Next: the latches' nodes and keepers sized so that no
 step can flip them unseen (pending `latch-keepers`), or that setting shown and paid for (on the
 first cut's cells chgtol = 1e-15 itself read a stray 128 on another window, R-1, so it is not yet
@@ -380,3 +380,13 @@ non-existent node ... ignored") and ran on. Fix: the .ic names the flash's nodes
 error. Own `signoff sim` of the mended wake bench at tt_1v80_27 (after that CI run, not a whole CI):
 pd_ua 0.0077 uA again, wake 7.502 cycles, active 1.3348 mW; at ff_1v98_125 (the locked row's
 corner) 0.2711 uA, wake 7.502 cycles.
+
+## Bench and fault files while building (flash bench, planted faults)
+- The flash bench's post script first counted 27 CLKC1 edges where it expected 26: the input of
+  cycle k is judged at the CLKC1 of cycle k + 1, and it counted from cycle k. Fixed before the
+  bench was run for a figure (own run at tt).
+- Two planted-fault patches no longer applied to the cells: comparator_input_length (a comment
+  line beside M1 had changed) and mdac_feedback_cap (the MDAC's capacitors are now four unit
+  capacitors each). Rewritten onto the present cells and each run once on a patched copy (own
+  runs at tt_1v80_27): the offset row fails (four samples -48 to -62 mV, four with no figure);
+  residue 0.959 %.
