@@ -41,10 +41,26 @@ def falling_edges(t, v, vth):
     return t[idx] + (v[idx] - vth) * (t[idx + 1] - t[idx]) / (v[idx] - v[idx + 1])
 
 
+def checked_codes(codes):
+    """The codes as an integer array, or ValueError for a record that is not one: empty, not one
+    dimensional, not finite, not whole numbers, or outside 0..255 (a garbled read must fail, never
+    index from the other end of a histogram)."""
+    c = np.asarray(codes, dtype=float)
+    if c.ndim != 1 or c.size == 0:
+        raise ValueError("no codes: an empty or misshapen record")
+    if not np.all(np.isfinite(c)):
+        raise ValueError("a code is not a number")
+    if np.any(c != np.round(c)):
+        raise ValueError("a code is not a whole number")
+    if c.min() < 0 or c.max() > NCODES - 1:
+        raise ValueError(f"a code lies outside 0..{NCODES - 1}")
+    return c.astype(int)
+
+
 def missing_codes(codes, lo=0, hi=NCODES - 1):
     """Number of codes in [lo, hi] that never occur."""
     seen = np.zeros(NCODES, dtype=bool)
-    seen[np.asarray(codes, dtype=int)] = True
+    seen[checked_codes(codes)] = True
     return int(np.count_nonzero(~seen[lo:hi + 1]))
 
 
@@ -54,14 +70,28 @@ def dnl_from_histogram(codes):
     The end codes 0 and NCODES-1 collect the overrange and are left out. Returns an array over
     codes 1..NCODES-2: hits / mean hits - 1 (a missing code reads -1).
     """
-    h = np.bincount(np.asarray(codes, dtype=int), minlength=NCODES)[1:NCODES - 1].astype(float)
+    h = np.bincount(checked_codes(codes), minlength=NCODES)[1:NCODES - 1].astype(float)
     if h.sum() == 0:
         raise ValueError("no inner code hit")
     return h / h.mean() - 1.0
 
 
 def max_abs_dnl(codes):
+    """Largest |DNL| over the inner codes (LSB), whichever its sign."""
     return float(np.max(np.abs(dnl_from_histogram(codes))))
+
+
+def inl_from_histogram(codes):
+    """INL (LSB) at each inner code's upper transition, from a ramp's code histogram, end points
+    fitted: the transition of code k lies at the sum of the inner codes' widths up to k, against
+    the ideal k LSB; the line through the first and last inner transitions is taken out (the
+    converter's offset and gain error, untrimmed but not a linearity error). Returns an array over
+    codes 1..NCODES-2; its first and last values are 0 by construction."""
+    dnl = dnl_from_histogram(codes)
+    t = np.cumsum(dnl + 1.0)          # upper transition of code k, in LSB from code 1's lower one
+    k = np.arange(1, len(t) + 1, dtype=float)
+    err = t - k
+    return err - (err[0] + (err[-1] - err[0]) * (k - k[0]) / (k[-1] - k[0]))
 
 
 def sndr_db(codes, signal_bin=None):
@@ -71,10 +101,21 @@ def sndr_db(codes, signal_bin=None):
     bin other than DC (or signal_bin); everything else but DC is noise and distortion.
     """
     x = np.asarray(codes, dtype=float)
+    if x.ndim != 1 or x.size < 16:
+        raise ValueError("a sine record needs at least 16 samples")
+    if not np.all(np.isfinite(x)):
+        raise ValueError("a sample is not a number")
     x = x - x.mean()
+    # One-sided power spectrum: every bin between DC and fs/2 stands for two of the two-sided
+    # spectrum, the fs/2 bin (even records) for one.
     spec = np.abs(np.fft.rfft(x)) ** 2
+    spec[1:] *= 2.0
+    if x.size % 2 == 0:
+        spec[-1] /= 2.0
     spec[0] = 0.0
     k = int(np.argmax(spec)) if signal_bin is None else int(signal_bin)
+    if not 0 < k < spec.size:
+        raise ValueError("the signal bin lies outside the spectrum")
     ps = spec[k]
     pn = spec.sum() - ps
     if pn <= 0:
@@ -89,9 +130,20 @@ def wake_cycles(t_pd, period, t_codes, codes, settled, tol=1):
     settled: the code the input settles to. Returns 99 when there is no DVALID code or when any
     DVALID code lies more than tol LSB from settled (the architecture's rule for this figure).
     """
-    codes = np.asarray(codes, dtype=int)
-    if len(codes) == 0:
+    if not period > 0:
+        raise ValueError("the clock period must be positive")
+    t_codes = np.asarray(t_codes, dtype=float)
+    if t_codes.ndim != 1 or len(t_codes) != len(np.asarray(codes)):
+        raise ValueError("one read instant a code, in one list")
+    if len(t_codes) == 0:
         return 99.0
+    codes = checked_codes(codes)
+    if not np.all(np.isfinite(t_codes)) or not np.isfinite(t_pd):
+        raise ValueError("a read instant is not a number")
+    if np.any(np.diff(t_codes) <= 0):
+        raise ValueError("the read instants are not in order")
+    if t_codes[0] <= t_pd:
+        raise ValueError("a DVALID code read before PD fell: the record is not a wake")
     if np.any(np.abs(codes - settled) > tol):
         return 99.0
     return float((t_codes[0] - t_pd) / period)

@@ -86,3 +86,77 @@ def test_sparkles():
     d = load("ramp_sparkle.csv")
     got = measure.sparkles(d["vin"], d["code"].astype(int))
     assert list(got) == EXPECTED["ramp_sparkle"]["index"]
+
+
+# ---- SNDR, DNL, INL and wake time: cases of known answer (tests/cases/make_cases.py,
+# linearity_cases), garbled records that must fail ----
+
+@pytest.mark.parametrize("case", ["sine_hd3", "sine_hd3_small", "sine_noise"])
+def test_sndr_known(case):
+    codes = load(case + ".csv")["code"]
+    e = EXPECTED[case]
+    assert measure.sndr_db(codes) == pytest.approx(e["sndr_db"], abs=e["tol_db"])
+    # the signal bin named gives the same figure
+    assert measure.sndr_db(codes, signal_bin=1021) == pytest.approx(e["sndr_db"], abs=e["tol_db"])
+
+
+def test_sndr_wrong_bin_is_not_the_figure():
+    # Naming the spur's bin (1033) as the signal turns the figure negative: the sign matters.
+    codes = load("sine_hd3.csv")["code"]
+    assert measure.sndr_db(codes, signal_bin=1033) < -30
+
+
+@pytest.mark.parametrize("case", ["dnl_up", "dnl_down"])
+def test_dnl_inl_known(case):
+    codes = load(case + ".csv")["code"].astype(int)
+    e = EXPECTED[case]
+    dnl = measure.dnl_from_histogram(codes)
+    inl = measure.inl_from_histogram(codes)
+    for code, v in e["dnl"].items():
+        assert dnl[int(code) - 1] == pytest.approx(v, abs=1e-9)
+    for code, v in e["inl"].items():
+        assert inl[int(code) - 1] == pytest.approx(v, abs=1e-9)
+    assert measure.max_abs_dnl(codes) == pytest.approx(e["max_dnl"], abs=1e-9)
+    assert measure.missing_codes(codes) == e["missing"]
+
+
+@pytest.mark.parametrize("case", ["wake_late", "wake_bad_last"])
+def test_wake_more(case):
+    d = load(case + ".csv")
+    e = EXPECTED[case]
+    got = measure.wake_cycles(e["t_pd"], e["period"], d["t"], d["code"].astype(int), e["settled"])
+    assert got == pytest.approx(e["cycles"], abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["garbled_range", "garbled_negative", "garbled_nan", "garbled_fraction"])
+def test_garbled_codes_fail(case):
+    codes = np.atleast_1d(load(case + ".csv")["code"])
+    with pytest.raises(ValueError):
+        measure.missing_codes(codes)
+    with pytest.raises(ValueError):
+        measure.max_abs_dnl(codes)
+
+
+def test_garbled_sine_fails():
+    codes = np.array(load("sine_hd3.csv")["code"])
+    codes[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.sndr_db(codes)
+    with pytest.raises(ValueError):
+        measure.sndr_db(codes[:8])
+    with pytest.raises(ValueError):
+        measure.sndr_db(np.full(64, 128.0))
+
+
+@pytest.mark.parametrize("case", ["garbled_wake_early", "garbled_wake_order"])
+def test_garbled_wake_fails(case):
+    d = load(case + ".csv")
+    e = EXPECTED["garbled_wake"]
+    with pytest.raises(ValueError):
+        measure.wake_cycles(e["t_pd"], e["period"], d["t"], d["code"].astype(int), e["settled"])
+
+
+def test_wake_lengths_must_match():
+    d = load("wake_good.csv")
+    with pytest.raises(ValueError):
+        measure.wake_cycles(1.0e-6, 330e-9, d["t"][:2], d["code"].astype(int), 200)

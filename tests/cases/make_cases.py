@@ -3,7 +3,8 @@
 Each case is a code record made by an ideal 8-bit quantiser, whose answer is known by
 construction; expected.json holds those answers, worked out here from the construction (not
 from balsa.measure). Generated files: ramp_ideal.csv, ramp_missing100.csv, sine_ideal.csv,
-wake_*.csv, wake_check_*.csv, flash_trip_*.csv, ramp_sparkle.csv, expected.json.
+wake_*.csv, wake_check_*.csv, flash_trip_*.csv, ramp_sparkle.csv, sine_hd*.csv, sine_noise.csv,
+dnl_*.csv, wake_late.csv, wake_bad_last.csv, garbled_*.csv, expected.json.
 """
 import json
 import math
@@ -81,9 +82,69 @@ def main():
     }
     for name, (vin, codes, ok, settled, ideal) in checks.items():
         expected[name] = {"vin": vin, "ok": ok, "settled": settled, "ideal": ideal}
+    expected.update(linearity_cases())
     with open(os.path.join(HERE, "expected.json"), "w") as f:
         json.dump(expected, f, indent=1)
         f.write("\n")
+
+
+def linearity_cases():
+    """SNDR, DNL, INL and wake-time cases whose answers follow from their construction, each tight
+    enough that a factor of 2, a swapped sign or a swapped edge fails it; where a worst is picked,
+    the same two unequal values in both orders; garbled records, which must raise."""
+    exp = {}
+    n, cyc = 4096, 1021
+    # Sine of amplitude 100 at bin 1021 with one spur of amplitude 1 (its third harmonic, which
+    # folds to bin 4096 - 3063 = 1033), no quantisation: SNDR = 20 log10(100 / 1) = 40 dB exactly.
+    # With a spur of 2 it is 33.98 dB, with a spur of 0.5 46.02 dB: a factor of 2 is 6 dB.
+    def sine(a1, a3, ph=0.3):
+        return [127.5 + a1 * math.sin(2 * math.pi * cyc * i / n)
+                + a3 * math.sin(2 * math.pi * 3 * cyc * i / n + ph) for i in range(n)]
+    write("sine_hd3.csv", [[f"{x:.12f}"] for x in sine(100.0, 1.0)], ["code"])
+    exp["sine_hd3"] = {"sndr_db": 40.0, "tol_db": 0.001}
+    # Signal smaller than the spur would be if the signal bin were picked wrong: amplitude 10 with
+    # a spur of 1: 20 dB; the largest bin is still the signal.
+    write("sine_hd3_small.csv", [[f"{x:.12f}"] for x in sine(10.0, 1.0)], ["code"])
+    exp["sine_hd3_small"] = {"sndr_db": 20.0, "tol_db": 0.001}
+    # Sine of amplitude 100 plus alternating +-0.5 (a tone at fs/2, power 0.25) and a DC of 3 (not
+    # noise): SNDR = 10 log10((100^2 / 2) / 0.25) = 43.01 dB.
+    noisy = [x + (0.5 if i % 2 else -0.5) + 3.0 for i, x in enumerate(sine(100.0, 0.0))]
+    write("sine_noise.csv", [[f"{x:.12f}"] for x in noisy], ["code"])
+    exp["sine_noise"] = {"sndr_db": 10 * math.log10(100.0 ** 2 / 2 / 0.25), "tol_db": 0.001}
+    # DNL: 16 hits every inner code, then code 50 is 1.75 LSB wide (28 hits) and code 100 0.5 LSB
+    # wide (8 hits), the 12 + 8 hits taken from and given to codes 51 and 101 so the mean stays 16:
+    # code 51 is 0.25 LSB wide (4 hits) and code 101 1.5 LSB (24 hits). DNL: +0.75, -0.75, -0.5, +0.5;
+    # the worst |DNL| 0.75. The mirror case swaps the signs (the worst now a negative DNL first).
+    def dnl_case(w):
+        hits = [16] * 256
+        for c, h in w.items():
+            hits[c] = h
+        return [c for c in range(256) for _ in range(hits[c])]
+    up = {50: 28, 51: 4, 100: 8, 101: 24}
+    down = {50: 4, 51: 28, 100: 24, 101: 8}
+    write("dnl_up.csv", [[c] for c in dnl_case(up)], ["code"])
+    write("dnl_down.csv", [[c] for c in dnl_case(down)], ["code"])
+    exp["dnl_up"] = {"max_dnl": 0.75, "dnl": {"50": 0.75, "51": -0.75, "100": -0.5, "101": 0.5},
+                     "inl": {"50": 0.75, "51": 0.0, "100": -0.5, "101": 0.0}, "missing": 0}
+    exp["dnl_down"] = {"max_dnl": 0.75, "dnl": {"50": -0.75, "51": 0.75, "100": 0.5, "101": -0.5},
+                       "inl": {"50": -0.75, "51": 0.0, "100": 0.5, "101": 0.0}, "missing": 0}
+    # Wake time: PD falls at 1.0 us, first DVALID code read 2,475 ns later (7.5 cycles of 330 ns);
+    # a late case whose first code comes one cycle later reads 8.5; a case whose last code (not the
+    # first) is 2 LSB off the settled one reads 99, as does wake_bad whose first code is off.
+    write("wake_late.csv", [[3.805e-6, 200], [4.135e-6, 200], [4.465e-6, 199]], ["t", "code"])
+    exp["wake_late"] = {"t_pd": 1.0e-6, "period": 330e-9, "settled": 200, "cycles": 8.5}
+    write("wake_bad_last.csv", [[3.475e-6, 200], [3.805e-6, 200], [4.135e-6, 198]], ["t", "code"])
+    exp["wake_bad_last"] = {"t_pd": 1.0e-6, "period": 330e-9, "settled": 200, "cycles": 99.0}
+    # Garbled records: each must raise, never give a figure.
+    write("garbled_range.csv", [[c] for c in [3, 4, 256, 5]], ["code"])       # a code past 255
+    write("garbled_negative.csv", [[c] for c in [3, 4, -1, 5]], ["code"])     # a negative code
+    write("garbled_nan.csv", [["3"], ["nan"], ["5"]], ["code"])                # an unread code
+    write("garbled_fraction.csv", [["3"], ["4.5"], ["5"]], ["code"])           # not a whole code
+    # A wake record whose first code was read before PD fell, and one with its instants reversed.
+    write("garbled_wake_early.csv", [[0.9e-6, 200], [3.8e-6, 200]], ["t", "code"])
+    write("garbled_wake_order.csv", [[3.8e-6, 200], [3.4e-6, 200]], ["t", "code"])
+    exp["garbled_wake"] = {"t_pd": 1.0e-6, "period": 330e-9, "settled": 200}
+    return exp
 
 
 if __name__ == "__main__":
