@@ -11,7 +11,8 @@
 #                   netgen LVS of each leaf and of the stage, C-only extraction, and the
 #                   stage-1 residue bench on the extracted stage
 #   make layout-png docs/stage1_layout.png and stage1_mdac.png from the drawn stage (layout/plot.py)
-# Not built yet (signoff/pending): model, datasheet.
+#   make datasheet  docs/datasheet.md and docs/plots/*.png from the figures of a named run:
+#                   make datasheet RUN=build/signoff RUN_NAME="CI run of commit abc1234"
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -22,7 +23,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png
+.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png datasheet
 all: build
 build: netlists logic layout
 
@@ -123,6 +124,13 @@ core: netlists layout
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_layout.png
 	$(PYTHON_EXE) layout/plot.py build/layout/stage.gds docs/stage1_mdac.png 720 -78 960 4
+
+# The datasheet from one run's figures (`signoff run` of each configuration, e.g. CI's build/signoff);
+# RUN_NAME names that run in the datasheet, and must be given.
+RUN ?= build/signoff
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo 'make datasheet: name the run, RUN_NAME="CI run of commit ..."'; exit 1; }
+	$(PYTHON) docs/datasheet.py --run $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -26,10 +26,18 @@ CI budget: at most 360).
 The integration method is deck.TRUSTED, gear (balsa/deck.py says on which window it was shown
 equal to a tighter reference). Gear at reltol 2e-3 costs about 30 % less, but on a mid-scale window
 of its own it read one code of a transition differently from gear, so it is not used (docs/review.md,
-R-1). The model's agreement (agree_lsb) comes with the model, in a later issue: not printed here.
+R-1).
 
-Prints: missing_codes = N, the codes read in each segment, the CPU cost of each segment, and the
-samples more than 2 LSB off the ramp around them (stray codes, reported but not a figure).
+The model's agreement (DR-8): beside the segments the bench fits the real-number model at its own
+corner and sample through the same fit as the model bench (model/fit.py, in its own folder fit/),
+runs it without noise on the coarse ramp's own input samples (each at its CLK falling instant,
+with the ramp's slope), and prints agree_lsb, the largest |model code - transistor code| over
+those samples, codes aligned by latency (model/run.py). Where the two differ by more than 1 LSB
+the model is missing an effect: the samples concerned are printed.
+
+Prints: missing_codes = N, agree_lsb = X, the codes read in each segment, the CPU cost of each
+segment, and the samples more than 2 LSB off the ramp around them (stray codes, reported but not
+a figure).
 CI does not run it: it prints no figure there and exits 1, so its rows fail and stand in
 signoff/pending with the figures of the last `make typical` and `make corners` runs. At the
 trusted setting a corner's ramp costs about 200 core-minutes (own runs at tt_1v80_27, eight runs on
@@ -121,9 +129,13 @@ def main():
         raise SystemExit("ramp: not run in CI: a corner's ramp costs about 200 core-minutes on the trusted "
                          "setting (own run at tt_1v80_27, README), which with the rest of CI would come "
                          "near its 120-minute limit; `make typical` and `make corners` run it (BALSA_RAMP=run)")
-    # The segments run side by side: each is one ngspice thread of about 1.1 GB.
-    with ThreadPoolExecutor(max_workers=SEGMENTS) as pool:
+    # The segments run side by side: each is one ngspice thread of about 1.1 GB. The model's fit
+    # (short stage decks, about a core-minute) runs beside them.
+    from model import fit as model_fit, run as model_run
+    with ThreadPoolExecutor(max_workers=SEGMENTS + 1) as pool:
+        fitted = pool.submit(model_fit.fit, os.path.join(workdir, "fit"))
         results = list(pool.map(lambda k: segment(k, workdir), range(SEGMENTS)))
+        params = fitted.result()
     vins, allcodes = [], []
     for k, (v, c, cost) in enumerate(results):
         if len(c) == 0:
@@ -140,6 +152,17 @@ def main():
     far = measure.sparkles(vin, coarse)
     print(f"coarse ramp: {len(far)} samples more than 2 LSB off the ramp around them"
           + (": " + ", ".join(f"{int(coarse[i])} at {vin[i]:+.5f} V" for i in far) if len(far) else ""))
+    # DR-8: the model, fitted here, without noise on the same input samples, aligned by latency.
+    dvdt = np.full(len(vin), STEP / (deck.PERIOD * 1e9))
+    mcodes = np.asarray(model_run.convert(params, vin, dvdt, noise=False, seed=1,
+                                          folder=os.path.join(workdir, "model_ramp")), dtype=int)
+    if len(mcodes) != len(coarse):
+        raise SystemExit(f"ramp: the model gave {len(mcodes)} codes for {len(coarse)} samples")
+    diff = np.abs(mcodes - coarse)
+    worst = np.argsort(-diff, kind="stable")[:8]
+    print("model against transistors, largest differences: "
+          + ", ".join(f"{int(coarse[i])} vs {int(mcodes[i])} at {vin[i]:+.5f} V" for i in worst))
+    print(f"agree_lsb = {int(diff.max())}")
     alarms = [int(c) for c in np.nonzero(np.bincount(coarse, minlength=256) == 0)[0]]
     print(f"coarse ramp: {len(coarse)} codes read; not read: {alarms if alarms else 'none'}")
     found = []
