@@ -11,11 +11,28 @@
 // Correction: D = sum_k d_k 2^(7-k) + f, d_k = BH_k + BL_k in {0,1,2}, f = the flash's
 // thermometer count in {0..3}; the sum spans 0..255: at most 2 x (64+32+16+8+4+2) + 3 = 255.
 //
-// Wake (architecture, "Wake timeline"): PD or !BIASOK resets everything at once; release goes
+// Wake (architecture, "Wake timeline"): PD or !BIASOK resets the control at once; release goes
 // through a two-flop synchroniser on the gated clock (rising edges R1, R2 after the clock resumes).
 // WAKE is high in reset and for one running cycle more (falls at R3), presetting the OTAs' CMFB
 // capacitors. Stage 1 first samples with every OTA released in the P1 that ends at F3; that
 // sample leaves at R7, five rising edges after reset ends: DVALID_EDGES = 5.
+//
+// Output contract (the datasheet's): a reader samples DOUT and DVALID on CLK falling and takes
+// DOUT when DVALID is high.
+//   DVALID  rises only on a CLK rising edge, with the first valid code, DVALID_EDGES rising edges
+//           after the synchroniser releases; falls at once (asynchronously) when PD rises or
+//           BIASOK falls, so a reader never takes a code from a sleeping converter.
+//   DOUT    changes only on a CLK rising edge after which DVALID is high: it loads the code of
+//           that edge and nothing else moves it, so a reader that sees DVALID high sees a steady
+//           DOUT. PD never clears it: it holds its last code asleep. The one exception: while PD
+//           is low and BIASOK is low (power-up, and a wake's first tenth of a cycle until the
+//           bias is up, BIASOK being low asleep), DOUT is held at 0 asynchronously, so that
+//           power-up defines it (DR-6); DVALID is low then and stays low for DVALID_EDGES + 2
+//           rising edges more, so no reader takes that 0 as a code. A PD pulse too short for
+//           BIASOK to fall leaves DOUT at its last code until the next valid one.
+//   WAKE    high at once with PD or !BIASOK, low from the third rising edge after release.
+// Power-up with PD low from X (DR-6): BIASOK low sets every register of the control, DVALID low,
+// WAKE high, DOUT 0, before any clock edge.
 `timescale 1ns/1ps
 module balsa_logic #(
     parameter int DVALID_EDGES = 5
@@ -26,12 +43,14 @@ module balsa_logic #(
     input  logic [5:0] bh,       // stage k's upper comparator code, bit k-1
     input  logic [5:0] bl,       // stage k's lower comparator code, bit k-1
     input  logic [2:0] th,       // flash thermometer: +250 mV, 0, -250 mV thresholds
-    output logic [7:0] dout,     // offset binary, changes on clk rising
+    output logic [7:0] dout,     // offset binary, changes on clk rising only, when dvalid is high after it
     output logic       dvalid,   // high once dout carries a sample taken after WAKE fell
     output logic       wake      // to the OTAs: preset CMFB while high
 );
-    logic arst;
+    logic arst;                  // the control's reset: asleep or bias not ready
     assign arst = pd | ~biasok;
+    logic dclr;                  // DOUT's clear: bias not ready while awake (power-up, wake start)
+    assign dclr = ~pd & ~biasok;
 
     // PD-release synchroniser: asynchronous assert, release on the second rising edge.
     logic [1:0] sync;
@@ -74,14 +93,16 @@ module balsa_logic #(
     assign sum = {q1[2], 6'b0} + {1'b0, q2[1], 5'b0} + {2'b0, q3[1], 4'b0}
                + {3'b0, q4, 3'b0} + {4'b0, q5, 2'b0} + {5'b0, e6, 1'b0} + {7'b0, f};
 
+    // DVALID count: dvalid_d is DVALID after the coming rising edge.
     logic [3:0] count;
+    logic dvalid_d;
+    assign dvalid_d = run && (count == DVALID_EDGES[3:0] - 4'd1 || count == DVALID_EDGES[3:0]);
     always_ff @(posedge clk or posedge arst)
         if (arst) begin
             q1[0] <= 2'd0; q1[1] <= 2'd0; q1[2] <= 2'd0;
             q2[0] <= 2'd0; q2[1] <= 2'd0;
             q3[0] <= 2'd0; q3[1] <= 2'd0;
             q4 <= 2'd0; q5 <= 2'd0;
-            dout <= 8'd0;
             dvalid <= 1'b0;
             count <= 4'd0;
         end else begin
@@ -89,9 +110,13 @@ module balsa_logic #(
             q2[0] <= e2;   q2[1] <= q2[0];
             q3[0] <= d[3]; q3[1] <= q3[0];
             q4 <= e4; q5 <= d[5];
-            // 252 + 3 = 255 at most: the ninth bit stays clear for every legal input.
-            dout <= sum[7:0];
             if (run && count != DVALID_EDGES[3:0]) count <= count + 4'd1;
-            dvalid <= run && (count == DVALID_EDGES[3:0] - 4'd1 || count == DVALID_EDGES[3:0]);
+            dvalid <= dvalid_d;
         end
+
+    // DOUT: loads only the codes that leave with DVALID high; PD does not clear it (see header).
+    always_ff @(posedge clk or posedge dclr)
+        if (dclr)          dout <= 8'd0;
+        // 252 + 3 = 255 at most: the ninth bit stays clear for every legal input.
+        else if (dvalid_d) dout <= sum[7:0];
 endmodule
