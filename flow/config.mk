@@ -1,0 +1,22 @@
+# config.mk: balsa_logic through the kit's stock OpenROAD flow (OpenROAD-flow-scripts at
+# $FLOW_HOME) on sky130hd. Run by flow/run.sh, which sets BALSA_ROOT and WORK_HOME.
+export DESIGN_NAME     = balsa_logic
+export DESIGN_NICKNAME = balsa_logic
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES   = $(BALSA_ROOT)/rtl/balsa_logic.sv
+export SDC_FILE        = $(BALSA_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# slow and fast Liberty: the kit's ss at 1.60 V, 100 C (its nearest to ss_1v62_125) and ff at
+# 1.95 V, -40 C (its nearest to ff_1v98_m40), each repaired and timed with the SDC's 5 % derate
+LIBDIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN  = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.6
+export NUM_CORES        = 2
