@@ -22,9 +22,8 @@
 //      each of the 5 x 2,916 checked once;
 //   3. PD pulses in a running train: PD rising at six phases of CLK, PD falling at seven, BIASOK
 //      rising 100 ns before PD falls and 43, 151 and 407 ns after; a PD pulse of 50 ns inside
-//      CLK high that BIASOK does not follow; a dip of BIASOK with PD low;
-//   4. (with MODEL defined) the real-number model's six stages and flash, ideal and noiseless,
-//      on a slow ramp: every DVALID code within 1 LSB of the ideal code of its input.
+//      CLK high that BIASOK does not follow; a dip of BIASOK with PD low.
+// (The real-number model's stages on a slow ramp are benches/logic_model_tb.sv.)
 // Checked throughout, against the bench's own count of CLKL rising edges since the reset
 // (PD or !BIASOK) last ended:
 //   - at every CLK falling (the reader's instant): DVALID high exactly from the 7th CLKL rising
@@ -93,7 +92,6 @@ module logic_tb;
     realtime t_release = -1.0;
     int exp_n = -1;              // sample whose code DOUT should carry after the latest edge
     logic exp_valid = 1'b0;
-    bit checking = 1'b1;         // off while the model part drives its own expectation
 
     always @(negedge arst) begin
         t_release = $realtime;
@@ -124,7 +122,7 @@ module logic_tb;
     end
 
     // ---- the reader: at CLK falling ----
-    always @(negedge clk) if (checking && $realtime > 1.0) begin
+    always @(negedge clk) if ($realtime > 1.0) begin
         checks++;
         if (dvalid !== exp_valid)
             fail($sformatf("DVALID %b, expected %b (%0d CLKL edges after release)", dvalid, exp_valid, rel));
@@ -149,7 +147,7 @@ module logic_tb;
         checks++;
         if (pd === 1'b0 && biasok === 1'b0) begin
             if (dout !== 8'd0 || dvalid !== 1'b0) fail("DOUT moved while bias not ready, not to 0");
-        end else if (!(checking && $realtime == t_rise && exp_valid))
+        end else if (!($realtime == t_rise && exp_valid))
             fail($sformatf("DOUT moved to %0d off a valid CLKL edge", dout));
     end
     always @(wake) if ($realtime > 1.0) begin
@@ -181,10 +179,6 @@ module logic_tb;
     real fall_ph [0:6];          // PD falling, ns after CLK rising
     real bias_dl [0:3];          // BIASOK rising after PD falls (negative: before)
     int scen_start, base, missed, i;
-
-`ifdef MODEL
-    `include "benches/logic_model_part.svh"
-`endif
 
     initial begin
         pass_mode = '{0, 0, 1, 1, 2};
@@ -254,10 +248,6 @@ module logic_tb;
             at_phase(200.0); biasok = 1'b0; #120 biasok = 1'b1;
             repeat (12) @(posedge clk);
         end
-
-`ifdef MODEL
-        model_part();
-`endif
 
         // every combination of every pass checked once
         for (int p = 0; p < NPASS; p++) begin
