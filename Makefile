@@ -1,6 +1,7 @@
 # balsa-pipe: 8-bit 3 MS/s pipeline ADC macro on SKY130.
 #   make netlists   leaf cells from xschem (cells/*.sch -> build/cells/*.spice)
-#   make logic      balsa_logic: kit-cell SPICE netlist (Yosys) and the d_cosim image (Icarus)
+#   make logic      balsa_logic: kit-cell SPICE netlist (the stock OpenROAD flow's, flow/run.sh)
+#                   and the d_cosim image (Icarus)
 #   make build      netlists, logic and the drawn stage 1 (layout)
 #   make typical    ramp and wake at tt_1v80_27 on transistors, side by side (signoff sim)
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
@@ -40,12 +41,19 @@ build/cells/mdac.spice: cells/bootsw.sym
 
 logic: build/logic/balsa_logic_cells.spice build/logic/balsa_logic_cosim.vvp
 
-build/logic/balsa_logic.json: rtl/balsa_logic.sv rtl/synth.tcl
+# The kit-cell netlist is the stock OpenROAD flow's final one (flow/run.sh, about 2 minutes on two
+# cores; it writes 6_final.def beside 6_final.v), with its clock tree, port buffers and hold cells.
+FLOW_OUT := build/flow/results/sky130hd/balsa_logic/base
+$(FLOW_OUT)/6_final.v: rtl/balsa_logic.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	flow/run.sh build/flow > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
+	@test -s $(FLOW_OUT)/6_final.def || { echo "flow: no 6_final.def"; exit 1; }
+
+build/logic/balsa_logic.json: $(FLOW_OUT)/6_final.v rtl/flownet.tcl
 	@mkdir -p build/logic
-	LIB=$(LIB_TT) TMPDIR=/tmp yosys -q -c rtl/synth.tcl
+	LIB=$(LIB_TT) NETLIST=$< TMPDIR=/tmp yosys -q -c rtl/flownet.tcl
 
 build/logic/balsa_logic_cells.spice: build/logic/balsa_logic.json rtl/cells2spice.py
-	$(PYTHON) rtl/cells2spice.py $< $(KIT_SC) $@ build/logic/kitcells.spice
+	$(PYTHON) rtl/cells2spice.py $< $(FLOW_OUT)/6_final.def $(KIT_SC) $@ build/logic/kitcells.spice
 
 build/logic/balsa_logic_cosim.vvp: rtl/balsa_logic.sv rtl/balsa_logic_cosim.sv
 	@mkdir -p build/logic

@@ -10,5 +10,6 @@ WORK=${1:-$ROOT/build/flow}
 rm -rf "$WORK"
 mkdir -p "$WORK"
 cd "$WORK"
+WORK=$(pwd)
 exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" BALSA_ROOT="$ROOT" \
     WORK_HOME="$WORK" finish
