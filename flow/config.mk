@@ -8,11 +8,14 @@ export VERILOG_FILES   = $(BALSA_ROOT)/rtl/balsa_logic.sv
 export SDC_FILE        = $(BALSA_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# slow and fast Liberty: the kit's ss at 1.60 V, 100 C (its nearest to ss_1v62_125) and ff at
-# 1.95 V, -40 C (its nearest to ff_1v98_m40), each repaired and timed with the SDC's 5 % derate
+# slow and fast Liberty, each repaired and timed with the SDC's 5 % derate: the kit's ss at
+# 1.60 V, -40 C and its ff at 1.95 V, -40 C. At 1.60 V the cold ss is the slower here: OpenSTA of
+# one routed run (flow/run.sh, slow corner then ss 100 C) gave a setup slack of 115.79 ns with
+# ss_n40C_1v60 against 116.94 ns with ss_100C_1v60; the cold ff is the faster: hold slack 0.19 ns
+# against 0.21 ns with ff_100C_1v95.
 LIBDIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2
