@@ -25,11 +25,15 @@
 //   DOUT    changes only on a CLK rising edge after which DVALID is high: it loads the code of
 //           that edge and nothing else moves it, so a reader that sees DVALID high sees a steady
 //           DOUT. PD never clears it: it holds its last code asleep. The one exception: while PD
-//           is low and BIASOK is low (power-up, and a wake's first tenth of a cycle until the
-//           bias is up, BIASOK being low asleep), DOUT is held at 0 asynchronously, so that
-//           power-up defines it (DR-6); DVALID is low then and stays low for DVALID_EDGES + 2
-//           rising edges more, so no reader takes that 0 as a code. A PD pulse too short for
-//           BIASOK to fall leaves DOUT at its last code until the next valid one.
+//           is low and BIASOK is low (power-up, and the start of a wake until BIASOK rises:
+//           the bias cell holds BIASOK low asleep and raises it as its start-up hands over,
+//           55 ns after PD falls at tt by its schematic's note), DOUT is held at 0
+//           asynchronously, so that power-up defines it (DR-6); DVALID is low then and stays
+//           low for DVALID_EDGES + 2 rising edges after BIASOK rises, so no reader takes that 0
+//           as a code. A PD pulse too short for BIASOK to fall leaves DOUT at its last code
+//           until the next valid one. Power-up with PD high leaves DOUT undefined (DVALID low,
+//           WAKE high) until PD falls: nothing but BIASOK with PD low can tell power-up from
+//           sleep, and PD must not clear DOUT.
 //   WAKE    high at once with PD or !BIASOK, low from the third rising edge after release.
 // Power-up with PD low from X (DR-6): BIASOK low sets every register of the control, DVALID low,
 // WAKE high, DOUT 0, before any clock edge.
