@@ -168,7 +168,7 @@ module balsa_model_tb;
         // stage 1 sampled at this edge: trace it, then apply the next sample
         #10;
         if (ft != 0 && nf >= FIRST_EDGE && nf - FIRST_EDGE < n)
-            $fdisplay(ft, "%0d %.9e %0d %.9e %.9e", nf - FIRST_EDGE, dut.s1.vs_last, dut.s1.d_last,
+            $fdisplay(ft, "%0d %.15e %0d %.15e %.15e", nf - FIRST_EDGE, dut.s1.vs_last, dut.s1.d_last,
                       dut.s1.target_last, dut.r1);
         apply(nf + 1);
     end
