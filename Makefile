@@ -11,7 +11,11 @@
 #                   netgen LVS of each leaf and of the stage, C-only extraction, and the
 #                   stage-1 residue bench on the extracted stage
 #   make layout-png docs/stage1_layout.png and stage1_mdac.png from the drawn stage (layout/plot.py)
-# Not built yet (signoff/pending): model, datasheet.
+#   make model CORNER=ss_1v62_125
+#                   the model bench (fit, then the real-number model's SNDR, DNL and missing codes)
+#                   and the whole-converter ramp with the model's agreement at one corner; prints
+#                   their figures and rows
+# Not built yet (signoff/pending): datasheet.
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -22,7 +26,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png
+.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png model
 all: build
 build: netlists logic layout
 
@@ -84,6 +88,19 @@ test: build
 	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
 	  cat build/signoff/$$n.out; r=$$(cat build/signoff/$$n.rc 2>/dev/null || echo 1); \
 	  echo "== exit $$r"; [ "$$r" = 0 ] || rc=1; done; exit $$rc
+
+# The model at one corner: the model bench and the ramp (BALSA_RAMP=run: its whole-converter runs
+# take the machine-wide slots of balsa/deck.py, about 200 core-minutes a corner) side by side; the
+# full output stays in build/signoff/model.$(CORNER).out, the runs' logs in build/signoff/model.$(CORNER)/.
+CORNER ?= tt_1v80_27
+model: build
+	@mkdir -p build/signoff
+	@BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml model ramp --corner $(CORNER) -j 2 \
+	  --out build/signoff/model.$(CORNER) > build/signoff/model.$(CORNER).out 2>&1; rc=$$?; \
+	echo "== make model CORNER=$(CORNER): SNDR, DNL, missing codes (model) and agreement (ramp)"; \
+	grep -E '^(model|ramp) |^row (sndr|sndr_stretch|dnl|missing_codes|agreement|function|function_typical)[ ,]' \
+	  build/signoff/model.$(CORNER).out || { echo "no figures: see build/signoff/model.$(CORNER).out"; rc=1; }; \
+	echo "== signoff sim exit $$rc"; exit $$rc
 
 # ---- stage 1 drawn (make core) ----
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
