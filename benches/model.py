@@ -23,6 +23,7 @@ printed (a record of the wrong length, a code out of range or a figure that is n
 the bench); the source of the stretch row's figure; one summary line of the parameters a stage;
 the CPU time of the fit and of the model. Exits non-zero if anything failed.
 """
+import contextlib
 import os
 import resource
 import sys
@@ -128,7 +129,9 @@ def main():
     mseed = int(os.environ.get("SIGNOFF_SEED") or 0)
     from model.fit import fit
     c0, t0 = cpu_children(), time.time()
-    params = fit(workdir)
+    # What the fit prints goes to its own log, so that no line of it is read as this bench's figure.
+    with open(os.path.join(workdir, "fit_stdout.log"), "w") as log, contextlib.redirect_stdout(log):
+        params = fit(workdir)
     print(f"fit cost: {cpu_children() - c0:.1f} CPU-s of its simulations, {time.time() - t0:.0f} s of wall time")
     if params.get("corner") != corner or int(params.get("seed") or 0) != mseed:
         raise RuntimeError(f"the fit's parameters are of {params.get('corner')}, seed {params.get('seed')}; "

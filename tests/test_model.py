@@ -134,3 +134,22 @@ def test_bad_output_raises(tmp_path, text):
     f.write_text(text)
     with pytest.raises(run.ModelError):
         run.read_codes(str(f), 2)
+
+
+def test_bench_figures_ideal(tmp_path, capsys):
+    # The model bench's records (benches/model.py) through the ideal converter, noise on but zero:
+    # SNDR of an ideal 8-bit quantiser at -1 dBFS, 6.02 x 8 + 1.76 - 1 = 48.9 dB (within 0.5 dB
+    # for one 4096-sample record); the ramp's 8704 samples over 1.06 V are 32.07 an LSB, so each
+    # inner code gets 32 or 33 hits: |DNL| <= 1 / 32 + 0.01; every code is read.
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "model_bench", os.path.join(os.path.dirname(CASES), "..", "benches", "model.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    f = bench.figures(params("params_ideal.json"), str(tmp_path), 0)
+    assert f["sndr_db"] == pytest.approx(48.9, abs=0.5)
+    assert f["dnl_lsb"] <= 1 / 32 + 0.01
+    assert f["missing_codes"] == 0
+    out = capsys.readouterr().out
+    figs = [l for l in out.splitlines() if " = " in l]
+    assert [l.split(" = ")[0] for l in figs] == ["sndr_db", "dnl_lsb", "missing_codes"]
