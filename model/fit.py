@@ -13,25 +13,33 @@ Decks (one ngspice process each, one thread, written here into `folder`):
                  amplify window (t_amp_ns) are the converter's own.
   fit_stages.sp  the six stages side by side (stage 1 = stage, 2 to 6 = stage_tg) and the flash
                  on stage 6, each stage fed from its own input sources and phase sources through
-                 50 ohm with 1 ns edges, each loaded by a next stage's input; the real bias cell,
-                 ladder and reference decoupling. Separate instances, so under mismatch each stage
-                 and the flash takes its own draw. In one process, so one mismatch sample:
-                   1. residue steps: WARM cycles with WAKE high, then one input a cycle
-                      (RES_INPUTS); the settled residue against input and digit gives g, r, vos;
-                      the residue against time in amplify gives v0, tau_ns, slew_v_per_ns;
-                   2. threshold search by bisection (BISECT steps): each step one transient from
-                      the operating point in which every stage comparator is strobed once at a
-                      probe input, and stage 6 samples three inputs whose residues probe the
-                      three flash comparators at the flash's own strobe; the record of probes and
-                      decisions gives the trip points (read in Python: trips_from_record).
+                 50 ohm, each loaded by a next stage's input (its sampling capacitors and two
+                 comparators; stage 6 by the flash); the real bias cell, ladder and reference
+                 decoupling. Separate instances, so under mismatch each stage and the flash takes
+                 its own draw. In one process, so one mismatch sample:
+                   1. residue steps: WARM cycles (WAKE high through the first), then one input a
+                      cycle (RES_INPUTS); the residue at the end of the amplify window against
+                      input and digit gives g, r, vos; the residue against time in amplify gives
+                      v0, tau_ns, slew_v_per_ns;
+                   2. stage comparators' threshold search by bisection (BISECT steps): each step
+                      one short transient from the operating point with every stage held in its
+                      sample phase and both comparators strobed once at probe inputs; the record
+                      of probes and decisions gives the trip points (trips_from_record).
+  fit_flash.sp   stage 6 and the flash (with the bias cell, ladder, decoupling): the flash's
+                 threshold search by bisection (BISECT_FLASH steps), each step three cycles of
+                 stage 6 whose residues probe the three flash comparators at their own strobe;
+                 the trips are read on the residue itself.
   fit_sine.sp    stage 1's MDAC (cells/mdac with cells/bootsw) tracking a full-scale 1.4 MHz sine:
                  the held sample on its capacitors against the ideal input gives dist.
   fit_noise.sp   .noise of stage 1 and of stage_tg in the sample phase (kT/C of the sampling
                  network) and of the OTA in its amplify-phase network with its load: an estimate
                  (ngspice has no periodic noise analysis), on the sparse solver (KLU breaks .noise).
-The sine and noise decks are other circuits than fit_stages.sp, so under mismatch they take draws
-of their own: distortion and noise are not what mismatch moves; gain, offsets and trips are, and
-those come from fit_stages.sp.
+fit_flash.sp, fit_sine.sp and fit_noise.sp are other circuits than fit_stages.sp, so under
+mismatch they take draws of their own: the flash's trips come from fit_flash.sp alone; the
+distortion and the noise are not what mismatch moves.
+Phase sources: PWL through 50 ohm with the clock generator's measured 50 % crossings and its
+edges' durations at this corner (0.07 to 1 ns at tt_1v80_27 with fit_clkgen.sp's estimated loads),
+so that phases and strobes move as the converter's do.
 """
 import json
 import os
@@ -86,9 +94,13 @@ def includes(env, stages=True):
     return lines
 
 
-BAD = ("error", "fatal", "simulation interrupted", "timestep too small", "non-existent node",
-       "no such vector", "singular matrix", "gmin stepping failed", "source stepping failed",
-       "doanalyses", "aborted", "measure failed", "could not")
+# A log line that fails the run: ngspice's errors ("Error: ...", "ERROR"), and the warnings that
+# leave results unusable (an operating point that did not converge becomes a transient one and
+# leaves latches undecided; a node or vector that does not exist).
+BAD_START = ("error", "fatal", "internal error")
+BAD_ANY = ("simulation interrupted", "timestep too small", "non-existent node", "no such vector",
+           "gmin stepping failed", "source stepping failed", "transient op started",
+           "simulation(s) aborted", "doanalyses:", "is not available or has zero length")
 
 
 def run_deck(folder, name, text, timeout=900):
@@ -102,8 +114,8 @@ def run_deck(folder, name, text, timeout=900):
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=f,
                            stderr=subprocess.STDOUT, timeout=timeout)
     out = open(log, errors="replace").read()
-    bad = [l for l in out.splitlines() if any(b in l.lower() for b in BAD)
-           and "warning: no" not in l.lower()]
+    bad = [l for l in out.splitlines() if l.strip().lower().startswith(BAD_START)
+           or any(b in l.lower() for b in BAD_ANY)]
     if p.returncode != 0 or bad:
         raise RuntimeError(f"{deck}: ngspice failed (exit {p.returncode}): {' | '.join(bad[:4])}")
     return out
@@ -280,12 +292,12 @@ RES_INPUTS = [0.49, -0.06, -0.2, 0.2, 0.06, -0.49]
 IN_DELAY = 20.0         # ns after the stage's own sampling phase begins: its input changes
 # Threshold search: BISECT steps of a bracket of +-WIN_CMP about each stage comparator's nominal
 # (+-125 mV) and of +-WIN_FLASH of stage 6's input about the input whose residue is nominal for
-# each flash comparator; final bracket 90 mV / 2^9 = 0.18 mV (stages), 2 x 40 / 2^8 = 0.31 mV of
+# each flash comparator; final bracket 90 mV / 2^9 = 0.18 mV (stages), 2 x 60 / 2^9 = 0.23 mV of
 # residue (flash, BISECT_FLASH steps).
 BISECT = 9
 WIN_CMP = 0.045
-WIN_FLASH = 0.020
-BISECT_FLASH = 8
+WIN_FLASH = 0.030
+BISECT_FLASH = 9
 FLASH_NOM = [-0.25, 0.0, 0.25]            # th0, th1, th2 (contract's order: bit 0 is -250 mV)
 FLASH_PROBE_D = [-1, +1, +1]              # stage 6's digit at each flash probe's input
 # Bisection transient timing (ns): stages 1 to 5 held in their sample phase, strobed at S_H with
@@ -337,7 +349,7 @@ def step_pts(levels, start=0.0):
     return pts
 
 
-def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), title=None):
+def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), cycles=None):
     vdd = env["vdd"]
     L = ["* fit_stages: six stages side by side and the flash on stage 6, each stage from its own",
          "* input and phase sources through 50 ohm (1 ns edges), each loaded by a next stage's input"]
@@ -355,7 +367,7 @@ def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), title=None):
           "XCrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6",
           "XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6",
           "Cbok biasok 0 5f"]
-    t_end = T_RISE0 + (WARM + len(RES_INPUTS) + 1) * PERIOD + 10
+    t_end = T_RISE0 + (WARM + (cycles or len(RES_INPUTS)) + 1) * PERIOD + 10
     L.append("*-- stages: phases, inputs, the stage, its load " + "-" * 30)
     for k in range(1, NSTAGE + 1):
         if k not in stages:
@@ -390,11 +402,20 @@ def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), title=None):
             for side, node in (("p", n["outp"]), ("n", n["outn"])):
                 L.append(f"XCs{k}{side} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
                 L.append(f"XCf{k}{side} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
+            if k + 1 not in stages:
+                w2 = wiring(k + 1)
+                r2, f2 = tm[w2["clkc"]]
+                pts = periodic_pwl(r2, f2, vdd, 0.0, t_end, tr=tr[w2["clkc"]])
+                L.append(f"Vclkc{k + 1} clkc{k + 1}_s 0 pwl({pwl_text(pts)})")
+                L.append(f"Rclkc{k + 1} clkc{k + 1}_s clkc{k + 1} 50")
             L.append(f"Xlh{k} vdda 0 {n['outp']} {n['outn']} tp125 tn125 clkc{k + 1} lh{k}p lh{k}n comparator")
             L.append(f"Xll{k} vdda 0 {n['outp']} {n['outn']} tn125 tp125 clkc{k + 1} ll{k}p ll{k}n comparator")
             for x in (f"lh{k}p", f"lh{k}n", f"ll{k}p", f"ll{k}n"):
                 L.append(f"Cw_{x} {x} 0 3f")
     # the flash on stage 6, strobed by its own CLKC1 source; stage 6 loaded by it as at the top level
+    if NSTAGE not in stages:
+        return L + ["*-- integration: the stage logic's code latches and the comparators: gear, chgtol 1e-16 (R-12)",
+                    ".option klu", GEAR], t_end
     r, f = tm["clkc1"]
     L.append("*-- the flash on stage 6's residue, strobed by CLKC1 " + "-" * 25)
     L.append(f"Vclkcf clkcf_s 0 pwl({pwl_text(periodic_pwl(r, f, vdd, 0.0, t_end, tr=tr['clkc1']))})")
@@ -702,12 +723,11 @@ def sine_deck(env, tm, tr):
     """Stage 1 (cells/mdac with the bootstrapped switch, its OTA, comparators and logic), loaded by
     stage 2's input, with the bias cell, ladder and decoupling, phases as in fit_stages.sp, tracking
     SINE_A sin(2 pi SINE_F t) through 50 ohm for WARM + SINE_N cycles."""
-    L, _ = stages_deck(env, tm, tr, stages=(1,))
+    L, _ = stages_deck(env, tm, tr, stages=(1,), cycles=SINE_N)
     L[0] = "* fit_sine: stage 1 tracking a full-scale sine near Nyquist (the input switch's error)"
     L = [l for l in L if not l.startswith(("Vi1p ", "Vi1n "))]
     L.append(f"Vi1p in1p_s 0 sin({VCM} {SINE_A / 2} {SINE_F:.6g} 0 0 0)")
     L.append(f"Vi1n in1n_s 0 sin({VCM} {-SINE_A / 2} {SINE_F:.6g} 0 0 0)")
-    # stage 2's strobe source for the load comparators (stage 2 itself is not in this deck)
     return L
 
 
@@ -897,7 +917,9 @@ def trips_from_record(rows):
 # noise: sampling 0.03 to 1 mV rms (kT/C of 400 fF a side is 0.14 mV at 27 C); the OTA's output
 #    0.03 to 3 mV rms (the plan's budget is 0.3 mV input-referred, 0.6 mV at the output).
 # dist: the fit's rms residual under 0.5 mV (an eighth of an LSB), and a sampling delay within
-#    +-0.5 ns (Ron 260 to 420 ohm with 400 fF is 0.1 to 0.17 ns; README, switch bench).
+#    +-2 ns of P1E's 50 % crossing (own run at tt_1v80_27: 0.49 ns; the input's 50 ohm and the
+#    switch's 260 to 420 ohm with 400 fF are 0.1 to 0.2 ns of it, the rest where the
+#    top-plate switch turns off on P1E's edge).
 # trips: stage comparators within 60 mV of +-125 mV (over 5 sigma of the 11 mV offset sigma),
 #    flash within 40 mV of nominal (README: within 25.5 mV at the five corners); final bracket
 #    under 1 mV.
@@ -905,7 +927,7 @@ BOUNDS = dict(g=(1.96, 2.04), r=(0.49, 0.51), vos=(-0.05, 0.05), static_rms=(0.0
               tau_ns=(0.5, 30.0), slew_v_per_ns=(0.005, 2.0), settle_rel=(0.0, 0.08),
               cmp_err=(-0.06, 0.06), flash_err=(-0.04, 0.04), bracket=(0.0, 1e-3),
               noise_samp=(3e-5, 1e-3), noise_amp_out=(3e-5, 3e-3),
-              dist_rms=(0.0, 5e-4), dist_tau=(-0.5, 0.5))
+              dist_rms=(0.0, 5e-4), dist_tau=(-2.0, 2.0))
 
 
 def check(name, value, bound=None):

@@ -65,3 +65,11 @@ def test_trip_record_failures(case):
     c = load(case + ".csv")
     with pytest.raises(ValueError):
         fit.trips_from_record(list(zip(c["x"], c["above"] > 0)))
+
+
+def test_dist_fit():
+    c = load("fit_dist.csv")
+    coef, rms = fit.fit_dist(c["vin"], c["dvdt"], c["err"], c["d"])
+    for k, v in EXPECTED["fit_dist"].items():
+        assert coef[k] == pytest.approx(v, rel=1e-6, abs=1e-12)
+    assert rms < 1e-12

@@ -8,6 +8,10 @@ here, not by model/fit.py):
                    0.031 V/ns) toward three targets: a slewing step (0.48 V), a step just past
                    the slewing threshold (0.25 V) and a small one (0.12 V, exponential only).
                    The model is written out here in its own words, piece by piece.
+  fit_dist.csv     held-sample errors of an input switch with a2 = 2e-4, a3 = -1.5e-3 /V^2,
+                   tau = 0.42 ns, tau_a1 = 0.03 ns/V, tau_a2 = -0.05 ns/V^2, plus an offset, a gain
+                   error and a digit-dependent step (which the fit takes up and does not return),
+                   at sixteen samples of a 0.49 V, 1.4 MHz sine taken every 330 ns.
   fit_trip_*.csv   decision records of a comparator whose trip point is 131.7 mV: a bisection
                    record of nine steps over 80 to 170 mV (good), one that never trips (every
                    probe below the trip), and one with a decision out of order.
@@ -59,6 +63,20 @@ def main():
             rows.append([wave, t, target, settle(t, v0, target, tau, slew)])
     write("fit_settle.csv", rows, ["wave", "t_ns", "target", "v"])
     exp["fit_settle"] = {"v0": v0, "tau_ns": tau, "slew_v_per_ns": slew}
+
+    co = {"a2": 2e-4, "a3": -1.5e-3, "tau_ns": 0.42, "tau_a1": 0.03, "tau_a2": -0.05}
+    rows = []
+    w = 2 * math.pi * 1.4e6 * 1e-9
+    for i in range(16):
+        t = 827.7 + 330.0 * i
+        v = 0.49 * math.sin(w * t)
+        dv = 0.49 * w * math.cos(w * t)
+        d = 1 if v > 0.125 else (-1 if v < -0.125 else 0)
+        e = (0.0007 + 0.001 * v + 0.0002 * d + co["a2"] * v ** 2 + co["a3"] * v ** 3
+             - (co["tau_ns"] + co["tau_a1"] * v + co["tau_a2"] * v ** 2) * dv)
+        rows.append([v, dv, d, e])
+    write("fit_dist.csv", rows, ["vin", "dvdt", "d", "err"])
+    exp["fit_dist"] = co
 
     trip = 0.1317
     lo, hi = 0.080, 0.170
