@@ -98,8 +98,10 @@ def includes(env, stages=True):
 # leave results unusable (an operating point that did not converge becomes a transient one and
 # leaves latches undecided; a node or vector that does not exist).
 BAD_START = ("error", "fatal", "internal error")
+# (A failed gmin stepping that a later stepping completes is no failure: ngspice goes on to the
+# next method and says so; only when all fail does it start a transient operating point.)
 BAD_ANY = ("simulation interrupted", "timestep too small", "non-existent node", "no such vector",
-           "gmin stepping failed", "source stepping failed", "transient op started",
+           "transient op started",
            "simulation(s) aborted", "doanalyses:", "is not available or has zero length")
 
 
@@ -121,14 +123,13 @@ def run_deck(folder, name, text, timeout=900):
     return out
 
 
-def cpu_seconds(log):
-    """CPU time of a run, from `rusage all` at its end (ngspice prints 'Total elapsed time' and,
-    per analysis, 'Total analysis time'); the last 'cpu time' line if ngspice prints one."""
-    m = re.findall(r"(?i)total cpu time[^=:]*[=:]\s*([0-9.eE+-]+)", log)
-    if m:
-        return float(m[-1])
-    m = re.findall(r"(?i)total analysis time[^=:]*[=:]\s*([0-9.eE+-]+)", log)
-    return sum(float(x) for x in m) if m else None
+def cpu_seconds(log, which=-1):
+    """ngspice's 'Total analysis time' (seconds, cumulative over the run's analyses) printed by
+    `rusage time` or `rusage all`: the last one is the run's, an earlier one that run's part."""
+    m = re.findall(r"(?i)total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not m:
+        raise RuntimeError("no CPU time in the log (rusage)")
+    return float(m[which])
 
 
 def numbers(log, tag):
@@ -437,7 +438,7 @@ def residue_control(t_end):
         f"tran 1n {t_end:.1f}n 0 5n",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         "wrdata fit_residue.dat " + " ".join(f"v({s})" for s in saves),
-        "echo cpu_residue", "rusage totcputime"]
+        "rusage time"]
 
 
 def read_table(path, names):
@@ -562,7 +563,7 @@ def cmp_search_control(vdd):
                 C.append(f"echo rec {step} {k} {0 if c == 'h' else 1} $m_{k}{c} $&d{c}{k}")
                 _bisect_update(C, f"{k}{c}", f"d{c}{k} > 0")
         C.append("destroy all")
-    C += ["echo cpu_search", "rusage totcputime"]
+    C += ["rusage time"]
     return C
 
 
@@ -615,7 +616,7 @@ def flash_search_control(tm, tr, vdd):
             C.append(f"echo recf {step} {fi} $m_f{fi} $&rf{fi} $&dd")
             _bisect_update(C, f"f{fi}", f"df{fi} > {vdd / 2}")
         C.append("destroy all")
-    C += ["echo cpu_flash", "rusage totcputime"]
+    C += ["rusage time"]
     return C
 
 
@@ -798,10 +799,11 @@ def read_raw_ascii(path):
                 names.append(lines[i + 1 + j].split()[1])
             i += nvar
         elif l.startswith("Values:"):
-            vals = [float(x.split()[-1]) for x in lines[i + 1:i + 1 + npts * nvar]]
-            if len(vals) != npts * nvar:
-                raise RuntimeError(f"{path}: {len(vals)} values, {npts * nvar} expected")
-            a = np.array(vals).reshape(npts, nvar)
+            # each point: its index, then the nvar values, whitespace-separated
+            tok = " ".join(lines[i + 1:]).split()
+            if len(tok) < npts * (nvar + 1):
+                raise RuntimeError(f"{path}: {len(tok)} numbers, {npts * (nvar + 1)} expected")
+            a = np.array([float(x) for x in tok[:npts * (nvar + 1)]]).reshape(npts, nvar + 1)[:, 1:]
             return {n: a[:, k] for k, n in enumerate(names)}
         i += 1
     raise RuntimeError(f"{path}: no values")
@@ -913,7 +915,9 @@ def trips_from_record(rows):
 # tau: 0.5 to 30 ns (GBW >= 24 MHz at beta 0.5 gives tau <= 13 ns); slew 0.005 to 2 V/ns.
 # settling fit: rms residual under 8 % of the largest step: the model is a two-piece idealisation;
 #    the stages' waveforms (own run at tt_1v80_27) start with a 50 mV step in 0.15 ns as the
-#    feedback closes and overshoot by 5 mV, which it leaves out (3.4 to 5.6 % there).
+#    feedback closes and overshoot by 5 mV, which it leaves out: 4.6 to 6.1 % of the step at
+#    tt_1v80_27, ss_1v62_125 and ff_1v98_m40 (own runs). With so little slewing, slew_v_per_ns is
+#    poorly set by these waveforms (0.03 to 0.46 V/ns over the stages and those corners).
 # noise: sampling 0.03 to 1 mV rms (kT/C of 400 fF a side is 0.14 mV at 27 C); the OTA's output
 #    0.03 to 3 mV rms (the plan's budget is 0.3 mV input-referred, 0.6 mV at the output).
 # dist: the fit's rms residual under 0.5 mV (an eighth of an LSB), and a sampling delay within
@@ -981,6 +985,7 @@ def fit(folder):
 
     tab, recs, log = run_stages(folder, env, tm, tr)
     cpu["fit_stages"] = cpu_seconds(log)
+    cpu["fit_stages_residue"] = cpu_seconds(log, 0)
     samples = residue_samples(tab, tm, env["vdd"])
     stages = []
     for k, s in enumerate(samples, start=1):
