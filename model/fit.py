@@ -148,10 +148,13 @@ def numbers(log, tag):
 
 def clkgen_deck(env):
     """cells/clkgen alone, PD low, the first cycle of CLK (3.03 MHz, 50 %, 1 ns edges, through
-    50 ohm) from the operating point, where CLK is low and the PD gate's latch is set. Loads: the top level's estimated wire loads (100 fF on P1 and P2) and 100 fF
-    on every other output for the six stages' gates and lines (an estimate: the stages' gate load
-    on each phase line is not extracted). Prints each output's 50 % crossings in the second
-    cycle: rising and falling, from the CLK rising edge at 331.5 ns."""
+    50 ohm) from the operating point, where CLK is low and the PD gate's latch is set. Loads: the
+    top level's estimated wire loads (100 fF on P1 and P2) and 100 fF on every other output for
+    the stages' gates and lines (an estimate: the stages' gate load on each phase line is not
+    extracted). Prints each output's 50 % crossings after the first CLK rising edge (1.5 ns)
+    and its falling edge, in ns from the rising edge, and each edge's duration: 200 ns of
+    transient (a cycle and a half more cost 2.3 times the CPU and moved no edge by more than
+    5 ps, own run at tt_1v80_27)."""
     vdd = env["vdd"]
     lines = ["* fit_clkgen: the clock generator's phases against CLK at this corner"] + includes(env, False)
     lines += [f"Vddd vddd 0 {vdd}", f"Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)",
@@ -523,7 +526,9 @@ def cmp_search_control(vdd):
     stage comparator input decision`) for trips_from_record. (S_H, S_L: the same strobes' places
     in stage 6's cycle 0 for the flash search.)"""
     # odd stages (and the flash) strobe together, as on CLKC1, even stages 50 ns later, as on
-    # CLKC2: all twelve at once kicked the shared ladder taps twice as hard as the converter does
+    # CLKC2, so that as many comparators kick the shared ladder taps at once as in the converter:
+    # all twelve strobed at once read the trips about 7 mV nearer zero (+-112 against +-119 mV at
+    # the nominal sample, own runs at tt_1v80_27)
     groups = {1: (10.0, 35.0), 0: (60.0, 85.0)}
     t_end = 170.0 + 100.0
     C = ["* ---- stage comparators' threshold search: phases held, two strobes ----"]
@@ -921,9 +926,9 @@ def trips_from_record(rows):
 # noise: sampling 0.03 to 1 mV rms (kT/C of 400 fF a side is 0.14 mV at 27 C); the OTA's output
 #    0.03 to 3 mV rms (the plan's budget is 0.3 mV input-referred, 0.6 mV at the output).
 # dist: the fit's rms residual under 0.5 mV (an eighth of an LSB), and a sampling delay within
-#    +-2 ns of P1E's 50 % crossing (own run at tt_1v80_27: 0.49 ns; the input's 50 ohm and the
-#    switch's 260 to 420 ohm with 400 fF are 0.1 to 0.2 ns of it, the rest where the
-#    top-plate switch turns off on P1E's edge).
+#    +-2 ns of P1E's 50 % crossing (own runs: 0.32 to 0.73 ns at the three corners run; the
+#    input's 50 ohm and the switch's 260 to 420 ohm with 400 fF make 0.1 to 0.2 ns of it, the
+#    rest is not separated here).
 # trips: stage comparators within 60 mV of +-125 mV (over 5 sigma of the 11 mV offset sigma),
 #    flash within 40 mV of nominal (README: within 25.5 mV at the five corners); final bracket
 #    under 1 mV.
