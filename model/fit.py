@@ -11,32 +11,28 @@ Decks (one ngspice process each, one thread, written here into `folder`):
   fit_clkgen.sp  cells/clkgen alone, two cycles of CLK through 50 ohm: the phases' edges against
                  CLK at this corner, so that the stage decks' ideal phase sources and the model's
                  amplify window (t_amp_ns) are the converter's own.
-  fit_stages.sp  the six stages side by side (stage 1 = stage, 2 to 6 = stage_tg) and the flash
-                 on stage 6, each stage fed from its own input sources and phase sources through
-                 50 ohm, each loaded by a next stage's input (its sampling capacitors and two
-                 comparators; stage 6 by the flash); the real bias cell, ladder and reference
-                 decoupling. Separate instances, so under mismatch each stage and the flash takes
-                 its own draw. In one process, so one mismatch sample:
-                   1. residue steps: WARM cycles (WAKE high through the first), then one input a
-                      cycle (RES_INPUTS); the residue at the end of the amplify window against
-                      input and digit gives g, r, vos; the residue against time in amplify gives
-                      v0, tau_ns, slew_v_per_ns;
-                   2. stage comparators' threshold search by bisection (BISECT steps): each step
-                      one short transient from the operating point with every stage held in its
-                      sample phase and both comparators strobed once at probe inputs; the record
-                      of probes and decisions gives the trip points (trips_from_record).
-  fit_flash.sp   stage 6 and the flash (with the bias cell, ladder, decoupling): the flash's
-                 threshold search by bisection (BISECT_FLASH steps), each step three cycles of
-                 stage 6 whose residues probe the three flash comparators at their own strobe;
-                 the trips are read on the residue itself.
+  fit_stages.sp  the six stages side by side (stage 1 = stage, 2 to 6 = stage_tg), each fed from
+                 its own input sources and phase sources through 50 ohm, each loaded by a next
+                 stage's input (its sampling capacitors, and its comparators' gates as a marked
+                 estimate; stage 6 by the flash's); the real bias cell, ladder and reference
+                 decoupling. Separate instances, so under mismatch each stage takes its own draw. The residue steps: WARM cycles (WAKE high through the first),
+                 then one input a cycle (RES_INPUTS); the residue at the end of the amplify window
+                 against input and digit gives g, r, vos; the residue against time in amplify
+                 gives v0, tau_ns, slew_v_per_ns.
+  fit_cmp.sp     the twelve stage comparators (each its own instance and input through 50 ohm,
+                 its raw nodes loaded as in the stage) and the flash (spice/flash.spice) alone, on
+                 the real ladder: their trip points by bisection (BISECT_CMP steps, each a short
+                 transient from the operating point), in one process, so one mismatch sample.
   fit_sine.sp    stage 1's MDAC (cells/mdac with cells/bootsw) tracking a full-scale 1.4 MHz sine:
                  the held sample on its capacitors against the ideal input gives dist.
   fit_noise.sp   .noise of stage 1 and of stage_tg in the sample phase (kT/C of the sampling
                  network) and of the OTA in its amplify-phase network with its load: an estimate
                  (ngspice has no periodic noise analysis), on the sparse solver (KLU breaks .noise).
-fit_flash.sp, fit_sine.sp and fit_noise.sp are other circuits than fit_stages.sp, so under
-mismatch they take draws of their own: the flash's trips come from fit_flash.sp alone; the
-distortion and the noise are not what mismatch moves.
+fit_cmp.sp, fit_sine.sp and fit_noise.sp are other circuits than fit_stages.sp, so under
+mismatch they take draws of their own: every comparator's trip comes from fit_cmp.sp, whose
+comparators each take their own draw as the converter's do; the distortion and the noise are not
+what mismatch moves, and under mismatch fit_sine.sp is not run (dist stays zero; the rows judged
+on mismatch samples, DNL and missing codes on a slow ramp, do not see it).
 Phase sources: PWL through 50 ohm with the clock generator's measured 50 % crossings and its
 edges' durations at this corner (0.07 to 1 ns at tt_1v80_27 with fit_clkgen.sp's estimated loads),
 so that phases and strobes move as the converter's do.
@@ -284,32 +280,24 @@ def pwl_vector(pts):
 
 
 # ---------------------------------------------------------------------------------------------
-# 2. the six stages and the flash: residue steps, then the threshold search
+# 2. the six stages: residue steps
 # ---------------------------------------------------------------------------------------------
 
 # Residue steps: WARM cycles (WAKE high through the first, as rtl/balsa_logic.sv holds it in
-# reset, then low), then one input a cycle to every stage. Two inputs for each digit, 55 mV or
-# more from the nominal thresholds (5 sigma of the 11 mV comparator offset), and +-0.49 V for the
-# largest step in amplify (residue +-0.48 V) beside +-0.06 V (residue +-0.12 V) for a small one.
-WARM = 2
-RES_INPUTS = [0.49, -0.06, -0.2, 0.2, 0.06, -0.49]
+# reset, then low), then one input a cycle to every stage: +-0.49 V (digits +1 and -1, the largest
+# step in amplify, residue +-0.48 V) and +-0.06 V (digit 0, residue +-0.12 V, a small step), each
+# 55 mV or more from the nominal thresholds (5 sigma of the 11 mV comparator offset): four points
+# for g, r and vos, one more than the unknowns so that the residual is a check. One warm cycle:
+# WAKE falls as the first input's sample phase begins, as in the converter, where WAKE falls at
+# the third CLK rising and stage 1's first good sample ends at the next CLK falling. (The first
+# fit had +-0.2 V too and two warm cycles: 9 cycles of the six stages, 210 to 274 CPU-s a corner.
+# With one warm cycle against two, own runs at tt_1v80_27 gave the same g and r to 1e-5, vos
+# within 3 uV and tau within 1.3 %; the model bench runs 45 times in CI.)
+WARM = 1
+RES_INPUTS = [0.49, -0.06, 0.06, -0.49]
 IN_DELAY = 20.0         # ns after the stage's own sampling phase begins: its input changes
-# Threshold search: BISECT steps of a bracket of +-WIN_CMP about each stage comparator's nominal
-# (+-125 mV) and of +-WIN_FLASH of stage 6's input about the input whose residue is nominal for
-# each flash comparator; final bracket 90 mV / 2^9 = 0.18 mV (stages), 2 x 60 / 2^9 = 0.23 mV of
-# residue (flash, BISECT_FLASH steps).
-BISECT = 9
-WIN_CMP = 0.045
-WIN_FLASH = 0.030
-BISECT_FLASH = 9
 FLASH_NOM = [-0.25, 0.0, 0.25]            # th0, th1, th2 (contract's order: bit 0 is -250 mV)
-FLASH_PROBE_D = [-1, +1, +1]              # stage 6's digit at each flash probe's input
-# Bisection transient timing (ns): stages 1 to 5 held in their sample phase, strobed at S_H with
-# the input at the H probe and at S_L at the L probe; stage 6 with the converter's phases, its
-# sample phase in CLK low: the same two strobes at S_H, S_L (CLK low in cycle 0), then three
-# cycles that each sample one flash probe (FLASH_ORDER), decided at the flash's own strobe.
-S_H, S_L, T_SWAP, T_FLASHIN = 180.0, 205.0, 195.0, 220.0
-STROBE_W = 10.0
+STROBE_W = 10.0         # ns: a strobe's evaluation
 FLASH_ORDER = [2, 1, 0]
 
 
@@ -355,7 +343,7 @@ def step_pts(levels, start=0.0):
 
 def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), cycles=None):
     vdd = env["vdd"]
-    L = ["* fit_stages: six stages side by side and the flash on stage 6, each stage from its own",
+    L = ["* fit_stages: six stages side by side, each stage from its own",
          "* input and phase sources through 50 ohm (1 ns edges), each loaded by a next stage's input"]
     L += ["*-- include " + "-" * 60] + includes(env)
     L += ["*-- supplies, references and VCM through 50 ohm, PD low, WAKE as the logic drives it " + "-" * 4,
@@ -399,36 +387,22 @@ def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), cycles=None):
         # more, the code latch in cells/stagelogic, whose hold loop runs through the BH output
         # inverter, closed before that inverter had followed and kept the undecided state
         # (own run at tt_1v80_27: BH, BL low for +0.49 V)
-        if k < NSTAGE:
-            # the next stage's input: its sampling capacitors (Cs and Cf, 9.8 x 9.8 um MIM as in
-            # cells/mdac_tg) and its two comparators, strobed by the next stage's strobe source
-            L.append(f"* load: stage {k + 1}'s sampling capacitors and comparators")
-            for side, node in (("p", n["outp"]), ("n", n["outn"])):
-                L.append(f"XCs{k}{side} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
-                L.append(f"XCf{k}{side} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
-            if k + 1 not in stages:
-                w2 = wiring(k + 1)
-                r2, f2 = tm[w2["clkc"]]
-                pts = periodic_pwl(r2, f2, vdd, 0.0, t_end, tr=tr[w2["clkc"]])
-                L.append(f"Vclkc{k + 1} clkc{k + 1}_s 0 pwl({pwl_text(pts)})")
-                L.append(f"Rclkc{k + 1} clkc{k + 1}_s clkc{k + 1} 50")
-            L.append(f"Xlh{k} vdda 0 {n['outp']} {n['outn']} tp125 tn125 clkc{k + 1} lh{k}p lh{k}n comparator")
-            L.append(f"Xll{k} vdda 0 {n['outp']} {n['outn']} tn125 tp125 clkc{k + 1} ll{k}p ll{k}n comparator")
-            for x in (f"lh{k}p", f"lh{k}n", f"ll{k}p", f"ll{k}n"):
-                L.append(f"Cw_{x} {x} 0 3f")
-    # the flash on stage 6, strobed by its own CLKC1 source; stage 6 loaded by it as at the top level
-    if NSTAGE not in stages:
-        return L + ["*-- integration: the stage logic's code latches and the comparators: gear, chgtol 1e-16 (R-12)",
-                    ".option klu", GEAR], t_end
-    r, f = tm["clkc1"]
-    L.append("*-- the flash on stage 6's residue, strobed by CLKC1 " + "-" * 25)
-    L.append(f"Vclkcf clkcf_s 0 pwl({pwl_text(periodic_pwl(r, f, vdd, 0.0, t_end, tr=tr['clkc1']))})")
-    L.append("Rclkcf clkcf_s clkcf 50")
-    L.append("Xflash vdda 0 r6p r6n tp250 tmid tn250 clkcf th2 th1 th0 flash")
-    L += [f"Cw_th{i} th{i} 0 20f" for i in range(3)]
-    L += ["*-- integration: the stage logic's code latches and the comparators: gear, chgtol 1e-16 (R-12)",
-          ".option klu", GEAR]
-    return L, t_end
+        # The next stage's input as the load: its sampling capacitors (Cs and Cf, 9.8 x 9.8 um MIM
+        # as in cells/mdac_tg; for stage 6 the flash's, spice/flash.spice) and, as a marked
+        # estimate, the gates of the comparators on it (two of cells/comparator's signal devices,
+        # about 8 fF each, for stages 1 to 5; three for the flash). The comparators themselves are
+        # left out: they are strobed after the next stage samples, that is after the end of this
+        # stage's amplify window where its residue is read, so their kick does not reach the
+        # figure (and ten comparators and the flash, strobed each cycle, added to every time
+        # point's cost; the first fit had them).
+        L.append(f"* load: stage {k + 1}'s sampling capacitors, and its comparators' gates (estimate)"
+                 if k < NSTAGE else "* load: the flash's capacitors, and its comparators' gates (estimate)")
+        for side, node in (("p", n["outp"]), ("n", n["outn"])):
+            L.append(f"XCs{k}{side} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
+            L.append(f"XCf{k}{side} {node} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
+            L.append(f"Cg{k}{side} {node} 0 {16 if k < NSTAGE else 24}f")
+    return L + ["*-- integration: the stage logic's code latches and the comparators: gear, chgtol 1e-16 (R-12)",
+                ".option klu", GEAR], t_end
 
 
 def residue_control(t_end):
@@ -436,7 +410,7 @@ def residue_control(t_end):
     for k in range(1, NSTAGE + 1):
         n = stage_nodes(k)
         saves += [n["inp"], n["inn"], n["outp"], n["outn"], n["bh"], n["bl"]]
-    saves += ["th0", "th1", "th2", "clkcf"]
+
     return saves, [
         f"tran 1n {t_end:.1f}n 0 5n",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
@@ -486,17 +460,6 @@ def residue_samples(tab, tm, vdd):
     return out
 
 
-def flash_probe_times(tm):
-    """Stage 6's flash probes in the bisection transient: [(input change, flash strobe)] in ns,
-    in FLASH_ORDER."""
-    rows = []
-    for c in range(len(FLASH_ORDER)):
-        t_in = T_FLASHIN if c == 0 else T_RISE0 + c * PERIOD + HALF + IN_DELAY
-        strobe = T_RISE0 + (c + 1) * PERIOD + tm["clkc1"][0]
-        rows.append((t_in, strobe))
-    return rows
-
-
 def _alter(C, name, pts):
     C.append(f"alter @{name}[pwl] = [ {pwl_vector(pts)} ]")
 
@@ -516,113 +479,137 @@ def _bisect_update(C, var, test):
     C.append("end")
 
 
-def cmp_search_control(vdd):
-    """Control lines of the stage comparators' threshold search, after the residue transient in
-    the same process (one mismatch sample). Every stage held in its sample phase (P1, P1E high),
-    WAKE low; each search transient, from the operating point, strobes both comparators of every
-    stage once: at S_H with the input at the H comparator's probe, at S_L at the L comparator's.
-    The decision is read from the raw outputs 0.5 ns before the strobe ends (above the threshold:
-    RAWN low). BISECT steps halve each bracket; every probe and decision is echoed (`rec step
-    stage comparator input decision`) for trips_from_record. (S_H, S_L: the same strobes' places
-    in stage 6's cycle 0 for the flash search.)"""
-    # odd stages (and the flash) strobe together, as on CLKC1, even stages 50 ns later, as on
-    # CLKC2, so that as many comparators kick the shared ladder taps at once as in the converter:
-    # all twelve strobed at once read the trips about 7 mV nearer zero (+-112 against +-119 mV at
-    # the nominal sample, own runs at tt_1v80_27)
-    groups = {1: (10.0, 35.0), 0: (60.0, 85.0)}
-    t_end = 170.0 + 100.0
-    C = ["* ---- stage comparators' threshold search: phases held, two strobes ----"]
-    static = dict(p1=vdd, p1b=0.0, p1e=vdd, p1eb=0.0, p2=0.0, p2b=vdd, dl=0.0)
+# ---------------------------------------------------------------------------------------------
+# 2b. the comparators' trip points: the twelve stage comparators and the flash, alone
+# ---------------------------------------------------------------------------------------------
+# A bisection on a deck of the comparators alone, not on the six stages: each search step of the
+# six-stage deck cost about 32 CPU-s (1,300 time points of the whole netlist for a 100 ns
+# transient), nine steps 290 CPU-s, the flash's 84 to 94 more (own runs of the first fit, three
+# corners); on the comparators alone a step costs a few CPU-s. Each comparator is a separate
+# instance, so under mismatch each takes its own draw, as the converter's do. Each stage
+# comparator has its own input pair through 50 ohm, loaded by one sampling capacitor (half of its
+# stage's Cs and Cf a side, which both of the stage's comparators share in the converter), and
+# each raw node by cells/stagelogic's detector inverter and 3 fF of wire (benches/offset.sp's load). The flash is spice/flash.spice itself (its load capacitors inside), its
+# input through 50 ohm. Thresholds from the real ladder with the top level's decoupling. Strobes:
+# ideal pulses, odd stages with the flash's first probe at CMP_T[0] (as CLKC1), even stages at
+# CMP_T[1] (as CLKC2), the flash's other probes at CMP_T[1] and CMP_T[2] (its three comparators
+# share one input, so each step probes one per strobe, FLASH_ORDER). The decision: the raw
+# outputs STROBE_W - 0.5 ns into the strobe, above the threshold when RAWN fell below RAWP.
+CMP_T = (10.0, 40.0, 70.0)
+CMP_END = 84.0
+BISECT_CMP = 7          # +-60 mV / 2^7: a final bracket of 0.94 mV on the stage comparators
+WIN_CMP_ALONE = 0.060   # +-60 mV about +-125 mV: the plausibility bound of the trips
+WIN_FLASH_ALONE = 0.040 # +-40 mV about the flash's nominal trips: 0.63 mV after BISECT_CMP steps
+
+
+def cmp_deck(env):
+    vdd = env["vdd"]
+    L = ["* fit_cmp: the stage comparators and the flash alone, each from its own input through 50 ohm",
+         "*-- include " + "-" * 60] + includes(env)
+    L += ["*-- supplies, references and VCM through 50 ohm; ladder and decoupling as at the top level",
+          f"Vdda vdda 0 {vdd}", "Vcm vcm_s 0 0.8", "Rcm vcm_s vcm 50", "Vrp vrefp_s 0 1.05",
+          "Rrp vrefp_s vrefp 50", "Vrn vrefn_s 0 0.55", "Rrn vrefn_s vrefn 50",
+          "Xlad vrefp vrefn 0 tp250 tp125 tmid tn125 tn250 ladder",
+          "XCrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6",
+          "XCrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6",
+          "XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6",
+          "* a raw node's load in the stage: cells/stagelogic's detector inverter (its sizes), as in",
+          "* benches/offset.sp, and 3 fF of wire",
+          ".subckt rawload A VLD VSS",
+          "XN y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+          "XP y A VLD VLD sky130_fd_pr__pfet_01v8 L=1.0 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+          "Cy y VSS 2f", ".ends rawload"]
     for k in range(1, NSTAGE + 1):
-        for pin, v in static.items():
-            _alter(C, f"v{pin}{k}", [(0.0, v), (t_end + 10, v)])
-        _alter(C, f"vclkc{k}", _pulses(list(groups[k % 2]), STROBE_W, vdd, t_end))
-    _alter(C, "vwake", [(0.0, 0.0), (t_end + 10, 0.0)])
-    _alter(C, "vclkcf", _pulses(list(groups[1]), STROBE_W, vdd, t_end))
+        t = CMP_T[0] if k % 2 == 1 else CMP_T[1]
+        L.append(f"* stage {k}: its two comparators, strobed at {t} ns")
+        for c, thp, thn in (("h", "tp125", "tn125"), ("l", "tn125", "tp125")):
+            for side, sgn in (("p", 1), ("n", -1)):
+                L.append(f"Vi{k}{c}{side} i{k}{c}{side}_s 0 {VCM + sgn * (0.125 if c == 'h' else -0.125) / 2:.6f}")
+                L.append(f"Ri{k}{c}{side} i{k}{c}{side}_s i{k}{c}{side} 50")
+                L.append(f"XCi{k}{c}{side} i{k}{c}{side} 0 sky130_fd_pr__cap_mim_m3_1 W=9.8 L=9.8 m=1")
+            L.append(f"Xc{k}{c} vdda 0 i{k}{c}p i{k}{c}n {thp} {thn} clkc{k} c{k}{c}p c{k}{c}n comparator")
+        L.append(f"Vclkc{k} clkc{k}_s 0 pwl({pwl_text(_pulses([t], STROBE_W, vdd, CMP_END))})")
+        L.append(f"Rclkc{k} clkc{k}_s clkc{k} 50")
+        for c in "hl":
+            for x in "pn":
+                L.append(f"Xld{k}{c}{x} c{k}{c}{x} vdda 0 rawload")
+                L.append(f"Cw_c{k}{c}{x} c{k}{c}{x} 0 3f")
+    L += ["*-- the flash, its input through 50 ohm, three probes a step " + "-" * 20,
+          f"Vifp ifp_s 0 {VCM}", "Rifp ifp_s ifp 50", f"Vifn ifn_s 0 {VCM}", "Rifn ifn_s ifn 50",
+          f"Vclkcf clkcf_s 0 pwl({pwl_text(_pulses(list(CMP_T), STROBE_W, vdd, CMP_END))})",
+          "Rclkcf clkcf_s clkcf 50",
+          "Xflash vdda 0 ifp ifn tp250 tmid tn250 clkcf th2 th1 th0 flash"]
+    L += [f"Cw_th{i} th{i} 0 20f" for i in range(3)]
+    L += ["*-- integration: the comparators and latches: gear, chgtol 1e-16 (R-12)", ".option klu", GEAR]
+    return L
+
+
+def cmp_alone_control(vdd):
+    """Control lines of the bisection on fit_cmp.sp: BISECT_CMP steps, each a transient from the
+    operating point; every probe and decision echoed (`rec step stage comparator input decision`
+    for the stages, `recf step comparator input decision` for the flash) for trips_from_record."""
+    C = ["* ---- the comparators' threshold search ----"]
     for k in range(1, NSTAGE + 1):
         for c, nom in (("h", 0.125), ("l", -0.125)):
-            C.append(f"set lo_{k}{c} = {nom - WIN_CMP:.6f}")
-            C.append(f"set hi_{k}{c} = {nom + WIN_CMP:.6f}")
-    for step in range(BISECT):
+            C.append(f"set lo_{k}{c} = {nom - WIN_CMP_ALONE:.6f}")
+            C.append(f"set hi_{k}{c} = {nom + WIN_CMP_ALONE:.6f}")
+    for fi in range(3):
+        C.append(f"set lo_f{fi} = {FLASH_NOM[fi] - WIN_FLASH_ALONE:.6f}")
+        C.append(f"set hi_f{fi} = {FLASH_NOM[fi] + WIN_FLASH_ALONE:.6f}")
+    for step in range(BISECT_CMP):
         C.append(f"* ---- search step {step} ----")
         for k in range(1, NSTAGE + 1):
             for c in ("h", "l"):
                 C.append(f"let m = ($lo_{k}{c} + $hi_{k}{c}) / 2")
                 C.append(f"set m_{k}{c} = \"$&m\"")
-            th, tl = groups[k % 2]
-            for side, sgn in (("p", 1), ("n", -1)):
-                C.append(f"let a = {VCM} + {sgn} * $m_{k}h / 2")
-                C.append(f"let b = {VCM} + {sgn} * $m_{k}l / 2")
-                tsw = (th + tl) / 2 + STROBE_W / 2 - 5
-                C.append(f"alter @vi{k}{side}[pwl] = [ 0 $&a {tsw * 1e-9:.6e} $&a {(tsw + 1) * 1e-9:.6e} $&b "
-                         f"{(t_end + 10) * 1e-9:.6e} $&b ]")
-        C.append(f"tran 0.5n {t_end - 170.0:.1f}n 0 5n")
-        for k in range(1, NSTAGE + 1):
-            th, tl = groups[k % 2]
-            for c, t in (("h", th), ("l", tl)):
-                for x in ("p", "n"):
-                    C.append(f"meas tran r{x}{c}{k} find v(xs{k}.r{x}{c}) at={t + STROBE_W - 0.5}n")
-                C.append(f"let d{c}{k} = r{'p'}{c}{k} - r{'n'}{c}{k}")
-        for k in range(1, NSTAGE + 1):
-            for c in ("h", "l"):
-                C.append(f"echo rec {step} {k} {0 if c == 'h' else 1} $m_{k}{c} $&d{c}{k}")
-                _bisect_update(C, f"{k}{c}", f"d{c}{k} > 0")
-        C.append("destroy all")
-    C += ["rusage time"]
-    return C
-
-
-def flash_search_control(tm, tr, vdd):
-    """Control lines of the flash's threshold search in fit_flash.sp (stage 6 and the flash):
-    each search transient, from the operating point, runs stage 6 with the converter's phases
-    for three cycles, sampling one probe input a cycle (FLASH_ORDER) whose residue, read 0.3 ns
-    before the flash's strobe, probes one flash comparator; its latch output is read 8 ns after.
-    The bracket is on stage 6's input (the residue rises with it for both digits used), the
-    record (`recf step comparator input residue decision`) gives the trip on the residue."""
-    probes = flash_probe_times(tm)
-    t_end = probes[-1][1] + 10.0
-    C = ["* ---- flash threshold search ----"]
-    w = wiring(NSTAGE)
-    for pin in PINS:
-        r, f = tm[w[pin]]
-        _alter(C, f"v{pin}{NSTAGE}", periodic_pwl(r, f, vdd, 0.0, t_end + 10, tr=tr[w[pin]]))
-    _alter(C, "vwake", [(0.0, vdd), (HALF - 0.5, vdd), (HALF + 0.5, 0.0), (t_end + 10, 0.0)])
-    r, f = tm["clkc1"]
-    _alter(C, "vclkcf", periodic_pwl(r, f, vdd, 0.0, t_end + 10, tr=tr["clkc1"]))
-    for fi in range(3):
-        mid = (FLASH_NOM[fi] + FLASH_PROBE_D[fi] * VREF) / 2
-        C.append(f"set lo_f{fi} = {mid - WIN_FLASH:.6f}")
-        C.append(f"set hi_f{fi} = {mid + WIN_FLASH:.6f}")
-    for step in range(BISECT_FLASH):
-        C.append(f"* ---- search step {step} ----")
+                for side, sgn in (("p", 1), ("n", -1)):
+                    C.append(f"let a = {VCM} + {sgn} * $m_{k}{c} / 2")
+                    C.append(f"alter vi{k}{c}{side} dc = $&a")
         for fi in range(3):
             C.append(f"let m = ($lo_f{fi} + $hi_f{fi}) / 2")
             C.append(f"set m_f{fi} = \"$&m\"")
         for side, sgn in (("p", 1), ("n", -1)):
-            seq = ""
-            for ci, (t_in, _) in enumerate(probes):
-                fi = FLASH_ORDER[ci]
+            seq = []
+            for ci, fi in enumerate(FLASH_ORDER):
                 C.append(f"let f{ci} = {VCM} + {sgn} * $m_f{fi} / 2")
-                if ci == 0:
-                    seq = "0 $&f0"
-                else:
-                    seq += f" {t_in * 1e-9:.6e} $&f{ci - 1} {(t_in + 1) * 1e-9:.6e} $&f{ci}"
-            seq += f" {(t_end + 10) * 1e-9:.6e} $&f{len(probes) - 1}"
-            C.append(f"alter @vi{NSTAGE}{side}[pwl] = [ {seq} ]")
-        C.append(f"tran 0.5n {t_end:.1f}n 0 5n")
-        for ci, (_, strobe) in enumerate(probes):
-            fi = FLASH_ORDER[ci]
-            C.append(f"meas tran rfp{fi} find v(r6p) at={strobe - 0.3:.3f}n")
-            C.append(f"meas tran rfn{fi} find v(r6n) at={strobe - 0.3:.3f}n")
-            C.append(f"let rf{fi} = rfp{fi} - rfn{fi}")
-            C.append(f"meas tran df{fi} find v(th{fi}) at={strobe + 8:.3f}n")
+            seq = (f"0 $&f0 {(CMP_T[1] - 12) * 1e-9:.6e} $&f0 {(CMP_T[1] - 11) * 1e-9:.6e} $&f1 "
+                   f"{(CMP_T[2] - 12) * 1e-9:.6e} $&f1 {(CMP_T[2] - 11) * 1e-9:.6e} $&f2 "
+                   f"{(CMP_END + 10) * 1e-9:.6e} $&f2")
+            C.append(f"alter @vif{side}[pwl] = [ {seq} ]")
+        C.append(f"tran 0.2n {CMP_END:.1f}n 0 2n")
+        for k in range(1, NSTAGE + 1):
+            t = CMP_T[0] if k % 2 == 1 else CMP_T[1]
+            for c in ("h", "l"):
+                C.append(f"meas tran rp{c}{k} find v(c{k}{c}p) at={t + STROBE_W - 0.5}n")
+                C.append(f"meas tran rn{c}{k} find v(c{k}{c}n) at={t + STROBE_W - 0.5}n")
+                C.append(f"let d{c}{k} = rp{c}{k} - rn{c}{k}")
+        for ci, fi in enumerate(FLASH_ORDER):
+            C.append(f"meas tran rpf{fi} find v(xflash.rf{fi}p) at={CMP_T[ci] + STROBE_W - 0.5}n")
+            C.append(f"meas tran rnf{fi} find v(xflash.rf{fi}n) at={CMP_T[ci] + STROBE_W - 0.5}n")
+            C.append(f"let df{fi} = rpf{fi} - rnf{fi}")
+        for k in range(1, NSTAGE + 1):
+            for c in ("h", "l"):
+                C.append(f"echo rec {step} {k} {0 if c == 'h' else 1} $m_{k}{c} $&d{c}{k}")
+                _bisect_update(C, f"{k}{c}", f"d{c}{k} > 0")
         for fi in range(3):
-            C.append(f"let dd = df{fi} - {vdd / 2}")
-            C.append(f"echo recf {step} {fi} $m_f{fi} $&rf{fi} $&dd")
-            _bisect_update(C, f"f{fi}", f"df{fi} > {vdd / 2}")
+            C.append(f"echo recf {step} {fi} $m_f{fi} $&df{fi}")
+            _bisect_update(C, f"f{fi}", f"df{fi} > 0")
         C.append("destroy all")
-    C += ["rusage time"]
     return C
+
+
+def run_cmp(folder, env):
+    raws = [f"c{k}{c}{x}" for k in range(1, NSTAGE + 1) for c in "hl" for x in "pn"]
+    raws += [f"xflash.rf{i}{x}" for i in range(3) for x in "pn"]
+    text = "\n".join(cmp_deck(env) + ["*-- analyses: the threshold search " + "-" * 40, ".control",
+                                       "set num_threads=1", "save " + " ".join(raws)]
+                     + cmp_alone_control(env["vdd"]) + ["rusage all", ".endc", ".end"]) + "\n"
+    log = run_deck(folder, "fit_cmp", text, timeout=1800)
+    recs, frecs = numbers(log, "rec"), numbers(log, "recf")
+    if len(recs) != BISECT_CMP * NSTAGE * 2 or len(frecs) != BISECT_CMP * 3:
+        raise RuntimeError(f"fit_cmp: {len(recs)} and {len(frecs)} search records, "
+                           f"{BISECT_CMP * NSTAGE * 2} and {BISECT_CMP * 3} expected")
+    return recs, frecs, log
 
 
 # ---------------------------------------------------------------------------------------------
@@ -911,9 +898,12 @@ def trips_from_record(rows):
 # ---------------------------------------------------------------------------------------------
 # plausibility bounds (raise outside them)
 # ---------------------------------------------------------------------------------------------
-# g: 2 (1 + Cs/Cf = 2) within 2 %: Cs/Cf sigma is 0.05 % (cells/mdac_tg) and 1/(A beta) is 0.1 %
-#    at 66 dB (the plan's gain floor): 2 % is twenty times what the design allows.
-# r: Vref = 0.5 V within 2 %: the same factor, and the references' 50-ohm drops (ladder 2 uA).
+# g: 2 (1 + Cs/Cf = 2) within 10 %, r: Vref = 0.5 V within 10 %. These bounds catch a fit gone
+#    wrong (a capacitor lost gives g = 1 or 3, a DAC level lost r = 0 or 1), not a ratio that a
+#    slip has moved by a few per cent: that is for the model's rows to judge. (Cs/Cf sigma is
+#    0.05 % (cells/mdac_tg) and 1/(A beta) 0.1 % at 66 dB, the plan's gain floor. The first fit
+#    bounded both within 2 %, and a feedback unit capacitor drawn 1 um short in stage 1, r =
+#    0.5126, stopped the fit before the model could judge it: tests/faults/mdac_feedback_cap.)
 # vos: within 50 mV: the README's worst mismatch sample left 1.21 % FS (12 mV) in stage 1's residue.
 # static rms residual: under 1 mV (a quarter LSB): finite gain's change over the swing stays well
 #    below it (README: static error 0.03 to 0.04 % FS).
@@ -932,7 +922,7 @@ def trips_from_record(rows):
 # trips: stage comparators within 60 mV of +-125 mV (over 5 sigma of the 11 mV offset sigma),
 #    flash within 40 mV of nominal (README: within 25.5 mV at the five corners); final bracket
 #    under 1 mV.
-BOUNDS = dict(g=(1.96, 2.04), r=(0.49, 0.51), vos=(-0.05, 0.05), static_rms=(0.0, 1e-3),
+BOUNDS = dict(g=(1.8, 2.2), r=(0.45, 0.55), vos=(-0.05, 0.05), static_rms=(0.0, 1e-3),
               tau_ns=(0.5, 30.0), slew_v_per_ns=(0.005, 2.0), settle_rel=(0.0, 0.08),
               cmp_err=(-0.06, 0.06), flash_err=(-0.04, 0.04), bracket=(0.0, 1e-3),
               noise_samp=(3e-5, 1e-3), noise_amp_out=(3e-5, 3e-3),
@@ -950,33 +940,16 @@ def check(name, value, bound=None):
 # ---------------------------------------------------------------------------------------------
 
 def run_stages(folder, env, tm, tr):
+    """The residue steps on fit_stages.sp (the comparators' trips come from fit_cmp.sp)."""
     L, t_end = stages_deck(env, tm, tr)
     saves, ctl = residue_control(t_end)
-    raws = [f"xs{k}.{x}" for k in range(1, NSTAGE + 1) for x in ("rph", "rnh", "rpl", "rnl")]
-    text = "\n".join(L + ["*-- analyses: residue steps, then the comparators' threshold search " + "-" * 8,
-                          ".control", "set num_threads=1", "save " + " ".join(saves + raws)]
-                     + ctl + cmp_search_control(env["vdd"]) + ["rusage all", ".endc", ".end"]) + "\n"
+    text = "\n".join(L + ["*-- analysis: residue steps " + "-" * 40,
+                          ".control", "set num_threads=1", "save " + " ".join(saves)]
+                     + ctl + ["rusage all", ".endc", ".end"]) + "\n"
     log = run_deck(folder, "fit_stages", text, timeout=3600)
     tab = read_table(os.path.join(folder, "fit_residue.dat"), [f"v({s})" for s in saves])
     tab = {k[2:-1] if k.startswith("v(") else k: v for k, v in tab.items()}
-    recs = numbers(log, "rec")
-    if len(recs) != BISECT * NSTAGE * 2:
-        raise RuntimeError(f"fit_stages: {len(recs)} search records, {BISECT * NSTAGE * 2} expected")
-    return tab, recs, log
-
-
-def run_flash(folder, env, tm, tr):
-    L, t_end = stages_deck(env, tm, tr, stages=(NSTAGE,))
-    L[0] = "* fit_flash: stage 6 and the flash on its residue, with the bias cell, ladder and decoupling"
-    saves = ["r6p", "r6n", "th0", "th1", "th2"]
-    text = "\n".join(L + ["*-- analyses: the flash's threshold search " + "-" * 30, ".control",
-                          "set num_threads=1", "save " + " ".join(saves)]
-                     + flash_search_control(tm, tr, env["vdd"]) + ["rusage all", ".endc", ".end"]) + "\n"
-    log = run_deck(folder, "fit_flash", text, timeout=3600)
-    recs = numbers(log, "recf")
-    if len(recs) != BISECT_FLASH * 3:
-        raise RuntimeError(f"fit_flash: {len(recs)} search records, {BISECT_FLASH * 3} expected")
-    return recs, log
+    return tab, log
 
 
 def fit(folder):
@@ -988,9 +961,10 @@ def fit(folder):
     windows = [amplify_window(tm, k)[0] for k in range(1, NSTAGE + 1)]
     t_amp = float(min(windows))
 
-    tab, recs, log = run_stages(folder, env, tm, tr)
+    tab, log = run_stages(folder, env, tm, tr)
     cpu["fit_stages"] = cpu_seconds(log)
-    cpu["fit_stages_residue"] = cpu_seconds(log, 0)
+    recs, frecs, clog = run_cmp(folder, env)
+    cpu["fit_cmp"] = cpu_seconds(clog)
     samples = residue_samples(tab, tm, env["vdd"])
     stages = []
     for k, s in enumerate(samples, start=1):
@@ -1018,28 +992,40 @@ def fit(folder):
                        "dist": {"a2": 0.0, "a3": 0.0, "tau_ns": 0.0, "tau_a1": 0.0, "tau_a2": 0.0},
                        "fit": {"static_rms_v": rms, "settle_rms_v": srms, "window_ns": windows[k - 1]}})
 
-    frecs, flog = run_flash(folder, env, tm, tr)
-    cpu["fit_flash"] = cpu_seconds(flog)
     ftrips = []
     for fi in range(3):
-        rows = [(x[3], x[4] > 0) for x in frecs if int(x[1]) == fi]
+        rows = [(x[2], x[3] > 0) for x in frecs if int(x[1]) == fi]
         trip, width = trips_from_record(rows)
         check(f"flash comparator {fi} trip - nominal", trip - FLASH_NOM[fi], "flash_err")
         check(f"flash comparator {fi} bracket", width, "bracket")
         ftrips.append(trip)
 
-    dist, drms, cpu["fit_sine"] = run_sine(folder, env, tm, tr, stages[0])
-    check("stage 1 dist fit residual", drms, "dist_rms")
-    check("stage 1 dist tau_ns", dist["tau_ns"], "dist_tau")
-    stages[0]["dist"] = dist
-    stages[0]["fit"]["dist_rms_v"] = drms
+    # The input switch's distortion is not what mismatch moves: under mismatch (a sample of the
+    # run's fixed seeds) its deck is not run and dist stays zero, which the rows judged there
+    # (DNL and missing codes on a slow ramp, where the input's slope is 5 uV/ns) do not see.
+    if env["seed"] == 0:
+        dist, drms, cpu["fit_sine"] = run_sine(folder, env, tm, tr, stages[0])
+        check("stage 1 dist fit residual", drms, "dist_rms")
+        check("stage 1 dist tau_ns", dist["tau_ns"], "dist_tau")
+        stages[0]["dist"] = dist
+        stages[0]["fit"]["dist_rms_v"] = drms
+        dist_from = "fit_sine.sp: stage 1 tracking a full-scale sine near Nyquist"
+    else:
+        dist_from = "not fitted under mismatch (zeros): the switch's distortion is not what mismatch moves"
 
     nz, cpu["fit_noise"] = run_noise(folder, env)
-    check("sampling noise of stage", np.sqrt(nz["nz_samp_stage"]), "noise_samp")
+    # Stage 1's sampling noise is taken as stage_tg's: kT/C does not depend on the switch's
+    # resistance, and both sample on the same 198 fF Cs and Cf a side, but in a DC operating point
+    # stage 1's bootstrapped switch is only as on as its boost capacitor's charge there, which is a
+    # transient's: at ss_1v62_m40 (own run) the switch was off at DC and stage 1's .noise gave
+    # 14 uV rms, below kT/C of 400 fF (about 90 uV a side at -40 C), while stage_tg's TGs are on.
+    # Stage 1's own figure is kept in the fit record, not used.
     check("sampling noise of stage_tg", np.sqrt(nz["nz_samp_stage_tg"]), "noise_samp")
     check("OTA output noise in amplify", np.sqrt(nz["nz_amp_out"]), "noise_amp_out")
     for k, st in enumerate(stages, start=1):
-        samp = nz["nz_samp_stage"] if k == 1 else nz["nz_samp_stage_tg"]
+        samp = nz["nz_samp_stage_tg"]
+        if k == 1:
+            st["fit"]["noise_samp_stage1_dc_v"] = float(np.sqrt(nz["nz_samp_stage"]))
         st["noise_v"] = float(np.sqrt(samp + nz["nz_amp_out"] / st["g"] ** 2))
         st["fit"]["noise_samp_v"] = float(np.sqrt(samp))
         st["fit"]["noise_amp_in_v"] = float(np.sqrt(nz["nz_amp_out"]) / st["g"])
@@ -1048,6 +1034,7 @@ def fit(folder):
               "t_amp_ns": t_amp,
               "t_amp_from": "fit_clkgen.sp: the clock generator at this corner, from a stage's P2 "
                             "rising to its next stage's early phase falling (the shorter of odd and even)",
+              "dist_from": dist_from,
               "stages": stages, "flash": {"trips": ftrips}, "cpu_s": cpu,
               "timing_ns": {p: list(v) for p, v in tm.items()}}
     with open(os.path.join(folder, "params.json"), "w") as f:

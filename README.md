@@ -8,15 +8,20 @@ redundancy and a 2-bit flash, digital correction, full scale 1 V peak-to-peak di
 `signoff/balsa_pipe.limits.toml`.
 
 State: every block is a transistor-level schematic; stage 1 is also drawn in Magic and extracted
-(`make core`, docs/stage1_layout.md). Every whole-converter deck integrates with ngspice's gear
-method, the setting chosen to keep the latches' states, which it does not always do
-(docs/review.md, R-1). The real-number model, the logic's own bench and flow, and the datasheet
-come in a later issue; `signoff/pending` lists all that is open, among it the whole-converter
-ramp, which costs more than CI's budget. Its own run at tt_1v80_27 reads every code but one since
-the flash got its load (spice/flash.spice, docs/failures.md): the coarse ramp read 255 of the 256
-codes, and two samples at code 151's place read 160 and 127, where a code latch lost its state in
-one simulation time step with nothing driving it (the integration's fault at the default charge
-tolerance, by the runs in docs/failures.md; pending `latch-keepers`). At ss_1v62_m40 and
+(`make core`, docs/stage1_layout.md). The real-number model (model/: six stage instances and the
+flash in SystemVerilog, run in Icarus with rtl/balsa_logic.sv itself) is fitted at each corner and
+mismatch sample from short stage benches (model/fit.py) and judges the specification's SNDR, DNL
+and missing-code rows; the logic has its self-checking bench, its reset test and the kit's stock
+OpenROAD flow (flow/), whose final netlist is the kit-cell logic of the wake bench; `make
+datasheet` writes docs/datasheet.md from a named run. Every whole-converter deck integrates with
+ngspice's gear method, the setting chosen to keep the latches' states, which it does not always do
+(docs/review.md, R-1, R-12); the model's fit runs gear at chgtol = 1e-16. `signoff/pending` lists
+all that is open, among it the whole-converter ramp (and with it the model's agreement with the
+transistors), which costs more than CI's budget. Its own run at tt_1v80_27 reads every code but
+one since the flash got its load (spice/flash.spice, docs/failures.md): the coarse ramp read 255 of
+the 256 codes, and two samples at code 151's place read 160 and 127, where a code latch lost its
+state in one simulation time step with nothing driving it (the integration's fault at the default
+charge tolerance, by the runs in docs/failures.md; pending `latch-keepers`). At ss_1v62_m40 and
 ff_1v98_125 it read every code (own runs).
 
 ## Block diagram
@@ -102,8 +107,9 @@ corners: that residue case only, and it was the bench's.
 Tools the project needs, on this machine's image: `signoff` (the project's sign-off command; its
 last line is the verdict, and only **SIGNOFF PASS** is signed off), xschem, ngspice 45 (with
 d_cosim and Icarus's libvvp), Magic, netgen and KLayout (stage 1's layout), Yosys (with
-read_slang), Icarus Verilog, GNU make, and Python 3 with numpy, scipy and pytest (`.ci/run`
-installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
+read_slang), Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`, the logic's flow), GNU make, and
+Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs the Python packages). The kit
+is `$PDK_ROOT/sky130A`.
 
 - Main job: `make typical` builds the cell netlists, the logic and stage 1's layout, then runs the
   whole converter on transistors at tt_1v80_27: the slow ramp (`ramp`, four segments of 90
@@ -117,6 +123,12 @@ installs the Python packages). The kit is `$PDK_ROOT/sky130A`.
   `tests/cases/`), then `signoff run` whole on each configuration in `signoff/`
   (`balsa_pipe.toml`, kind models; `stage1.toml`, kind analog, the drawn stage), the two side by
   side, each one's output printed when both have ended.
+- `make model CORNER=ss_1v62_125` runs the model bench (the fit from the stage cells at that
+  corner, then the model's SNDR, DNL and missing codes) and the whole-converter ramp with the
+  model's agreement (`agree_lsb`) at that corner, and prints their figures; the ramp costs about
+  200 core-minutes (own runs), so it is not in CI.
+- `make datasheet RUN=build/signoff RUN_NAME="CI run of commit ..."` writes docs/datasheet.md and
+  docs/plots/*.png from the figures and run folders of that run (docs/datasheet.py).
 - `make core` draws stage 1 and runs `signoff run signoff/stage1.toml` (DRC, LVS, extraction,
   extracted residue, the layout fault).
 - `make corners` runs the ramp at the four other corners and stage 1's residue with mismatch
@@ -130,17 +142,24 @@ cells/       xschem leaf cells: ota, mdac (stage 1), mdac_tg (stages 2-6), boots
              srlatch, stagelogic, clkgen, bias, ladder
 spice/       hand-written levels: stage.spice (stage, stage_tg), flash.spice, balsa_pipe.spice
 layout/      stage1.tcl (Magic: stage 1 and its leaves), plot.py (the layout PNG)
-rtl/         balsa_logic.sv; its d_cosim wrapper; synth.tcl and cells2spice.py (kit-cell netlist)
-benches/     one bench a file: ramp, wake, sine (commands); residue, stage1_residue, flash, loop,
-             startup, headroom, switch, taps, comparator, offset (decks)
-balsa/       Python: waveforms to codes, missing codes, DNL, SNDR, wake cycles and code check,
-             trip points and stray ramp samples;
+rtl/         balsa_logic.sv; its d_cosim wrapper; flownet.tcl and cells2spice.py (the kit-cell
+             netlist from the flow's final netlist)
+model/       the real-number model: balsa_stage.sv, balsa_flash.sv, balsa_model.sv (with
+             rtl/balsa_logic.sv), its test top; run.py (runs it); fit.py (its fit from stage decks)
+flow/        the logic's stock OpenROAD flow: config.mk, constraint.sdc, run.sh; delays.sp (the
+             code bits' measured delays that the SDC's input constraints come from)
+benches/     one bench a file: ramp, wake, sine, model, logic, flow (commands); residue,
+             stage1_residue, flash, loop, startup, headroom, switch, taps, comparator, offset
+             (decks); logic_tb.sv, logic_drive.sv, logic_model_tb.sv, logic_reset_tb.sv
+balsa/       Python: waveforms to codes, missing codes, DNL, INL, SNDR, wake cycles and code check,
+             trip points and stray ramp samples; the flow's reports (flowrep.py);
              the deck writer with the trusted setting and the run slots
 signoff/     balsa_pipe.toml, stage1.toml, the locked limits copy, pending
 corners/     corners.toml (mismatch run), crossed.toml (crossed corners): `make corners`, `make crossed`
 tests/       pytest; cases/ (written here, with their generator), faults/ (planted faults and the
              benches' failing cases)
-docs/        review.md (design-review table), failures.md, stage1_layout.md and its PNGs
+docs/        datasheet.md with plots/ (generated by datasheet.py), review.md (design-review table),
+             failures.md, stage1_layout.md and its PNGs
 .ci/run      CI
 ```
 

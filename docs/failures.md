@@ -390,3 +390,51 @@ corner) 0.2711 uA, wake 7.502 cycles.
   capacitors each). Rewritten onto the present cells and each run once on a patched copy (own
   runs at tt_1v80_27): the offset row fails (four samples -48 to -62 mV, four with no figure);
   residue 0.959 %.
+
+## The model's first fit cost eleven times its aim (model fit)
+Seen: the first model/fit.py took 560 to 720 CPU-s a corner (own runs at tt_1v80_27, ss_1v62_125
+and ff_1v98_m40, six to eight simulations on the machine), against about 60; the model bench runs
+45 times in CI (five corners nominal, eight mismatch samples at each), about 7 to 9 core-hours.
+Cause: every search step of the comparators' trip points was a transient of the whole six-stage
+deck at chgtol = 1e-16 (about 32 CPU-s a step, nine steps, and the flash's nine more on stage 6),
+and the residue steps took nine cycles with ten load comparators and the flash strobed in each.
+Fix: the trips from a deck of the comparators alone (fit_cmp.sp: fifteen comparators, each its own
+instance and input, raw nodes loaded as in the stage; 11 to 14 CPU-s for seven steps), the residue
+steps in six cycles with the next stage's comparators as their gate capacitance (they strobe after
+the read instant), and the stage-1 sine deck not run under mismatch (the switch's distortion is
+not what mismatch moves). Own runs: 190 to 230 CPU-s a run with four to nine runs on the machine,
+then about 150 with one warm cycle and the lighter comparator load (README, CI time table for
+CI's figures). Still over the aim: pending ci-budget.
+
+## The fit's bounds stopped the model's planted fault before the model judged it (model fit)
+Seen: one unit of stage 1's feedback capacitor drawn 1 um short (tests/faults/mdac_feedback_cap)
+made the fit raise, "stage 1 r = 0.5126 outside its plausible range [0.49, 0.51]", so the bench
+crashed instead of printing an SNDR under 45 dB (own run of the model helper at tt_1v80_27); a
+crash is no catch. Cause: g and r were bounded within 2 %, about what the design allows, which
+made the fit judge the circuit. Fix: bounds of 10 %, which still catch a fit gone wrong (a lost
+capacitor gives g = 1 or 3); the model now prints 43.96 dB for that slip (own run, patched copy).
+
+## Stage 1's sampling noise read 14 uV at ss_1v62_m40 (model fit)
+Seen: the fit raised at ss_1v62_m40, nominal and both mismatch samples run: stage 1's .noise of
+the sample phase gave 14 uV rms, under its 30 uV bound (kT/C of 400 fF is about 90 uV a side at
+-40 C). Cause: in a DC operating point the bootstrapped switch is only as on as its boost
+capacitor's charge there, which a transient sets; at that corner it was off, and the noise of an
+open switch falls below the integration's 1 kHz start. Fix: stage 1's sampling noise is taken as
+stage_tg's (the same 198 fF Cs and Cf a side, TGs that are on at DC; kT/C does not depend on the
+switch's resistance); stage 1's own figure is kept in the fit's record.
+
+## A code latch kept the undecided state with 20 fF more on its outputs (stage logic)
+Seen: while the fit's stage deck was built, 20 fF more on BH and BL (beyond the stage's own 10 fF
+estimate) left both low for +0.49 V in, and the DAC took d = -1 (own run of the fit helper at
+tt_1v80_27). Cause: the code latch's hold loop in cells/stagelogic runs through the BH/BL output
+inverters, which had not followed when EN closed the loop. Not fixed: the deck keeps the stage's
+own 10 fF; the latch's margin against the logic's real input load and wiring is untested (pending
+latch-keepers).
+
+## PD cleared DOUT asynchronously, off the CLK-rising contract (balsa_logic)
+Seen by reading rtl/balsa_logic.sv (the issue of the model, the logic and the flow): PD or !BIASOK
+cleared DOUT and DVALID at once, so a reader sampling on CLK falling could take DVALID high with a
+half-cleared DOUT. Fix: DVALID falls at once with PD or !BIASOK; DOUT loads only codes that leave
+with DVALID high and holds its last code asleep; it is cleared only while PD and BIASOK are both
+low (power-up, DR-6). The logic bench checks the contract through PD pulses: the former RTL gave
+207 failures and 4 unknowns under the new benches (own run of the logic helper).
