@@ -55,22 +55,34 @@ def settling(r1, r2, r3):
     return abs(d2), False
 
 
-def main():
-    d = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    w = deck.read_wrdata(os.path.join(d, "residue.dat"), COLS)
+def judged(w, vdd):
+    """The judged samples of a residue run's waveforms w (deck.read_wrdata of COLS): for each CLK
+    falling edge after the START start-up cycles whose measuring instant lies in the run, (k, its
+    CLK falling, the measuring instant 2 ns before the next CLK rising, vin at CLK falling, the
+    stage's own digit d and its residue there). Also used by docs/datasheet.py."""
     t = w["time"]
     falls = measure.falling_edges(t, w["clk"], vdd / 2)
     at = lambda name, tt: float(np.interp(tt, t, w[name]))  # noqa: E731
-    rows = []
+    out = []
     for k, tf in enumerate(falls):
         t_meas = tf + deck.PERIOD / 2 - 2e-9
         if k < START or t_meas > t[-1]:
             continue
         vin = at("vinp", tf) - at("vinn", tf)
-        res = lambda tt: at("r1p", tt) - at("r1n", tt)  # noqa: E731
-        r = res(t_meas)
         dig = int(at("b1h", t_meas) > vdd / 2) + int(at("b1l", t_meas) > vdd / 2) - 1
+        out.append((k, tf, t_meas, vin, dig, at("r1p", t_meas) - at("r1n", t_meas)))
+    return out
+
+
+def main():
+    d = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    w = deck.read_wrdata(os.path.join(d, "residue.dat"), COLS)
+    t = w["time"]
+    at = lambda name, tt: float(np.interp(tt, t, w[name]))  # noqa: E731
+    rows = []
+    for k, tf, t_meas, vin, dig, r in judged(w, vdd):
+        res = lambda tt: at("r1p", tt) - at("r1n", tt)  # noqa: E731
         dvref = at("vrefp", t_meas) - at("vrefn", t_meas)
         ideal = 2 * vin - dig * 0.5
         e_tot = r - ideal

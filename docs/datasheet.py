@@ -236,21 +236,13 @@ def plot_wake(run, plots, plt):
 
 
 def plot_residue(run, plots, plt):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("residue_post", os.path.join(ROOT, "benches", "residue_post.py"))
+    post = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(post)
     folder = os.path.join(run, "stage1", "spec", "stage1_residue", TT)
-    cols = ["clk", "p1e", "vinp", "vinn", "r1p", "r1n", "b1h", "b1l", "vrefp", "vrefn"]
-    w = deck.read_wrdata(os.path.join(folder, "residue.dat"), cols)
-    vdd = 1.8
-    t = w["time"]
-    falls = measure.falling_edges(t, w["clk"], vdd / 2)
-    at = lambda n, x: float(np.interp(x, t, w[n]))  # noqa: E731
-    pts = []
-    for k, tf in enumerate(falls):
-        tm = tf + deck.PERIOD / 2 - 2e-9
-        if k < 3 or tm > t[-1]:
-            continue
-        vin = at("vinp", tf) - at("vinn", tf)
-        d = int(at("b1h", tm) > vdd / 2) + int(at("b1l", tm) > vdd / 2) - 1
-        pts.append((vin, at("r1p", tm) - at("r1n", tm), d))
+    w = deck.read_wrdata(os.path.join(folder, "residue.dat"), post.COLS)
+    pts = [(vin, r, d) for _, _, _, vin, d, r in post.judged(w, 1.8)]
     if len(pts) < 10:
         raise SystemExit("datasheet: the residue run has too few samples")
     pts = np.array(pts)
