@@ -54,15 +54,18 @@ synchroniser).
 
 ## Results
 
-Figures from the schematic unless the row says extracted (stage 1 drawn). "CI" is the CI run named
-in the CI time table below; "own" names an own `signoff sim` run outside CI at the corner given.
-"Worst" is the worst of the five locked corners. The model, logic and flow rows are not built yet.
+Figures from the schematic unless the row says extracted (stage 1 drawn), model or logic. "CI" is
+the CI run named in the CI time table below; "own" names an own `signoff sim` run outside CI at
+the corner given. "Worst" is the worst of the five locked corners. The model's figures come from
+its fit at the same corner and sample in the same run; under mismatch the fit leaves out the
+input switch's distortion (not what mismatch moves), so those samples' SNDR reads 0.1 to 0.3 dB
+above the nominal run's, which the sndr row judges.
 
 | figure | limit | tt_1v80_27 | worst corner | source | run |
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
-| active power (wake.active_mw) | <= 4 mW at tt | 1.335 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 9.29 uA in CI, from the bench: its run C's initial conditions missed the flash's raw nodes after the flash moved into its own block, so its three comparators started balanced and conducting (ngspice warned and went on; docs/failures.md); 0.0077 uA with the bench mended (own run, after CI) | 0.2699 uA (ff_1v98_125; 0.2711 uA with the bench mended, own run); 0.0064 to 0.0388 uA at the three others; the stretch row (<= 2 uA at every corner) missed at tt in CI for that reason | schematic | CI; tt mended: own `signoff sim` |
+| active power (wake.active_mw) | <= 4 mW at tt | 1.338 mW | (tt only) | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0087 uA | 0.4175 uA at ff_1v98_125, the binding row, with the flow's logic netlist (0.27 uA with the former one); the stretch row (<= 2 uA at every corner) missed at ss_1v62_125: 25.27 uA, all on VDDD, likely a storage loop of the logic left balanced by the operating point (docs/failures.md, open); 0.0092 to 0.53 uA at the three others | schematic | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125); WAKE now driven as the logic drives it | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |
@@ -81,9 +84,15 @@ in the CI time table below; "own" names an own `signoff sim` run outside CI at t
 | stage-1 input switch flatness (switch.ron_flat_pct, own row, DR-9) | <= 20 % | 4.641 % | 7.207 % (ss_1v62_125) | schematic | CI |
 | boosted switch's largest VGS, VGD (switch.boot_vgs_max_v, own row, R-4) | <= 1.98 V | 1.58 V | 1.707 V (ff_1v98_m40) | schematic | CI |
 | stage-1 residue with mismatch, 8 samples (own row, `make corners`) | <= 0.2 % FS | 0.07 to 1.21 % | 0.09 to 1.16 % (ss_1v62_m40): not met, the stage's common offset; 0.065 % without it | schematic | own, --samples 8 |
-| SNDR, DNL, missing codes with mismatch (model rows) | >= 45 dB, 0.5 LSB, 0 | not built | | model | |
-| model against transistors (ramp.agree_lsb) | <= 1 LSB | not built | | model | |
-| logic bench, reset, slack, routing | | not built | | | |
+| SNDR, -1 dBFS at 1.5085 MHz, 4096 samples (model.sndr_db) | >= 45 dB (stretch 47) | 48.42 dB | 48.28 dB (ff_1v98_125); 48.28 to 48.53 dB over the five corners, nominal | model, fitted at each corner from the schematic | CI |
+| DNL with mismatch, slow ramp of 32 hits a code (model.dnl_lsb) | <= 0.5 LSB, 8 samples a corner | 0.128 to 0.253 LSB | 0.2528 LSB (tt_1v80_27 sample 6); 0.1275 to 0.2528 over the 40 samples | model with mismatch, each stage and the flash its own draw | CI |
+| missing codes with mismatch (model.missing_codes) | 0, 8 samples a corner | 0 | 0 in all 40 samples | model with mismatch | CI |
+| model against transistors (ramp.agree_lsb) | <= 1 LSB | not run: the ramp bench fits the model and prints it, but the ramp is outside CI (pending) | | model and schematic | |
+| logic bench, failed checks (logic.failures) | 0 | 0 (45,121 checks, own run; every stage combination at its latency, both capture edges, DVALID at every PD phase, PD pulses, DR-6) | (runs once) | logic (Icarus) | CI |
+| logic outputs unknown after reset (logic.unknowns) | 0 | 0 | (runs once) | logic (Icarus) | CI |
+| logic setup slack, slow and fast Liberty with 5 % derate (flow.setup_slack_ns) | >= 0 ns | 115.749 ns | (the flow times ss_n40C_1v60 and ff_n40C_1v95) | logic (OpenROAD flow, routed) | CI |
+| logic hold slack (flow.hold_slack_ns) | >= 0 ns | 0.1906 ns | | logic (OpenROAD flow, routed) | CI |
+| logic routing violations (flow.route_violations) | 0 | 0 | | logic (OpenROAD flow) | CI |
 
 Crossed corners (the issue "Crossed corners"; `make crossed`, corners/crossed.toml, own
 `signoff sim` runs outside CI, schematic, at ss_1v98_m40, ff_1v62_125, sf and fs at 1.62 V and
@@ -165,64 +174,53 @@ docs/        datasheet.md with plots/ (generated by datasheet.py), review.md (de
 
 ## CI time
 
-Measured in the CI run of commit af030d7 (`.ci/run` on a clean clone with an empty HOME, this
-machine's 8 cores, 2026-12-20): `.ci/run` took 4,430 s (74 minutes) and ended green: `signoff run
-signoff/balsa_pipe.toml` SIGNOFF OPEN (everything that failed is in signoff/pending), `signoff run
-signoff/stage1.toml` SIGNOFF PASS, the two side by side (`make test`). Not alone on the machine:
-own ngspice runs of one ramp deck at two charge tolerances (docs/failures.md) ran beside it, two
-until about 60 minutes in and one to the end. Core-minutes are the sum of each bench's ngspice
-analysis times, about 750 in all; wall is from its first deck written to its last file written
-at that corner (the whole-converter runs may wait for a slot). All under CI's load: eight runs at
-once cost about twice what one run alone costs (own runs: 23 CPU-s a cycle alone), and here 38 to
-109 CPU-s a cycle. The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles
-a corner, CI <= 90 minutes with every row; missed (pending `ci-budget`): the ramp is not in CI.
+Measured in the CI run of commit ac72b24 (`.ci/run` on a clean clone with an empty HOME, this
+machine's 8 cores, 2026-12-21): `.ci/run` took 4,728 s (79 minutes) and ended green: `signoff run
+signoff/balsa_pipe.toml` SIGNOFF OPEN (everything that failed is in signoff/pending; its spec check
+4,079 s, its four planted faults 505 s), `signoff run signoff/stage1.toml` SIGNOFF PASS, the two
+side by side (`make test`), after a build of about 8 minutes (the logic's netlist now comes from
+the stock flow, about 2 minutes). Not alone on the whole: an own ramp at tt_1v80_27 (four ngspice
+runs and the model's fit) ran beside its last 20 minutes, while the sine and the planted faults
+ran. Core-minutes are the sum of each run's ngspice analysis times (for the model bench, its fit's
+simulations; the Icarus model adds 1.5 CPU-s a run), 559 in all; wall is from a run's first file
+to its last. The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles a
+corner, CI aiming at 240 core-minutes (so that it lands on a two-core machine), never over 90
+minutes; missed (pending `ci-budget`): the ramp is not in CI, and CI without it takes 559.
 
 | bench | corner | CPU-s a cycle | time points a cycle (accepted + rejected) |
 |---|---|---|---|
-| wake A (cosim logic) | ff_1v98_125 | 41.6 | 329 + 131 |
-| wake B (cosim logic) | ff_1v98_125 | 44.3 | 337 + 133 |
-| wake C (cells logic) | ff_1v98_125 | 95.5 | 329 + 137 |
-| wake D (cosim logic) | ff_1v98_125 | 49.3 | 362 + 148 |
-| wake A (cosim logic) | ff_1v98_m40 | 77.2 | 391 + 166 |
-| wake B (cosim logic) | ff_1v98_m40 | 69.9 | 401 + 173 |
-| wake C (cells logic) | ff_1v98_m40 | 96.3 | 394 + 168 |
-| wake D (cosim logic) | ff_1v98_m40 | 86.2 | 435 + 189 |
-| wake A (cosim logic) | ss_1v62_125 | 56.9 | 332 + 136 |
-| wake B (cosim logic) | ss_1v62_125 | 58.4 | 338 + 139 |
-| wake C (cells logic) | ss_1v62_125 | 100.0 | 323 + 133 |
-| wake D (cosim logic) | ss_1v62_125 | 60.1 | 363 + 150 |
-| wake A (cosim logic) | ss_1v62_m40 | 53.9 | 397 + 169 |
-| wake B (cosim logic) | ss_1v62_m40 | 56.0 | 402 + 171 |
-| wake C (cells logic) | ss_1v62_m40 | 72.7 | 364 + 150 |
-| wake D (cosim logic) | ss_1v62_m40 | 44.4 | 415 + 175 |
-| wake A (cosim logic) | tt_1v80_27 | 61.7 | 352 + 152 |
-| wake B (cosim logic) | tt_1v80_27 | 61.2 | 356 + 150 |
-| wake C (cells logic) | tt_1v80_27 | 108.5 | 343 + 150 |
-| wake D (cosim logic) | tt_1v80_27 | 63.2 | 385 + 163 |
-| sine (cosim logic) | tt_1v80_27 | 38.3 | 404 + 175 |
+| wake A (cosim logic) | tt_1v80_27 | 27.3 | 348 + 149 |
+| wake B (cosim logic) | tt_1v80_27 | 29.6 | 352 + 148 |
+| wake C (cells logic, the flow's netlist) | tt_1v80_27 | 64.8 | 347 + 146 |
+| wake D (cosim logic) | tt_1v80_27 | 26.4 | 379 + 162 |
+| wake A (cosim logic) | ss_1v62_125 | 32.8 | 328 + 135 |
+| wake C (cells logic) | ss_1v62_125 | 64.0 | 330 + 133 |
+| wake A (cosim logic) | ss_1v62_m40 | 39.2 | 393 + 167 |
+| wake C (cells logic) | ss_1v62_m40 | 83.6 | 368 + 150 |
+| wake A (cosim logic) | ff_1v98_125 | 32.8 | 327 + 131 |
+| wake C (cells logic) | ff_1v98_125 | 67.3 | 334 + 139 |
+| wake A (cosim logic) | ff_1v98_m40 | 40.4 | 390 + 166 |
+| wake C (cells logic) | ff_1v98_m40 | 97.4 | 396 + 163 |
+
+(Runs B and D at the four other corners: 26 to 47 CPU-s a cycle; command.log of each wake run.)
 
 | configuration | bench | corners (runs) | core-minutes a corner | wall a corner (min) |
 |---|---|---|---|---|
-| balsa_pipe | comparator | 5 (5) | 0.0 to 0.0 | 0.4 to 0.6 |
-| balsa_pipe | flash | 5 (5) | 13.8 to 15.6 | 13.9 to 15.7 |
-| balsa_pipe | headroom | 5 (5) | 0.0 to 0.0 | 0.0 to 0.0 |
-| balsa_pipe | loop | 5 (5) | 0.0 to 0.0 | 0.0 to 0.3 |
-| balsa_pipe | offset | 2 (60) | 0.0 to 0.0 | 3.8 to 3.9 |
-| balsa_pipe | residue | 5 (5) | 11.9 to 16.6 | 11.9 to 16.7 |
-| balsa_pipe | sine | 1 (1) | 48.1 to 48.1 | 48.2 to 48.2 |
-| balsa_pipe | startup | 5 (5) | 0.0 to 0.0 | 1.3 to 2.3 |
-| balsa_pipe | switch | 5 (5) | 0.0 to 0.0 | 0.3 to 0.5 |
-| balsa_pipe | taps | 5 (5) | 0.0 to 0.0 | 0.0 to 0.0 |
-| balsa_pipe | wake | 5 (5) | 72.0 to 111.7 | 31.6 to 70.2 |
-| stage1 | stage1_residue | 5 (5) | 20.6 to 28.3 | 20.8 to 28.5 |
-| balsa_pipe | ramp | refused in CI (not run); own runs: tt_1v80_27, and ss_1v62_m40 with ff_1v98_125 side by side, 360 cycles in four segments at 28.5, 36 and 32 CPU-s a cycle | about 170 to 215 (own runs) | 44 at tt, about 60 for the two others together (own runs) |
-| stage1 | DRC, LVS, extraction, layout fault | once | | within the stage1 configuration's run, beside balsa_pipe |
+| balsa_pipe | wake | 5 (5, four ngspice runs each) | 45.8 to 76.0 | 25.4 to 46.5 |
+| balsa_pipe | model (fit and model) | 5 (45: nominal and 8 mismatch samples) | 25.9 to 38.3 (2.5 to 3.6 a run) | 4.4 to 5.6 a run |
+| balsa_pipe | residue | 5 (5) | 5.3 to 7.4 | 5.3 to 7.4 |
+| balsa_pipe | sine | 1 (1) | 21.4 | 21.5 |
+| balsa_pipe | flash | 5 (5) | 2.9 to 4.5 | 2.9 to 4.5 |
+| balsa_pipe | flow (OpenROAD, two cores) | once | 148 CPU-s of the flow's tools | 1.8 |
+| balsa_pipe | logic (Icarus) | once | about 4 CPU-s | 0.1 |
+| balsa_pipe | comparator, headroom, loop, offset (60 runs), startup, switch, taps | 5 (or 2) | under 0.1 each | 0.0 to 0.6 |
+| stage1 | stage1_residue (extracted) | 5 (5) | 9.7 to 12.0 | 9.8 to 12.1 |
+| stage1 | DRC, LVS, extraction, layout fault | once | | about 1 |
+| balsa_pipe | ramp | refused in CI (not run); own runs: 360 cycles in four segments, 28 to 36 CPU-s a cycle (cells of commit af030d7) | about 170 to 215 (own runs) | 44 at tt |
 
-The whole-converter runs take machine-wide slots (balsa/deck.py), so the wake's twenty runs never
-oversubscribe the cores. The sine, CI's longest single run (48 minutes), and the wake at
-ff_1v98_m40 (70 minutes) were the last to end. The flash bench, new at commit af030d7, took 14 to 16
-core-minutes a corner: 35 cycles of stage 6 with the clock generator and bias. A ramp at one
-corner on the trusted setting adds about 200 core-minutes and 45 to 60 minutes of wall time (own
-runs); with the rest of CI, about 750 core-minutes in the run named above, that would bring CI
-near its 120-minute limit at one corner, so the ramp runs in `make typical` and `make corners`,
-not in CI.
+The scheduler of `signoff run` takes the benches in the order of the rows, the locked file's
+first: the wake and the residue started at once, the model's 45 runs from 6 minutes in, and the
+sine, the first row of the project's own, only 47 minutes in, and was the last to end (21.5
+minutes, alone on the machine). The model's fit simulates only its short stage decks: 147 to 219
+CPU-s a run (the six stages' residue steps 100 to 135, the comparators' search 11 to 16, the stage-1
+sine 19 to 24 at the nominal runs only, the clock generator and .noise the rest).

@@ -438,3 +438,17 @@ half-cleared DOUT. Fix: DVALID falls at once with PD or !BIASOK; DOUT loads only
 with DVALID high and holds its last code asleep; it is cleared only while PD and BIASOK are both
 low (power-up, DR-6). The logic bench checks the contract through PD pulses: the former RTL gave
 207 failures and 4 unknowns under the new benches (own run of the logic helper).
+
+## 25 uA asleep at ss_1v62_125 with the flow's logic netlist (wake bench, run C) - open
+Seen: the CI run of commit ac72b24 (README) read pd_ua = 25.27 uA at ss_1v62_125, all of it on
+VDDD (on VDDA 0.03 uA), against 0.039 uA in the CI run of commit af030d7; 0.0087 to 0.53 uA at the
+four other corners, and 0.4175 uA at ff_1v98_125, where the binding row (<= 10 uA) holds; the
+stretch row (<= 2 uA at every corner) gates nothing and misses there. Run C starts from the
+operating point asleep. Two things changed under it at once: the kit-cell logic is now the stock
+flow's final netlist (clock tree, port buffers, hold cells), and the logic's new output contract
+no longer clears DOUT asleep, so DOUT's eight flip-flops hold whatever state the operating point
+gives them (their clock rests low). Likely cause, not yet shown: a storage loop of one of those
+cells left at its balanced point by the operating point, which a real latch leaves within
+nanoseconds (the comparators' raw nodes did the same, R-1's run C note, and got initial
+conditions). Not fixed: next, save the logic's internal nodes in that run and give the held
+flip-flops initial conditions as the comparators have, or show the current is a circuit's.
