@@ -17,12 +17,13 @@ datasheet` writes docs/datasheet.md from a named run. Every whole-converter deck
 ngspice's gear method, the setting chosen to keep the latches' states, which it does not always do
 (docs/review.md, R-1, R-12); the model's fit runs gear at chgtol = 1e-16. `signoff/pending` lists
 all that is open, among it the whole-converter ramp (and with it the model's agreement with the
-transistors), which costs more than CI's budget. Its own run at tt_1v80_27 reads every code but
-one since the flash got its load (spice/flash.spice, docs/failures.md): the coarse ramp read 255 of
-the 256 codes, and two samples at code 151's place read 160 and 127, where a code latch lost its
-state in one simulation time step with nothing driving it (the integration's fault at the default
-charge tolerance, by the runs in docs/failures.md; pending `latch-keepers`). At ss_1v62_m40 and
-ff_1v98_125 it read every code (own runs).
+transistors), which costs more than CI's budget. Its own run at tt_1v80_27 on the cells of commit
+ac72b24 reads every code (the second look found code 151), but at code 151's place two samples
+read 160 and 127 in both looks, where a code latch loses its state in one simulation time step
+with nothing driving it (the integration's fault at gear's default charge tolerance, R-12;
+pending `latch-keepers`), and the model fitted in the same run agrees with 328 of its 332 samples
+within 1 LSB, the largest difference 25 LSB at those two samples (pending `agreement`). At
+ss_1v62_m40 and ff_1v98_125 the ramp read every code (own runs, cells of commit af030d7).
 
 ## Block diagram
 
@@ -70,7 +71,7 @@ above the nominal run's, which the sndr row judges.
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB (47.34 with the first cut's flash) | (tt only) | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 1: the coarse ramp (0.8 LSB a sample) read 255 codes; at code 151's place two samples read 160 and 127, from a code latch of stage 2 flipped in one time step (a simulation fault, docs/failures.md), and the second look did not run (bench mended since). Not met, pending | 0 at ss_1v62_m40 and at ff_1v98_125: every code read by the coarse ramp, no stray sample; not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp (BALSA_RAMP=run, gear), the cells of commit af030d7: 44 minutes of wall time at tt (28.5 CPU-s a cycle), about 60 at the two others side by side (32 and 36 CPU-s a cycle) |
+| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 0: the coarse ramp (0.8 LSB a sample) read 255 codes, the second look found 151; two stray samples at code 151's place (160, 127), in both looks, from a code latch flipped in one time step (a simulation fault at gear's default chgtol, docs/failures.md; R-12) | 0 at ss_1v62_m40 and ff_1v98_125 (own runs, cells of commit af030d7: every code read by the coarse ramp, no stray sample); not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run), the cells of commit ac72b24, beside the end of the CI run: 16 CPU-s a cycle, 24 minutes a segment; not in CI (pending) |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -87,7 +88,7 @@ above the nominal run's, which the sndr row judges.
 | SNDR, -1 dBFS at 1.5085 MHz, 4096 samples (model.sndr_db) | >= 45 dB (stretch 47) | 48.42 dB | 48.28 dB (ff_1v98_125); 48.28 to 48.53 dB over the five corners, nominal | model, fitted at each corner from the schematic | CI |
 | DNL with mismatch, slow ramp of 32 hits a code (model.dnl_lsb) | <= 0.5 LSB, 8 samples a corner | 0.128 to 0.253 LSB | 0.2528 LSB (tt_1v80_27 sample 6); 0.1275 to 0.2528 over the 40 samples | model with mismatch, each stage and the flash its own draw | CI |
 | missing codes with mismatch (model.missing_codes) | 0, 8 samples a corner | 0 | 0 in all 40 samples | model with mismatch | CI |
-| model against transistors (ramp.agree_lsb) | <= 1 LSB | not run: the ramp bench fits the model and prints it, but the ramp is outside CI (pending) | | model and schematic | |
+| model against transistors (ramp.agree_lsb) | <= 1 LSB | 25: from the two stray samples at code 151's place; two more single samples 2 LSB below their neighbours (codes 25 and 105); the other 328 of 332 samples within 1 LSB of the model. Not met, pending | (tt only) | model fitted in the same run, against the schematic | own `signoff sim` of the ramp at tt_1v80_27, as above |
 | logic bench, failed checks (logic.failures) | 0 | 0 (45,121 checks, own run; every stage combination at its latency, both capture edges, DVALID at every PD phase, PD pulses, DR-6) | (runs once) | logic (Icarus) | CI |
 | logic outputs unknown after reset (logic.unknowns) | 0 | 0 | (runs once) | logic (Icarus) | CI |
 | logic setup slack, slow and fast Liberty with 5 % derate (flow.setup_slack_ns) | >= 0 ns | 115.749 ns | (the flow times ss_n40C_1v60 and ff_n40C_1v95) | logic (OpenROAD flow, routed) | CI |

@@ -452,3 +452,15 @@ cells left at its balanced point by the operating point, which a real latch leav
 nanoseconds (the comparators' raw nodes did the same, R-1's run C note, and got initial
 conditions). Not fixed: next, save the logic's internal nodes in that run and give the held
 flip-flops initial conditions as the comparators have, or show the current is a circuit's.
+
+## The model and the transistors differ by 25 LSB on the ramp at tt (agreement) - open
+Seen: own signoff sim of the ramp at tt_1v80_27 (cells of commit ac72b24, the model fitted in the
+same run): agree_lsb = 25. 328 of the 332 samples lie within 1 LSB of the model. The 25 comes from
+the two stray samples at code 151's place (160 and 127 against the model's 151 and 152), which the
+second look reproduced at the same inputs: the code latch of stage 2 that flips in one time step
+at gear's default chgtol (the failure "Two stray codes at code 151" above, R-12), a fault of the
+transistors' simulation, not an effect the model leaves out. Two more single samples read 2 LSB
+below a monotonic run (23 24 23 25 and 103 104 103 105, each 0.15 LSB above a transition, the
+model 25 and 105); likely the same fault in a later stage, not shown. Not fixed: the clocking issue
+puts every deck with latches on chgtol = 1e-16 or a setting shown equal to it; the agreement is
+to be measured again on that setting.
