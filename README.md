@@ -66,7 +66,7 @@ above the nominal run's, which the sndr row judges.
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 cycles (ss_1v62_125); every DVALID code the ideal one | schematic | CI |
 | active power (wake.active_mw) | <= 4 mW at tt | 1.338 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0087 uA | 0.4175 uA at ff_1v98_125, the binding row, with the flow's logic netlist (0.27 uA with the former one); the stretch row (<= 2 uA at every corner) missed at ss_1v62_125: 25.27 uA, all on VDDD, likely a storage loop of the logic left balanced by the operating point (docs/failures.md, open); 0.0092 to 0.53 uA at the three others | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0087 uA | 0.4175 uA at ff_1v98_125, the binding row, with the flow's logic netlist (0.27 uA with the former one); the stretch row (<= 2 uA at every corner) missed at ss_1v62_125: 25.27 uA, all on VDDD, DOUT[6]'s flip-flop left at its balanced point by the operating point, a simulation artefact (own probe; docs/failures.md, open); 0.0092 to 0.53 uA at the three others | schematic | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125); WAKE now driven as the logic drives it | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |

@@ -447,11 +447,15 @@ stretch row (<= 2 uA at every corner) gates nothing and misses there. Run C star
 operating point asleep. Two things changed under it at once: the kit-cell logic is now the stock
 flow's final netlist (clock tree, port buffers, hold cells), and the logic's new output contract
 no longer clears DOUT asleep, so DOUT's eight flip-flops hold whatever state the operating point
-gives them (their clock rests low). Likely cause, not yet shown: a storage loop of one of those
-cells left at its balanced point by the operating point, which a real latch leaves within
-nanoseconds (the comparators' raw nodes did the same, R-1's run C note, and got initial
-conditions). Not fixed: next, save the logic's internal nodes in that run and give the held
-flip-flops initial conditions as the comparators have, or show the current is a circuit's.
+gives them (their clock rests low). Cause, shown by an own probe (the CI run's run C deck at
+ss_1v62_125 rerun to 700 ns, asleep, every node saved): DOUT[6]'s flip-flop (X62, a dfrtp_1 of
+the flow's netlist, its reset held off asleep) sits with its storage nodes at 0.66 to 1.02 V, the
+balanced point that the operating point found and that a real latch leaves within nanoseconds;
+VDDD draws 25.2 uA there. No other storage node of the logic is between 20 and 80 % of the supply
+(the other such nodes are internal nodes of off series stacks). The comparators' raw nodes did the
+same in the first cut and got initial conditions (benches/wake.py, comparator_ics). Not fixed:
+next, run C starts its held flip-flops decided too (initial conditions on their storage nodes,
+or a short clocked start before the sleep), then the wake bench again at every corner.
 
 ## The model and the transistors differ by 25 LSB on the ramp at tt (agreement) - open
 Seen: own signoff sim of the ramp at tt_1v80_27 (cells of commit ac72b24, the model fitted in the
