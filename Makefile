@@ -7,6 +7,7 @@
 #   make test       pytest, then `signoff run` whole on each configuration in signoff/
 #   make corners    the ramp at the four other corners and stage 1's residue with mismatch (not in CI)
 #   make crossed    each block's shortest bench at the crossed corners (corners/crossed.toml)
+#   make capture    the flow's kit-cell logic capturing changing codes, one whole-converter run (not in CI)
 #   make layout     stage 1 drawn by layout/stage1.tcl (Magic) into build/layout/
 #   make core       layout, then `signoff run signoff/stage1.toml`: DRC (KLayout and Magic),
 #                   netgen LVS of each leaf and of the stage, C-only extraction, and the
@@ -28,7 +29,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png model datasheet
+.PHONY: all build netlists logic typical corners crossed test clean layout core layout-png model datasheet capture
 all: build
 build: netlists logic layout
 
@@ -77,6 +78,10 @@ corners: build
 	BALSA_RAMP=run signoff sim signoff/balsa_pipe.toml ramp --corner $(subst $(space),$(comma),$(OTHER_CORNERS)) \
 	  -j 4 --out build/signoff/corners.ramp
 	signoff sim corners/corners.toml residue --corner tt_1v80_27,ss_1v62_m40 --samples 8
+
+# The flow's kit-cell logic capturing changing codes in one whole-converter run (benches/capture.py).
+capture: build
+	signoff sim corners/corners.toml capture --corner tt_1v80_27 --out build/signoff/capture
 
 # Crossed corners (the issue "Crossed corners"): each block's shortest bench, outside CI.
 CROSSED         := ss_1v98_m40 ff_1v62_125 sf_1v62_m40 fs_1v62_m40 sf_1v62_125 fs_1v62_125 \
