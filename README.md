@@ -94,6 +94,7 @@ above the nominal run's, which the sndr row judges.
 | logic setup slack, slow and fast Liberty with 5 % derate (flow.setup_slack_ns) | >= 0 ns | 115.749 ns | (the flow times ss_n40C_1v60 and ff_n40C_1v95) | logic (OpenROAD flow, routed) | CI |
 | logic hold slack (flow.hold_slack_ns) | >= 0 ns | 0.1906 ns | | logic (OpenROAD flow, routed) | CI |
 | logic routing violations (flow.route_violations) | 0 | 0 | | logic (OpenROAD flow) | CI |
+| the flow's kit-cell logic capturing changing codes (capture.capture_errors, own row, `make capture`) | 0 | 0: a 16-sample staircase of 14 LSB a cycle, every DVALID code its input's ideal code (54 CPU-s a cycle, 23 cycles) | (tt only) | schematic, the logic as the flow's final netlist | own `signoff sim` of corners/corners.toml, commit 4c92998; its failing case (the logic fault logic_stage3_align on a patched copy, the flow rerun) read 9 |
 
 Crossed corners (the issue "Crossed corners"; `make crossed`, corners/crossed.toml, own
 `signoff sim` runs outside CI, schematic, at ss_1v98_m40, ff_1v62_125, sf and fs at 1.62 V and
@@ -141,6 +142,8 @@ is `$PDK_ROOT/sky130A`.
   docs/plots/*.png from the figures and run folders of that run (docs/datasheet.py).
 - `make core` draws stage 1 and runs `signoff run signoff/stage1.toml` (DRC, LVS, extraction,
   extracted residue, the layout fault).
+- `make capture` runs the whole converter once with the flow's kit-cell logic on a staircase of
+  changing codes (benches/capture.py, about 20 minutes); not in CI.
 - `make corners` runs the ramp at the four other corners and stage 1's residue with mismatch
   (corners/corners.toml); `make crossed` runs each block's shortest bench at the crossed corners.
   Neither is in CI.
