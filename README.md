@@ -225,6 +225,6 @@ minutes; missed (pending `ci-budget`): the ramp is not in CI, and CI without it 
 The scheduler of `signoff run` takes the benches in the order of the rows, the locked file's
 first: the wake and the residue started at once, the model's 45 runs from 6 minutes in, and the
 sine, the first row of the project's own, only 47 minutes in, and was the last to end (21.5
-minutes, beside the planted faults and, from 10 minutes in, my own ramp). The model's fit simulates only its short stage decks: 147 to 219
+minutes, beside the short benches that started with it and, from 10 minutes in, an own ramp). The model's fit simulates only its short stage decks: 147 to 219
 CPU-s a run (the six stages' residue steps 100 to 135, the comparators' search 11 to 16, the stage-1
 sine 19 to 24 at the nominal runs only, the clock generator and .noise the rest).
