@@ -51,6 +51,7 @@ logic: build/logic/balsa_logic_cells.spice build/logic/balsa_logic_cosim.vvp
 # cores; it writes 6_final.def beside 6_final.v), with its clock tree, port buffers and hold cells.
 FLOW_OUT := build/flow/results/sky130hd/balsa_logic/base
 $(FLOW_OUT)/6_final.v: rtl/balsa_logic.sv flow/config.mk flow/constraint.sdc flow/run.sh
+	@mkdir -p build
 	flow/run.sh build/flow > build/flow.log 2>&1 || { tail -30 build/flow.log; exit 1; }
 	@test -s $(FLOW_OUT)/6_final.def || { echo "flow: no 6_final.def"; exit 1; }
 

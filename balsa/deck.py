@@ -21,6 +21,14 @@ STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")
 # defaults lose latch states, and bypass changes results. Chosen and shown equal to a tighter
 # reference in docs/review.md (R-1); never with bypass.
 TRUSTED = [".option method=gear"]
+# The reference setting (review of the drawn stage, R-12): a code latch's storage node of about
+# 4.5 fF holds less charge than gear's default chgtol (1e-14 C), so at the default a latch can flip
+# in one long time step with nothing driving it (the ramp's code 151 at tt_1v80_27, docs/failures.md);
+# at chgtol = 1e-16 the truncation error is judged on the latches' charge too. It costs about twice
+# the CPU time a cycle (the ramp at tt_1v80_27 with eight runs on the machine: 61 to 63 CPU-s against
+# 28 to 36 at the default, own runs), so the ramp takes it and the wake bench not yet (the clocking
+# issue puts every deck with latches on it or on a setting shown equal).
+REFERENCE = [".option chgtol=1e-16"]
 PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55
 DOUT = [f"dout{k}" for k in range(8)]
@@ -146,14 +154,14 @@ def run(deck, log, timeout=None, first=False):
         raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
 
 
-def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False):
+def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False, extra=()):
     """Writes folder/run.sp (one whole-converter transient to tstop), runs it, returns its
     waveforms: a dict of arrays named as saved, plus "time"."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
     analysis = [f"tran 1n {tstop:.6g} 0 10n{' uic' if uic else ''}", "rusage all", "set wr_singlescale",
                 "set wr_vecnames", "wrdata run.dat " + " ".join(saves)]
-    build_deck(path, title, logic, sources, analysis, saves, ics=ics)
+    build_deck(path, title, logic, sources, analysis, saves, extra=extra, ics=ics)
     run(path, os.path.join(folder, "ngspice.log"), first=first)
     return read_wrdata(os.path.join(folder, "run.dat"), saves)
 

@@ -23,10 +23,12 @@ occur under the converter's offset and gain error. 260 LSB / 0.8 = 325 samples, 
 of wake and 4.5 of latency a segment: 4 segments of 90 cycles, 360 cycles a corner (the plan's
 CI budget: at most 360).
 
-The integration method is deck.TRUSTED, gear (balsa/deck.py says on which window it was shown
-equal to a tighter reference). Gear at reltol 2e-3 costs about 30 % less, but on a mid-scale window
-of its own it read one code of a transition differently from gear, so it is not used (docs/review.md,
-R-1).
+The integration is gear at chgtol = 1e-16 (deck.TRUSTED with deck.REFERENCE): at gear's default
+chgtol a code latch flipped in one long time step and five of the 332 samples at tt_1v80_27 read
+wrong codes (two stray samples at code 151, two read 2 LSB low, one 1 LSB); at 1e-16 all five read
+the ramp's codes and the other 327 the same as before (own runs, docs/failures.md, R-12). Gear at
+reltol 2e-3 costs about 30 % less, but on a mid-scale window of its own it read one code of a
+transition differently from gear, so it is not used (docs/review.md, R-1).
 
 The model's agreement (DR-8): beside the segments the bench fits the real-number model at its own
 corner and sample through the same fit as the model bench (model/fit.py, in its own folder fit/),
@@ -39,10 +41,9 @@ Prints: missing_codes = N, agree_lsb = X, the codes read in each segment, the CP
 segment, and the samples more than 2 LSB off the ramp around them (stray codes, reported but not
 a figure).
 CI does not run it: it prints no figure there and exits 1, so its rows fail and stand in
-signoff/pending with the figures of the last `make typical` and `make corners` runs. At the
-trusted setting a corner's ramp costs about 200 core-minutes (own runs at tt_1v80_27, eight runs on
-the machine: 28 to 31 CPU-s a cycle), which with the rest of CI would come near CI's 120-minute
-limit.
+signoff/pending with the figures of the last `make typical`, `make model` and `make corners` runs.
+At chgtol = 1e-16 a corner's ramp costs about 370 core-minutes (own run at tt_1v80_27, eight runs
+on the machine: 61 to 63 CPU-s a cycle, 360 cycles), more than CI's whole budget.
 `make typical` and `make corners` set BALSA_RAMP=run.
 """
 import os
@@ -82,7 +83,7 @@ def ramp_run(folder, title, lo, hi, n):
     sources = [deck.clock_source(), f"Vpd pd_s 0 pwl(0 {{vdd}} {T_PD:.4g} {{vdd}} {T_PD + 1e-9:.4g} 0)"]
     sources += vin_sources(lo, hi, t0, t1)
     saves = ["clk", "dvalid"] + deck.DOUT
-    w = deck.simulate(folder, title, "cosim", sources, tstop, saves)
+    w = deck.simulate(folder, title, "cosim", sources, tstop, saves, extra=deck.REFERENCE)
     tr, codes = deck.read_codes(w, float(os.environ["SIGNOFF_VDD"]))
     # each code read before CLK falling F_m is the sample taken at F_(m-LATENCY)
     ts = tr + deck.READ_BEFORE - LATENCY * deck.PERIOD
@@ -126,9 +127,9 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
     if os.environ.get("BALSA_RAMP") != "run":
-        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 200 core-minutes on the trusted "
-                         "setting (own run at tt_1v80_27, README), which with the rest of CI would come "
-                         "near its 120-minute limit; `make typical` and `make corners` run it (BALSA_RAMP=run)")
+        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 370 core-minutes at gear with "
+                         "chgtol = 1e-16 (own run at tt_1v80_27, README), more than CI's whole budget; "
+                         "`make typical`, `make model` and `make corners` run it (BALSA_RAMP=run)")
     # The segments run side by side: each is one ngspice thread of about 1.1 GB. The model's fit
     # (short stage decks, about a core-minute) runs beside them.
     from model import fit as model_fit, run as model_run

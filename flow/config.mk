@@ -18,6 +18,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.2
+# Hold repair without the three delay cells whose pfet_01v8_hvt devices are W=0.42 L=0.5: in the
+# kit's combined continuous models (the signoff tool's) that device leaks 0.66 uA off at ss, 125 C
+# (0.14 uA at ss, 27 C; pA at tt and ff and in libs.tech/ngspice's ss), so 29 dlygate4sd3_1 hold
+# cells drew 18.6 uA asleep at ss_1v62_125 (wake bench, run C; docs/failures.md).
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1 sky130_fd_sc_hd__clkdlybuf4s50_1 \
+    sky130_fd_sc_hd__clkdlybuf4s50_2
 export SETUP_SLACK_MARGIN = 0.2
 
 export CORE_UTILIZATION = 30

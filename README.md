@@ -71,7 +71,7 @@ above the nominal run's, which the sndr row judges.
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB (47.34 with the first cut's flash) | (tt only) | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 0: the coarse ramp (0.8 LSB a sample) read 255 codes, the second look found 151; two stray samples at code 151's place (160, 127), in both looks, from a code latch flipped in one time step (a simulation fault at gear's default chgtol, docs/failures.md; R-12) | 0 at ss_1v62_m40 and ff_1v98_125 (own runs, cells of commit af030d7: every code read by the coarse ramp, no stray sample); not run at ss_1v62_125 and ff_1v98_m40 | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run), the cells of commit ac72b24, beside the end of the CI run: 16 CPU-s a cycle, 24 minutes a segment; not in CI (pending) |
+| slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 0: every code read by the coarse ramp (0.8 LSB a sample), no stray sample, at gear with chgtol = 1e-16 (R-12; at gear's default the same ramp had two stray samples at code 151's place and two 2 LSB low, docs/failures.md) | 0 at ss_1v62_125 (`make model`, chgtol = 1e-16); 0 at ss_1v62_m40 and ff_1v98_125 (own runs at gear's default, cells of commit af030d7); not run at ff_1v98_m40 | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run) and `make model CORNER=ss_1v62_125`, the cells of commit e5688f4 (as ac72b24), 2026-12-21: 56 to 63 CPU-s a cycle with eight runs on the machine, about 95 minutes a segment; not in CI (pending) |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -88,7 +88,7 @@ above the nominal run's, which the sndr row judges.
 | SNDR, -1 dBFS at 1.5085 MHz, 4096 samples (model.sndr_db) | >= 45 dB (stretch 47) | 48.42 dB | 48.28 dB (ff_1v98_125); 48.28 to 48.53 dB over the five corners, nominal | model, fitted at each corner from the schematic | CI |
 | DNL with mismatch, slow ramp of 32 hits a code (model.dnl_lsb) | <= 0.5 LSB, 8 samples a corner | 0.128 to 0.253 LSB | 0.2528 LSB (tt_1v80_27 sample 6); 0.1275 to 0.2528 over the 40 samples | model with mismatch, each stage and the flash its own draw | CI |
 | missing codes with mismatch (model.missing_codes) | 0, 8 samples a corner | 0 | 0 in all 40 samples | model with mismatch | CI |
-| model against transistors (ramp.agree_lsb) | <= 1 LSB | 25: from the two stray samples at code 151's place; two more single samples 2 LSB below their neighbours (codes 25 and 105); the other 328 of 332 samples within 1 LSB of the model. Not met, pending | (tt only) | model fitted in the same run, against the schematic | own `signoff sim` of the ramp at tt_1v80_27, as above |
+| model against transistors (ramp.agree_lsb) | <= 1 LSB | 1 (attempt 2, chgtol = 1e-16; attempt 1 at gear's default read 25, from five samples a code latch's one-step flip made wrong, R-12) | 1 at ss_1v62_125 (`make model`); not run at the three others | model fitted in the same run, against the schematic | own `signoff sim` of the ramp, as above |
 | logic bench, failed checks (logic.failures) | 0 | 0 (45,121 checks, own run; every stage combination at its latency, both capture edges, DVALID at every PD phase, PD pulses, DR-6) | (runs once) | logic (Icarus) | CI |
 | logic outputs unknown after reset (logic.unknowns) | 0 | 0 | (runs once) | logic (Icarus) | CI |
 | logic setup slack, slow and fast Liberty with 5 % derate (flow.setup_slack_ns) | >= 0 ns | 115.749 ns | (the flow times ss_n40C_1v60 and ff_n40C_1v95) | logic (OpenROAD flow, routed) | CI |
@@ -220,7 +220,7 @@ minutes; missed (pending `ci-budget`): the ramp is not in CI, and CI without it 
 | balsa_pipe | comparator, headroom, loop, offset (60 runs), startup, switch, taps | 5 (or 2) | under 0.1 each | 0.0 to 0.6 |
 | stage1 | stage1_residue (extracted) | 5 (5) | 9.7 to 12.0 | 9.8 to 12.1 |
 | stage1 | DRC, LVS, extraction, layout fault | once | | about 1 |
-| balsa_pipe | ramp | refused in CI (not run); own runs: 360 cycles in four segments, 28 to 36 CPU-s a cycle (cells of commit af030d7) | about 170 to 215 (own runs) | 44 at tt |
+| balsa_pipe | ramp | refused in CI (not run); own runs: 360 cycles in four segments at gear with chgtol = 1e-16, 56 to 63 CPU-s a cycle with eight runs on the machine (tt_1v80_27 and ss_1v62_125, cells of commit e5688f4; 28 to 36 at gear's default, cells of commit af030d7) | about 340 to 380 (own runs) | 92 to 95 |
 
 The scheduler of `signoff run` takes the benches in the order of the rows, the locked file's
 first: the wake and the residue started at once, the model's 45 runs from 6 minutes in, and the

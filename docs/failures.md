@@ -336,7 +336,7 @@ high until the third CLK rising, with one start-up cycle more before the first j
 Own `signoff sim` of the residue bench at all eight crossings afterwards: 0.031 to 0.041 %, the
 worst at ff_1v62_125; at tt_1v80_27 0.0313 % (0.0314 % before).
 
-## Two stray codes at code 151 in the ramp at tt: a code latch lost its state in one time step (whole converter) - open
+## Two stray codes at code 151 in the ramp at tt: a code latch lost its state in one time step (whole converter)
 Seen: the ramp at tt_1v80_27 after the flash's fix (own `signoff sim`, gear, schematic): 255
 codes read, and at code 151's place two samples read 160 and 127 (inputs 92.0 and 95.1 mV, among
 150 and 152), so 151 went unread. Probe: segment 2's own deck rerun to just past those samples
@@ -357,6 +357,14 @@ carried by every whole-converter bench. Next: the latches' nodes and keepers siz
 step can flip them unseen (pending `latch-keepers`), or that setting shown and paid for (on the
 first cut's cells chgtol = 1e-15 itself read a stray 128 on another window, R-1, so it is not yet
 shown either).
+Since: the ramp bench runs its decks at the reference setting, gear with chgtol = 1e-16
+(balsa/deck.py, REFERENCE). Own signoff sim of the ramp at tt_1v80_27 (the cells of commit
+e5688f4, which are those of ac72b24): the same 332 input samples as the run at the default, every
+code read by the coarse ramp, no stray sample; five samples read differently from that run, all
+now on the ramp (160 and 127 at code 151's place read 151 and 152; 23 and 103 read 25 and 105; 152
+read 153), the other 327 identical. Cost: 61 to 63 CPU-s a cycle with eight runs on the machine.
+The wake bench and the other whole-converter decks keep gear's default until the clocking issue
+pays for the setting (`latch-keepers` stays pending for them).
 
 ## The ramp's second look ran with a reversed window (ramp bench)
 Seen: in the same ramp, the second look for code 151 simulated 1 ns and read nothing, and the
@@ -439,25 +447,35 @@ with DVALID high and holds its last code asleep; it is cleared only while PD and
 low (power-up, DR-6). The logic bench checks the contract through PD pulses: the former RTL gave
 207 failures and 4 unknowns under the new benches (own run of the logic helper).
 
-## 25 uA asleep at ss_1v62_125 with the flow's logic netlist (wake bench, run C) - open
+## 25 uA asleep at ss_1v62_125 with the flow's logic netlist (wake bench, run C)
 Seen: the CI run of commit ac72b24 (README) read pd_ua = 25.27 uA at ss_1v62_125, all of it on
 VDDD (on VDDA 0.03 uA), against 0.039 uA in the CI run of commit af030d7; 0.0087 to 0.53 uA at the
 four other corners, and 0.4175 uA at ff_1v98_125, where the binding row (<= 10 uA) holds; the
-stretch row (<= 2 uA at every corner) gates nothing and misses there. Run C starts from the
-operating point asleep. Two things changed under it at once: the kit-cell logic is now the stock
-flow's final netlist (clock tree, port buffers, hold cells), and the logic's new output contract
-no longer clears DOUT asleep, so DOUT's eight flip-flops hold whatever state the operating point
-gives them (their clock rests low). Cause, shown by an own probe (the CI run's run C deck at
-ss_1v62_125 rerun to 700 ns, asleep, every node saved): DOUT[6]'s flip-flop (X62, a dfrtp_1 of
-the flow's netlist, its reset held off asleep) sits with its storage nodes at 0.66 to 1.02 V, the
-balanced point that the operating point found and that a real latch leaves within nanoseconds;
-VDDD draws 25.2 uA there. No other storage node of the logic is between 20 and 80 % of the supply
-(the other such nodes are internal nodes of off series stacks). The comparators' raw nodes did the
-same in the first cut and got initial conditions (benches/wake.py, comparator_ics). Not fixed:
-next, run C starts its held flip-flops decided too (initial conditions on their storage nodes,
-or a short clocked start before the sleep), then the wake bench again at every corner.
+stretch row (<= 2 uA at every corner) gates nothing and missed there. Run C starts from the
+operating point asleep. Two things had changed under it at once: the kit-cell logic became the
+stock flow's final netlist (clock tree, port buffers, hold cells), and the logic's new output
+contract no longer clears DOUT asleep. Two causes, each shown by an own probe of run C's deck at
+ss_1v62_125:
+1. DOUT[6]'s flip-flop (X62, a dfrtp_1 whose reset is held off asleep) sat with its storage nodes
+   at 0.66 to 1.02 V, the balanced point that the operating point found and that a real latch
+   leaves within nanoseconds. Fix: run C holds every dfrtp_1's slave latch at Q = 0 by an .ic
+   through the operating point (benches/wake.py, flop_ics), as the comparators' raw nodes already
+   were: DOUT holds code 0, as after power-up. The bench's run C then read 18.63 uA, still all on
+   VDDD (own signoff sim of the wake at ss_1v62_125).
+2. The rest: 0.641 uA in each of the flow's 29 hold cells (dlygate4sd3_1), 18.59 uA in all (the
+   operating point's drain currents, `show m : id`). Their pfet_01v8_hvt W=0.42 L=0.5 devices
+   leak when off in the kit's combined continuous models at ss, which the signoff tool's header
+   loads: 0.66 uA at 125 C, 0.14 uA at 27 C, 18 nA at -40 C, one device alone at 1.62 V; the same
+   device reads 2 pA at tt and ff in those models and in libs.tech/ngspice's ss model (own
+   operating points). Only three cells of sky130_fd_sc_hd have that device: dlygate4sd3_1,
+   clkdlybuf4s50_1 and clkdlybuf4s50_2. Fix: the flow does not use them (flow/config.mk,
+   DONT_USE_CELLS); its hold repair took 65 clkdlybuf4s25 cells instead, setup slack 116.2 ns,
+   hold slack 0.196 ns, 0 route violations (`make logic`, own run).
+With both: run C at ss_1v62_125 read 0.041 uA asleep (0.032 uA on VDDA, 0.009 uA on VDDD), and its
+codes 160 from the first DVALID code, 7.0 cycles after PD fell (own run of the wake bench's run C
+deck, the flow's new netlist, schematic).
 
-## The model and the transistors differ by 25 LSB on the ramp at tt (agreement) - open
+## The model and the transistors differ by 25 LSB on the ramp at tt (agreement)
 Seen: own signoff sim of the ramp at tt_1v80_27 (cells of commit ac72b24, the model fitted in the
 same run): agree_lsb = 25. 328 of the 332 samples lie within 1 LSB of the model. The 25 comes from
 the two stray samples at code 151's place (160 and 127 against the model's 151 and 152), which the
@@ -465,6 +483,38 @@ second look reproduced at the same inputs: the code latch of stage 2 that flips 
 at gear's default chgtol (the failure "Two stray codes at code 151" above, R-12), a fault of the
 transistors' simulation, not an effect the model leaves out. Two more single samples read 2 LSB
 below a monotonic run (23 24 23 25 and 103 104 103 105, each 0.15 LSB above a transition, the
-model 25 and 105); likely the same fault in a later stage, not shown. Not fixed: the clocking issue
-puts every deck with latches on chgtol = 1e-16 or a setting shown equal to it; the agreement is
-to be measured again on that setting.
+model 25 and 105); likely the same fault in a later stage, not shown then.
+Attempt 2: the ramp's decks at gear with chgtol = 1e-16 (balsa/deck.py, REFERENCE; R-12), nothing
+else changed. Own signoff sim of the ramp at tt_1v80_27 (the cells of commit e5688f4, the same as
+ac72b24; the model fitted in the same run): agree_lsb = 1, met. The four samples above and one
+more now read the ramp's codes (25, 105, 151, 152, 153); the other 327 samples read as before. So
+the 2 LSB samples were the same integration fault: the model was missing no effect there.
+
+## Comparator offset sigma 11.0 mV at tt and 11.8 mV at ss_1v62_m40 against 10 mV (comparator) - open
+Seen: the offset bench over 30 samples (CI run of commit 645f3bf and every CI run since,
+schematic): 11.0 mV at tt_1v80_27 and 11.8 mV at ss_1v62_m40, against the plan's 10 mV. The
+cell's note counted 2 x 4.0 mV for the two input pairs by hand. Cause, from 5 mV gate shifts on one
+device at a time (own runs, tt, no mismatch): at the +-125 mV thresholds each pair is partly
+steered, so the input device at the higher gate moves the trip point 1.36 times its shift and the
+one at the lower gate 0.64 times: 2.13 x 4.0 = 8.5 mV from the four input devices alone; each tail
+(W=2.0 L=0.15, the smallest area in the cell) 0.24 times, each latch nmos 0.19 times.
+Attempts (own runs of the offset deck over the same 30 seeds, with the signoff tool's .spiceinit;
+without it the same seeds read 9.1 and 9.5 mV, the figures of the first cut's note), sigma at
+tt_1v80_27 / ss_1v62_m40:
+1. tails W=4.0 L=0.3 (four times the area, the same W/L): 10.56 / 11.62 mV;
+2. latch devices W=3.0 L=0.45: 10.96 / 11.83 mV;
+3. input devices W=2.2 L=0.525 (the same area, less steering): 10.37 / 11.34 mV;
+4. input devices W=3.3 L=0.55 (1.6 times the area) with the tails of 1: 7.67 / 8.46 mV, and the
+   signoff tool's offset bench read the same (signoff sim --samples 30, schematic); W=2.6 L=0.55:
+   8.88 / 9.77 mV; W=2.8 L=0.65: 7.55 / 8.27 mV. With 4 in the cell and in the drawn stage
+   (layout/stage1.tcl), the drawn stage passed DRC, LVS and its extracted residue (worst 0.1974 %,
+   signoff run of signoff/stage1.toml), and the comparator and residue rows held at the five
+   corners, but the flash's trip points on stage 6's residue moved by about 10 mV at every corner:
+   flash_err_mv 29.5 (tt_1v80_27), 21.3 (ss_1v62_125), 28.0 (ss_1v62_m40), 27.8 (ff_1v98_125) and
+   41.4 mV (ff_1v98_m40, over the 30 mV limit) against 19.2, 17.8, 11.1, 17.4 and 25.5 in the CI
+   run of commit ac72b24 (own signoff sim of the comparator, flash and residue benches). Likely
+   path, not shown: the flash decides after stage 6 has left closed-loop feedback (the late
+   strobe of the review of the drawn stage, R-14), so the larger input devices' charge at the
+   decision lands on an output that nothing holds. Not taken: the cell keeps W=3.3 L=0.35.
+Next: the larger input pair (4) once the strobes decide while the stage that feeds them holds its
+output (the clocking issue), with the flash bench run again at the five corners.

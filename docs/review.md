@@ -21,7 +21,7 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | DR-5 | the wake budget did not close | bias settles in parallel (<= 400 ns), WAKE from the logic one cycle after reset ends, ladder always on, DVALID after five rising edges | `wake`, PD at four clock phases, every corner (CI); `startup` (CI) | results table |
 | DR-6 | start-up only on a PD edge; power-up with PD low left the bias dead | level-sensing start-up; BIASOK holds the logic in reset and WAKE high | `startup`: supply ramps of 1 us and 1 ms with PD low, each case's final current bounded and BIASOK high at its end (R-8, CI); `wake` run D powers up from zero with PD low (CI) | settle_ns in the results table; the logic's reset test (`logic`, unknowns) powers the RTL up from X with PD low, clock running and stopped, after PD and with PD high: 0 unknown outputs (CI run named in the README) |
 | DR-7 | settling budgeted at typical | OTA loop unity gain 22 to 32 MHz, gain >= 68 dB over the swing | `residue` and `loop` (biased from the bias cell, R-7) at both ss corners (CI) | results table |
-| DR-8 | the ramp compared the transistors with a model fitted elsewhere | the ramp bench fits the model itself at its corner and sample through the model bench's fit (model/fit.py) and runs it without noise on the ramp's own samples, codes aligned by latency (model/run.py) | `ramp` (agree_lsb) | built; own run of the ramp at tt_1v80_27 (cells of commit ac72b24): agree_lsb = 25, not met (pending `agreement`): 328 of 332 samples within 1 LSB of the model, the two stray samples at code 151 (R-12) give the 25, two single samples read 2 LSB low; not in CI (cost) |
+| DR-8 | the ramp compared the transistors with a model fitted elsewhere | the ramp bench fits the model itself at its corner and sample through the model bench's fit (model/fit.py) and runs it without noise on the ramp's own samples, codes aligned by latency (model/run.py) | `ramp` (agree_lsb) | built; own runs of the ramp at gear with chgtol = 1e-16 (cells of commit e5688f4, as ac72b24): agree_lsb = 1 at tt_1v80_27 and at ss_1v62_125 (`make model`), met; at gear's default chgtol it read 25 at tt (five samples a code latch's one-step flip made wrong, R-12). Not in CI (cost of the ramp; pending `agreement`) |
 | DR-9 | mid-rail transmission gates nearly off at ss, 1.62 V, -40 C | the stage-1 input switch bootstrapped (cells/bootsw.sch, R-4); the other switches lvt transmission gates | `switch` (every corner, CI): Ron of the bootstrapped switch over 0.55 to 1.05 V, first track after a long hold and in steady state | met in the CI run of commit 6e99809 (schematic): 184 to 419 ohm, spread 2.6 to 7.2 % over the five corners. The other transmission gates have no Ron bench yet |
 | DR-10 | VICM had no source; tail headroom at the corners | VICM from a replica of the OTA's lvt input device at its current density (cells/bias.sch) | `headroom` (R-5): the OTA in its amplify-phase network biased from the bias cell, tail and input-pair Vsd over Vdsat from kit replicas (CI, every corner) | CI run of commit 6e99809: tail margin 239 (ss_1v62_m40) to 473 mV, input pair >= 540 mV, against 50 mV |
 | DR-11 | the wake bench could pass falsely | four runs from VSS, VDDA, a PD-high operating point and after a full-scale input; inputs +-0.9 FS and about +-125 mV; 99 if any DVALID code is off by more than 1 LSB of the settled code, or (R-6) by more than the static error from its input's ideal code | `wake` (CI) | results table |
