@@ -124,8 +124,16 @@ def one(name, workdir, vdd):
     saves = ["clk", "dvalid", "pd"] + deck.DOUT + ["i(vdda)", "i(vddd)", "i(vrp)", "i(vrn)", "i(vcm)",
                                                    "vrefp", "vrefn", "vcm"]
     folder = os.path.join(workdir, f"wake_{name}")
+    # Run C, whose transistors decide the figures (the asleep current, the wake count with the
+    # flow's logic), integrates at the reference setting, gear with chgtol = 1e-16: at
+    # gear's default its second code at tt_1v80_27 read 127 among seven 160s in the CI run of
+    # commit 2373c22 (the flow's netlist with its new hold cells), the value and pattern of the
+    # ramp's stray samples that a code latch's one-step flip made (docs/failures.md). Runs A, B and
+    # D keep gear's default until the clocking issue pays for the setting (about twice the CPU
+    # time a cycle).
+    extra = deck.REFERENCE if r["logic"] == "cells" else ()
     w = deck.simulate(folder, f"wake run {name}: {r}", r["logic"],
-                      [deck.clock_source()] + [pd] + vin, tstop, saves, uic=uic, ics=ics)
+                      [deck.clock_source()] + [pd] + vin, tstop, saves, uic=uic, ics=ics, extra=extra)
     cost = deck.cost(folder, tstop)
     tc, codes = deck.read_codes(w, vdd, after=t_pd)
     # every DVALID code against the ideal code of the held input, within the converter's

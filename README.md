@@ -94,7 +94,7 @@ above the nominal run's, which the sndr row judges.
 | logic setup slack, slow and fast Liberty with 5 % derate (flow.setup_slack_ns) | >= 0 ns | 115.749 ns | (the flow times ss_n40C_1v60 and ff_n40C_1v95) | logic (OpenROAD flow, routed) | CI |
 | logic hold slack (flow.hold_slack_ns) | >= 0 ns | 0.1906 ns | | logic (OpenROAD flow, routed) | CI |
 | logic routing violations (flow.route_violations) | 0 | 0 | | logic (OpenROAD flow) | CI |
-| the flow's kit-cell logic capturing changing codes (capture.capture_errors, own row, `make capture`) | 0 | 0: a 16-sample staircase of 14 LSB a cycle, every DVALID code its input's ideal code (54 CPU-s a cycle, 23 cycles) | (tt only) | schematic, the logic as the flow's final netlist | own `signoff sim` of corners/corners.toml, commit 4c92998; its failing case (the logic fault logic_stage3_align on a patched copy, the flow rerun) read 9 |
+| the flow's kit-cell logic capturing changing codes (capture.capture_errors, own row, `make capture`) | 0 | 0: a 16-sample staircase of 14 LSB a cycle, every DVALID code its input's ideal code, on the flow's netlist of commit 2373c22 (hold cells clkdlybuf4s25; 90 CPU-s a cycle beside a CI run, 23 cycles); 0 also on the former netlist (commit 4c92998, 54 CPU-s a cycle) | (tt only) | schematic, the logic as the flow's final netlist | own `signoff sim` of corners/corners.toml; its failing case (the logic fault logic_stage3_align on a patched copy, the flow rerun) read 9, on the former netlist |
 
 Crossed corners (the issue "Crossed corners"; `make crossed`, corners/crossed.toml, own
 `signoff sim` runs outside CI, schematic, at ss_1v98_m40, ff_1v62_125, sf and fs at 1.62 V and
