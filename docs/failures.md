@@ -518,3 +518,30 @@ tt_1v80_27 / ss_1v62_m40:
    decision lands on an output that nothing holds. Not taken: the cell keeps W=3.3 L=0.35.
 Next: the larger input pair (4) once the strobes decide while the stage that feeds them holds its
 output (the clocking issue), with the flash bench run again at the five corners.
+
+## A stray second code in the wake's run C at tt with the flow's new hold cells (wake bench)
+Seen: the CI run of commit 2373c22 (stopped when this was seen): run C at tt_1v80_27 read
+160 127 160 160 160 160 160 160 for a held +127 mV (ideal 160), so wake_cycles = 99, at gear's
+default chgtol; its other runs and run C at ss_1v62_125 (pd_ua 0.0411 uA, 7.752 cycles) were right.
+The CI run of commit ac72b24 had read eight 160s there with the former netlist (its hold cells
+dlygate4sd3_1) and without the held flip-flops' initial conditions. 160 and 127 are the values
+that the ramp's two stray samples read at code 151's place at gear's default (above, R-12).
+Cause: the simulation. The same deck (own run, the CI's run C deck at tt_1v80_27) at gear with
+chgtol = 1e-15 read eight 160s, at 1.9 times the accepted time points (682 against 352 a cycle).
+Fix: run C, whose transistors decide the wake's figures, integrates at the reference setting,
+gear with chgtol = 1e-16 (benches/wake.py); runs A, B and D keep gear's default until the clocking
+issue pays for the setting in every deck with latches (pending `latch-keepers`).
+
+## Wake run C at ff_1v98_125 at chgtol = 1e-16: DVALID 9.5 cycles after PD (wake bench) - open
+Seen: the CI run of commit ea4f5ab (README): wake_cycles = 99 at ff_1v98_125. Run C (the flow's
+kit-cell logic, now at gear with chgtol = 1e-16) read five DVALID codes, all 160, the ideal code;
+DVALID rose 9.5 cycles after PD fell, so the bench's 15 cycles held fewer than the six codes after
+the first that its code check needs (R-6), and it printed 99. Runs A, B and D there, and run C at
+the four other corners (7.0 cycles, eight codes), were right. The same deck at gear's default
+chgtol, rerun to 10.5 cycles after PD with BIASOK, WAKE and the logic's clock saved (own run):
+BIASOK high 0.14 cycles after PD fell, WAKE low at 2.5, DVALID high at 6.5 cycles, as designed.
+So the late DVALID is seen only at the reference setting; which integration is right, and what
+holds the logic's count there, is not shown yet (the same deck at the reference setting with
+those nodes saved was still running at the stop). Not fixed: the wake row stands in
+signoff/pending with this figure. Next: that run's BIASOK, WAKE and the logic's PD synchroniser
+and count at both settings.
