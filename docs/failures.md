@@ -540,8 +540,10 @@ the first that its code check needs (R-6), and it printed 99. Runs A, B and D th
 the four other corners (7.0 cycles, eight codes), were right. The same deck at gear's default
 chgtol, rerun to 10.5 cycles after PD with BIASOK, WAKE and the logic's clock saved (own run):
 BIASOK high 0.14 cycles after PD fell, WAKE low at 2.5, DVALID high at 6.5 cycles, as designed.
-So the late DVALID is seen only at the reference setting; which integration is right, and what
-holds the logic's count there, is not shown yet (the same deck at the reference setting with
-those nodes saved was still running at the stop). Not fixed: the wake row stands in
-signoff/pending with this figure. Next: that run's BIASOK, WAKE and the logic's PD synchroniser
-and count at both settings.
+The same deck at the reference setting with those nodes saved (own run): BIASOK high at 0.14
+cycles, WAKE low at 2.5 and the logic's clock CLKL edge for edge as at the default, but DVALID
+high at 9.5 cycles. So the two settings part inside the kit-cell logic (its PD synchroniser or
+its DVALID count), not in the analog wake; which integration is right there is not shown yet.
+Not fixed: the wake row stands in signoff/pending with this figure. Next: the logic's
+synchroniser and count flip-flops saved in both runs, and a check on how the flop initial
+conditions of run C (flop_ics) leave them.
