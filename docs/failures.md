@@ -542,8 +542,11 @@ chgtol, rerun to 10.5 cycles after PD with BIASOK, WAKE and the logic's clock sa
 BIASOK high 0.14 cycles after PD fell, WAKE low at 2.5, DVALID high at 6.5 cycles, as designed.
 The same deck at the reference setting with those nodes saved (own run): BIASOK high at 0.14
 cycles, WAKE low at 2.5 and the logic's clock CLKL edge for edge as at the default, but DVALID
-high at 9.5 cycles. So the two settings part inside the kit-cell logic (its PD synchroniser or
-its DVALID count), not in the analog wake; which integration is right there is not shown yet.
+high at 9.5 cycles. Every node saved in both runs to 7 cycles after PD (own runs): the first net of the logic that
+differs is its input bl_1, stage 2's BL code bit, 2.75 cycles after PD (high at the default, low
+at the reference setting), then the nets behind it; so the two settings part at stage 2's code
+bit in the first conversions after the wake, and how that delays DVALID is not shown yet, nor
+which integration is right there.
 Not fixed: the wake row stands in signoff/pending with this figure. Next: the logic's
 synchroniser and count flip-flops saved in both runs, and a check on how the flop initial
 conditions of run C (flop_ics) leave them.
