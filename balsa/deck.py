@@ -26,8 +26,9 @@ TRUSTED = [".option method=gear"]
 # in one long time step with nothing driving it (the ramp's code 151 at tt_1v80_27, docs/failures.md);
 # at chgtol = 1e-16 the truncation error is judged on the latches' charge too. It costs about twice
 # the CPU time a cycle (the ramp at tt_1v80_27 with eight runs on the machine: 61 to 63 CPU-s against
-# 28 to 36 at the default, own runs), so the ramp takes it and the wake bench not yet (the clocking
-# issue puts every deck with latches on it or on a setting shown equal).
+# 28 to 36 at the default, own runs), so the ramp and the wake's run C take it, the wake's other runs,
+# the sine and the capture run not yet (the clocking issue puts every deck with latches on it or on a
+# setting shown equal).
 REFERENCE = [".option chgtol=1e-16"]
 PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55

@@ -44,7 +44,7 @@ CI does not run it: it prints no figure there and exits 1, so its rows fail and 
 signoff/pending with the figures of the last `make typical`, `make model` and `make corners` runs.
 At chgtol = 1e-16 a corner's ramp costs about 370 core-minutes (own run at tt_1v80_27, eight runs
 on the machine: 61 to 63 CPU-s a cycle, 360 cycles), more than CI's whole budget.
-`make typical` and `make corners` set BALSA_RAMP=run.
+`make typical`, `make model` and `make corners` set BALSA_RAMP=run.
 """
 import os
 import sys

@@ -57,8 +57,9 @@ def flop_ics(vdd):
     """Run C's logic is the flow's kit-cell netlist. Asleep its clock rests and DOUT's eight
     flip-flops (dfrtp_1, their reset held off asleep: DOUT keeps its last code) hold whatever the
     operating point gives their slave latches; at ss_1v62_125 it found DOUT[6]'s at a balanced,
-    conducting point, 25 uA on VDDD, where a real latch leaves within nanoseconds (CI run of
-    commit ac72b24, own probe, docs/failures.md). An .ic holds each dfrtp_1's slave latch at Q = 0
+    conducting point, where a real latch leaves within nanoseconds (CI run of commit ac72b24, own
+    probe, docs/failures.md: with this .ic the asleep current there fell from 25.27 to 18.63 uA,
+    the rest the flow's leaking hold cells). An .ic holds each dfrtp_1's slave latch at Q = 0
     through the operating point and releases it at the start of the transient: DOUT holds code 0,
     as after power-up, and the flip-flops that reset holds asleep get the state their reset gives
     them. The instances are read from the netlist that the deck includes."""
