@@ -21,15 +21,31 @@ STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")
 # defaults lose latch states, and bypass changes results. Chosen and shown equal to a tighter
 # reference in docs/review.md (R-1); never with bypass.
 TRUSTED = [".option method=gear"]
-# The reference setting (review of the drawn stage, R-12): a code latch's storage node of about
-# 4.5 fF holds less charge than gear's default chgtol (1e-14 C), so at the default a latch can flip
-# in one long time step with nothing driving it (the ramp's code 151 at tt_1v80_27, docs/failures.md);
-# at chgtol = 1e-16 the truncation error is judged on the latches' charge too. It costs about twice
-# the CPU time a cycle (the ramp at tt_1v80_27 with eight runs on the machine: 61 to 63 CPU-s against
-# 28 to 36 at the default, own runs), so the ramp and the wake's run C take it, the wake's other runs,
-# the sine and the capture run not yet (the clocking issue puts every deck with latches on it or on a
-# setting shown equal).
+# The reference setting (review of the drawn stage, R-12): gear with chgtol = 1e-16, so that the
+# truncation check is judged on a latch's few femtocoulombs too (a code latch's storage node of
+# about 4.5 fF holds less than gear's default chgtol of 1e-14 C). It costs about twice the CPU time
+# a cycle (the ramp at tt_1v80_27 with eight runs on the machine: 61 to 63 CPU-s against 28 to 36
+# at the default, own runs). It is not enough alone: at ff_1v98_125 the wake's run C at this
+# setting flipped five flip-flops of the kit-cell logic together, 0.66 ns before their clock edge
+# (own runs, docs/failures.md), where gear's default did not.
 REFERENCE = [".option chgtol=1e-16"]
+# What makes a run trusted (R-12): no latch or flip-flop changed with nothing driving it
+# (balsa/trust.py watches each one). No setting tried is known free of such changes: at gear's
+# default (largest step 10 ns) two of nine wake runs flipped code latches with their enables low
+# (runs A and C at tt_1v80_27: the code latches of stages 1, 3 and 5 in one step of about 1 ns
+# after quiet steps of 2.6 ns, as the deadline DL1 rose from its RC), and the reference setting
+# flipped five flip-flops of the logic in run C at ff_1v98_125 (one of two runs checked). With the
+# largest step at 2 ns, gear's default flipped nothing in eight runs (own runs of the CI's decks,
+# 2026-12-21, judged after the start from initial conditions as the benches judge them: runs A
+# and C at tt_1v80_27, the two that had flipped; run C at ss_1v62_125 and
+# ss_1v62_m40; runs A, B and D at ss_1v62_m40; run A at ff_1v98_m40), at 1.02 and 1.21 times the
+# CPU time of the 10 ns step (runs A and C at tt_1v80_27), against 2.6 times for the reference
+# setting (run C at tt_1v80_27: 65 and 141 CPU-s a cycle against 54, three to eight runs on the
+# machine). Why the shorter step helps is not shown. A whole-converter
+# run takes the settings in this order and keeps the first run in which nothing changed unclocked;
+# a run with such a change at every setting fails its bench. Each entry: label, options, largest
+# step.
+SETTINGS = [("gear, largest step 2 ns", (), 2e-9), ("gear, chgtol = 1e-16", tuple(REFERENCE), 10e-9)]
 PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55
 DOUT = [f"dout{k}" for k in range(8)]
@@ -155,16 +171,41 @@ def run(deck, log, timeout=None, first=False):
         raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
 
 
-def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False, extra=()):
-    """Writes folder/run.sp (one whole-converter transient to tstop), runs it, returns its
-    waveforms: a dict of arrays named as saved, plus "time"."""
+def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False, extra=(), tmax=10e-9):
+    """Writes folder/run.sp (one whole-converter transient to tstop, time steps up to tmax), runs
+    it, returns its waveforms: a dict of arrays named as saved, plus "time"."""
     os.makedirs(folder, exist_ok=True)
     path = os.path.join(folder, "run.sp")
-    analysis = [f"tran 1n {tstop:.6g} 0 10n{' uic' if uic else ''}", "rusage all", "set wr_singlescale",
+    analysis = [f"tran 1n {tstop:.6g} 0 {tmax:.3g}{' uic' if uic else ''}", "rusage all", "set wr_singlescale",
                 "set wr_vecnames", "wrdata run.dat " + " ".join(saves)]
     build_deck(path, title, logic, sources, analysis, saves, extra=extra, ics=ics)
     run(path, os.path.join(folder, "ngspice.log"), first=first)
     return read_wrdata(os.path.join(folder, "run.dat"), saves)
+
+
+def simulate_trusted(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False,
+                     after=10e-9, settings=None):
+    """simulate() at each of SETTINGS in turn until a run is trusted: no latch of the converter and,
+    with the kit-cell logic, no flip-flop of the logic changed state with nothing driving it after
+    `after` (balsa/trust.py). Returns (waveforms, the trusted run's folder, a line per setting
+    tried). Raises when no setting gave a trusted run."""
+    from balsa import trust
+    vdd = corner()[0]
+    ff = trust.flops() if logic == "cells" else []
+    latches = trust.stage_latches()
+    saves = list(saves) + [n for n in trust.saves(ff, latches) if n not in saves]
+    tries = []
+    for k, (label, extra, tmax) in enumerate(settings or SETTINGS):
+        run_folder = folder + (f"_{k + 1}" if k else "")
+        w = simulate(run_folder, f"{title} ({label})", logic, sources, tstop, saves, uic=uic, ics=ics,
+                     first=first, extra=extra, tmax=tmax)
+        bad = trust.unclocked(w["time"], w, vdd, ff, latches, after=after)
+        tries.append(f"{label}: " + ("trusted" if not bad else f"untrusted, {len(bad)} unclocked changes, first "
+                                     + "; ".join(f"{i} to {u} at {tt * 1e9:.2f} ns" for i, tt, u in bad[:3])))
+        if not bad:
+            return w, run_folder, tries
+    raise RuntimeError(f"{title}: a latch or flip-flop changed with nothing driving it at every setting: "
+                       + " | ".join(tries))
 
 
 def cost(folder, tstop):

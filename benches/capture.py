@@ -11,7 +11,8 @@ Each DVALID code, read at CLK falling, is the sample taken 4 cycles before (the 
 latency); it is held against the ideal code of that sample's input within the wake bench's bound
 (balsa/measure.py, wake_code_check: 1 LSB of quantiser edge and 1 LSB of static error).
 Prints capture_errors = the samples off by more than that, with the codes and their ideal codes.
-Integration: deck.TRUSTED (gear); the kit-cell logic as in the wake bench's run C.
+Integration: deck.simulate_trusted (gear, then chgtol = 1e-16 if a latch or flip-flop changed
+with nothing driving it); the kit-cell logic as in the wake bench's run C.
 """
 import os
 import sys
@@ -49,7 +50,9 @@ def main():
                f"Vinp vinp_s 0 pwl({pwl(pts_p)})", f"Vinn vinn_s 0 pwl({pwl(pts_n)})"]
     saves = ["clk", "dvalid"] + deck.DOUT
     folder = os.path.join(workdir, "capture")
-    w = deck.simulate(folder, "capture: kit-cell logic, a code staircase", "cells", sources, tstop, saves)
+    w, folder, tries = deck.simulate_trusted(folder, "capture: kit-cell logic, a code staircase", "cells",
+                                             sources, tstop, saves)
+    print(f"settings tried: {' | '.join(tries)}")
     tr, codes = deck.read_codes(w, vdd)
     # each code read before CLK falling F_m is the sample taken at F_(m-LATENCY); sample k is
     # taken at the CLK falling edge t0 + k periods

@@ -23,10 +23,12 @@ occur under the converter's offset and gain error. 260 LSB / 0.8 = 325 samples, 
 of wake and 4.5 of latency a segment: 4 segments of 90 cycles, 360 cycles a corner (the plan's
 CI budget: at most 360).
 
-The integration is gear at chgtol = 1e-16 (deck.TRUSTED with deck.REFERENCE): at gear's default
-chgtol a code latch flipped in one long time step and five of the 332 samples at tt_1v80_27 read
-wrong codes (two stray samples at code 151, two read 2 LSB low, one 1 LSB); at 1e-16 all five read
-the ramp's codes and the other 327 the same as before (own runs, docs/failures.md, R-12). Gear at
+The integration: at gear's default chgtol a code latch flipped in one time step with its enable
+low and five of the 332 samples at tt_1v80_27 read wrong codes (two stray samples at code 151, two
+read 2 LSB low, one 1 LSB); at chgtol = 1e-16 all five read the ramp's codes and the other 327 the
+same as before (own runs, docs/failures.md, R-12). Neither setting is free of such flips, so each
+segment is kept only when no latch changed with nothing driving it, and is run again at the next
+setting otherwise (deck.simulate_trusted, balsa/trust.py). Gear at
 reltol 2e-3 costs about 30 % less, but on a mid-scale window of its own it read one code of a
 transition differently from gear, so it is not used (docs/review.md, R-1).
 
@@ -42,8 +44,10 @@ segment, and the samples more than 2 LSB off the ramp around them (stray codes, 
 a figure).
 CI does not run it: it prints no figure there and exits 1, so its rows fail and stand in
 signoff/pending with the figures of the last `make typical`, `make model` and `make corners` runs.
-At chgtol = 1e-16 a corner's ramp costs about 370 core-minutes (own run at tt_1v80_27, eight runs
-on the machine: 61 to 63 CPU-s a cycle, 360 cycles), more than CI's whole budget.
+At chgtol = 1e-16 a corner's ramp cost about 370 core-minutes (own run at tt_1v80_27, eight runs
+on the machine: 61 to 63 CPU-s a cycle, 360 cycles); at gear's default it cost 28 to 36 CPU-s a
+cycle (cells of commit af030d7), so at the first trusted setting (largest step 2 ns) it would cost
+about 200 if no segment is run again (not run yet): still near CI's whole budget of 240.
 `make typical`, `make model` and `make corners` set BALSA_RAMP=run.
 """
 import os
@@ -83,7 +87,8 @@ def ramp_run(folder, title, lo, hi, n):
     sources = [deck.clock_source(), f"Vpd pd_s 0 pwl(0 {{vdd}} {T_PD:.4g} {{vdd}} {T_PD + 1e-9:.4g} 0)"]
     sources += vin_sources(lo, hi, t0, t1)
     saves = ["clk", "dvalid"] + deck.DOUT
-    w = deck.simulate(folder, title, "cosim", sources, tstop, saves, extra=deck.REFERENCE)
+    w, folder, tries = deck.simulate_trusted(folder, title, "cosim", sources, tstop, saves)
+    print(f"{title}: settings tried: {' | '.join(tries)}", flush=True)
     tr, codes = deck.read_codes(w, float(os.environ["SIGNOFF_VDD"]))
     # each code read before CLK falling F_m is the sample taken at F_(m-LATENCY)
     ts = tr + deck.READ_BEFORE - LATENCY * deck.PERIOD
@@ -127,8 +132,8 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
     if os.environ.get("BALSA_RAMP") != "run":
-        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 370 core-minutes at gear with "
-                         "chgtol = 1e-16 (own run at tt_1v80_27, README), more than CI's whole budget; "
+        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 200 core-minutes or more (370 at "
+                         "chgtol = 1e-16, own run at tt_1v80_27, README), near or over CI's whole budget; "
                          "`make typical`, `make model` and `make corners` run it (BALSA_RAMP=run)")
     # The segments run side by side: each is one ngspice thread of about 1.1 GB. The model's fit
     # (short stage decks, about a core-minute) runs beside them.

@@ -35,14 +35,15 @@ def main():
     ]
     saves = ["clk", "dvalid"] + deck.DOUT
     folder = os.path.join(workdir, "sine")
-    w = deck.simulate(folder, f"sine: -1 dBFS at {fin / 1e6:.4f} MHz",
-                      "cosim", sources, tstop, saves, first=True)
+    # Trusted: no latch changed with nothing driving it, or the next setting runs.
+    w, folder, tries = deck.simulate_trusted(folder, f"sine: -1 dBFS at {fin / 1e6:.4f} MHz",
+                                             "cosim", sources, tstop, saves, first=True)
     _, codes = deck.read_codes(w, vdd)
     if len(codes) < N:
         raise SystemExit(f"sine: only {len(codes)} DVALID codes, {N} needed")
     rec = codes[:N]
     print("codes: " + " ".join(str(int(c)) for c in rec))
-    print(f"cost: {deck.cost(folder, tstop)}")
+    print(f"cost: {deck.cost(folder, tstop)}; settings tried: {' | '.join(tries)}")
     print(f"sndr_db = {measure.sndr_db(rec, signal_bin=CYCLES):.2f}")
 
 

@@ -124,17 +124,15 @@ def one(name, workdir, vdd):
         ics = comparator_ics(vdd) + (flop_ics(vdd) if r["logic"] == "cells" else [])
     saves = ["clk", "dvalid", "pd"] + deck.DOUT + ["i(vdda)", "i(vddd)", "i(vrp)", "i(vrn)", "i(vcm)",
                                                    "vrefp", "vrefn", "vcm"]
+    # Trust: every latch and flip-flop is watched for a change that nothing drove; a run
+    # with one is run again at the next setting (balsa/deck.py, SETTINGS; balsa/trust.py).
     folder = os.path.join(workdir, f"wake_{name}")
-    # Run C, whose transistors decide the figures (the asleep current, the wake count with the
-    # flow's logic), integrates at the reference setting, gear with chgtol = 1e-16: at
-    # gear's default its second code at tt_1v80_27 read 127 among seven 160s in the CI run of
-    # commit 2373c22 (the flow's netlist with its new hold cells), the value and pattern of the
-    # ramp's stray samples that a code latch's one-step flip made (docs/failures.md). Runs A, B and
-    # D keep gear's default until the clocking issue pays for the setting (about twice the CPU
-    # time a cycle).
-    extra = deck.REFERENCE if r["logic"] == "cells" else ()
-    w = deck.simulate(folder, f"wake run {name}: {r}", r["logic"],
-                      [deck.clock_source()] + [pd] + vin, tstop, saves, uic=uic, ics=ics, extra=extra)
+    # From initial conditions (uic) the latches first leave the states those conditions force
+    # (the flash's SR latches about 20 ns in at ss_1v62_m40, own runs): that first half period is
+    # the start, not a change to judge. From the operating point every change counts.
+    w, folder, tries = deck.simulate_trusted(folder, f"wake run {name}: {r}", r["logic"],
+                                             [deck.clock_source()] + [pd] + vin, tstop, saves,
+                                             uic=uic, ics=ics, after=T / 2 if uic else 10e-9)
     cost = deck.cost(folder, tstop)
     tc, codes = deck.read_codes(w, vdd, after=t_pd)
     # every DVALID code against the ideal code of the held input, within the converter's
@@ -146,7 +144,7 @@ def one(name, workdir, vdd):
     else:
         cyc = 99.0
     return dict(cycles=cyc, codes=list(codes), settled=settled, ideal=ideal, worst=worst, w=w,
-                t_pd=t_pd, cost=cost)
+                t_pd=t_pd, cost=cost, tries=" | ".join(tries))
 
 
 def mean_between(t, y, a, b):
@@ -166,7 +164,8 @@ def main():
         res = dict(zip(RUNS, pool.map(lambda n: one(n, workdir, vdd), RUNS)))
     for n, r in res.items():
         print(f"run {n} ({RUNS[n]['logic']} logic): codes {r['codes']}, settled {r['settled']}, "
-              f"ideal {r['ideal']}, worst {r['worst']} LSB off -> {r['cycles']:.2f} cycles; {r['cost']}")
+              f"ideal {r['ideal']}, worst {r['worst']} LSB off -> {r['cycles']:.2f} cycles; {r['cost']}; "
+              f"settings tried: {r['tries']}")
     c = res["C"]
     w, t_pd = c["w"], c["t_pd"]
     t = w["time"]

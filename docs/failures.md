@@ -532,7 +532,7 @@ Fix: run C, whose transistors decide the wake's figures, integrates at the refer
 gear with chgtol = 1e-16 (benches/wake.py); runs A, B and D keep gear's default until the clocking
 issue pays for the setting in every deck with latches (pending `latch-keepers`).
 
-## Wake run C at ff_1v98_125 at chgtol = 1e-16: DVALID 9.5 cycles after PD (wake bench) - open
+## Wake run C at ff_1v98_125 at chgtol = 1e-16: DVALID 9.5 cycles after PD (wake bench)
 Seen: the CI run of commit ea4f5ab (README): wake_cycles = 99 at ff_1v98_125. Run C (the flow's
 kit-cell logic, now at gear with chgtol = 1e-16) read five DVALID codes, all 160, the ideal code;
 DVALID rose 9.5 cycles after PD fell, so the bench's 15 cycles held fewer than the six codes after
@@ -545,8 +545,31 @@ cycles, WAKE low at 2.5 and the logic's clock CLKL edge for edge as at the defau
 high at 9.5 cycles. Every node saved in both runs to 7 cycles after PD (own runs): the first net of the logic that
 differs is its input bl_1, stage 2's BL code bit, 2.75 cycles after PD (high at the default, low
 at the reference setting), then the nets behind it; so the two settings part at stage 2's code
-bit in the first conversions after the wake, and how that delays DVALID is not shown yet, nor
-which integration is right there.
-Not fixed: the wake row stands in signoff/pending with this figure. Next: the logic's
-synchroniser and count flip-flops saved in both runs, and a check on how the flop initial
-conditions of run C (flop_ics) leave them.
+bit in the first conversions after the wake. That difference is a comparator's decision near its
+threshold, legitimate in both runs (the code latches' enables were high); it does not reach DVALID.
+Cause: the simulation, not the logic. The DVALID count's flip-flops, compared edge by edge in
+the same two runs (own runs, every node saved): at the reference setting five flip-flops of the
+kit-cell logic (X52, X53, X149, X153, X155) changed together 5.499 cycles after PD, in one 153 ps
+step from the CLK source's breakpoint, 0.66 ns before their clock's edge, with their clock low and
+their reset off: the slave latch of X53 went from 1.98 to 0.17 V in that one step. They took the
+values that the coming edge would give them, so the combinational logic behind them (the count's
+next state) changed before the edge, and at the edge X54 took that next state instead of its own:
+the count lost a step, and DVALID rose three cycles late. At gear's default, the same deck: no
+flip-flop changed without its edge, and DVALID rose at 6.5 cycles; its eight codes, to 15 cycles
+after PD, all 160 (own run, the CI deck at the default with the latches saved).
+Neither setting is free of this. The same check on other runs (own runs, the CI's decks with the
+latches and flip-flops saved): at gear's default, run A at tt_1v80_27 flipped the code latches of
+stages 1, 3 and 5 together 1.555 cycles after PD with their enables low (its codes still right,
+the latches rewritten at the next decision), and run C at tt_1v80_27 flipped those of stages 1 and
+3 at 4.056 cycles and read 160 127 160 160 160 160 160 160: the stray second code of the CI run of
+commit 2373c22 (above), reproduced, and its cause shown. Both flips at gear's default came 17 to
+18 ns after CLK fell, where the odd stages' deadline DL1 rises from its RC (about 20 ns), in one
+step of about 1 ns after quiet steps of 2.6 ns. Runs B and D at tt_1v80_27 and run C at
+ff_1v98_125 at the default: none.
+Fix: every whole-converter run is checked for such changes (balsa/trust.py: each flip-flop of the
+kit-cell logic must change within 3 ns after its clock's active edge or while its reset or set is
+asserted; each code latch of the stages, the flash's latches and the clock generator's PD gate only
+while enabled), and a run with one is run again at the next setting, gear's default first, then
+chgtol = 1e-16 (balsa/deck.py, SETTINGS and simulate_trusted); a run with one at both fails its
+bench. The wake, sine, ramp and capture benches use it; the wake and sine print the settings tried.
+
