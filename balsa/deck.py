@@ -128,7 +128,7 @@ class Slot:
     start four whole-converter runs: without a limit, forty runs of 1 to 2 GB would share eight
     cores and 24 GB. Each run takes a slot (an exclusive lock on one of N files) before it starts
     and frees it when it ends, so that at most N whole-converter runs are under way on the machine.
-    A run marked first (the sine bench's single 75-cycle run, CI's longest) may also take one more
+    A run marked first (the sine bench's runs, whose record CI waits for last) may also take one more
     slot kept for such runs, so that it does not wait behind the wake runs and lengthen CI.
     """
 
@@ -156,11 +156,13 @@ class Slot:
         self.f.close()  # closing the file releases its lock
 
 
-def run(deck, log, timeout=None, first=False):
+def run(deck, log, timeout=None, first=False, started=None):
     """Runs one deck in its folder, in a slot; an ngspice error, a crash or a time-out fails the bench,
     and so does an initial condition or a save on a node that does not exist (ngspice only warns,
     and the run would start from a state the bench did not set)."""
     with Slot(first), open(log, "w") as f:
+        if started is not None:
+            started.set()  # the caller may now start runs that should queue behind this one
         p = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=os.path.dirname(deck),
                            stdout=f, stderr=subprocess.STDOUT, timeout=timeout)
     text = open(log, errors="replace").read()
@@ -171,7 +173,8 @@ def run(deck, log, timeout=None, first=False):
         raise RuntimeError(f"{deck}: ngspice failed ({p.returncode}): {' | '.join(bad[:3])}")
 
 
-def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False, extra=(), tmax=10e-9):
+def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False, extra=(), tmax=10e-9,
+             started=None):
     """Writes folder/run.sp (one whole-converter transient to tstop, time steps up to tmax), runs
     it, returns its waveforms: a dict of arrays named as saved, plus "time"."""
     os.makedirs(folder, exist_ok=True)
@@ -179,12 +182,12 @@ def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), fir
     analysis = [f"tran 1n {tstop:.6g} 0 {tmax:.3g}{' uic' if uic else ''}", "rusage all", "set wr_singlescale",
                 "set wr_vecnames", "wrdata run.dat " + " ".join(saves)]
     build_deck(path, title, logic, sources, analysis, saves, extra=extra, ics=ics)
-    run(path, os.path.join(folder, "ngspice.log"), first=first)
+    run(path, os.path.join(folder, "ngspice.log"), first=first, started=started)
     return read_wrdata(os.path.join(folder, "run.dat"), saves)
 
 
 def simulate_trusted(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False,
-                     after=10e-9, settings=None):
+                     after=10e-9, settings=None, started=None):
     """simulate() at each of SETTINGS in turn until a run is trusted: no latch of the converter and,
     with the kit-cell logic, no flip-flop of the logic changed state with nothing driving it after
     `after` (balsa/trust.py). Returns (waveforms, the trusted run's folder, a line per setting
@@ -198,7 +201,7 @@ def simulate_trusted(folder, title, logic, sources, tstop, saves, uic=False, ics
     for k, (label, extra, tmax) in enumerate(settings or SETTINGS):
         run_folder = folder + (f"_{k + 1}" if k else "")
         w = simulate(run_folder, f"{title} ({label})", logic, sources, tstop, saves, uic=uic, ics=ics,
-                     first=first, extra=extra, tmax=tmax)
+                     first=first, extra=extra, tmax=tmax, started=started)
         bad = trust.unclocked(w["time"], w, vdd, ff, latches, after=after)
         tries.append(f"{label}: " + ("trusted" if not bad else f"untrusted, {len(bad)} unclocked changes, first "
                                      + "; ".join(f"{i} to {u} at {tt * 1e9:.2f} ns" for i, tt, u in bad[:3])))

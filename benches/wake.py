@@ -25,6 +25,7 @@ Figures:
 """
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -98,7 +99,7 @@ RUNS = {
 }
 
 
-def one(name, workdir, vdd):
+def one(name, workdir, vdd, started=None):
     r = RUNS[name]
     vp = lambda v: deck.VCM + v / 2  # noqa: E731
     vn = lambda v: deck.VCM - v / 2  # noqa: E731
@@ -132,7 +133,7 @@ def one(name, workdir, vdd):
     # the start, not a change to judge. From the operating point every change counts.
     w, folder, tries = deck.simulate_trusted(folder, f"wake run {name}: {r}", r["logic"],
                                              [deck.clock_source()] + [pd] + vin, tstop, saves,
-                                             uic=uic, ics=ics, after=T / 2 if uic else 10e-9)
+                                             uic=uic, ics=ics, after=T / 2 if uic else 10e-9, started=started)
     cost = deck.cost(folder, tstop)
     tc, codes = deck.read_codes(w, vdd, after=t_pd)
     # R-6: every DVALID code against the ideal code of the held input, within the converter's
@@ -159,9 +160,21 @@ def main():
     vdd, _, _ = deck.corner()
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     # Side by side; each whole-converter run waits for a machine-wide slot (balsa/deck.py), so
-    # that the signoff tool's parallel bench runs do not overload the cores or the memory.
+    # that the signoff tool's parallel bench runs do not overload the cores or the memory. Run C,
+    # the kit-cell logic's, costs two to three times the others a cycle (README, CI time table):
+    # it asks for its slot first, and A, B and D queue only once it has one, so that with the five
+    # corners' wakes at once the five runs C start first (in the CI run of commit c5bd22f, where
+    # all four asked at once, the last run C started 38 minutes after the wakes).
+    started = threading.Event()
     with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
-        res = dict(zip(RUNS, pool.map(lambda n: one(n, workdir, vdd), RUNS)))
+        futures = {"C": pool.submit(one, "C", workdir, vdd, started)}
+        while not started.wait(2.0):
+            if futures["C"].done():
+                break  # failed before its slot: its result() raises below
+        for n in RUNS:
+            if n != "C":
+                futures[n] = pool.submit(one, n, workdir, vdd)
+        res = {n: futures[n].result() for n in RUNS}
     for n, r in res.items():
         print(f"run {n} ({RUNS[n]['logic']} logic): codes {r['codes']}, settled {r['settled']}, "
               f"ideal {r['ideal']}, worst {r['worst']} LSB off -> {r['cycles']:.2f} cycles; {r['cost']}; "
