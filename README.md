@@ -13,11 +13,14 @@ flash in SystemVerilog, run in Icarus with rtl/balsa_logic.sv itself) is fitted 
 mismatch sample from short stage benches (model/fit.py) and judges the specification's SNDR, DNL
 and missing-code rows; the logic has its self-checking bench, its reset test and the kit's stock
 OpenROAD flow (flow/), whose final netlist is the kit-cell logic of the wake bench; `make
-datasheet` writes docs/datasheet.md from a named run. Every whole-converter deck integrates with
-ngspice's gear method: the ramp and the wake's run C (whose transistors decide the wake's figures)
-at chgtol = 1e-16, the reference setting of R-12, where the code latches keep their states; the
-wake's other runs, the sine and the capture run at gear's default, which does not always keep them
-(docs/review.md, R-1, R-12; pending `latch-keepers`); the model's fit runs gear at chgtol = 1e-16.
+datasheet` writes docs/datasheet.md from a named run. Every whole-converter run is checked for
+trust: ngspice can end a time step with a latch or flip-flop in its other state and nothing
+driving it, at gear's default and at chgtol = 1e-16 alike (docs/failures.md, R-12), so each run
+lists every such change (balsa/trust.py) and is run again at the next setting when it finds one:
+gear with a largest time step of 2 ns first (no such change in eight own runs of the wake's decks),
+then gear at chgtol = 1e-16 (balsa/deck.py, SETTINGS); a run with one at both fails its bench. The
+wake and sine print the settings tried. The model's fit runs its stage decks at gear with
+chgtol = 1e-16, without that check yet (pending `latch-keepers`).
 `signoff/pending` lists all that is open, among it the whole-converter ramp (and with it the
 model's agreement with the transistors), which costs more than CI's budget. Its own runs at
 chgtol = 1e-16 on the cells of commit e5688f4 read every code with no stray sample, and the model
@@ -64,13 +67,13 @@ above the nominal run's, which the sndr row judges.
 
 | figure | limit | tt_1v80_27 | worst corner | source | run |
 |---|---|---|---|---|---|
-| wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 99 at ff_1v98_125 in the CI run of commit ea4f5ab: run C at chgtol = 1e-16 raised DVALID 9.5 cycles after PD (6.5 at gear's default, own run), too late for the bench's code check; not met, pending `wake` (docs/failures.md). 7.502 to 7.752 at the four others, every DVALID code the ideal one | schematic | CI run of commit ea4f5ab |
-| active power (wake.active_mw) | <= 4 mW at tt | 1.338 mW | (tt only) | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0083 uA | 0.4587 uA at ff_1v98_125, the binding row; the stretch row (<= 2 uA at every corner) met: 0.0105 to 0.0408 uA at the three others (25.27 uA at ss_1v62_125 before the held flip-flops' initial conditions and the flow's hold cells without the three delay cells that leak in the kit's ss models, docs/failures.md) | schematic, run C at chgtol = 1e-16 | CI run of commit ea4f5ab |
+| wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 (ss_1v62_125); 7.502 at the four others, every DVALID code of the 20 runs its input's ideal code or 1 LSB from it, every run trusted at the first setting (gear, largest step 2 ns; balsa/trust.py). The 99 of the CI run of commit ea4f5ab at ff_1v98_125 was a simulation error at chgtol = 1e-16: five flip-flops of the logic flipped 0.66 ns before their clock edge (docs/failures.md) | schematic | CI run of commit 35838f9 |
+| active power (wake.active_mw) | <= 4 mW at tt | 1.338 mW | (tt only) | schematic | CI run of commit 35838f9 |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0095 uA | 0.4596 uA at ff_1v98_125, the binding row; the stretch row (<= 2 uA at every corner) met: 0.0073 to 0.0411 uA at the three others (25.27 uA at ss_1v62_125 before the held flip-flops' initial conditions and the flow's hold cells without the three delay cells that leak in the kit's ss models, docs/failures.md) | schematic, wake run C | CI run of commit 35838f9 |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125); WAKE now driven as the logic drives it | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40); 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter | extracted | CI (signoff/stage1.toml: SIGNOFF PASS) |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40); 11.1 to 17.8 mV at the three others; 5.1 to 23.6 mV at the eight crossed corners (own) | schematic | CI; crossed corners own `signoff sim` |
-| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB (47.34 with the first cut's flash) | (tt only) | schematic | CI |
+| sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB (47.34 with the first cut's flash) | (tt only) | schematic, four 27-cycle runs side by side (the one 75-cycle run's codes sample for sample, own runs) | CI run of commit 35838f9 |
 | slow ramp, missing codes (ramp.missing_codes, function rows) | 0 | 0: every code read by the coarse ramp (0.8 LSB a sample), no stray sample, at gear with chgtol = 1e-16 (R-12; at gear's default the same ramp had two stray samples at code 151's place and two 2 LSB low, docs/failures.md) | 0 at ss_1v62_125 (`make model`, chgtol = 1e-16); 0 at ss_1v62_m40 and ff_1v98_125 (own runs at gear's default, cells of commit af030d7); not run at ff_1v98_m40 | schematic | own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run) and `make model CORNER=ss_1v62_125`, the cells of commit e5688f4 (as ac72b24), 2026-12-21: 56 to 63 CPU-s a cycle with eight runs on the machine, about 95 minutes a segment; not in CI (pending) |
 | OTA differential loop phase margin (loop.dm_pm_deg, biased from the bias cell) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
@@ -165,8 +168,8 @@ benches/     one bench a file: ramp, wake, sine, model, logic, flow (commands); 
              stage1_residue, flash, loop, startup, headroom, switch, taps, comparator, offset
              (decks); logic_tb.sv, logic_drive.sv, logic_model_tb.sv, logic_reset_tb.sv
 balsa/       Python: waveforms to codes, missing codes, DNL, INL, SNDR, wake cycles and code check,
-             trip points and stray ramp samples; the flow's reports (flowrep.py);
-             the deck writer with the trusted setting and the run slots
+             trip points and stray ramp samples; the flow's reports (flowrep.py); the deck
+             writer with its settings and the run slots (deck.py); the trust check (trust.py)
 signoff/     balsa_pipe.toml, stage1.toml, the locked limits copy, pending
 corners/     corners.toml (mismatch run), crossed.toml (crossed corners): `make corners`, `make crossed`
 tests/       pytest; cases/ (written here, with their generator), faults/ (planted faults and the
@@ -178,20 +181,36 @@ docs/        datasheet.md with plots/ (generated by datasheet.py), review.md (de
 
 ## CI time
 
-The CI run of commit ea4f5ab (`.ci/run` on a clean clone with an empty HOME, 2026-12-21) ended red after 109 minutes: `signoff run signoff/balsa_pipe.toml` SIGNOFF FAIL on the wake row alone (99 cycles at ff_1v98_125, pending since), its spec check 5,816 s and its four planted faults caught (580 s); `signoff run signoff/stage1.toml` SIGNOFF PASS. Its wake run C at chgtol = 1e-16 cost 137 to 215 CPU-s a cycle (1,066 to 1,217 accepted time points a cycle). The table below is from the green run before it.
+The CI run of commit 35838f9 (`.ci/run` on a clean clone with an empty HOME, this machine's 8
+cores, 2026-12-21) took 3,887 s (65 minutes) and ended green: `signoff run signoff/balsa_pipe.toml`
+SIGNOFF OPEN (everything that failed is in signoff/pending: the ramp rows, not run for cost, and
+the comparator's offset sigma; its spec check 3,441 s, its four planted faults caught in 305 s),
+`signoff run signoff/stage1.toml` SIGNOFF PASS, the two side by side, after a build of about 3
+minutes. Every whole-converter run was trusted at the first setting (gear, largest step 2 ns; no
+latch or flip-flop changed with nothing driving it). Core-minutes (the sum of each run's ngspice
+analysis times; for the model bench its fit's simulations): 646 in all, against the plan's aim
+of 240 (pending `ci-budget`). Before it, the CI run of commit c5bd22f (the trust check, the sine
+as one 75-cycle run) took 6,063 s and 701 core-minutes: the sine, started when the model's 45
+runs were under way, was CI's last bench, alone for its last 25 minutes; split in four runs it
+took 7.4 minutes of wall. The CI run of commit ea4f5ab (run C at chgtol = 1e-16) took 109
+minutes and ended red on the wake row.
 
-Measured in the CI run of commit ac72b24 (`.ci/run` on a clean clone with an empty HOME, this
-machine's 8 cores, 2026-12-21): `.ci/run` took 4,728 s (79 minutes) and ended green: `signoff run
-signoff/balsa_pipe.toml` SIGNOFF OPEN (everything that failed is in signoff/pending; its spec check
-4,079 s, its four planted faults 505 s), `signoff run signoff/stage1.toml` SIGNOFF PASS, the two
-side by side (`make test`), after a build of about 8 minutes (the logic's netlist now comes from
-the stock flow, about 2 minutes). Not alone on the whole: an own ramp at tt_1v80_27 (four ngspice
-runs and the model's fit) ran beside its last 20 minutes, while the sine and the planted faults
-ran. Core-minutes are the sum of each run's ngspice analysis times (for the model bench, its fit's
-simulations; the Icarus model adds 1.5 CPU-s a run), 559 in all; wall is from a run's first file
-to its last. The plan's budget (DR-13, R-1): a trusted cycle <= 14 CPU-s, <= 360 ramp cycles a
-corner, CI aiming at 240 core-minutes (so that it lands on a two-core machine), never over 90
-minutes; missed (pending `ci-budget`): the ramp is not in CI, and CI without it takes 559.
+| configuration | bench | corners (runs) | core-minutes a corner | wall a corner (min) |
+|---|---|---|---|---|
+| balsa_pipe | wake | 5 (5, four ngspice runs each) | 51.7 to 83.3 | 30.7 to 55.9 |
+| balsa_pipe | model (fit and model) | 5 (45: nominal and 8 mismatch samples) | 20.1 to 41.9 | 4.7 to 6.6 a run |
+| balsa_pipe | residue | 5 (5) | 6.9 to 9.2 | 6.9 to 9.3 |
+| balsa_pipe | sine | 1 (four runs of 27 cycles) | 29.0 | 7.4 |
+| balsa_pipe | flash | 5 (5) | 2.7 to 4.1 | 2.7 to 4.1 |
+| balsa_pipe | flow (OpenROAD, two cores), logic (Icarus), comparator, headroom, loop, offset (60 runs), startup, switch, taps | once or 5 | under 0.1 each (the flow's tools not counted) | 0.0 to 2.1 |
+| stage1 | stage1_residue (extracted) | 5 (5) | 11.7 to 15.9 | 11.8 to 16.1 |
+| stage1 | DRC, LVS, extraction, layout fault | once | | about 1.5 |
+| balsa_pipe | ramp | not run in CI (cost): own runs, 360 cycles in four segments at gear with chgtol = 1e-16, 56 to 63 CPU-s a cycle with eight runs on the machine (tt_1v80_27 and ss_1v62_125, cells of commit e5688f4; 28 to 36 at gear's default, cells of commit af030d7) | about 340 to 380 (own runs) | 92 to 95 |
+
+Wake run C (the kit-cell logic) in that run: 76 to 105 CPU-s a cycle under CI's load, against 49
+to 65 for the same decks with three to eight runs on the machine (own runs); runs A, B and D 31
+to 43. The earlier per-run table below is from the CI run of commit ac72b24 (gear at its default
+step, before the trust check).
 
 | bench | corner | CPU-s a cycle | time points a cycle (accepted + rejected) |
 |---|---|---|---|
@@ -209,6 +228,7 @@ minutes; missed (pending `ci-budget`): the ramp is not in CI, and CI without it 
 | wake C (cells logic) | ff_1v98_m40 | 97.4 | 396 + 163 |
 
 (Runs B and D at the four other corners: 26 to 47 CPU-s a cycle; command.log of each wake run.)
+The same run, bench by bench:
 
 | configuration | bench | corners (runs) | core-minutes a corner | wall a corner (min) |
 |---|---|---|---|---|
@@ -225,7 +245,7 @@ minutes; missed (pending `ci-budget`): the ramp is not in CI, and CI without it 
 | balsa_pipe | ramp | refused in CI (not run); own runs: 360 cycles in four segments at gear with chgtol = 1e-16, 56 to 63 CPU-s a cycle with eight runs on the machine (tt_1v80_27 and ss_1v62_125, cells of commit e5688f4; 28 to 36 at gear's default, cells of commit af030d7) | about 340 to 380 (own runs) | 92 to 95 |
 
 The scheduler of `signoff run` takes the benches in the order of the rows, the locked file's
-first: the wake and the residue started at once, the model's 45 runs from 6 minutes in, and the
+first. In that run the wake and the residue started at once, the model's 45 runs from 6 minutes in, and the
 sine, the first row of the project's own, only 47 minutes in, and was the last to end (21.5
 minutes, beside the short benches that started with it and, from 10 minutes in, an own ramp). The model's fit simulates only its short stage decks: 147 to 219
 CPU-s a run (the six stages' residue steps 100 to 135, the comparators' search 11 to 16, the stage-1

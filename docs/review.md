@@ -25,8 +25,8 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | DR-9 | mid-rail transmission gates nearly off at ss, 1.62 V, -40 C | the stage-1 input switch bootstrapped (cells/bootsw.sch, R-4); the other switches lvt transmission gates | `switch` (every corner, CI): Ron of the bootstrapped switch over 0.55 to 1.05 V, first track after a long hold and in steady state | met in the CI run of commit 6e99809 (schematic): 184 to 419 ohm, spread 2.6 to 7.2 % over the five corners. The other transmission gates have no Ron bench yet |
 | DR-10 | VICM had no source; tail headroom at the corners | VICM from a replica of the OTA's lvt input device at its current density (cells/bias.sch) | `headroom` (R-5): the OTA in its amplify-phase network biased from the bias cell, tail and input-pair Vsd over Vdsat from kit replicas (CI, every corner) | CI run of commit 6e99809: tail margin 239 (ss_1v62_m40) to 473 mV, input pair >= 540 mV, against 50 mV |
 | DR-11 | the wake bench could pass falsely | four runs from VSS, VDDA, a PD-high operating point and after a full-scale input; inputs +-0.9 FS and about +-125 mV; 99 if any DVALID code is off by more than 1 LSB of the settled code, or (R-6) by more than the static error from its input's ideal code | `wake` (CI) | results table |
-| DR-12 | PD current counted as leakage only | PD gates CLK at the clock generator's first gate; the wake bench's run C runs the logic as kit-cell transistors, now the stock flow's final netlist with its clock tree, port buffers and hold cells | `wake` at ff_1v98_125, pd_ua (CI) | CI run of commit ea4f5ab: 0.4587 uA at ff_1v98_125, and the stretch row met at every corner (0.0083 to 0.0408 uA at the four others); the 25.27 uA at ss_1v62_125 of commit ac72b24 came from DOUT's held flip-flops left balanced by the operating point and from the flow's dlygate4sd3_1 hold cells, whose hvt pfet leaks in the kit's ss models (both fixed, docs/failures.md). The PD-switched header is not needed: 0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch (R-5) |
-| DR-13 | CI time | measured and kept in the README; the model bench fits only from short stage decks, its mismatch samples without the sine deck; one model deck of six stages | README, CI time table | not met: CI of commit ac72b24 took 4,728 s and 559 core-minutes without the whole-converter ramp (aim 240), the model bench 157 of them over 45 runs (147 to 219 CPU-s a run); the ramp costs about 170 to 215 core-minutes a corner (own runs), so CI does not run it (pending `ci-budget`) |
+| DR-12 | PD current counted as leakage only | PD gates CLK at the clock generator's first gate; the wake bench's run C runs the logic as kit-cell transistors, now the stock flow's final netlist with its clock tree, port buffers and hold cells | `wake` at ff_1v98_125, pd_ua (CI) | CI run of commit 35838f9: 0.4596 uA at ff_1v98_125, and the stretch row met at every corner (0.0073 to 0.0411 uA at the four others; run C trusted, balsa/trust.py); the 25.27 uA at ss_1v62_125 of commit ac72b24 came from DOUT's held flip-flops left balanced by the operating point and from the flow's dlygate4sd3_1 hold cells, whose hvt pfet leaks in the kit's ss models (both fixed, docs/failures.md). The PD-switched header is not needed: 0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch (R-5) |
+| DR-13 | CI time | measured and kept in the README; the model bench fits only from short stage decks, its mismatch samples without the sine deck; one model deck of six stages | README, CI time table | not met: CI of commit 35838f9 took 3,887 s (within the model issue's 90 minutes) and 646 core-minutes without the whole-converter ramp (aim 240), the wake 344 and the model bench 153 of them (45 runs); before it, CI of commit ac72b24 took 4,728 s and 559 core-minutes, the model bench 157 over 45 runs (147 to 219 CPU-s a run); the ramp costs about 170 to 215 core-minutes a corner (own runs), so CI does not run it (pending `ci-budget`) |
 
 ## Second review
 
