@@ -30,22 +30,23 @@ TRUSTED = [".option method=gear"]
 # (own runs, docs/failures.md), where gear's default did not.
 REFERENCE = [".option chgtol=1e-16"]
 # What makes a run trusted: no latch or flip-flop changed with nothing driving it
-# (balsa/trust.py watches each one). No setting tried is known free of such changes: at gear's
-# default (largest step 10 ns) two of nine wake runs flipped code latches with their enables low
-# (runs A and C at tt_1v80_27: the code latches of stages 1, 3 and 5 in one step of about 1 ns
-# after quiet steps of 2.6 ns, as the deadline DL1 rose from its RC), and the reference setting
-# flipped five flip-flops of the logic in run C at ff_1v98_125 (one of two runs checked). With the
-# largest step at 2 ns, gear's default flipped nothing in eight runs (own runs of the CI's decks,
-# 2026-12-21, judged after the start from initial conditions as the benches judge them: runs A
-# and C at tt_1v80_27, the two that had flipped; run C at ss_1v62_125 and
-# ss_1v62_m40; runs A, B and D at ss_1v62_m40; run A at ff_1v98_m40), at 1.02 and 1.21 times the
-# CPU time of the 10 ns step (runs A and C at tt_1v80_27), against 2.6 times for the reference
-# setting (run C at tt_1v80_27: 65 and 141 CPU-s a cycle against 54, three to eight runs on the
-# machine). Why the shorter step helps is not shown. A whole-converter
-# run takes the settings in this order and keeps the first run in which nothing changed unclocked;
-# a run with such a change at every setting fails its bench. Each entry: label, options, largest
-# step.
-SETTINGS = [("gear, largest step 2 ns", (), 2e-9), ("gear, chgtol = 1e-16", tuple(REFERENCE), 10e-9)]
+# (balsa/trust.py watches each one). No setting is shown free of such changes: at gear's default
+# (largest step 10 ns) two of nine wake runs flipped code latches with their enables low (runs A
+# and C at tt_1v80_27: the code latches of stages 1 and 3, and 5 in run A, in one step of about 1
+# ns after quiet steps of 2.6 to 2.7 ns, 17 to 18 ns after CLK fell, about where the deadline DL1
+# rises from its RC: 16 ns after CLK falls at ff_1v98_125, not saved at tt), and the reference
+# setting flipped five flip-flops of the logic in run C at ff_1v98_125 (one of two runs checked).
+# With the largest step at 2 ns, gear's default flipped nothing in eight runs (own runs of the CI's
+# decks, 2026-12-21, judged after the start from initial conditions as the benches judge them: runs
+# A and C at tt_1v80_27, the two that had flipped; run C at ss_1v62_125 and ss_1v62_m40; runs A, B
+# and D at ss_1v62_m40; run A at ff_1v98_m40), at 1.02 and 1.21 times the CPU time of the 10 ns
+# step (runs A and C at tt_1v80_27), against 2.6 times for the reference setting (run C at
+# tt_1v80_27: 65 and 141 CPU-s a cycle against 54, three to eight runs on the machine). Why the
+# shorter step helps is not shown. A whole-converter run takes the settings in this order and keeps
+# the first run in which nothing changed unclocked; a run with such a change at every setting fails
+# its bench. Each entry: label, options, largest step.
+SETTINGS = [("gear, largest step 2 ns", (), 2e-9),
+            ("gear, chgtol = 1e-16", tuple(REFERENCE), 10e-9)]
 PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55
 DOUT = [f"dout{k}" for k in range(8)]

@@ -563,8 +563,9 @@ stages 1, 3 and 5 together 1.555 cycles after PD with their enables low (its cod
 the latches rewritten at the next decision), and run C at tt_1v80_27 flipped those of stages 1 and
 3 at 4.056 cycles and read 160 127 160 160 160 160 160 160: the stray second code of the CI run of
 commit 2373c22 (above), reproduced, and its cause shown. Both flips at gear's default came 17 to
-18 ns after CLK fell, where the odd stages' deadline DL1 rises from its RC (about 20 ns), in one
-step of about 1 ns after quiet steps of 2.6 ns. Runs B and D at tt_1v80_27 and run C at
+18 ns after CLK fell, in one step of about 1 ns after quiet steps of 2.6 to 2.7 ns, about where the
+odd stages' deadline DL1 rises from its RC (16 ns after CLK falls in the ff_1v98_125 runs with
+every node saved; DL1 was not saved at tt). Runs B and D at tt_1v80_27 and run C at
 ff_1v98_125 at the default: none.
 Fix: every whole-converter run is checked for such changes (balsa/trust.py: each flip-flop of the
 kit-cell logic must change within 3 ns after its clock's active edge or while its reset or set is
