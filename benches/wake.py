@@ -130,7 +130,7 @@ def one(name, workdir, vdd, started=None):
     folder = os.path.join(workdir, f"wake_{name}")
     # From initial conditions (uic) the latches first leave the states those conditions force
     # (the flash's SR latches about 20 ns in at ss_1v62_m40, own runs): that first half period is
-    # the start, not a change to judge. From the operating point every change counts.
+    # the start, not a change to judge. From the operating point every change after 10 ns counts.
     w, folder, tries = deck.simulate_trusted(folder, f"wake run {name}: {r}", r["logic"],
                                              [deck.clock_source()] + [pd] + vin, tstop, saves,
                                              uic=uic, ics=ics, after=T / 2 if uic else 10e-9, started=started)
