@@ -44,7 +44,7 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | R-3 | DVALID never rose at ff_1v98_125 with the kit-cell logic; 40 flip-flops on one clock and one reset gate | gear (R-1); buffer trees of at most ten loads on the clock and the reset until the flow's netlist replaced them: the wake bench's kit-cell logic is now the stock flow's final netlist with its clock tree, port buffers and hold cells (rtl/cells2spice.py, 151 cells, 2,422 MOS) | own runs of the wake run A deck at ff_1v98_125: first cut's netlist and the buffered one under defaults: DVALID never rises; first cut's netlist under gear: DVALID at 7.5 cycles, 243 | the flow's netlist captures changing codes in a whole-converter run: `make capture` at tt_1v80_27 (own run, commit 4c92998), capture_errors 0 over a 16-sample staircase of 14 LSB a cycle, 9 with the logic fault planted (patched copy). Earlier: confirmed a simulation artefact; the first cut's wake 99 at ff_1v98_125 and its ramp's stray codes (R-2) change. CI run of commit 6e99809: run C (kit-cell logic) counts at every corner, DVALID 7.0 cycles after PD with the ideal code 160; wake_cycles 7.50 to 7.75 over the corners |
 | R-4 | the stage-1 input switch missed DR-9 | bootstrapped switch, cells/bootsw.sch: one booster a side, constant VGS, within the supply settled; charged on the first track after sleep and at power-up. Stage 1 only: in stages 2 to 6 its turn-off disturbed the previous stage's output as their comparators decided (docs/failures.md), so they keep transmission gates (cells/mdac_tg.sch) | `switch` (every corner, CI): Ron, spread, boot_vgs_max_v (row switch_boot_vgs <= 1.98 V); planted fault `switch_no_boost` (CI); wake and sine (CI) for the whole converter | own runs: 184 to 419 ohm, 2.6 to 7.2 %, boosted devices at 1.45 to 1.71 V; the fault read 3.94 MOhm at ss_1v62_m40. Residue with the switch (own runs): 0.030 to 0.036 %, injection cancels between the sides (0.0000 % at zero input); kT/C is unchanged (Cs + Cf unchanged) and does not show in a noiseless transient. Open: other booster devices see up to 2.08 V for under 0.5 ns at clock edges (pending `bootsw-edges`); stages not identical (pending `identical-stages`) |
 | R-5 | DR-10 and DR-2 shown by own runs only; PD header not needed | `headroom` bench; the residue's terms printed; pd-header dropped from the pending list (0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch) | `headroom`, `residue` (CI, every corner); failing cases on patched copies (own runs): `vicm_replica_resistor` tail margin -14 mV at tt, `mdac_feedback_cap` err_pct 0.396 % at tt | DR-2, DR-10 rows above |
-| R-6 | wake: codes held only against their own median, four codes after the first; WAKE stuck high would pass at 7.5 cycles | every DVALID code held against the ideal code of its held input within 2 LSB (1 LSB for the quantiser edge plus 1 LSB of the untrimmed converter's static error, derived in balsa/measure.py), the settled code taken from the sixth code after the first on (wake runs 15 cycles after PD) | pytest known-answer cases incl. WAKE stuck high reading 191/192 against 243 (tests/cases); the patched copy `tests/faults/wake_stuck_high.patch`, run A at tt (own run, README); and the bench itself caught a real fault: with the bootstrapped switch in every stage it printed 99 at tt (codes 223 against 243, 176 against 160), where the first cut's check would have passed runs C and D | CI run of commit 6e99809: every DVALID code of the four runs at all five corners equals its input's ideal code (243, 12, 160, 96); wake_cycles 7.50 to 7.75 |
+| R-6 | wake: codes held only against their own median, four codes after the first; WAKE stuck high would pass at 7.5 cycles | every DVALID code held against the ideal code of its held input within 2 LSB (1 LSB for the quantiser edge plus 1 LSB of the untrimmed converter's static error, derived in balsa/measure.py), the settled code taken from the sixth code after the first on (wake runs 15 cycles after PD) | pytest known-answer cases incl. WAKE stuck high reading 191/192 against 243 (tests/cases); the patched copy `tests/faults/wake_stuck_high.patch`, run A at tt (own run, README); and the bench itself caught a real fault: with the bootstrapped switch in every stage it printed 99 at tt (codes 223 against 243, 176 against 160), where the first cut's check would have passed runs C and D | the failing case rerun on the trusted bench (own signoff sim at tt_1v80_27 on a patched copy of commit 6ec4bfc, every run trusted at the first setting): wake_cycles = 99, all four runs off their ideal codes (192 against 243, 63 against 12, 191 against 160, 64 against 96). CI run of commit 6e99809: every DVALID code of the four runs at all five corners equals its input's ideal code (243, 12, 160, 96); wake_cycles 7.50 to 7.75 |
 | R-7 | loop bench biased from ideal sources | the OTAs biased from the bias cell (IB, VICM, PD low), its operating point checked (BIASOK high, IB1 5 to 20 uA) before any margin prints | `loop` (CI, every corner); failing case `ota_cascode_length` (own run: dm margin 20.2 deg at tt, -3.5 deg at ss_1v62_m40); `bias_sinks_quarter` fails the operating-point check | CI run of commit 6e99809: dm 75.1 to 77.8 deg, cm 70.0 to 77.2 deg over the corners |
 | R-8 | start-up judged against its own final current; BIASOK in one case only | each case's final IB1 within 0.85 to 1.15 of the corner's current solved from kit replicas of the core; BIASOK > 0.9 vdd at the end of every case; VICM settling printed (vicm_settle10_ns, vicm_settle20_ns) | `startup` (CI, every corner); failing case `bias_startup_dead` (own run: IB1 0.8 pA, BIASOK low: no settle_ns) | CI run of commit 6e99809: settle_ns 117 to 241 ns; own runs: VICM within 10 mV 232 to 532 ns after PD falls with the cell's own 3 pF on it (the wake timeline's 3.5 cycles hold it) |
 | R-9 | layout: switching nets' coupling to the summing nodes | stage 1 drawn with P and N mirrored down to the DAC branches and the summing nodes between VSS shields (layout/stage1.tcl, docs/stage1_layout.md) | `stage1_residue` on the extracted stage, with each switching net's extracted coupling to SUMP and SUMN and their difference printed (signoff/stage1.toml, CI) | CI run of commit 645f3bf, `signoff run signoff/stage1.toml` (extracted, stage 2 now loading it as stage_tg): SIGNOFF PASS, DRC and LVS clean, the layout fault caught, err_pct 0.144 (ss_1v62_125) to 0.1985 % (ff_1v98_m40); before, with a second drawn stage 1 as the load, 0.155 to 0.198 % (own run, commit fe7eeee), coupling differences 0 fF (Magic extracts none at threshold 0). The static term, 0.13 to 0.15 %, is over the plan's 0.06 %: the summing nodes' wiring to the bottom plates still differs by about 0.3 fF (docs/stage1_layout.md). The models configuration still simulates the schematic stage (pending `core-models`) |
