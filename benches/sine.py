@@ -1,18 +1,18 @@
 """sine: the whole converter on transistors converts a -1 dBFS sine near Nyquist (DR-1 check).
 
-The whole converter, logic in d_cosim as in the ramp bench: PD falls 1 ns into the run; the
-input is a -1 dBFS differential sine (0.4456 V peak) at 29/64 of the sample rate (1.373 MHz),
-through 50 ohm; 64 DVALID codes, read at CLK falling, are one coherent record (29 periods in 64
-samples). The record is taken in four runs side by side, each of 16 codes from its first DVALID
-code on, run k with the sine advanced by 16 k samples: each code sees the same input history as
-in one 75-cycle run but for the wake ten cycles before its run's first code, which that run's
-first code also follows. Split in two halves and in these four parts, the record read the one
-run's 64 codes sample for sample (own signoff sim runs at tt_1v80_27, gear with a largest step of
-2 ns for the parts, 10 ns for the one run: 48.80 dB each). Four
-runs of 27 cycles cost 44 % more CPU than one of 75 and end in 36 % of its wall time: it was
-CI's last bench, alone on the machine for its last 25 minutes. With one comparator strobe for stages that decide on opposite
-edges (DR-1), stage 2 would read stage 1 before it amplifies and the record would hold codes far
-off the sine; SNDR shows it.
+The whole converter, logic in d_cosim as in the ramp bench: PD falls 1 ns into the run; the input
+is a -1 dBFS differential sine (0.4456 V peak) at 29/64 of the sample rate (1.373 MHz), through
+50 ohm; 64 DVALID codes, read at CLK falling, are one coherent record (29 periods in 64 samples).
+The record is taken in four runs side by side, each of 16 codes from its first DVALID code on,
+run k with the sine advanced by 16 k samples: each code sees the same input history as in one
+75-cycle run but for the wake ten cycles before its run's first code, which that run's first code
+also follows. Split in two halves and in these four parts, the record read the one run's 64 codes
+sample for sample (own signoff sim runs at tt_1v80_27, gear with a largest step of 2 ns for the
+parts, 10 ns for the one run: 48.80 dB each). Four runs of 27 cycles cost 44 % more CPU than one
+of 75 and end in 36 % of its wall time: it was CI's last bench, alone on the machine for its last
+25 minutes. With one comparator strobe for stages that decide on opposite edges (DR-1), stage 2
+would read stage 1 before it amplifies and the record would hold codes far off the sine; SNDR
+shows it.
 Prints: sndr_db = N (64-sample FFT, no window), and the codes.
 A record of 64 noiseless samples gives an SNDR estimate within about 1 dB; it checks function,
 not the model's SNDR row.

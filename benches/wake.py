@@ -162,9 +162,11 @@ def main():
     # Side by side; each whole-converter run waits for a machine-wide slot (balsa/deck.py), so
     # that the signoff tool's parallel bench runs do not overload the cores or the memory. Run C,
     # the kit-cell logic's, costs two to three times the others a cycle (README, CI time table):
-    # it asks for its slot first, and A, B and D queue only once it has one, so that with the five
-    # corners' wakes at once the five runs C start first (in the CI run of commit c5bd22f, where
-    # all four asked at once, the last run C started 38 minutes after the wakes).
+    # it asks for its slot first, and A, B and D queue only once it has one (in the CI run of
+    # commit c5bd22f, where all four asked at once, the last run C started 38 minutes after the
+    # wakes). That alone does not put the five corners' runs C first: in the CI run of commit
+    # 35838f9 two corners' runs C took slots, their A, B and D the rest, and three runs C started
+    # 12 to over 18 minutes late (a priority slot for run C is the next attempt, not in CI yet).
     started = threading.Event()
     with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
         futures = {"C": pool.submit(one, "C", workdir, vdd, started)}
