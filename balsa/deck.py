@@ -1,50 +1,24 @@
-"""Writes and runs the whole-converter ngspice decks of the command benches (ramp, wake).
-
-A deck includes the signoff tool's model header and cell netlist ($SIGNOFF_HEADER,
-$SIGNOFF_NETLIST: the leaf cells, from schematic or layout), the hand-written levels
-spice/stage.spice and spice/balsa_pipe.spice, and one of two forms of the logic:
-  "cells": the synthesised sky130_fd_sc_hd netlist (build/logic/balsa_logic_cells.spice),
-           transistors like the rest (DR-12);
-  "cosim": rtl/balsa_logic.sv compiled by Icarus and run inside ngspice by d_cosim, with its
-           outputs buffered by kit cells so that the OTAs' WAKE inputs see a real driver.
-Every pin is driven through 50 ohm with 1 ns edges; supplies are ideal sources.
-"""
+# ==============================================================================
+# deck.py: whole-converter ngspice decks, settings and run slots
+# ==============================================================================
+"""Writes and runs the whole-converter decks of the command benches: signoff's header and leaf
+cells, the spice/ levels, and the logic as kit cells ("cells", the flow's netlist) or as
+rtl/balsa_logic.sv in d_cosim ("cosim", kit buffers on its outputs). Pins through 50 ohm with
+1 ns edges; supplies ideal."""
 import os
 import subprocess
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-# The kit cells that the logic uses, copied from the kit's library by `make logic`.
-STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")
-# The integration setting of every whole-converter deck (review of the first cut, R-1): ngspice's
-# defaults lose latch states, and bypass changes results. Chosen and shown equal to a tighter
-# reference in docs/review.md (R-1); never with bypass.
+STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")  # copied by `make logic`
+# integration: gear, never bypass (R-1)
 TRUSTED = [".option method=gear"]
-# The reference setting (review of the drawn stage, R-12): gear with chgtol = 1e-16, so that the
-# truncation check is judged on a latch's few femtocoulombs too (a code latch's storage node of
-# about 4.5 fF holds less than gear's default chgtol of 1e-14 C). It costs about twice the CPU time
-# a cycle (the ramp at tt_1v80_27 with eight runs on the machine: 61 to 63 CPU-s against 28 to 36
-# at the default, own runs). It is not enough alone: at ff_1v98_125 the wake's run C at this
-# setting flipped five flip-flops of the kit-cell logic together, 0.66 ns before their clock edge
-# (own runs, docs/failures.md), where gear's default did not.
+# reference: chgtol 1e-16, so the truncation check sees a code latch's 8 fC (R-12)
 REFERENCE = [".option chgtol=1e-16"]
-# What makes a run trusted (R-12): no latch or flip-flop changed with nothing driving it
-# (balsa/trust.py watches each one). No setting is shown free of such changes: at gear's default
-# (largest step 10 ns) two of nine wake runs flipped code latches with their enables low (runs A
-# and C at tt_1v80_27: the code latches of stages 1 and 3, and 5 in run A, in one step of about 1
-# ns after quiet steps of 2.6 to 2.7 ns, 17 to 18 ns after CLK fell, about where the deadline DL1
-# rises from its RC: 16 ns after CLK falls at ff_1v98_125, not saved at tt), and the reference
-# setting flipped five flip-flops of the logic in run C at ff_1v98_125 (one of two runs checked).
-# With the largest step at 2 ns, gear's default flipped nothing in eight runs (own runs of the CI's
-# decks, 2026-12-21, judged after the start from initial conditions as the benches judge them: runs
-# A and C at tt_1v80_27, the two that had flipped; run C at ss_1v62_125 and ss_1v62_m40; runs A, B
-# and D at ss_1v62_m40; run A at ff_1v98_m40), at 1.02 and 1.21 times the CPU time of the 10 ns
-# step (runs A and C at tt_1v80_27), against 2.6 times for the reference setting (run C at
-# tt_1v80_27: 65 and 141 CPU-s a cycle against 54, three to eight runs on the machine). Why the
-# shorter step helps is not shown. A whole-converter run takes the settings in this order and keeps
-# the first run in which nothing changed unclocked; a run with such a change at every setting fails
-# its bench. Each entry: label, options, largest step.
+# Settings tried in turn until a run passes the lost-state check (balsa/trust.py); a run that
+# fails it at both fails its bench. Where each was shown: docs/failures.md. (label, options,
+# largest step)
 SETTINGS = [("gear, largest step 2 ns", (), 2e-9),
             ("gear, chgtol = 1e-16", tuple(REFERENCE), 10e-9)]
 PERIOD = 330e-9  # 3.03 MS/s: one bunch a sample
@@ -195,17 +169,16 @@ def simulate_trusted(folder, title, logic, sources, tstop, saves, uic=False, ics
     tried). Raises when no setting gave a trusted run."""
     from balsa import trust
     vdd = corner()[0]
-    ff = trust.flops() if logic == "cells" else []
-    latches = trust.stage_latches()
-    saves = list(saves) + [n for n in trust.saves(ff, latches) if n not in saves]
+    elements = trust.converter(logic)
+    saves = list(saves) + [n for n in trust.nets(elements) if n not in saves]
     tries = []
     for k, (label, extra, tmax) in enumerate(settings or SETTINGS):
         run_folder = folder + (f"_{k + 1}" if k else "")
         w = simulate(run_folder, f"{title} ({label})", logic, sources, tstop, saves, uic=uic, ics=ics,
                      first=first, extra=extra, tmax=tmax, started=started)
-        bad = trust.unclocked(w["time"], w, vdd, ff, latches, after=after)
-        tries.append(f"{label}: " + ("trusted" if not bad else f"untrusted, {len(bad)} unclocked changes, first "
-                                     + "; ".join(f"{i} to {u} at {tt * 1e9:.2f} ns" for i, tt, u in bad[:3])))
+        bad = trust.unclocked(w["time"], w, vdd, elements, after=after)
+        tries.append(f"{label}: " + ("trusted" if not bad else
+                                     f"untrusted, {len(bad)} unclocked changes, first {trust.summary(bad)}"))
         if not bad:
             return w, run_folder, tries
     raise RuntimeError(f"{title}: a latch or flip-flop changed with nothing driving it at every setting: "

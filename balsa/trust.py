@@ -1,22 +1,8 @@
-"""Trust of a whole-converter transient: no flip-flop or latch changes state with nothing driving it.
-
-A latch holds either state as a solution of the circuit while its enable is off, and ngspice's
-Newton iteration can end a time step in the other one: nothing in the truncation check forbids it
-when the step before was long (own runs, docs/failures.md, R-12). Seen on this converter:
-  - gear at the default chgtol, wake run A at tt_1v80_27: the code latches of stages 1, 3 and 5
-    flipped together in one 0.96 ns step, 1.56 cycles after PD fell, their enables low all
-    through, 17 ns after CLK fell;
-  - gear at chgtol = 1e-16, wake run C at ff_1v98_125: five flip-flops of the kit-cell logic
-    took the values of their coming clock edge 0.66 ns before it, in one 153 ps step from a
-    breakpoint of the CLK source, so the flip-flops behind them took the new values at that edge
-    too and the DVALID count lost a step (DVALID 9.5 cycles after PD instead of 6.5).
-Likely paths, not shown step by step: a Newton iteration from a rejected step's solution (which
-had already crossed the edge), and iterates that pass through an enable's far side.
-A real flip-flop changes Q only after an active edge of its clock, or while its reset or set is
-asserted; a real latch only while it is enabled. This module lists the flip-flops of the kit-cell
-netlist and the converter's own latches, names the nets a deck must save, and lists every change
-without such a cause: a run with one is not trusted.
-"""
+# ==============================================================================
+# trust.py: lost-state check of latches, flip-flops and comparators
+# ==============================================================================
+"""Lists every state change in a transient that no clock, enable, set, reset or strobe caused,
+and every clocked write that stored another value than its input held."""
 import os
 
 import numpy as np
@@ -24,15 +10,17 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, "build/logic/balsa_logic_cells.spice")
 STDCELLS = os.path.join(ROOT, "build/logic/kitcells.spice")
-INSTANCE = "xdut.xlogic"  # the logic's instance path in the whole-converter decks
-# A Q transition must follow its clock's active edge or its reset or set by at most this much,
-# both taken where they cross half the supply. In wake run C at ff_1v98_125 (own run, every node
-# saved) the 41 clocked changes of the logic's flip-flops came 0.14 to 0.20 ns after their edges;
-# the slow corners take a few times that, so 3 ns is a wide window. The unclocked flips found there
-# came 0.66 ns before the edge.
-WINDOW = 3e-9
+INSTANCE = "xdut.xlogic"  # the logic in the whole-converter decks
 
-# Flip-flops of the kit: clock edge and the asynchronous pin (name, value it forces Q to).
+# Windows: largest delay from cause to output at ss_1v62_m40, with margin (docs/failures.md)
+WINDOW_FF = 1.0e-9     # kit flip-flop CLK to Q: 0.55 ns, 15 fF
+WINDOW_LATCH = 1.5e-9  # code latch, AH or EN rising to BH: 1.06 ns
+WINDOW_SR = 1.5e-9     # flash SR latch, AN or AP to OUTP: 1.22 ns
+# A cause read at half the supply may cross just after its effect (a gate's own threshold is
+# lower); an input moving this close before its edge is a race, and either value a capture.
+RACE = 0.1e-9
+
+# kit flip-flops: edge, asynchronous pin, the value it forces
 FLOPS = {
     "sky130_fd_sc_hd__dfrtp_1": ("rise", "RESET_B", 0),
     "sky130_fd_sc_hd__dfrtp_2": ("rise", "RESET_B", 0),
@@ -47,6 +35,7 @@ FLOPS = {
 }
 
 
+# ---- the elements ------------------------------------------------------------------------------
 def _pins(stdcells):
     pins = {}
     for row in open(stdcells):
@@ -56,9 +45,8 @@ def _pins(stdcells):
     return pins
 
 
-def flops(cells=CELLS, stdcells=STDCELLS):
-    """The flip-flops of the netlist: dicts of instance, cell, edge, and the nets of CLK, Q and the
-    asynchronous pin (None where the cell has none). Fails on a sequential cell it does not know."""
+def flops(cells=CELLS, stdcells=STDCELLS, prefix=INSTANCE):
+    """The kit flip-flops of a netlist; fails on a sequential cell it does not know."""
     pins = _pins(stdcells)
     out = []
     for row in open(cells):
@@ -66,47 +54,88 @@ def flops(cells=CELLS, stdcells=STDCELLS):
         if not f or not f[0].upper().startswith("X"):
             continue
         cell = f[-1]
-        name = cell.split("__")[-1]
         if cell not in FLOPS:
-            if name.startswith(("df", "dl", "sdf", "edf", "dlx", "dlr", "dfb")):
+            if cell.split("__")[-1].startswith(("df", "dl", "sdf", "edf", "dlx", "dlr", "dfb")):
                 raise SystemExit(f"trust: {f[0]} is a {cell}, a sequential cell this check does not know")
             continue
         if cell not in pins:
             raise SystemExit(f"trust: no subcircuit {cell} in {stdcells}")
-        net = dict(zip(pins[cell], f[1:-1]))
+        net = {p: f"{prefix}.{n.lower()}" for p, n in zip(pins[cell], f[1:-1])}
         edge, apin, aval = FLOPS[cell]
-        out.append(dict(inst=f[0].lower(), cell=cell, edge=edge, clk=net.get("CLK", net.get("CLK_N", "")).lower(), q=net["Q"].lower(),
-                        async_net=net[apin].lower() if apin else None, async_q=aval))
+        out.append(dict(kind="flop", name=f[0].lower(), edge=edge, clk=net.get("CLK", net.get("CLK_N")),
+                        d=net["D"], q=net["Q"], async_net=net[apin] if apin else None, async_q=aval))
     if not out:
         raise SystemExit(f"trust: no flip-flop in {cells}")
     return out
 
 
-def stage_latches(stages=6):
-    """The hand-drawn latches of the converter, each with the level that lets it change: the clock
-    generator's PD gate (cells/clkgen: its SR latch moves only while CLK is low), the six stages'
-    code latches (cells/stagelogic: transparent while EN is high) and the flash's three SR latches
-    (cells/srlatch: set by a decision, which comes only while CLKC1 strobes)."""
-    out = [dict(inst="xclk PD gate", q="xdut.xclk.q", level="clk", when="low")]
-    for k in range(1, stages + 1):
-        for x in "hl":
-            out.append(dict(inst=f"xs{k}.xlog {x.upper()}", q=f"xdut.b{k}{x}", level=f"xdut.xs{k}.xlog.en"))
-    for k in range(3):
-        out.append(dict(inst=f"xflash TH{k}", q=f"xdut.th{k}", level="xdut.clkc1"))
+def latch(name, en, q, d=None, active="high"):
+    """A level latch: q follows d while en is active."""
+    return dict(kind="latch", name=name, en=en, q=q, d=d, active=active)
+
+
+def sr(name, set_, reset, q):
+    """An SR latch: q rises only on set, falls only on reset (both active high)."""
+    return dict(kind="sr", name=name, set=set_, reset=reset, q=q)
+
+
+def pair(name, strobe, p, n):
+    """A StrongARM's raw pair: decided once per strobe, never changing sides while it stays high."""
+    return dict(kind="pair", name=name, strobe=strobe, p=p, n=n)
+
+
+def stage(k, inst, strobe, bh, bl, logic=None):
+    """Stage k (spice/stage.spice) as instance inst: its two comparators and two code latches
+    (cells/stagelogic: BH = AH, BL = AL while EN is high). logic: the prefix of the stage
+    logic's nets (inst.xlog. in a schematic; signoff names the extracted stage's inst.xlog_)."""
+    lg = logic or f"{inst}.xlog."
+    return [pair(f"s{k} comparator H", strobe, f"{inst}.rph", f"{inst}.rnh"),
+            pair(f"s{k} comparator L", strobe, f"{inst}.rpl", f"{inst}.rnl"),
+            latch(f"s{k} code latch H", f"{lg}en", bh, f"{lg}ah"),
+            latch(f"s{k} code latch L", f"{lg}en", bl, f"{lg}al")]
+
+
+FLASH_LATCHES = (("xlp", 2), ("xlz", 1), ("xlm", 0))
+
+
+def srlatch(name, inst, q):
+    """cells/srlatch as instance inst: OUTP set by AN (= !RAWN), reset by AP (= !RAWP)."""
+    return sr(name, f"{inst}.an", f"{inst}.ap", q)
+
+
+def flash(inst, strobe, th):
+    """spice/flash.spice as instance inst; th maps bit to its TH net."""
+    out = []
+    for x, b in FLASH_LATCHES:
+        out.append(pair(f"flash comparator {b}", strobe, f"{inst}.rf{b}p", f"{inst}.rf{b}n"))
+        out.append(srlatch(f"flash latch TH{b}", f"{inst}.{x}", th[b]))
     return out
 
 
-def saves(ff=(), latches=()):
-    """The nets to save for the check, as ngspice node names."""
-    nets = set()
-    for f in ff:
-        nets |= {f["clk"], f["q"]} | ({f["async_net"]} if f["async_net"] else set())
-    nets = {f"{INSTANCE}.{n}" for n in nets}
-    for l in latches:
-        nets |= {l["q"], l["level"]}
-    return sorted(nets)
+def pd_gate(p=""):
+    """cells/clkgen's PD gate, an SR latch that moves only while CLK is low (instance xclk)."""
+    return latch("clkgen PD gate", f"{p}clk", f"{p}xclk.q", active="low")
 
 
+def converter(logic, prefix="xdut"):
+    """Every latch, comparator and (with the kit-cell logic) flip-flop of balsa_pipe."""
+    p = prefix + "." if prefix else ""
+    out = [pd_gate(p)]
+    for k in range(1, 7):
+        out += stage(k, f"{p}xs{k}", f"{p}clkc{1 if k % 2 else 2}", f"{p}b{k}h", f"{p}b{k}l")
+    out += flash(f"{p}xflash", f"{p}clkc1", {b: f"{p}th{b}" for b in range(3)})
+    if logic == "cells":
+        out += flops(prefix=f"{p}xlogic")
+    return out
+
+
+def nets(elements):
+    """The nets a deck must save for the check."""
+    keys = ("clk", "d", "q", "async_net", "en", "set", "reset", "strobe", "p", "n")
+    return sorted({e[k] for e in elements for k in keys if e.get(k)})
+
+
+# ---- the check ---------------------------------------------------------------------------------
 def _crossings(t, v, vth):
     """(times, rising?) of every crossing of vth, interpolated."""
     h = v > vth
@@ -118,38 +147,157 @@ def _crossings(t, v, vth):
 
 
 def _high_within(t, v, vth, a, b):
-    """Whether v is above vth anywhere in [a, b] (samples in it, and the values at its ends)."""
+    """Whether v is above vth anywhere in [a, b]."""
     m = (t >= a) & (t <= b)
     return bool(np.any(v[m] > vth)) or np.interp(a, t, v) > vth or np.interp(b, t, v) > vth
 
 
-def unclocked(t, w, vdd, ff=(), latches=(), after=0.0, window=WINDOW):
-    """Every state change after `after` that nothing caused: a flip-flop's Q with no active clock
-    edge and no asserted reset or set in the `window` before it, a latch's output with its enable
-    off all through that window. A list of (instance, time, new value), earliest first. w maps
-    the names of saves() to arrays over t; a missing net fails."""
+def _raced(tc, a, b):
+    return bool(np.any((tc >= a) & (tc <= b)))
+
+
+def _first(t, v, vth, rising_only=False):
+    """First instant v is above vth: t[0] if it starts there (unless rising_only), else its first rise."""
+    if v[0] > vth and not rising_only:
+        return t[0]
+    tc, up = _crossings(t, v, vth)
+    return tc[up][0] if np.any(up) else np.inf
+
+
+def _flop(t, w, vth, vdd, e, after):
+    bad = []
+    q, d, clk = w[e["q"]], w[e["d"]], w[e["clk"]]
+    tc, cr = _crossings(t, clk, vth)
+    edges = tc[cr] if e["edge"] == "rise" else tc[~cr]
+    asserted = None
+    if e["async_net"] is not None:
+        asserted = vdd - w[e["async_net"]]  # active low
+    start = edges[0] if edges.size else np.inf
+    if asserted is not None:
+        start = min(start, _first(t, asserted, vth))
+    start = max(start, after)
+    td, _ = _crossings(t, d, vth)
+    tq, up = _crossings(t, q, vth)
+    for tt, u in zip(tq, up):
+        if tt <= start:
+            continue
+        if asserted is not None and int(u) == e["async_q"] and _high_within(t, asserted, vth, tt - WINDOW_FF, tt):
+            continue
+        prior = edges[(edges <= tt) & (edges >= tt - WINDOW_FF)]
+        if prior.size:
+            te = prior[-1]
+            if _raced(td, te - RACE, te) or int(np.interp(te, t, d) > vth) == int(u):
+                continue
+            bad.append((e["name"], float(tt), f"took {int(u)} at its edge, D was {1 - int(u)}"))
+            continue
+        bad.append((e["name"], float(tt), f"to {int(u)} with no edge"))
+    for te in edges:
+        if te <= start or te + WINDOW_FF > t[-1] or _raced(td, te - RACE, te):
+            continue
+        if asserted is not None and _high_within(t, asserted, vth, te - WINDOW_FF, te + WINDOW_FF):
+            continue
+        want, got = int(np.interp(te, t, d) > vth), int(np.interp(te + WINDOW_FF, t, q) > vth)
+        if want != got and not np.any((tq > te) & (tq <= te + WINDOW_FF)):
+            bad.append((e["name"], float(te + WINDOW_FF), f"kept {got} at its edge, D was {want}"))
+    return bad
+
+
+def _latch(t, w, vth, vdd, e, after):
+    bad = []
+    en = w[e["en"]] if e["active"] == "high" else vdd - w[e["en"]]
+    start = max(_first(t, en, vth), after)
+    tq, up = _crossings(t, w[e["q"]], vth)
+    for tt, u in zip(tq, up):
+        if tt > start and not _high_within(t, en, vth, tt - WINDOW_LATCH, tt + RACE):
+            bad.append((e["name"], float(tt), f"to {int(u)} with its enable off"))
+    if e["d"] is None:
+        return bad
+    d = w[e["d"]]
+    td, _ = _crossings(t, d, vth)
+    tc, cr = _crossings(t, en, vth)
+    for tf in tc[~cr]:
+        if tf <= start or tf + WINDOW_LATCH > t[-1] or _raced(td, tf - RACE, tf):
+            continue
+        want = int(np.interp(tf, t, d) > vth)
+        # the value it holds: at the end of the window and at every later change within it
+        got = int(np.interp(tf + WINDOW_LATCH, t, w[e["q"]]) > vth)
+        if want != got:
+            bad.append((e["name"], float(tf + WINDOW_LATCH), f"holds {got} as its enable fell, D was {want}"))
+    return bad
+
+
+def _sr(t, w, vth, vdd, e, after):
+    bad = []
+    s, r, q = w[e["set"]], w[e["reset"]], w[e["q"]]
+    start = max(min(_first(t, s, vth), _first(t, r, vth)), after)
+    tq, up = _crossings(t, q, vth)
+    for tt, u in zip(tq, up):
+        cause = s if u else r
+        if tt > start and not _high_within(t, cause, vth, tt - WINDOW_SR, tt + RACE):
+            bad.append((e["name"], float(tt), f"to {int(u)} with its {'set' if u else 'reset'} off"))
+    for v, other, want in ((s, r, 1), (r, s, 0)):
+        tc, cr = _crossings(t, v, vth)
+        for ta in tc[cr]:
+            if ta <= start or ta + WINDOW_SR > t[-1] or _high_within(t, other, vth, ta, ta + WINDOW_SR):
+                continue
+            if not _high_within(t, v, vth, ta + WINDOW_SR, ta + WINDOW_SR):
+                continue  # a pulse shorter than the window: judged by its crossing
+            got = int(np.interp(ta + WINDOW_SR, t, q) > vth)
+            if got != want:
+                bad.append((e["name"], float(ta + WINDOW_SR), f"holds {got} under its {'set' if want else 'reset'}"))
+    return bad
+
+
+def _pair(t, w, vth, vdd, e, after):
+    bad = []
+    st, diff = w[e["strobe"]], w[e["p"]] - w[e["n"]]
+    tc, cr = _crossings(t, st, vth)
+    rises, falls = tc[cr], tc[~cr]
+    for a in rises:
+        if a <= after:
+            continue
+        later = falls[falls > a]
+        b = later[0] if later.size else t[-1]
+        m = (t > a) & (t < b) & (np.abs(diff) > vdd / 2)
+        if not np.any(m):
+            continue
+        side = diff[m] > 0
+        flip = np.nonzero(side != side[0])[0]
+        if flip.size:
+            bad.append((e["name"], float(t[m][flip[0]]), f"changed sides to {'P' if side[flip[0]] else 'N'} high "
+                        "with its strobe high"))
+    return bad
+
+
+CHECKS = dict(flop=_flop, latch=_latch, sr=_sr, pair=_pair)
+
+
+def unclocked(t, w, vdd, elements, after=0.0):
+    """Every change that nothing caused, and every write that stored the wrong value, after
+    `after` and each element's first clocked write: (element, time, what), earliest first.
+    w maps the names of nets(elements) to arrays over t; a missing net fails."""
+    missing = [n for n in nets(elements) if n not in w]
+    if missing:
+        raise RuntimeError(f"trust: nets not saved: {', '.join(missing[:5])}")
     vth = vdd / 2
     bad = []
-    for name in saves(ff, latches):
-        if name not in w:
-            raise RuntimeError(f"trust: net {name} was not saved")
-    for f in ff:
-        tq, up = _crossings(t, w[f"{INSTANCE}.{f['q']}"], vth)
-        tc, cr = _crossings(t, w[f"{INSTANCE}.{f['clk']}"], vth)
-        edges = tc[cr] if f["edge"] == "rise" else tc[~cr]
-        for tt, u in zip(tq, up):
-            if tt <= after or np.any((edges <= tt) & (edges >= tt - window)):
-                continue
-            if f["async_net"] is not None and int(u) == f["async_q"]:
-                # active low: asserted when its inverse is high somewhere in the window
-                if _high_within(t, vdd - w[f"{INSTANCE}.{f['async_net']}"], vth, tt - window, tt):
-                    continue
-            bad.append((f["inst"], float(tt), int(u)))
-    for l in latches:
-        tq, up = _crossings(t, w[l["q"]], vth)
-        for tt, u in zip(tq, up):
-            v = w[l["level"]] if l.get("when", "high") == "high" else vdd - w[l["level"]]
-            if tt <= after or _high_within(t, v, vth, tt - window, tt):
-                continue
-            bad.append((l["inst"], float(tt), int(u)))
+    for e in elements:
+        bad += CHECKS[e["kind"]](t, w, vth, vdd, e, after)
     return sorted(bad, key=lambda b: b[1])
+
+
+def summary(bad, most=3):
+    """One line of the first changes."""
+    return "; ".join(f"{n} {what} at {tt * 1e9:.2f} ns" for n, tt, what in bad[:most])
+
+
+def check_file(path, vdd, elements, after=0.0):
+    """The check on an ngspice wrdata file (wr_singlescale, wr_vecnames); raises on a change."""
+    from balsa import deck
+    w = deck.read_wrdata(path, nets(elements))
+    bad = unclocked(w["time"], w, vdd, elements, after=after)
+    if bad:
+        raise SystemExit(f"trust: {os.path.basename(path)} untrusted, {len(bad)} unclocked changes, "
+                         f"first {summary(bad)}")
+    print(f"trust: {len(elements)} latches, flip-flops and comparators, no unclocked change")
+    return len(elements)

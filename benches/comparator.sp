@@ -57,10 +57,14 @@ CW8 OUTNL 0 5f
 .options method=gear
 *-- saves: only the nodes the measures read -----------------------------------
 .save v(CLKC) v(VDDA) v(RAWPH) v(RAWNH) v(RAWPL) v(RAWNL) v(OUTPH) v(OUTPL) i(VDDA)
+.save v(xhl.an) v(xhl.ap) v(xll.an) v(xll.ap)
 
 .control
 set num_threads=1
 tran 0.02n 700n
+set wr_singlescale
+set wr_vecnames
+wrdata trust.dat clkc rawph rawnh rawpl rawnl outph outpl xhl.an xhl.ap xll.an xll.ap
 *-- measures: each one checked before it is printed -------------------------
 let vh = 0
 meas tran vsup FIND v(vdda) AT=45n

@@ -122,10 +122,12 @@ XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 .control
 set num_threads=1
 save clkc1 r6p r6n th0 th1 th2
+save b6h b6l clk clkc2 xclk.q xflash.rf0n xflash.rf0p xflash.rf1n xflash.rf1p xflash.rf2n xflash.rf2p xflash.xlm.an xflash.xlm.ap xflash.xlp.an xflash.xlp.ap xflash.xlz.an xflash.xlz.ap xs6.rnh xs6.rnl xs6.rph xs6.rpl xs6.xlog.ah xs6.xlog.al xs6.xlog.en
 tran 0.5n 11.55u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata flash.dat clkc1 r6p r6n th0 th1 th2
+wrdata trust.dat b6h b6l clk clkc1 clkc2 th0 th1 th2 xclk.q xflash.rf0n xflash.rf0p xflash.rf1n xflash.rf1p xflash.rf2n xflash.rf2p xflash.xlm.an xflash.xlm.ap xflash.xlp.an xflash.xlp.ap xflash.xlz.an xflash.xlz.ap xs6.rnh xs6.rnl xs6.rph xs6.rpl xs6.xlog.ah xs6.xlog.al xs6.xlog.en
 .endc
 .end

@@ -15,7 +15,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from balsa import deck, measure  # noqa: E402
+from balsa import deck, measure, trust  # noqa: E402
 
 NSAMPLES = 30          # samples after the start-up cycles (benches/flash.sp)
 START = 4              # start-up cycles (benches/flash.sp)
@@ -23,11 +23,14 @@ PERIOD = 330e-9
 THRESHOLDS = ((2, 0.250), (1, 0.0), (0, -0.250))   # (TH bit, nominal trip point in V)
 WINDOW = 0.060
 COLS = ["clkc1", "r6p", "r6n", "th0", "th1", "th2"]
+TRUST = ([trust.pd_gate()] + trust.stage(6, "xs6", "clkc2", "b6h", "b6l")
+         + trust.flash("xflash", "clkc1", {b: f"th{b}" for b in range(3)}))
 
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    trust.check_file(os.path.join(d, "trust.dat"), vdd, TRUST)
     w = deck.read_wrdata(os.path.join(d, "flash.dat"), COLS)
     t = w["time"]
     c = w["clkc1"]

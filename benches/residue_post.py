@@ -39,11 +39,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from balsa import deck, measure  # noqa: E402
+from balsa import deck, measure, trust  # noqa: E402
 
 START = 3  # CLK fallings before the first judged sample: WAKE high until the third CLK rising
 NSAMPLES = 13  # samples after the three start-up cycles (benches/residue.sp)
 COLS = ["clk", "p1e", "vinp", "vinn", "r1p", "r1n", "b1h", "b1l", "vrefp", "vrefn"]
+TRUST = [trust.pd_gate()] + trust.stage(1, "xs1", "clkc1", "b1h", "b1l") + trust.stage(2, "xs2", "clkc2", "b2h", "b2l")
 
 
 def settling(r1, r2, r3):
@@ -77,6 +78,7 @@ def judged(w, vdd):
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    trust.check_file(os.path.join(d, "trust.dat"), vdd, TRUST)
     w = deck.read_wrdata(os.path.join(d, "residue.dat"), COLS)
     t = w["time"]
     at = lambda name, tt: float(np.interp(tt, t, w[name]))  # noqa: E731

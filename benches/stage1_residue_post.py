@@ -24,6 +24,10 @@ def residue():
     spec = importlib.util.spec_from_file_location("residue_post", os.path.join(HERE, "residue_post.py"))
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
+    # signoff names the extracted stage's logic nets xs1.xlog_NET
+    trust = mod.trust
+    mod.TRUST = ([trust.pd_gate()] + trust.stage(1, "xs1", "clkc1", "b1h", "b1l", logic="xs1.xlog_")
+                 + trust.stage(2, "xs2", "clkc2", "b2h", "b2l"))
     mod.main()
 
 

@@ -45,6 +45,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from balsa import trust  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 330.0          # ns, CLK
 HALF = PERIOD / 2
@@ -405,16 +408,27 @@ def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), cycles=None):
                 ".option klu", GEAR], t_end
 
 
+def stage_trust(stages=tuple(range(1, NSTAGE + 1))):
+    """Lost-state check of the stage decks: each stage's comparators and code latches."""
+    return [e for k in stages for e in trust.stage(k, f"xs{k}", f"clkc{k}", f"b{k}h", f"b{k}l")]
+
+
+def trust_control(name, elements):
+    """Saves and writes the nets of the lost-state check to name."""
+    nets = trust.nets(elements)
+    return ["save " + " ".join(nets)], ["wrdata " + name + " " + " ".join(nets)]
+
+
 def residue_control(t_end):
     saves = ["wake"]
     for k in range(1, NSTAGE + 1):
         n = stage_nodes(k)
         saves += [n["inp"], n["inn"], n["outp"], n["outn"], n["bh"], n["bl"]]
-
-    return saves, [
+    tsave, twrite = trust_control("fit_trust.dat", stage_trust())
+    return saves, tsave + [
         f"tran 1n {t_end:.1f}n 0 5n",
         "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-        "wrdata fit_residue.dat " + " ".join(f"v({s})" for s in saves),
+        "wrdata fit_residue.dat " + " ".join(f"v({s})" for s in saves)] + twrite + [
         "rusage time"]
 
 
@@ -548,7 +562,7 @@ def cmp_alone_control(vdd):
     """Control lines of the bisection on fit_cmp.sp: BISECT_CMP steps, each a transient from the
     operating point; every probe and decision echoed (`rec step stage comparator input decision`
     for the stages, `recf step comparator input decision` for the flash) for trips_from_record."""
-    C = ["* ---- the comparators' threshold search ----"]
+    C = ["* ---- the comparators' threshold search ----", "set wr_singlescale", "set wr_vecnames"]
     for k in range(1, NSTAGE + 1):
         for c, nom in (("h", 0.125), ("l", -0.125)):
             C.append(f"set lo_{k}{c} = {nom - WIN_CMP_ALONE:.6f}")
@@ -594,17 +608,28 @@ def cmp_alone_control(vdd):
         for fi in range(3):
             C.append(f"echo recf {step} {fi} $m_f{fi} $&df{fi}")
             _bisect_update(C, f"f{fi}", f"df{fi} > 0")
+        C.append(f"wrdata fit_cmp_trust_{step}.dat " + " ".join(trust.nets(cmp_trust())))
         C.append("destroy all")
     return C
+
+
+def cmp_trust():
+    """Lost-state check of fit_cmp.sp: the twelve raw pairs, the flash's pairs and latches."""
+    out = [trust.pair(f"s{k} comparator {c.upper()}", f"clkc{k}", f"c{k}{c}p", f"c{k}{c}n")
+           for k in range(1, NSTAGE + 1) for c in "hl"]
+    return out + trust.flash("xflash", "clkcf", {b: f"th{b}" for b in range(3)})
 
 
 def run_cmp(folder, env):
     raws = [f"c{k}{c}{x}" for k in range(1, NSTAGE + 1) for c in "hl" for x in "pn"]
     raws += [f"xflash.rf{i}{x}" for i in range(3) for x in "pn"]
     text = "\n".join(cmp_deck(env) + ["*-- analyses: the threshold search " + "-" * 40, ".control",
-                                       "set num_threads=1", "save " + " ".join(raws)]
+                                       "set num_threads=1", "save " + " ".join(raws),
+                                       "save " + " ".join(n for n in trust.nets(cmp_trust()) if n not in raws)]
                      + cmp_alone_control(env["vdd"]) + ["rusage all", ".endc", ".end"]) + "\n"
     log = run_deck(folder, "fit_cmp", text, timeout=1800)
+    for step in range(BISECT_CMP):
+        trust.check_file(os.path.join(folder, f"fit_cmp_trust_{step}.dat"), env["vdd"], cmp_trust())
     recs, frecs = numbers(log, "rec"), numbers(log, "recf")
     if len(recs) != BISECT_CMP * NSTAGE * 2 or len(frecs) != BISECT_CMP * 3:
         raise RuntimeError(f"fit_cmp: {len(recs)} and {len(frecs)} search records, "
@@ -733,12 +758,14 @@ def run_sine(folder, env, tm, tr, st1):
     another circuit than fit_stages.sp, so under mismatch its own draw) and are not kept."""
     L = sine_deck(env, tm, tr)
     t_end = T_RISE0 + (WARM + SINE_N + 1) * PERIOD + 10
+    tsave, twrite = trust_control("fit_sine_trust.dat", stage_trust((1,)))
     text = "\n".join(L + ["*-- analysis " + "-" * 60, ".control", "set num_threads=1",
-                          "save in1p in1n r1p r1n b1h b1l", f"tran 1n {t_end:.1f}n 0 5n",
+                          "save in1p in1n r1p r1n b1h b1l"] + tsave + [f"tran 1n {t_end:.1f}n 0 5n",
                           "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-                          "wrdata fit_sine.dat v(in1p) v(in1n) v(r1p) v(r1n) v(b1h) v(b1l)",
-                          "rusage all", ".endc", ".end"]) + "\n"
+                          "wrdata fit_sine.dat v(in1p) v(in1n) v(r1p) v(r1n) v(b1h) v(b1l)"] + twrite
+                     + ["rusage all", ".endc", ".end"]) + "\n"
     log = run_deck(folder, "fit_sine", text, timeout=3600)
+    trust.check_file(os.path.join(folder, "fit_sine_trust.dat"), env["vdd"], stage_trust((1,)))
     tab = read_table(os.path.join(folder, "fit_sine.dat"), ["inp", "inn", "outp", "outn", "bh", "bl"])
     vdd = env["vdd"]
     w = 2 * np.pi * SINE_F * 1e-9
@@ -947,6 +974,7 @@ def run_stages(folder, env, tm, tr):
                           ".control", "set num_threads=1", "save " + " ".join(saves)]
                      + ctl + ["rusage all", ".endc", ".end"]) + "\n"
     log = run_deck(folder, "fit_stages", text, timeout=3600)
+    trust.check_file(os.path.join(folder, "fit_trust.dat"), env["vdd"], stage_trust())
     tab = read_table(os.path.join(folder, "fit_residue.dat"), [f"v({s})" for s in saves])
     tab = {k[2:-1] if k.startswith("v(") else k: v for k, v in tab.items()}
     return tab, log
