@@ -1,55 +1,8 @@
-"""ramp: the whole converter on transistors converts a slow ramp (command bench).
-
-Four segments side by side, each one deck of the whole converter with the logic in d_cosim
-(Icarus): PD falls 1 ns into the run (no simulated sleep: the wake is the wake bench's job), the
-input holds the segment's first value until stage 1 takes its first good sample (the plan's wake
-timeline: <= 3.5 cycles), then ramps by STEP a cycle. Codes are read at CLK falling while DVALID
-is high. The segments continue one another, so their codes together are one ramp of the whole
-range; the union gives the missing codes over 0..255.
-
-Step (review of the first cut, R-1): a code of zero width is missed at any step, so the step sets
-only the risk of a false alarm on a narrow code. STEP = 0.8 LSB (1.25 samples a code) finds every
-code at least 0.8 LSB wide; the transistors can have narrower ones (with the first cut's flash
-every code 4k + 2 was 0.6 to 0.7 LSB wide at tt_1v80_27, own run, docs/review.md R-2). So a code
-that the coarse ramp does not read is looked for again: a short run holds the input still through
-the wake, then steps it by STEP/8 from the last sample of the nearest lower code to the first of
-the nearest higher one (where the code must lie, if it exists), and reads the codes there. A code
-of zero width stays missing at any step; a false alarm costs one short run, about 17 cycles. The
-figure counts the codes that neither pass read. At most four codes get a second look
-(SECOND_LOOKS); any more count as missing without one, so a converter with many unread codes costs
-no more than one with four, and the figure can only err towards a miss.
-Span: -0.508 to +0.508 V differential, 2 LSB past full scale on each side, so codes 0 and 255
-occur under the converter's offset and gain error. 260 LSB / 0.8 = 325 samples, plus 3.5 cycles
-of wake and 4.5 of latency a segment: 4 segments of 90 cycles, 360 cycles a corner (the plan's
-CI budget: at most 360).
-
-The integration: at gear's default chgtol a code latch flipped in one time step with its enable
-low and five of the 332 samples at tt_1v80_27 read wrong codes (two stray samples at code 151, two
-read 2 LSB low, one 1 LSB); at chgtol = 1e-16 all five read the ramp's codes and the other 327 the
-same as before (own runs, docs/failures.md, R-12). Neither setting is free of such flips, so each
-segment is kept only when no latch changed with nothing driving it, and is run again at the next
-setting otherwise (deck.simulate_trusted, balsa/trust.py). Gear at
-reltol 2e-3 costs about 30 % less, but on a mid-scale window of its own it read one code of a
-transition differently from gear, so it is not used (docs/review.md, R-1).
-
-The model's agreement (DR-8): beside the segments the bench fits the real-number model at its own
-corner and sample through the same fit as the model bench (model/fit.py, in its own folder fit/),
-runs it without noise on the coarse ramp's own input samples (each at its CLK falling instant,
-with the ramp's slope), and prints agree_lsb, the largest |model code - transistor code| over
-those samples, codes aligned by latency (model/run.py). Where the two differ by more than 1 LSB
-the model is missing an effect: the samples concerned are printed.
-
-Prints: missing_codes = N, agree_lsb = X, the codes read in each segment, the CPU cost of each
-segment, and the samples more than 2 LSB off the ramp around them (stray codes, reported but not
-a figure).
-CI does not run it: it prints no figure there and exits 1, so its rows fail and stand in
-signoff/pending with the figures of the last `make typical`, `make model` and `make corners` runs.
-At chgtol = 1e-16 a corner's ramp cost about 370 core-minutes (own run at tt_1v80_27, eight runs
-on the machine: 61 to 63 CPU-s a cycle, 360 cycles); at gear's default it cost 28 to 36 CPU-s a
-cycle (cells of commit af030d7), so at the first trusted setting (largest step 2 ns) it would cost
-about 200 if no segment is run again (not run yet): still near CI's whole budget of 240.
-`make typical`, `make model` and `make corners` set BALSA_RAMP=run.
-"""
+# ==============================================================================
+# ramp.py: slow ramp through the whole converter, missing codes
+# ==============================================================================
+"""Four ramp segments on transistors (d_cosim logic), a second look at unread codes, and the
+model fitted at the same corner on the same samples. Prints missing_codes and agree_lsb."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -60,15 +13,14 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
 
 LSB = 1.0 / 256
-STEP = 0.8 * LSB       # a cycle: 1.25 samples a code
-SPAN = (-0.508, 0.508)
-SEGMENTS = 4
-T_PD = 1e-9
-HEAD = 3.5             # cycles from PD falling to the first good sample (plan, wake timeline)
-TAIL = 4.5             # the last sample (at a CLK falling edge) is read 4 cycles less 20 ns later
+STEP = 0.8 * LSB       # a cycle: 1.25 samples a code; a narrower code gets a second look
+SPAN = (-0.508, 0.508) # V differential: 2 LSB past full scale each side
+SEGMENTS = 4           # 4 x 90 cycles: 325 samples, wake and latency
+T_PD = 1e-9            # PD falls; no simulated sleep
+HEAD = 3.5             # cycles: PD falling to the first good sample
+TAIL = 4.5             # cycles: last sample to its code
 LATENCY = 4            # a code read before CLK falling F_m is the sample taken at F_(m-4)
-SECOND_LOOKS = 4       # at most this many second looks (about 17 cycles each); a code not read
-                       # and not looked at again counts as missing, so the cap can only fail a ramp
+SECOND_LOOKS = 4       # cap; a code not looked at again counts as missing
 
 
 def vin_sources(lo, hi, t0, t1):
@@ -79,8 +31,8 @@ def vin_sources(lo, hi, t0, t1):
 
 
 def ramp_run(folder, title, lo, hi, n):
-    """One whole-converter run: PD falls at T_PD, the input holds lo until the first good sample,
-    then ramps to hi over n cycles; returns (sampled inputs, codes) of the DVALID codes."""
+    """One run: lo held until the first good sample, then to hi over n cycles.
+    Returns (sampled inputs, DVALID codes, cost)."""
     t0 = T_PD + HEAD * deck.PERIOD
     t1 = t0 + n * deck.PERIOD
     tstop = t1 + TAIL * deck.PERIOD
@@ -106,12 +58,9 @@ def segment(k, workdir):
 
 
 def refine(code, vin, codes, workdir):
-    """A second look for a code that the coarse ramp did not read: the input steps by STEP/8
-    from the last sample that read the nearest lower code read to the first that read the nearest
-    higher one (where the code must lie, if it exists). Taking the neighbouring codes, not every
-    code below and above, keeps a stray sample far off (a sparkle) from setting the window; up to
-    four coarse steps apart, so that two stray samples in the code's place still leave a window.
-    Returns (codes read, cost)."""
+    """Second look at an unread code: STEP/8 steps from the last sample of the nearest lower
+    code read to the first of the nearest higher one. Returns (codes read, cost)."""
+    # neighbouring codes, not all: a far stray sample does not set the window
     lower = codes[codes < code]
     upper = codes[codes > code]
     if len(lower) == 0 or len(upper) == 0:
@@ -128,20 +77,37 @@ def refine(code, vin, codes, workdir):
     return c, cost
 
 
+def agreement(fitted, vin, coarse, workdir):
+    """Largest |model code - transistor code| over the coarse samples, model without noise."""
+    from model import run as model_run
+    params = fitted.result()
+    dvdt = np.full(len(vin), STEP / (deck.PERIOD * 1e9))
+    mcodes = np.asarray(model_run.convert(params, vin, dvdt, noise=False, seed=1,
+                                          folder=os.path.join(workdir, "model_ramp")), dtype=int)
+    if len(mcodes) != len(coarse):
+        raise RuntimeError(f"the model gave {len(mcodes)} codes for {len(coarse)} samples")
+    diff = np.abs(mcodes - coarse)
+    worst = np.argsort(-diff, kind="stable")[:8]
+    print("model against transistors, largest differences: "
+          + ", ".join(f"{int(coarse[i])} vs {int(mcodes[i])} at {vin[i]:+.5f} V" for i in worst))
+    return int(diff.max())
+
+
+def fit_model(folder):
+    from model import fit as model_fit
+    return model_fit.fit(folder)
+
+
 def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     deck.corner()
     if os.environ.get("BALSA_RAMP") != "run":
-        raise SystemExit("ramp: not run in CI: a corner's ramp costs about 200 core-minutes or more (370 at "
-                         "chgtol = 1e-16, own run at tt_1v80_27, README), near or over CI's whole budget; "
+        raise SystemExit("ramp: not run in CI (about 200 core-minutes a corner or more); "
                          "`make typical`, `make model` and `make corners` run it (BALSA_RAMP=run)")
-    # The segments run side by side: each is one ngspice thread of about 1.1 GB. The model's fit
-    # (short stage decks, about a core-minute) runs beside them.
-    from model import fit as model_fit, run as model_run
+    # segments: one ngspice thread of about 1.1 GB each; the model's fit beside them
     with ThreadPoolExecutor(max_workers=SEGMENTS + 1) as pool:
-        fitted = pool.submit(model_fit.fit, os.path.join(workdir, "fit"))
+        fitted = pool.submit(fit_model, os.path.join(workdir, "fit"))
         results = list(pool.map(lambda k: segment(k, workdir), range(SEGMENTS)))
-        params = fitted.result()
     vins, allcodes = [], []
     for k, (v, c, cost) in enumerate(results):
         if len(c) == 0:
@@ -153,22 +119,11 @@ def main():
     vin, coarse = np.concatenate(vins), np.concatenate(allcodes)
     np.savetxt(os.path.join(workdir, "ramp_codes.txt"), np.c_[vin, coarse], fmt=["%.6f", "%d"],
                header="vin_V code (coarse ramp)")
-    # sparkles: samples more than 2 LSB off the ramp around them (balsa.measure.sparkles);
-    # reported, not a figure of a row
+    # stray samples: more than 2 LSB off the ramp around them; reported, not a figure
     far = measure.sparkles(vin, coarse)
     print(f"coarse ramp: {len(far)} samples more than 2 LSB off the ramp around them"
           + (": " + ", ".join(f"{int(coarse[i])} at {vin[i]:+.5f} V" for i in far) if len(far) else ""))
-    # DR-8: the model, fitted here, without noise on the same input samples, aligned by latency.
-    dvdt = np.full(len(vin), STEP / (deck.PERIOD * 1e9))
-    mcodes = np.asarray(model_run.convert(params, vin, dvdt, noise=False, seed=1,
-                                          folder=os.path.join(workdir, "model_ramp")), dtype=int)
-    if len(mcodes) != len(coarse):
-        raise SystemExit(f"ramp: the model gave {len(mcodes)} codes for {len(coarse)} samples")
-    diff = np.abs(mcodes - coarse)
-    worst = np.argsort(-diff, kind="stable")[:8]
-    print("model against transistors, largest differences: "
-          + ", ".join(f"{int(coarse[i])} vs {int(mcodes[i])} at {vin[i]:+.5f} V" for i in worst))
-    print(f"agree_lsb = {int(diff.max())}")
+    # missing codes: coarse ramp, then second looks
     alarms = [int(c) for c in np.nonzero(np.bincount(coarse, minlength=256) == 0)[0]]
     print(f"coarse ramp: {len(coarse)} codes read; not read: {alarms if alarms else 'none'}")
     found = []
@@ -185,7 +140,17 @@ def main():
                   f" -> {'present' if seen else 'missing'}; {cost}")
             found += list(c)
     allread = np.concatenate([coarse, np.array(found, dtype=int)])
-    print(f"missing_codes = {measure.missing_codes(allread)}")
+    print(f"missing_codes = {measure.missing_codes(allread)}", flush=True)
+    # agreement (DR-8): model on the coarse samples, aligned by latency; a failed fit leaves
+    # agree_lsb unprinted, so its row fails as not measured
+    try:
+        agree = agreement(fitted, vin, coarse, workdir)
+    except Exception as e:  # noqa: BLE001
+        # one line: a line opening with "Error" would void the run's other figures
+        why = " | ".join(str(e).split("\n"))
+        print(f"ramp: agree_lsb not measured: the model's fit or run failed: {type(e).__name__}: {why}")
+        return
+    print(f"agree_lsb = {agree}")
 
 
 if __name__ == "__main__":
