@@ -273,7 +273,7 @@ Seen: the CI run of commit 6e99809: all 76 offset runs stopped at "Too many para
 subcircuit type comparator". Cause: the bench was written on a branch before the comparator lost
 its latch outputs, and the merge did not touch its deck. Fix: the bench instantiates the
 comparator with its raw outputs only (commit fe7eeee); own `signoff sim --samples 8` at tt_1v80_27
-and ss_1v62_m40 then met its row. A whole CI run after the fix was not made this session.
+and ss_1v62_m40 then met its row. No whole CI run was made after the fix.
 
 ## Looser tolerances lost the count flip-flop's state again (whole-converter cost, R-1)
 Seen: own runs of the wake run A deck at ff_1v98_125 (schematic, kit-cell logic, 11 cycles after
@@ -363,8 +363,8 @@ e5688f4, which are those of ac72b24): the same 332 input samples as the run at t
 code read by the coarse ramp, no stray sample; five samples read differently from that run, all
 now on the ramp (160 and 127 at code 151's place read 151 and 152; 23 and 103 read 25 and 105; 152
 read 153), the other 327 identical. Cost: 61 to 63 CPU-s a cycle with eight runs on the machine.
-The wake bench and the other whole-converter decks keep gear's default until the clocking issue
-pays for the setting (`latch-keepers` stays pending for them).
+The wake bench and the other whole-converter decks keep gear's default until a later design step on the clock
+generator (R-14) pays for the setting (`latch-keepers` stays pending for them).
 
 ## The ramp's second look ran with a reversed window (ramp bench)
 Seen: in the same ramp, the second look for code 151 simulated 1 ns and read nothing, and the
@@ -417,7 +417,7 @@ CI's figures). Still over the aim: pending ci-budget.
 ## The fit's bounds stopped the model's planted fault before the model judged it (model fit)
 Seen: one unit of stage 1's feedback capacitor drawn 1 um short (tests/faults/mdac_feedback_cap)
 made the fit raise, "stage 1 r = 0.5126 outside its plausible range [0.49, 0.51]", so the bench
-crashed instead of printing an SNDR under 45 dB (own run of the model helper at tt_1v80_27); a
+crashed instead of printing an SNDR under 45 dB (own run of the model bench at tt_1v80_27); a
 crash is no catch. Cause: g and r were bounded within 2 %, about what the design allows, which
 made the fit judge the circuit. Fix: bounds of 10 %, which still catch a fit gone wrong (a lost
 capacitor gives g = 1 or 3); the model now prints 43.96 dB for that slip (own run, patched copy).
@@ -433,19 +433,19 @@ switch's resistance); stage 1's own figure is kept in the fit's record.
 
 ## A code latch kept the undecided state with 20 fF more on its outputs (stage logic)
 Seen: while the fit's stage deck was built, 20 fF more on BH and BL (beyond the stage's own 10 fF
-estimate) left both low for +0.49 V in, and the DAC took d = -1 (own run of the fit helper at
+estimate) left both low for +0.49 V in, and the DAC took d = -1 (own run of the fit's stage deck at
 tt_1v80_27). Cause: the code latch's hold loop in cells/stagelogic runs through the BH/BL output
 inverters, which had not followed when EN closed the loop. Not fixed: the deck keeps the stage's
 own 10 fF; the latch's margin against the logic's real input load and wiring is untested (pending
 latch-keepers).
 
 ## PD cleared DOUT asynchronously, off the CLK-rising contract (balsa_logic)
-Seen by reading rtl/balsa_logic.sv (the issue of the model, the logic and the flow): PD or !BIASOK
+Seen by reading rtl/balsa_logic.sv: PD or !BIASOK
 cleared DOUT and DVALID at once, so a reader sampling on CLK falling could take DVALID high with a
 half-cleared DOUT. Fix: DVALID falls at once with PD or !BIASOK; DOUT loads only codes that leave
 with DVALID high and holds its last code asleep; it is cleared only while PD and BIASOK are both
 low (power-up, DR-6). The logic bench checks the contract through PD pulses: the former RTL gave
-207 failures and 4 unknowns under the new benches (own run of the logic helper).
+207 failures and 4 unknowns under the new benches (own run of the logic bench).
 
 ## 25 uA asleep at ss_1v62_125 with the flow's logic netlist (wake bench, run C)
 Seen: the CI run of commit ac72b24 (README) read pd_ua = 25.27 uA at ss_1v62_125, all of it on
@@ -517,7 +517,7 @@ tt_1v80_27 / ss_1v62_m40:
    strobe of the review of the drawn stage, R-14), so the larger input devices' charge at the
    decision lands on an output that nothing holds. Not taken: the cell keeps W=3.3 L=0.35.
 Next: the larger input pair (4) once the strobes decide while the stage that feeds them holds its
-output (the clocking issue), with the flash bench run again at the five corners.
+output (a later design step on the clock generator, R-14), with the flash bench run again at the five corners.
 
 ## A stray second code in the wake's run C at tt with the flow's new hold cells (wake bench)
 Seen: the CI run of commit 2373c22 (stopped when this was seen): run C at tt_1v80_27 read
@@ -529,8 +529,8 @@ that the ramp's two stray samples read at code 151's place at gear's default (ab
 Cause: the simulation. The same deck (own run, the CI's run C deck at tt_1v80_27) at gear with
 chgtol = 1e-15 read eight 160s, at 1.9 times the accepted time points (682 against 352 a cycle).
 Fix: run C, whose transistors decide the wake's figures, integrates at the reference setting,
-gear with chgtol = 1e-16 (benches/wake.py); runs A, B and D keep gear's default until the clocking
-issue pays for the setting in every deck with latches (pending `latch-keepers`).
+gear with chgtol = 1e-16 (benches/wake.py); runs A, B and D keep gear's default until a later design
+step on the clock generator (R-14) pays for the setting in every deck with latches (pending `latch-keepers`).
 
 ## Wake run C at ff_1v98_125 at chgtol = 1e-16: DVALID 9.5 cycles after PD (wake bench)
 Seen: the CI run of commit ea4f5ab (README): wake_cycles = 99 at ff_1v98_125. Run C (the flow's

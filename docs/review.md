@@ -1,8 +1,8 @@
 # Review table
 
 Each finding of the design review of the plan ("Design review of the balsa-pipe plan": one round
-on the plan, before any circuit existed), each case of its second review (the issue "Cases from a
-second review of the plan"), and each finding of the review of the first cut (the same document,
+on the plan, before any circuit existed), each case of its second review ("Cases from a second
+review of the plan"), and each finding of the review of the first cut (the same document,
 "Review of the first cut"), with the run or test that shows its fix and the result now.
 "CI" is the `signoff run` of the CI run named in the README's results table (`.ci/run` on a clean
 clone). "Own run" is a deck or `signoff sim` run outside CI, named with its corner, whose result is
@@ -26,7 +26,7 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | DR-10 | VICM had no source; tail headroom at the corners | VICM from a replica of the OTA's lvt input device at its current density (cells/bias.sch) | `headroom` (R-5): the OTA in its amplify-phase network biased from the bias cell, tail and input-pair Vsd over Vdsat from kit replicas (CI, every corner) | CI run of commit 6e99809: tail margin 239 (ss_1v62_m40) to 473 mV, input pair >= 540 mV, against 50 mV |
 | DR-11 | the wake bench could pass falsely | four runs from VSS, VDDA, a PD-high operating point and after a full-scale input; inputs +-0.9 FS and about +-125 mV; 99 if any DVALID code is off by more than 1 LSB of the settled code, or (R-6) by more than the static error from its input's ideal code | `wake` (CI) | results table |
 | DR-12 | PD current counted as leakage only | PD gates CLK at the clock generator's first gate; the wake bench's run C runs the logic as kit-cell transistors, now the stock flow's final netlist with its clock tree, port buffers and hold cells | `wake` at ff_1v98_125, pd_ua (CI) | CI run of commit 35838f9: 0.4596 uA at ff_1v98_125, and the stretch row met at every corner (0.0073 to 0.0411 uA at the four others; run C trusted, balsa/trust.py); the 25.27 uA at ss_1v62_125 of commit ac72b24 came from DOUT's held flip-flops left balanced by the operating point and from the flow's dlygate4sd3_1 hold cells, whose hvt pfet leaks in the kit's ss models (both fixed, docs/failures.md). The PD-switched header is not needed: 0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch (R-5) |
-| DR-13 | CI time | measured and kept in the README; the model bench fits only from short stage decks, its mismatch samples without the sine deck; one model deck of six stages | README, CI time table | not met: CI of commit 35838f9 took 3,887 s (within the model issue's 90 minutes) and 646 core-minutes without the whole-converter ramp (aim 240), the wake 344 and the model bench 153 of them (45 runs); before it, CI of commit ac72b24 took 4,728 s and 559 core-minutes, the model bench 157 over 45 runs (147 to 219 CPU-s a run); the ramp costs about 170 to 215 core-minutes a corner (own runs), so CI does not run it (pending `ci-budget`) |
+| DR-13 | CI time | measured and kept in the README; the model bench fits only from short stage decks, its mismatch samples without the sine deck; one model deck of six stages | README, CI time table | not met: CI of commit 35838f9 took 3,887 s (within the plan's 90 minutes of CI wall) and 646 core-minutes without the whole-converter ramp (aim 240), the wake 344 and the model bench 153 of them (45 runs); before it, CI of commit ac72b24 took 4,728 s and 559 core-minutes, the model bench 157 over 45 runs (147 to 219 CPU-s a run); the ramp costs about 170 to 215 core-minutes a corner (own runs), so CI does not run it (pending `ci-budget`) |
 
 ## Second review
 
