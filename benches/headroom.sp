@@ -1,26 +1,14 @@
-* headroom: the OTA's tail and input-pair headroom at its amplify-phase operating point (DR-10, R-5)
-* The signoff tool adds the models, the temperature, {vdd} and the cells `ota` and `bias`.
-*
-* The OTA is biased from the bias cell itself, PD low: its IBIAS pin is the cell's IB1 sink and
-* its summing nodes sit at the cell's VICM, so the corner's beta-multiplier current and VICM
-* (0.37 to 0.85 V over the corners) set both margins. Amplify-phase network as in the loop bench
-* (Cf = Cs = 200 fF a side, DAC level at VCM, next stage's 400 fF and 60 fF at each output); at DC
-* its charge-set levels are imposed through 1 GH inductors (shorts at DC): summing nodes at VICM,
-* no output difference (the P1 output reset), and the SC CMFB's balance V(out CM) - V(CMC) =
-* VCM - VBN on the control node, so the outputs sit at their common mode VCM.
-*
-* Figures (operating point; each printed only after its checks):
-*   tail_margin_mv = Vsd(tail MPT) - |Vdsat(MPT)|, in mV
-*   pair_margin_mv = Vsd(input M1)  - |Vdsat(M1)|, in mV
-* The plan's bound (the design review, DR-10): tail Vsd >= Vdsat + 50 mV at every corner; the
-* same 50 mV is asked of the pair. Vsd comes from node voltages (VDDA and the cell's nets TAIL and
-* FN: keep them labelled in a layout). Vdsat comes from replicas in this deck, not from the cell's
-* devices (which are renumbered in an extracted netlist): a kit device of the same model and
-* geometry whose terminals are driven to the cell device's own terminal voltages carries the same
-* current and has the same Vdsat. A replica's current is held against the other (the pair device
-* carries half the tail's current in the balanced loop, 0.45 to 0.55 accepted), which also shows
-* that the probed nets are the right ones; BIASOK must be high and IB1 within 0.5x..2x of 10 uA.
-* Also printed: tail_vsd_mv, tail_vdsat_mv, pair_vsd_mv, pair_vdsat_mv, vicm_v, ib1_ua.
+* ==============================================================================
+* headroom.sp: OTA tail and input-pair headroom over Vdsat
+* ==============================================================================
+* cells: ota, bias; bias cell PD low, IBIAS = IB1, summing nodes at VICM (DR-10, R-5)
+* amplify-phase network as in loop.sp; DC levels through 1 GH inductors
+* margin = Vsd - |Vdsat|: Vsd from nodes VDDA, TAIL, FN (keep them labelled in a layout),
+* Vdsat from kit replicas driven to the cell device's terminal voltages; the cell's own
+* devices are renumbered in an extracted netlist
+* checks: pair current / tail current 0.45 to 0.55, BIASOK high, IB1 5 to 20 uA
+* prints: tail_margin_mv, pair_margin_mv, tail_vsd_mv, tail_vdsat_mv, pair_vsd_mv,
+* pair_vdsat_mv, vicm_v, ib1_ua
 
 *-- sources: every pin through 50 ohm ------------------------------------------------------
 Vdd  vdda_s 0 {vdd}

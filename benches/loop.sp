@@ -1,35 +1,14 @@
-* loop: OTA stability in its amplify-phase network (differential and common-mode loops)
-* The signoff tool adds the models, the temperature, {vdd} and the cell `ota`.
-* Prints dm_pm_deg (differential loop) and cm_pm_deg (CMFB loop), each only after its
-* measures succeeded.
-*
-* Network of one amplify phase, per side: Cf = 200 fF from the output to the summing node,
-* Cs = 200 fF from the summing node to the DAC level (low impedance), next stage Cs + Cf =
-* 400 fF at the output, 10 fF of comparator inputs and 50 fF of wiring (the last two an
-* estimate). Cf, Cs and the 400 fF are the kit's MIM caps, so they follow the corner.
-*
-* Bias (R-7): the OTAs are biased from the bias cell itself, PD low: each OTA's IBIAS pin is
-* one of the cell's sinks (IB1 -> xd, IB2 -> xa, IB3 -> xb; IB4..IB6 carry an OTA's input
-* diode as at the top level) and the summing nodes' charge-set level is the cell's VICM. So the
-* loop sees the corner's beta-multiplier current and VICM (0.37 to 0.85 V over the corners),
-* not an ideal 10 uA and 0.45 V. The operating point is checked before the margins print:
-* BIASOK high and IB1 within 0.5x..2x of 10 uA (a core left at its zero-current state, or
-* stalled, prints nothing; the start-up bench bounds the current tightly).
-*
-* DC: on P2 the summing nodes float with the charge they got at VICM on P1, the outputs start
-* from the P1 output reset (no difference), and the SC CMFB holds V(out CM) - V(CMC) =
-* VCM - VBN across its capacitors. Those charge-set levels are imposed here through 1 GH
-* inductors, which are open over the whole sweep (> 6e12 ohm from 1 kHz).
-*
-* Differential loop: Tian/Middlebrook double injection at the OTA outputs (voltage, then
-* current, antisymmetric on the two sides), T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Common-mode loop: the CMFB loop closes inside the cell (outputs -> sense caps -> CMC -> sink
-* gates), so it is cut at the CMFB control node CMC with a replica: xa's CMC is driven (1 F
-* from an ideal AC source) with its outputs and inputs loaded by the real network; xb is an
-* equal OTA whose inputs and outputs are made equal to xa's, and whose CMC node is left free,
-* so v(xb.cmc) is what the sense and refresh caps return, with the CMC node's own load.
-* T_cm = -v(xb.cmc)/v(xa.cmc); at T = -1 xa and xb are in the same state (closed loop).
-* Reads the cell's nets CMC and VBN (xa.cmc, xb.vbn ...): keep them labelled in a layout.
+* ==============================================================================
+* loop.sp: OTA differential and common-mode loop margins
+* ==============================================================================
+* cells: ota (three), bias; amplify-phase network a side: Cf = Cs = 200 fF MIM,
+* next stage 400 fF MIM, 60 fF comparator inputs and wiring
+* bias: the bias cell, PD low (R-7); margins print only with BIASOK high and IB1 5 to 20 uA
+* DC levels through 1 GH inductors: open over the sweep (> 6e12 ohm from 1 kHz)
+* differential loop: double injection at the outputs, T = (Tv Ti - 1)/(Tv + Ti + 2)
+* common-mode loop: cut at CMC; xb, a replica of xa, returns T_cm = -v(xb.cmc)/v(xa.cmc)
+* probes xa.cmc, xb.cmc, xd.vbn: keep CMC and VBN labelled in a layout
+* prints: dm_pm_deg, cm_pm_deg, ib1_ua, vicm_v
 
 *-- sources: every pin through 50 ohm ------------------------------------------------------
 Vdd  vdda_s 0 {vdd}

@@ -1,15 +1,12 @@
-* offset: the comparator's input-referred offset at its +125 mV threshold (the plan, Budgets: sigma <= 10 mV)
-* Cells: comparator (H: signal pair INP/INN against the threshold pair TP125/TN125), its RAW
-* nodes loaded by the stage logic's detector inverter and estimated wires, as in the
-* comparator bench. Each mismatch sample is one run; the search keeps the sample's mismatch.
-*
-* Method: a bisection of the differential input over 125 mV +- 64 mV, ten steps (resolution
-* 0.125 mV). Each step is one short transient from the reset state (CLKC low 20 ns, then one
-* evaluation of 30 ns), so no decision carries history into the next; the decision is read at
-* the end of the evaluation: "above" when RAWN has fallen below RAWP by more than vdd/4
-* (a comparator still undecided there counts as not above, as the stage logic's deadline does).
-* The two ends are checked first (below at 61 mV, above at 189 mV); if either fails no figure
-* prints. offset_mv = trip point - 125 mV.
+* ==============================================================================
+* offset.sp: comparator offset at its +125 mV threshold
+* ==============================================================================
+* cells: comparator; RAW nodes loaded as in the comparator bench; one run a sample
+* search: bisection over 125 mV +- 64 mV, ten steps (0.125 mV), each from reset
+* (CLKC low 20 ns, one 30 ns evaluation); above when RAWN < RAWP - vdd/4; undecided
+* counts as not above, as the stage logic's deadline does
+* end checks first (61 mV below, 189 mV above); either failing prints nothing
+* prints: offset_mv = trip point - 125 mV
 
 *-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
 VDDA vdda_s 0 {vdd}
@@ -50,7 +47,7 @@ CW2 RAWN 0 3f
 
 .control
 set num_threads=1
-* the search state lives in shell variables, which outlive each run's plot
+* search state in shell variables: they outlive each run's plot
 set okv = 1
 * end checks: below at +61 mV, above at +189 mV
 alter VINP dc = 0.8305

@@ -1,31 +1,16 @@
-* startup: bias cell from its zero-current state to within 1% of its final IB1 current.
-* Three copies of the bias cell, each with its own supply and its six IB pins loaded as in
-* the OTA (a diode-connected pfet_01v8 4/1 from VDDA):
-*   A: PD falls at 2 us after a full power-down (the operating point is taken asleep),
-*   B: supply ramp 0 -> vdd in 1 us with PD low,
-*   C: supply ramp 0 -> vdd in 1 ms with PD low (measured from the end of the ramp).
-* settle_ns = the longest of the three times to the IB1 current staying within 1%.
-*
-* Each case is judged against the corner, not only against itself (R-8):
-* - Expected current. A beta multiplier with a 1:1 PMOS mirror carries the current at which the
-*   diode MN1 and the degenerated K = 4 device MN2 (source on R1) carry equal currents at one
-*   gate voltage: Vgs1(I) = Vgs2(I) + I R1, in square law I = 2 (1 - 1/sqrt K)^2 / (k'n (W/L) R1^2)
-*   = 1/(2 k'n (W/L) R1^2) for K = 4. Square law is too coarse here (moderate inversion, MN2's
-*   body effect), so the deck solves that equation with kit replicas of MN1, MN2 and R1 at the
-*   corner's models and temperature (run 0, a DC sweep of the replicas' common gate): i_exp_ua.
-* - Bound: each case's final IB1 within 0.85 to 1.15 x i_exp. What the replica leaves out is the
-*   PMOS mirror's and the IB1 copy's drain-voltage differences (channel-length modulation of L = 1
-*   and L = 2 devices over a few hundred mV; own runs: IB1 / i_exp = 0.92 (ss_1v62_m40) to 1.02 over
-*   the five corners, schematic) and their systematic offset; +-15 % holds those with margin and
-*   lies far from the states a broken start-up leaves: zero current, and the 1.4 uA stall of the
-*   first cut (docs/failures.md), 0.14 x nominal.
-* - BIASOK above 0.9 vdd over the last 0.5 us of every case (A, B, C).
-* If any case misses its bound or its BIASOK, settle_ns does not print (the row then fails).
-* Also printed, as own figures: biasok_ns = PD falling to BIASOK rising (A); pd_na = bias VDDA
-* current asleep (A, 1.5-2 us); vicm_settle10_ns / vicm_settle20_ns = PD falling to VICM staying
-* within 10 / 20 mV of its final value (A, final = mean of 4.5-5 us); here VICM carries only the
-* cell's own 3 pF, not the six MDACs' top-plate switching of the converter, so it settles sooner.
-* The signoff tool adds models, temperature and the cells; the supply is the parameter vdd.
+* ==============================================================================
+* startup.sp: bias cell start-up to 1 % of its current
+* ==============================================================================
+* cells: bias (three copies), each IB pin loaded by an OTA's pfet_01v8 4/1 diode
+*   A: PD falls at 2 us from a full power-down (operating point asleep)
+*   B: supply ramp 0 -> vdd in 1 us, PD low
+*   C: supply ramp 0 -> vdd in 1 ms, PD low (timed from the ramp's end)
+* expected current (R-8): Vgs1(I) = Vgs2(I) + I R1 solved on kit replicas of MN1, MN2
+* and R1 at the corner (run 0): i_exp_ua; square law is too coarse here
+* bound: final IB1 within 0.85 to 1.15 x i_exp, BIASOK > 0.9 vdd over the last 0.5 us;
+* a broken start-up (zero current, or the first cut's 1.4 uA stall) lies far outside
+* prints: settle_ns (longest of A, B, C; only if every case holds), biasok_ns, pd_na,
+* vicm_settle10_ns, vicm_settle20_ns (VICM with the cell's own 3 pF only)
 
 *-- sources: PD through 50 ohm with 1 ns edges ----------------------------------
 VSA supa 0 {vdd}
@@ -73,9 +58,7 @@ XLC4 ib4c supc oload
 XLC5 ib5c supc oload
 XLC6 ib6c supc oload
 *-- expected current: kit replicas of MN1, MN2 and R1 (cells/bias.sch), forced to one gate ------
-* Vgr sweeps the common gate; MN1's replica is a diode (drain = gate), MN2's drain sits at
-* vdd - 1 V like the cell's vp (MN2 is saturated there, L = 2). Bench devices only, apart from the
-* cells under test.
+* replicas: Vgr sweeps the common gate; MN1 a diode, MN2's drain at vdd - 1 V like vp
 Vgr rg 0 0.6
 Vr1 rg rd1 0
 XRN1 rd1 rg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -106,7 +89,7 @@ save i(VMA) i(VMB) i(VMC) i(VIA) v(pda) v(supb) v(biasoka) v(biasokb) v(vicma)
 *-- run 1: A (PD falls at 2 us) and B (1 us ramp) ---------------------------------
 tran 0.5n 5u 0 1n
 let vfin = vecmax(v(supb))
-* every measured value starts at 0: a failed measure leaves it there and is caught
+* every value starts at 0: a failed measure leaves it there and is caught
 let ifa = 0
 let ifb = 0
 let tpd = 0

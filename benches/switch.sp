@@ -1,25 +1,13 @@
-* switch: the stage-1 input switch (cells/bootsw: a bootstrapped NMOS pair) against the signal (R-4, DR-9)
-* A transient with the switch's real clock: P1 and P1B at 3.03 MHz, 50 %, 1 ns edges, each through
-* 50 ohm, the input DC through 50 ohm, swept over 0.55 to 1.05 V in 11 runs. Two copies of the cell:
-*  XA  power-up and a long hold: its VDDA ramps from 0 over 1 us with P1 low (P1B follows the
-*      supply), then holds 1.17 us at full supply; the clock then starts. This is an odd stage
-*      asleep (the clock generator holds P1 low, and every node of the cell is driven in hold) and
-*      the converter at power-up with PD low.
-*  XB  an even stage asleep: its P1 (the clock generator's P2) is held high from t = 0 with every
-*      node at 0 V (boost capacitor empty); the clock resumes at 2.0 us with this P1 falling first.
-* Both then track at 2.166, 2.496 and 2.826 us. OUTS of each copy is held 10 mV below IN by a
-* source, so Ron = (V(IN) - V(OUTS)) / I, averaged over 40 ns in the middle of the FIRST track
-* phase after the long hold (XA, XB) and of the THIRD (XA, steady state). OUTF of each copy drives a 200 fF MIM
-* capacitor fed from 1.6 V - VIN through 20 kohm, so each track phase starts with the far end at the
-* opposite edge of the range, as the bottom plates do after the DAC phase (worst gate-drain voltage).
-* The deck writes the nodes of each run to switch.dat; the post script (benches/switch_post.py)
-* reads them and prints, after checking that every run and each of the 33 Ron readings is there,
-* finite and positive:
-*  ron_max_ohm         largest Ron over the 11 inputs and the three readings
-*  ron_flat_pct        largest (max - min) / min * 100 over the inputs, of each of the three readings
-*  boot_vgs_max_v      largest |VGS| or |VGD| of the four sampling devices over the whole run
-*  boot_stress_max_v   largest |VGS|, |VGD| or |VDS| of any MOS of the two cells over the whole run
-*  boot_settled_max_v  the same, read 2 ns before each clock edge (settled, edge kicks left out)
+* ==============================================================================
+* switch.sp: stage-1 bootstrapped input switch, Ron and device stress
+* ==============================================================================
+* cells: bootsw (two copies); P1, P1B 3.03 MHz, 1 ns edges, input 0.55 to 1.05 V in 11 runs
+*  XA: VDDA ramp 0 -> vdd in 1 us, P1 low, 1.17 us hold, then the clock
+*  XB: P1 high from t = 0, every node at 0 V; the clock resumes at 2.0 us
+* tracks at 2.166, 2.496, 2.826 us; Ron over 40 ns mid-track, first track (XA, XB), third (XA)
+* OUTS held 10 mV below IN; OUTF a 200 fF MIM fed from 1.6 V - VIN, far edge each hold
+* post: benches/switch_post.py reads switch.dat; prints ron_max_ohm, ron_flat_pct,
+* boot_vgs_max_v, boot_stress_max_v, boot_settled_max_v
 *-- sources: every pin through 50 ohm, 1 ns edges ------------------------------
 Vdda_a vdda_a 0 pwl(0 0 1u {vdd})
 Vdda_b vdda_b 0 {vdd}

@@ -1,7 +1,9 @@
-* taps: DC check of the reference ladder's five taps (DR-3) and its current
-* Cells: ladder. VREFP = 1.05 V and VREFN = 0.55 V, each through 50 ohm; the taps are unloaded
-* (comparator gates draw no DC current). Ideal taps from the source values:
-* TP250 0.925, TP125 0.8625, TMID 0.800, TN125 0.7375, TN250 0.675 V.
+* ==============================================================================
+* taps.sp: reference ladder tap errors and current
+* ==============================================================================
+* cells: ladder; VREFP 1.05 V, VREFN 0.55 V; taps unloaded (comparator gates)
+* ideal taps: TP250 0.925, TP125 0.8625, TMID 0.800, TN125 0.7375, TN250 0.675 V
+* prints: tap_err_mv, ladder_ua (999 when the operating point fails its check)
 
 *-- sources: every pin through 50 ohm ----------------------------------------
 VREFP vrp_s 0 1.05
@@ -15,8 +17,7 @@ XLAD VREFP VREFN 0 TP250 TP125 TMID TN125 TN250 ladder
 *-- measures: each one checked before it is printed -------------------------
 .control
 set num_threads=1
-* DC operating point (a resistor string and capacitors: no latch, no false state);
-* then a short transient from it to check that the taps stay where the operating point put them
+* operating point, then a 5 us transient: the taps must stay there
 op
 let e1 = (v(TP250) - 0.925)*1000
 let e2 = (v(TP125) - 0.8625)*1000
@@ -39,7 +40,7 @@ if abs(e5) gt emax
 end
 echo "tap errors in mV (TP250 TP125 TMID TN125 TN250): $&e1 $&e2 $&e3 $&e4 $&e5"
 let iout = i(VREFN)*1e6
-* checks: the operating point is a real one (current in equals current out, and lies in 0.1..10 uA)
+* operating point check: current in = current out, 0.1 to 10 uA
 let okop = (abs(iua - iout) lt 0.01) & (iua gt 0.1) & (iua lt 10)
 let vmid = v(TMID)
 set s_emax = "$&emax"
