@@ -1,35 +1,22 @@
-"""Post script of the switch bench: reads switch.dat in $SIGNOFF_DIR and prints its figures.
-
-switch.dat holds one block a run (11 runs, inputs 0.55 to 1.05 V), each with the nodes of the two
-copies of cells/bootsw (XA: power-up and a long hold; XB: an even stage asleep in track, empty boost
-capacitor). For each copy Ron = (V(IN) - V(OUTS)) / I(OUTS) in the middle of a track phase, each
-averaged over 40 ns there:
-
-  first track after the long hold   2.248 us (XA and XB)
-  third track (steady state)        2.908 us (XA)
-
-ron_max_ohm is the largest of the 33 readings; ron_flat_pct the largest (max - min) / min * 100 over
-the inputs, taken for each of the three readings. The device voltages are those of the MOS of
-cells/bootsw.sch, terminals (drain, gate, source) as drawn there:
-boot_vgs_max_v is the largest |VGS| or |VGD| of the sampling devices MSS and MSF over each whole run;
-boot_stress_max_v the largest |VGS|, |VGD| or |VDS| of any MOS over each whole run (clock edges
-included); boot_settled_max_v the same read 2 ns before each clock edge. Fails (prints no figure,
-exits non-zero) when the file, a run, a column or a reading is missing, or a reading is not positive.
-"""
+# ==============================================================================
+# switch_post.py: Ron, flatness and device stress of the input switch
+# ==============================================================================
+"""Reads switch.dat in $SIGNOFF_DIR (11 runs, two cells/bootsw copies); prints ron_max_ohm,
+ron_flat_pct, boot_vgs_max_v, boot_stress_max_v and boot_settled_max_v."""
 import os
 import sys
 
 import numpy as np
 
 NRUNS = 11
-T_FIRST = 2.248e-6
-T_THIRD = 2.908e-6
+T_FIRST = 2.248e-6     # first track after the long hold (XA, XB)
+T_THIRD = 2.908e-6     # third track, steady state (XA)
 T_END = 2.99e-6
 T_WINDOW = 40e-9
-# 2 ns before each clock edge: end of the long hold (XA) or long track (XB), then of each phase
+# settled: 2 ns before each clock edge
 T_SETTLED = [1.998e-6, 2.163e-6, 2.328e-6, 2.493e-6, 2.658e-6, 2.823e-6, 2.988e-6]
 
-# MOS of cells/bootsw.sch: name -> (drain, gate, source), as nets of the cell's ports and inner nodes
+# MOS of cells/bootsw.sch: name -> (drain, gate, source)
 DEVICES = {
     "MSS": ("OUTS", "GATE", "IN"),
     "MSF": ("OUTF", "GATE", "IN"),
@@ -43,7 +30,7 @@ DEVICES = {
     "MDIS": ("DIS", "P1B", "VSS"),
 }
 SAMPLING = ("MSS", "MSF")
-# bench nets of each copy: cell net -> column of switch.dat
+# cell net -> column of switch.dat
 NETS = {
     "a": {"IN": "v(ina)", "OUTS": "v(outsa)", "OUTF": "v(outfa)", "VDDA": "v(vdda_a)",
           "P1": "v(p1a)", "P1B": "v(p1ba)", "GATE": "v(xa.gate)", "TOP": "v(xa.top)",
@@ -94,8 +81,7 @@ def main():
             return data[:, cols.index(name)]
 
         def ron(side, at):
-            # mean VDS over mean I in a 40 ns window about mid-track: a single time point
-            # carried about +-3 % of the integration's step-to-step ringing in the source current
+            # 40 ns mean: one time point carries +-3 % of the step-to-step ringing
             n = NETS[side]
             w = (t >= at - T_WINDOW / 2) & (t <= at + T_WINDOW / 2)
             if np.count_nonzero(w) < 10:

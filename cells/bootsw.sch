@@ -11,14 +11,10 @@ C {ipin.sym} -600 90 0 0 {name=p4 lab=P1}
 C {ipin.sym} -600 120 0 0 {name=p5 lab=P1B}
 C {iopin.sym} -600 150 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -600 180 0 0 {name=p7 lab=VSS}
-T {bootsw: bootstrapped input switch of one MDAC side (R-4, DR-9): two sampling NMOS from IN, one booster} -600 -420 0 0 0.3 0.3 {}
-T {Track (P1 high): the boost capacitor CB, charged to VDDA in hold, sits between IN (its bottom plate BOT) and GATE, so the} -600 -370 0 0 0.2 0.2 {}
-T {sampling devices see VGS = VDDA CB / (CB + C_GATE) = 0.85 to 0.89 VDDA whatever the input: Ron 179 to 419 ohm, spread at most 7.3 %} -600 -345 0 0 0.2 0.2 {}
-T {over 0.55 to 1.05 V at the five corners (switch bench, schematic). Hold (P1 low): GATE to VSS, CB to VDDA and VSS. No settled gate-source, gate-drain} -600 -320 0 0 0.2 0.2 {}
-T {or drain-source voltage exceeds VDDA: M3's gate follows BOT, MPROT shields MDIS, the n-wells of MPRE and M3 sit on TOP (clock-edge kicks: switch bench).} -600 -295 0 0 0.2 0.2 {}
-T {Asleep the clock generator holds this cell's P1 low (odd stages: hold, CB kept charged) or high (even stages: the clock resumes with} -600 -270 0 0 0.2 0.2 {}
-T {that P1 falling, so a whole hold phase recharges CB before the first track). No PD or WAKE port is needed. The PMOS half of the old} -600 -245 0 0 0.2 0.2 {}
-T {transmission gate is dropped: the NMOS alone is flat, and a PMOS would add its own signal-dependent Ron, P1B load and injection.} -600 -220 0 0 0.2 0.2 {}
+T {bootsw: bootstrapped input switch, one MDAC side (R-4, DR-9)} -600 -420 0 0 0.3 0.3 {}
+T {track (P1 high): CB, charged to VDDA in hold, between IN (BOT) and GATE: VGS = VDDA CB / (CB + C_GATE) = 0.85 to 0.89 VDDA} -600 -370 0 0 0.2 0.2 {}
+T {hold (P1 low): GATE to VSS, CB to VDDA and VSS; no settled device voltage over VDDA} -600 -345 0 0 0.2 0.2 {}
+T {asleep: P1 held low (odd stages) or high (even: a whole hold phase recharges CB before the first track); no PD or WAKE port} -600 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MSS L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUTS}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
@@ -107,4 +103,4 @@ C {capa.sym} 1700 880 0 0 {name=Cwbot m=1 value=5f footprint=1206 device="cerami
 C {lab_pin.sym} 1700 850 0 1 {name=l47 lab=BOT}
 C {lab_pin.sym} 1700 910 0 1 {name=l48 lab=VSS}
 T {BOT: CB's m3 bottom plate to substrate and wire} 1660 930 0 0 0.15 0.15 {}
-T {estimated wire loads (first cut, no layout yet): 5 fF on each internal node; removed once the cell is drawn and extracted} 1260 980 0 0 0.15 0.15 {}
+T {estimated wire loads: 5 fF a node (Cw*, left out of LVS)} 1260 980 0 0 0.15 0.15 {}

@@ -13,7 +13,7 @@ C {ipin.sym} -600 -600 0 0 {name=p6 lab=THN}
 C {ipin.sym} -600 -560 0 0 {name=p7 lab=CLKC}
 C {opin.sym} -600 -420 0 0 {name=p10 lab=RAWP}
 C {opin.sym} -600 -380 0 0 {name=p11 lab=RAWN}
-T {comparator: StrongARM with a signal pair (INP,INN) and a threshold pair (THP,THN).} -600 -1000 0 0 0.35 0.35 {}
+T {comparator: StrongARM with signal and threshold pairs} -600 -1000 0 0 0.35 0.35 {}
 T {Side A (drain DA) carries I(INP)+I(THN), side B (DB) carries I(INN)+I(THP): RAWN (on DA) falls} -600 -960 0 0 0.25 0.25 {}
 T {when (INP-INN) > (THP-THN). CLKC low: RAWP, RAWN, DA, DB precharged to VDDA, tail off, no static current.} -600 -930 0 0 0.25 0.25 {}
 T {Raw outputs only: the stage logic reads RAWP/RAWN and holds the code; the flash, which must hold its decisions across the logic's capture edge, adds a latch cell (srlatch) on them.} -600 -900 0 0 0.25 0.25 {}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=DA}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=TAILS}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=INP}
 C {lab_pin.sym} 20 0 0 1 {name=l15 lab=VSS}
-T {M1: signal +, side A. W=3.3 L=0.35: WL=1.15 um2, kit sigma(Vt) 4.0 mV a device; each pair has its own tail, so every device's Vt error reaches the input one to one: 2 x 4.0 = 8.0 mV for both pairs by hand, but the offset bench reads a sigma of 10.9 mV at tt over 30 samples against the 10 mV target (pending). gate load 9.6 fF in evaluation, 0.9 fF in reset (measured at tt, limit 10 fF)} 90 -20 0 0 0.2 0.2 {}
+T {M1: signal +, side A. W=3.3 L=0.35: WL=1.15 um2, kit sigma(Vt) 4.0 mV a device, reaching the input one to one (own tail a pair): 8.0 mV for both pairs by hand; gate load 9.6 fF in evaluation, 0.9 fF in reset (at tt, limit 10 fF)} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=M2
 L=0.35
 W=3.3

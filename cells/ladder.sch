@@ -12,7 +12,7 @@ C {opin.sym} -600 -500 0 0 {name=p5 lab=TP125}
 C {opin.sym} -600 -460 0 0 {name=p6 lab=TMID}
 C {opin.sym} -600 -420 0 0 {name=p7 lab=TN125}
 C {opin.sym} -600 -380 0 0 {name=p8 lab=TN250}
-T {ladder: eight equal res_high_po_0p69 segments from VREFP to VREFN, 62.5 mV each with 0.5 V across.} -600 -1000 0 0 0.22 0.22 {}
+T {ladder: eight-segment res_high_po threshold ladder} -600 -1000 0 0 0.22 0.22 {}
 T {Taps: TP250 = VREFN + 6/8 Vref (0.925 V), TP125 5/8 (0.8625), TMID 4/8 (0.800), TN125 3/8 (0.7375), TN250 2/8 (0.675); R1P and R1N are internal taps.} -600 -970 0 0 0.22 0.22 {}
 T {Segment: W = 0.69 um, L = 84 um. Kit model: body 325 ohm/sq (typical; 277 low, 370 high) on an effective width of 0.689 um,} -600 -940 0 0 0.22 0.22 {}
 T {L + 0.247 um long, plus 409 ohm of head: 40.2 kohm a segment, 321 kohm in all, 1.56 uA with 0.5 V (>= 250 kohm and <= 2 uA} -600 -910 0 0 0.22 0.22 {}

@@ -28,10 +28,10 @@ C {ipin.sym} -600 600 0 0 {name=p21 lab=DZ}
 C {ipin.sym} -600 630 0 0 {name=p22 lab=DZB}
 C {iopin.sym} -600 660 0 0 {name=p23 lab=VDDA}
 C {iopin.sym} -600 690 0 0 {name=p24 lab=VSS}
-T {mdac: 1.5-bit flip-around MDAC, gain 2, one side drawn for each of P and N} -600 -260 0 0 0.3 0.3 {}
+T {mdac: stage-1 flip-around MDAC, gain 2} -600 -260 0 0 0.3 0.3 {}
 T {Cs = Cf = 200 fF a side (four 4.83 x 4.83 um cap_mim_m3_1 units: 2 fF/um2 over the drawn size plus 0.15 um): kT/C of stage 1 about 0.2 mV rms at 125 C,} -600 -220 0 0 0.2 0.2 {}
 T {Cs/Cf sigma 0.05% (0.47%/sqrt(100 um2)); top plates (c0) on the summing nodes, bottom plates driven.} -600 -195 0 0 0.2 0.2 {}
-T {Input switches: one bootstrapped NMOS pair a side (cells/bootsw, R-4, DR-9): Ron 179..419 ohm, spread at most 7.3 % over 0.55..1.05 V at the five corners (switch bench);} -600 -170 0 0 0.2 0.2 {}
+T {Input switches: one bootstrapped NMOS pair a side (cells/bootsw, R-4, DR-9);} -600 -170 0 0 0.2 0.2 {}
 T {the other switches are lvt transmission gates, n W=4 L=0.15, p W=8 L=0.35; the top-plate switch opens on P1E, before the input switches open on P1} -600 -145 0 0 0.2 0.2 {}
 T {(bottom-plate sampling: the input switches' charge is released after the top plate has opened).} -600 -120 0 0 0.2 0.2 {}
 T {side P} 0 -100 0 0 0.3 0.3 {}

@@ -28,8 +28,8 @@ C {ipin.sym} -600 600 0 0 {name=p21 lab=DZ}
 C {ipin.sym} -600 630 0 0 {name=p22 lab=DZB}
 C {iopin.sym} -600 660 0 0 {name=p23 lab=VDDA}
 C {iopin.sym} -600 690 0 0 {name=p24 lab=VSS}
-T {mdac_tg: the MDAC of stages 2 to 6: the stage-1 MDAC (mdac) with lvt transmission gates as input switches, gain 2, one side drawn for each of P and N} -600 -260 0 0 0.3 0.3 {}
-T {Why not the bootstrapped switch here: its turn-off, as this stage's comparators decide, pulled the previous stage's open output and turned a 0.30 V input into d = 0 (docs/failures.md). These stages sample a held residue, not a moving input, so the TG's signal-dependent Ron costs no accuracy (DR-9 asks the bootstrap of the stage-1 input switch).} -600 -300 0 0 0.2 0.2 {}
+T {mdac_tg: flip-around MDAC of stages 2 to 6, gain 2} -600 -260 0 0 0.3 0.3 {}
+T {Input switches: lvt TGs; a held residue, so their signal-dependent Ron costs no accuracy (bootstrapped here, it disturbed the previous stage: docs/failures.md)} -600 -300 0 0 0.2 0.2 {}
 T {Cs = Cf = 200 fF a side (9.8 x 9.8 um cap_mim_m3_1: 2 fF/um2 over the drawn size plus 0.15 um): kT/C of stage 1 about 0.2 mV rms at 125 C,} -600 -220 0 0 0.2 0.2 {}
 T {Cs/Cf sigma 0.05% (0.47%/sqrt(100 um2)); top plates (c0) on the summing nodes, bottom plates driven.} -600 -195 0 0 0.2 0.2 {}
 T {All switches are lvt transmission gates: n W=4 L=0.15, p W=8 L=0.35 give Ron < 1 kOhm over 0.55..1.05 V;} -600 -170 0 0 0.2 0.2 {}

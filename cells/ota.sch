@@ -17,9 +17,9 @@ C {ipin.sym} -400 -840 0 0 {name=p9 lab=P1B}
 C {ipin.sym} -400 -800 0 0 {name=p10 lab=P2}
 C {ipin.sym} -400 -760 0 0 {name=p11 lab=P2B}
 C {ipin.sym} -400 -720 0 0 {name=p12 lab=WAKE}
-T {ota: fully differential folded cascode. PMOS lvt input pair at VICM (0.35 to 0.84 V over the corners, from the bias cell's replica), NMOS folding sinks and cascodes, PMOS cascode loads, wide-swing (Sooch) cascode biases, switched-capacitor CMFB (CC sense, CR refresh on P1), output reset on P1, WAKE preset of the CMFB capacitors.} -400 -1500 0 0 0.2 0.2 {}
+T {ota: folded-cascode OTA, switched-capacitor CMFB, WAKE preset} -400 -1500 0 0 0.2 0.2 {}
 T {Currents (from IBIAS = 10 uA, 5 uA a PMOS unit): tail 60, output branches 2 x 10, bias branches 10 + 5 + 5, IBIAS 10: ~109 uA in all. Sinks 40 uA a side: 25 from VBN, 15 from CMC.} -400 -1440 0 0 0.2 0.2 {}
-T {Schematic figures (own runs, kit MIM network Cf = Cs = 200 fF, 460 fF load): tt_1v80_27: loop PM 76 deg (dm), 75 deg (cm); loop unity gain 27 MHz at beta 0.38 (GBW ~69 MHz); DC gain 71.5..72.5 dB over outputs 0.55..1.05 V; ss_1v62_125: PM 77/75 deg, GBW ~58 MHz, gain 68.2..71.8 dB; x2 step 0.5 V settled well inside 0.05% at 140 ns at all five corners.} -400 -1380 0 0 0.2 0.2 {}
+T {PMOS lvt input pair at VICM (bias cell's replica); NMOS folding sinks and cascodes; PMOS cascode loads; wide-swing (Sooch) cascode biases; SC CMFB (CC sense, CR refresh on P1); output reset on P1} -400 -1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=MPB W=16 L=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -930 0 0 {name=l1 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -870 0 0 {name=l2 sig_type=std_logic lab=IBIAS}

@@ -10,7 +10,7 @@ C {ipin.sym} -600 -720 0 0 {name=p3 lab=RAWP}
 C {ipin.sym} -600 -680 0 0 {name=p4 lab=RAWN}
 C {opin.sym} -600 -620 0 0 {name=p5 lab=OUTP}
 C {opin.sym} -600 -580 0 0 {name=p6 lab=OUTN}
-T {srlatch: holds a comparator's decision through its reset, for the flash (the stage logic holds the stages' codes itself).} -600 -1000 0 0 0.35 0.35 {}
+T {srlatch: flash comparator decision latch} -600 -1000 0 0 0.35 0.35 {}
 T {RAWP/RAWN are a StrongARM's raw outputs, both high in reset, one falling on a decision: OUTP = 1 after RAWN fell, OUTN = 1 after RAWP fell, kept while both are high.} -600 -960 0 0 0.25 0.25 {}
 T {Detector inverters first, so that the raw nodes see a fixed load whatever the latch holds (no history in the threshold).} -600 -930 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -440 0 0 {name=M14

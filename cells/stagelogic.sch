@@ -22,15 +22,15 @@ C {opin.sym} -800 -600 0 0 {name=p15 lab=DZ}
 C {opin.sym} -800 -560 0 0 {name=p16 lab=DZB}
 C {opin.sym} -800 -520 0 0 {name=p17 lab=BH}
 C {opin.sym} -800 -480 0 0 {name=p18 lab=BL}
-T {stagelogic: decision gating and freeze of one 1.5-bit stage (interface.md item 4, DR-4). Static CMOS from kit devices.} -800 -1600 0 0 0.22 0.22 {}
+T {stagelogic: decision gating, freeze and code latches (DR-4)} -800 -1600 0 0 0.22 0.22 {}
 T {above_X = !RAWNX (AH, AL); below_X = !RAWPX (BLWH, BLWL): one inverter on every raw node, so both sides of a comparator see equal load.} -800 -1570 0 0 0.22 0.22 {}
 T {NDH = NOR(AH, BLWH) = !decided_H;  NDL likewise;  BOTH = NOR(NDH, NDL) = decided_H & decided_L.} -800 -1540 0 0 0.22 0.22 {}
 T {FRZB = OAI21 = !(CLKC & (DL | BOTH)) = !FROZEN: set by both decisions or the deadline while CLKC is high, cleared by CLKC low.} -800 -1510 0 0 0.22 0.22 {}
 T {ENB = NAND(CLKC, FRZB), EN = !ENB: the code latches are transparent from CLKC rising until FROZEN, then hold until the next CLKC rise.} -800 -1480 0 0 0.22 0.22 {}
 T {Code latch X: TG(EN) from A_XB = !above_X to node X_X, B_X = !X_X, YX = !B_X, TG(ENB) from YX back to X_X. Undecided: above_X = 0.} -800 -1450 0 0 0.22 0.22 {}
 T {G = NOR(P2B, FRZB) = P2 & FROZEN.  DPB = NAND3(G, BH, BL); DMB = NAND3(G, !BH, !BL); DZB = !(G & (BH & !BL | !BH & BL)); DP, DM, DZ their inverses.} -800 -1420 0 0 0.22 0.22 {}
-T {For the three codes that occur (BH BL = 11, 01, 00) this is item 4 exactly (DP = G&BH, DM = G&!BL, DZ = G&BL&!BH). For BH BL = 10} -800 -1390 0 0 0.22 0.22 {}
-T {(H past +125 mV while L undecided at the deadline; no real input does this) item 4 would close DP and DM together and short VREFP} -800 -1360 0 0 0.22 0.22 {}
+T {For the three codes that occur (BH BL = 11, 01, 00) this is DR-4's gating exactly (DP = G&BH, DM = G&!BL, DZ = G&BL&!BH). For BH BL = 10} -800 -1390 0 0 0.22 0.22 {}
+T {(H past +125 mV while L undecided at the deadline; no real input does this) that gating would close DP and DM together and short VREFP} -800 -1360 0 0 0.22 0.22 {}
 T {to VREFN; here it gives DZ, so exactly one of DP, DM, DZ closes and it always equals the code d = BH + BL.} -800 -1330 0 0 0.22 0.22 {}
 T {P2 itself is not used inside (P2B carries the phase); it stays a port for the stage netlist.} -800 -1300 0 0 0.22 0.22 {}
 T {Sizes: raw-node detectors n 0.84/0.15, p 0.42/1.0 (low threshold); else every nmos W=0.42 L=0.15, every pmos W=0.84 L=0.35 (leakage at ff 125 C). Outputs drive about 20 fF TG gates:} -800 -1270 0 0 0.22 0.22 {}
