@@ -1,26 +1,14 @@
-# stage1.tcl: the drawn stage 1 of balsa-pipe (Magic, sky130A), from the kit's device generators.
-#
-#   cd build/layout && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
-#       ../../layout/stage1.tcl            (make layout does this)
-#
-# Each leaf (ota, mdac, comparator, stagelogic) is its own cell and matches its own schematic;
-# the cell `stage` places the four leaves and wires them as spice/stage.spice's `stage`.
-#
-# How a leaf is drawn (one plan for every leaf, so that a reader can check it by eye):
-#   - the devices stand in one row, in the order written below; the order is the matching:
-#     pairs are interleaved ABBA (common centroid) and the P and N halves are mirrored about the
-#     row's middle down to the DAC branches;
-#   - every MOS has its own guard ring (the body: VSS or VDDA) and its gate contacts at the
-#     bottom; every source/drain column rises on metal2 to the upper channel, every gate
-#     falls on metal2 to the lower channel, every body rises from the ring's left side;
-#   - each channel is one metal3 track per net, in the order written below (the summing nodes
-#     sit between grounded shield tracks); metal2 crosses metal3 freely and joins it only
-#     through a via2 where the net is its own;
-#   - right of the row, a net on both channels gets a metal2 column that joins its tracks, and
-#     a port rises on its own column to the cell's top edge, where the level above meets it;
-#   - MIM units bring their top plate (metal4) and bottom plate (metal3) out above the unit
-#     through via stacks and rise on metal2 like any other terminal.
-# Coordinates are in um; the grid is 5 nm.
+# ==============================================================================
+# stage1.tcl: stage 1 drawn in Magic from the kit's generators
+# ==============================================================================
+# run by `make layout` in build/layout; units um, grid 5 nm
+# leaves ota, mdac, bootsw, comparator, stagelogic: one cell each, own LVS
+# row: devices in matching order, pairs ABBA, P and N halves mirrored
+# each MOS: own guard ring, gate contacts below
+# metal2: drains and sources up, gates down; metal3: one track a net
+# summing nodes between grounded shield tracks
+# right of the row: joining columns, ports rising to the top edge
+# MIM units: both plates out above the unit through via stacks
 
 drc off
 snap internal
@@ -34,7 +22,7 @@ set TRKW     0.20   ;# half width of a metal3 track
 set CHGAP    1.20   ;# from the row to the first track of a channel
 set COLP     0.80   ;# pitch of the metal2 columns right of the row
 
-# ---- small painting helpers ------------------------------------------------------------------
+# ---- painting procedures ---------------------------------------------------------------------
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc pbox {layer x1 y1 x2 y2} {
     set a [r5 [expr {min($x1,$x2)}]]; set b [r5 [expr {min($y1,$y2)}]]
@@ -175,9 +163,7 @@ proc mim {inst W L top bot} {
     set g [gen $inst sky130::sky130_fd_pr__cap_mim_m3_1 [list w $W l $L nx 1 ny 1]]
     lassign [bbox_of [dict create m [dict get $g metal3]]] x1 y1 x2 y2
     lassign [lindex [dict get $g mimcapcontact] 0] tx1 ty1 tx2 ty2
-    # Both plates come out at the unit's left end, so that each unit's top plate couples to its
-    # own bottom plate and to no neighbour's (with one at each end, a Cf unit beside another
-    # took 0.7 fF more from SUMP than a Cs unit did: Cs/Cf off by 0.34 %).
+    # both plates out at the left end: one at each end put 0.7 fF more on a Cf unit (0.34 %)
     # top plate: metal4 up past the bottom plate, via3 to a metal3 pad 1.34 clear of the capm (capm.11), via2
     set xt [expr {$x1 + 2.0}]; set yp [expr {$y2 + 1.45}]
     pbox metal4 [expr {$xt-0.2}] [expr {$ty2-0.5}] [expr {$xt+0.2}] $yp
@@ -361,12 +347,10 @@ proc leaf {cell inst flip netmap} {
 }
 
 # ==== OTA (cells/ota.sch) ====================================================================
-# Row, left to right: the P-side switched-capacitor CMFB switches, its capacitors, the P-side
-# cascodes, the NMOS sinks and CMFB devices interleaved, the N-side cascodes, the cascode
-# sources and bias mirrors, the N-side CMFB switches in mirror of the P side; then the tail and
-# the input pair ABBA at the right end, next to the columns, so that the gate tracks INP and
-# INN (the summing nodes) are short and lie each between grounded shields.
-# Finger widths: the schematic's W over its fingers; a schematic m becomes fingers.
+# row: P CMFB switches and capacitors, P cascodes, sinks and CMFB devices interleaved,
+# N cascodes, sources and bias mirrors, N CMFB in mirror; tail and input pair ABBA at the
+# right end (short, shielded INP and INN tracks)
+# finger width = W / fingers; a schematic m becomes fingers
 begin_cell ota
 foreach d {
   {SR1N nfet_01v8_lvt 0.42 0.15 1 RP P1 VCM VSS}
@@ -439,8 +423,8 @@ channels {VSS VDDA TAIL FN - FP - OUTP - OUTN} \
 end_cell
 
 # ==== bootstrapped input switch (cells/bootsw.sch) ===========================================
-# Its own cell for its own LVS; the MDAC draws the same devices in its row (one a side). The
-# PMOS whose body is the boosted node TOP sit in their own guard rings on TOP.
+# own cell for LVS; the MDAC draws the same devices, one a side
+# PMOS with body on TOP: own guard rings on TOP
 set BOOTSW {
   {mos MDIS nfet_01v8 1 0.15 1 DIS P1B VSS VSS}
   {mos MPROT nfet_01v8 1 0.15 1 GATE VDDA DIS VSS}
@@ -460,15 +444,11 @@ channels {VSS VDDA TOP BOT IN OUTS OUTF} {} {IN OUTS OUTF P1 P1B VDDA VSS}
 end_cell
 
 # ==== MDAC (cells/mdac.sch) ==================================================================
-# Row: P-side switches (DAC branch outermost, then the feedback switch, the bootstrapped input
-# switch XBP with its boost capacitor, the top-plate switch next to the array), the MIM array,
-# then the N side in mirror. The array is one row of 4.83 um units, a dummy at each end: A = Cs(P),
-# B = Cf(P), C = Cs(N), D = Cf(N) in the order A C B D D B C A C A D B B D A C, so each
-# capacitor's centroid is the row's middle and the P and N units mirror each other. Dummies
-# have both plates on VSS.
-# Upper channel: the summing nodes on top, each between grounded shields one empty track away
-# (closer shields added 20 fF to each summing node); nothing that switches during amplify
-# crosses them but their own stubs (the gates sit in the lower channel).
+# row: P switches (DAC branch outermost, feedback, XBP with its boost capacitor, top plate),
+# MIM array, N side in mirror
+# array: 4.83 um units, dummy each end (both plates VSS); A = Cs(P), B = Cf(P), C = Cs(N),
+# D = Cf(N) as A C B D D B C A C A D B B D A C: one centroid, P and N mirrored
+# upper channel: summing nodes on top, shields one empty track away (closer added 20 fF)
 begin_cell mdac
 set half [list \
   {mos MDZPn nfet_01v8_lvt 4 0.15 1 BSP DZ VCM VSS} \
@@ -522,10 +502,9 @@ channels {VSS VDDA VREFP VREFN VCM VICM DISP DISN XGP XGN TOPP TOPN BOTP BOTN GA
 end_cell
 
 # ==== comparator (cells/comparator.sch) =======================================================
-# Row in mirror about the tails: the A side (DA, RAWN) left, the B side (DB, RAWP) right. The
-# signal pair (M1, M2) and the threshold pair (M3, M4) are each split in two and interleaved
-# M1 M2 M3 M4 | M4 M3 M2 M1, so both pairs share one centroid; the latch pairs M6/M7 and M8/M9
-# and the reset devices stand at mirrored places. RAWP and RAWN are equal-length tracks.
+# row in mirror about the tails: A side (DA, RAWN) left, B side (DB, RAWP) right
+# pairs split and interleaved M1 M2 M3 M4 | M4 M3 M2 M1: one centroid
+# RAWP and RAWN: equal-length tracks
 begin_cell comparator
 foreach d {
   {M10 pfet_01v8_hvt 0.6 0.15 1 RAWN CLKC VDDA VDDA}
@@ -553,8 +532,7 @@ channels {VSS VDDA TAILS TAILT DA - DB RAWN - RAWP} {CLKC INP - INN THP THN RAWP
 end_cell
 
 # ==== stage logic (cells/stagelogic.sch) =====================================================
-# Row: the gates in the schematic's order, each pull-up beside its pull-down; the H path left of
-# the L path where the schematic draws them apart.
+# row: gates in the schematic's order, pull-up beside pull-down, H path left of L
 begin_cell stagelogic
 foreach d {
   {IAHp pfet_01v8 0.42 1.0 1 AH RAWNH VDDA VDDA}
@@ -646,12 +624,9 @@ channels {VSS VDDA} {} {<RAWPH <RAWNH <RAWPL <RAWNL <CLKC <DL VDDA VSS P2 P2B BH
 end_cell
 
 # ==== stage (spice/stage.spice, without its estimated wire loads) =============================
-# Left to right: the comparators L and H, the stage logic, the MDAC, and the OTA turned
-# sideways. Each leaf brings a port out on the side of the leaf it meets: the comparators' raw
-# outputs meet the logic's inputs, the logic's DAC drives meet the MDAC's left columns, and the
-# MDAC's summing nodes meet the OTA's inputs, so that the stage's SUMP and SUMN tracks are a
-# few um long. The stage's ports are labelled on its tracks, which run only between the leaves
-# they join. The stage's channel puts the summing nodes lowest, each between grounded shields
+# left to right: comparators L and H, stage logic, MDAC, OTA turned sideways
+# each leaf's ports face the leaf they meet: SUMP and SUMN a few um long
+# channel: summing nodes lowest, between grounded shields
 # that span the junction of the MDAC and the OTA.
 begin_cell stage
 set ROWTOP 0.0
