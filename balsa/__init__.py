@@ -1,1 +1,4 @@
-"""balsa: measurements of the balsa-pipe converter (codes, missing codes, DNL, SNDR, wake)."""
+# ==============================================================================
+# balsa/__init__.py: the converter's measurement package
+# ==============================================================================
+"""Codes, missing codes, DNL, SNDR, wake cycles, flow reports, decks, trust check."""

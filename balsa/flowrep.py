@@ -1,16 +1,11 @@
-"""The logic flow's figures, read from the stock OpenROAD flow's own reports (benches/flow.py).
-
-In the flow's folders for one design (logs/PLATFORM/DESIGN/VARIANT, reports/...):
-  setup_slack_ns    finish__timing__setup__ws of logs/6_report.json: the worst setup slack after
-                    routing over every corner the flow timed (CORNERS = slow fast), with the SDC's
-                    derate; held against "worst slack max" of reports/6_finish.rpt (within 0.01)
-  hold_slack_ns     finish__timing__hold__ws of logs/6_report.json, the same for hold
-  route_violations  detailedroute__route__drc_errors of logs/5_2_route.json: the detailed
-                    router's DRC count after its last iteration; held against the last
-                    "Number of violations = N." of logs/5_2_route.log
-Every figure must be there, be a finite number and agree with its cross-check, or FlowReportError
-is raised: a missing or garbled report never reads as a pass.
-"""
+# ==============================================================================
+# flowrep.py: logic flow figures from OpenROAD's own reports
+# ==============================================================================
+"""Figures of one flow run (logs/ and reports/ folders), each cross-checked:
+  setup_slack_ns    logs/6_report.json finish__timing__setup__ws; reports/6_finish.rpt within 0.01
+  hold_slack_ns     logs/6_report.json finish__timing__hold__ws
+  route_violations  logs/5_2_route.json detailedroute__route__drc_errors; logs/5_2_route.log
+A missing, garbled or disagreeing report raises FlowReportError."""
 import json
 import math
 import os

@@ -1,2 +1,4 @@
-"""balsa-pipe's real-number model: the SystemVerilog stage model (balsa_stage.sv, balsa_flash.sv,
-balsa_model.sv, its test top balsa_model_tb.sv), its runner (run.py) and its fit (fit.py)."""
+# ==============================================================================
+# model/__init__.py: real-number model, its runner and fit
+# ==============================================================================
+"""SystemVerilog stage, flash and converter models; run.py runs them, fit.py fits them."""

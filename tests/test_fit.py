@@ -1,5 +1,7 @@
-"""Known-answer tests of the model fit's pure-Python parts (model/fit.py) on the cases in
-tests/cases/ (see make_fit_cases.py). No ngspice here."""
+# ==============================================================================
+# test_fit.py: known-answer tests of the fit's Python parts
+# ==============================================================================
+"""Cases in tests/cases/ (make_fit_cases.py); no ngspice."""
 import json
 import os
 import sys

@@ -1,5 +1,7 @@
-"""Known-answer tests of balsa.flowrep on the cases in tests/cases/flow/ (see make_flow_cases.py):
-the figures of a whole report, and a refusal of every missing, garbled or disagreeing one."""
+# ==============================================================================
+# test_flowrep.py: known-answer tests of balsa.flowrep
+# ==============================================================================
+"""Cases in tests/cases/flow/ (make_flow_cases.py): figures, and refusals."""
 import json
 import os
 

@@ -1,21 +1,13 @@
-"""Writes the model fit's test cases (run from the project root): fit_*.csv and fit_expected.json.
-
-Each case is built from known parameters, so its answer is known by construction (worked out
-here, not by model/fit.py):
-  fit_static.csv   residues of a stage with g = 1.9962, r = 0.49871, vos = 3.2 mV at eight inputs
-                   covering the three digits, exact (no noise): the least squares returns them.
-  fit_settle.csv   amplify waveforms of the contract's model (v0 = 4 mV, tau = 6.5 ns, slew =
-                   0.031 V/ns) toward three targets: a slewing step (0.48 V), a step just past
-                   the slewing threshold (0.25 V) and a small one (0.12 V, exponential only).
-                   The model is written out here in its own words, piece by piece.
-  fit_dist.csv     held-sample errors of an input switch with a2 = 2e-4, a3 = -1.5e-3 /V^2,
-                   tau = 0.42 ns, tau_a1 = 0.03 ns/V, tau_a2 = -0.05 ns/V^2, plus an offset, a gain
-                   error and a digit-dependent step (which the fit takes up and does not return),
-                   at sixteen samples of a 0.49 V, 1.4 MHz sine taken every 330 ns.
-  fit_trip_*.csv   decision records of a comparator whose trip point is 131.7 mV: a bisection
-                   record of nine steps over 80 to 170 mV (good), one that never trips (every
-                   probe below the trip), and one with a decision out of order.
-"""
+# ==============================================================================
+# make_fit_cases.py: model fit test cases of known answer
+# ==============================================================================
+"""Writes fit_*.csv and fit_expected.json (run from the project root); answers by construction.
+  fit_static.csv   g = 1.9962, r = 0.49871, vos = 3.2 mV, eight inputs, no noise
+  fit_settle.csv   v0 = 4 mV, tau = 6.5 ns, slew = 0.031 V/ns; steps 0.48, 0.25, 0.12 V
+  fit_dist.csv     a2 = 2e-4, a3 = -1.5e-3 /V^2, tau = 0.42 ns, tau_a1 = 0.03 ns/V,
+                   tau_a2 = -0.05 ns/V^2, plus offset, gain and digit step (not returned);
+                   sixteen samples of a 0.49 V, 1.4 MHz sine every 330 ns
+  fit_trip_*.csv   trip point 131.7 mV: nine-step bisection (good), never trips, out of order"""
 import csv
 import json
 import math

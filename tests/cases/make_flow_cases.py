@@ -1,10 +1,8 @@
-"""Writes the flow-report cases of tests/cases/flow/ (run from the project root).
-
-Each case is a pair of folders, logs/ and reports/, holding the four files balsa/flowrep.py reads,
-cut down to the lines it reads from the stock flow's (6_report.json, 5_2_route.json,
-5_2_route.log, 6_finish.rpt); expected.json gives each case's figures, or null where the reader
-must refuse the case.
-"""
+# ==============================================================================
+# make_flow_cases.py: flow-report test cases of known answer
+# ==============================================================================
+"""Writes tests/cases/flow/ (run from the project root): logs/ and reports/ a case, cut to the
+lines balsa/flowrep.py reads; expected.json gives the figures, or null for a refusal."""
 import json
 import os
 import shutil
