@@ -574,3 +574,29 @@ while enabled), and a run with one is run again at the next setting, gear's defa
 chgtol = 1e-16 (balsa/deck.py, SETTINGS and simulate_trusted); a run with one at both fails its
 bench. The wake, sine, ramp and capture benches use it; the wake and sine print the settings tried.
 
+## CI over the plan's time budget (CI time) - open
+Seen: the CI run of commit ac72b24 took 4,728 s and 559 core-minutes; the CI run of commit
+ea4f5ab (wake run C at chgtol = 1e-16) 109 minutes, red on the wake row; the CI run of commit
+c5bd22f 6,063 s and 701 core-minutes, over the plan's 90 minutes of wall. In c5bd22f the sine,
+one 75-cycle run started when the model's 45 runs were under way, was CI's last bench, alone
+for its last 25 minutes. Wake run C (the flow's kit-cell logic) costs 64 to 97 CPU-s a cycle
+against 26 to 47 for runs A, B and D (CI run of commit ac72b24, command.log of each run).
+Cause: whole-converter cycles at two to seven times the plan's 14 CPU-s, and one long run at the
+end of the schedule. Fix so far: the sine's record in four 27-cycle runs side by side (7.4
+minutes of wall), wake run C takes its slot first: the CI run of commit 35838f9 took 3,887 s,
+within the 90 minutes, but 646 core-minutes against 240 (pending `ci-budget`).
+
+## make typical lost the ramp on a fresh machine: no scipy (Makefile, ramp bench)
+Seen: on a fresh machine after `make build`, `make typical` ran the wake and the ramp's four
+segments for 25 minutes, then the model's fit beside the segments stopped on
+`ModuleNotFoundError: No module named 'scipy'`; function_typical, function and agreement read
+"not measured". Cause: only .ci/run installed the Python packages (and listed them itself), and
+the ramp bench printed no figure once the fit failed. Fix: requirements.txt lists the
+packages; `make pydeps` checks them for the Makefile's and the benches' Python, installs a
+missing one and stops naming it when it cannot be had, before any other step of typical, test,
+model, corners, crossed, capture, core, datasheet and build; .ci/run installs from the same
+list. The ramp prints missing_codes and the stray samples whatever the fit does, and a failed
+fit leaves agree_lsb unprinted with its error. Failing case: `make typical` with
+PYTHON=/tmp/novenv/bin/python3, a virtual environment without pip or scipy, stopped before any
+build step, printing "make: missing Python package(s) for /tmp/novenv/bin/python3: scipy
+(requirements.txt; ...)".
