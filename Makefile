@@ -32,11 +32,13 @@ all: build
 build: pydeps netlists logic layout
 
 # ---- Python packages ----
-# The benches run `python3` from PATH, the Makefile $(PYTHON): both are checked. A missing
-# package is installed from requirements.txt; one that cannot be had stops make here.
+# The benches run `python3` from PATH, the Makefile $(PYTHON): both are checked, each package
+# imported in a fresh interpreter. A missing one is installed from requirements.txt; one that
+# cannot be had stops make here.
 PYPKGS    := $(shell sed -e 's/\#.*//' -e 's/[<>=!~;[ ].*//' requirements.txt)
-PYMISSING := -c 'import importlib.util, sys; sys.version_info >= (3, 11) or sys.exit("Python 3.11 or later"); \
-  print(" ".join(p for p in sys.argv[1:] if importlib.util.find_spec(p) is None))'
+PYMISSING := -c 'import subprocess, sys; sys.version_info >= (3, 11) or sys.exit("Python 3.11 or later"); \
+  print(" ".join(p for p in sys.argv[1:] if subprocess.run([sys.executable, "-c", "import " + p], \
+  capture_output=True).returncode))'
 define pycheck
 	@for py in $(1); do \
 	  miss=$$($$py $(PYMISSING) $(PYPKGS)) || { echo "make: no usable Python at $$py"; exit 1; }; \
