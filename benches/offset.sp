@@ -43,10 +43,14 @@ CW2 RAWN 0 3f
 * latches: gear, no bypass (the trusted setting, R-1)
 .options method=gear
 *-- saves: only the nodes the decision reads ------------------------------------
-.save v(RAWP) v(RAWN) v(VDDA)
+.save v(RAWP) v(RAWN) v(VDDA) v(CLKC)
 
 .control
 set num_threads=1
+* lost-state check: each run appended to trust.dat (benches/offset_post.py)
+set wr_singlescale
+set wr_vecnames
+set appendwrite
 * search state in shell variables: they outlive each run's plot
 set okv = 1
 * end checks: below at +61 mV, above at +189 mV
@@ -63,6 +67,7 @@ if ( dlo > vq/4 | dlo < -vq )
   set okv = 0
   echo "offset: above threshold (or no decision read) already at +61 mV"
 end
+wrdata trust.dat clkc rawp rawn
 destroy all
 alter VINP dc = 0.8945
 alter VINN dc = 0.7055
@@ -74,6 +79,7 @@ if ( dhi <= $vqv/4 )
   set okv = 0
   echo "offset: not above threshold at +189 mV"
 end
+wrdata trust.dat clkc rawp rawn
 destroy all
 set av = 0.061
 set bv = 0.189
@@ -96,6 +102,7 @@ repeat 10
   else
     set av = "$mv"
   end
+  wrdata trust.dat clkc rawp rawn
   destroy all
 end
 let trip = ($av + $bv)/2
