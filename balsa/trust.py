@@ -49,8 +49,11 @@ def flops(cells=CELLS, stdcells=STDCELLS, prefix=INSTANCE):
     """The kit flip-flops of a netlist; fails on a sequential cell it does not know."""
     pins = _pins(stdcells)
     out = []
+    ports = set()
     for row in open(cells):
         f = row.split()
+        if f and f[0].lower() == ".subckt":
+            ports = {n.lower() for n in f[2:]}
         if not f or not f[0].upper().startswith("X"):
             continue
         cell = f[-1]
@@ -60,6 +63,8 @@ def flops(cells=CELLS, stdcells=STDCELLS, prefix=INSTANCE):
             continue
         if cell not in pins:
             raise SystemExit(f"trust: no subcircuit {cell} in {stdcells}")
+        if any(n.lower() in ports for p, n in zip(pins[cell], f[1:-1]) if p not in ("VGND", "VNB", "VPB", "VPWR")):
+            raise SystemExit(f"trust: {f[0]} has a port of its subcircuit on a pin; its net outside is not known here")
         net = {p: f"{prefix}.{n.lower()}" for p, n in zip(pins[cell], f[1:-1])}
         edge, apin, aval = FLOPS[cell]
         out.append(dict(kind="flop", name=f[0].lower(), edge=edge, clk=net.get("CLK", net.get("CLK_N")),
@@ -120,7 +125,7 @@ def pd_gate(p=""):
 def converter(logic, prefix="xdut"):
     """Every latch, comparator and (with the kit-cell logic) flip-flop of balsa_pipe."""
     p = prefix + "." if prefix else ""
-    out = [pd_gate(p)]
+    out = [latch("clkgen PD gate", "clk", f"{p}xclk.q", active="low")]  # CLK: the bench's net
     for k in range(1, 7):
         out += stage(k, f"{p}xs{k}", f"{p}clkc{1 if k % 2 else 2}", f"{p}b{k}h", f"{p}b{k}l")
     out += flash(f"{p}xflash", f"{p}clkc1", {b: f"{p}th{b}" for b in range(3)})
