@@ -1,12 +1,18 @@
-* comparator: decision time at 95 mV overdrive and the sign of seven inputs, H and L comparators
-* Cells: comparator, srlatch. Each RAW node carries the stage logic's load (one detector inverter, n 0.84/0.15, p 0.42/1.0,
-* as in cells/stagelogic.sch) plus an estimated wire load; OUTP/OUTN an estimated wire load.
-* Strobe 100 ns (50 ns reset, 49 ns evaluate); cycle k evaluates from k*100+50 ns; its inputs
-* are set at (k-1)*100+110 ns, 10 ns into the reset before it.
+* ==============================================================================
+* comparator.sp: StrongARM decision time and sign, H and L
+* ==============================================================================
+* cells: comparator (XH at +125 mV, XL at -125 mV), srlatch on each raw pair
+* loads: each RAW node the stage logic's detector inverter (n 0.84/0.15, p 0.42/1.0, as in
+* cells/stagelogic.sch) and 3 fF; OUTP/OUTN 5 fF (wire estimates)
+* strobe: 100 ns, 50 ns reset, 49 ns evaluate; cycle k evaluates from k*100+50 ns, its
+* inputs set at (k-1)*100+110 ns, 10 ns into the reset before it
 * Cycle:           0       1       2       3       4       5       6
 * INP-INN (V):  +0.220  +0.030  -0.030  -0.220  +0.400  -0.400   0.000
 * H (+125 mV):     1       0       0       0       1       0       0     (+95 / -95 mV overdrive in 0, 1)
 * L (-125 mV):     1       1       1       0       1       0       1     (+95 / -95 mV overdrive in 2, 3)
+* post: benches/comparator_post.py reads trust.dat (lost-state check)
+* prints: decide_ns, worst of cycles 0 to 3 (999 when a measure fails); wrong, decisions
+* of the wrong sign (99 when a cycle is not read); energy per decision
 
 *-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
 VDDA vdda_s 0 {vdd}
@@ -29,8 +35,7 @@ RTN tn_s TN125 50
 *-- devices under test --------------------------------------------------------
 XH VDDA 0 INP INN TP125 TN125 CLKC RAWPH RAWNH comparator
 XL VDDA 0 INP INN TN125 TP125 CLKC RAWPL RAWNL comparator
-* each with the flash's latch on its raw outputs (OUTP/OUTN), so the raw nodes carry both the
-* flash's and the stage logic's detector inverter: the heavier load of the two uses
+* the flash's SR latch on each raw pair: with the detector inverters, the heavier raw load
 XHL VDDA 0 RAWPH RAWNH OUTPH OUTNH srlatch
 XLL VDDA 0 RAWPL RAWNL OUTPL OUTNL srlatch
 

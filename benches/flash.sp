@@ -1,21 +1,19 @@
-* flash: the 2-bit flash's trip points on stage 6's residue, as at the top level
-* Real clocks (clkgen from CLK through 50 ohm), real bias and ladder, references through 50 ohm
-* with the top level's 11 pF decoupling; stage 6 (stage_tg, sampling on P2, amplifying on P1)
-* drives the flash (spice/flash.spice: three comparators, their latches and stage 6's load),
-* strobed by CLKC1 as in spice/balsa_pipe.spice. Stage 6's input is set 21 ns after each CLK
-* rising, so that the stage samples it through P2 and its residue is judged at the next CLKC1.
-* Four start-up cycles at 0 (WAKE high through the first three, as the logic holds it, presetting
-* the OTA's CMFB; stage 6 first samples with its OTA released in the fourth), then one input a
-* cycle, chosen so that the residue r = 2 vin - d 0.5 V steps by 5 mV across each threshold:
-* r = 215, 230, 240, 245, ..., 280, 290, 305 mV (vin = (r + 0.5) / 2, d = +1), the same negative
-* (d = -1), then +5, -5, +10, -10 mV (vin = r / 2, d = 0): 30 samples, 35 cycles.
-* The post script (benches/flash_post.py) reads the residue 0.3 ns before each CLKC1 rising and
-* the three decisions 8 ns after it, and prints flash_err_mv: the largest distance from a
-* threshold's nominal (+250, 0, -250 mV) to the residues on either side of its trip point (the
-* trip point's error to within the 5 mV step). A decision out of order (a 1 below a 0 near one
-* threshold) or a trip point outside the steps fails the figure.
-* Its failing case: the first cut's flash, without stage 6's load (tests/faults/flash_no_load.patch).
-* The stage logic's latches and the flash's run on method=gear, no bypass (R-1).
+* ==============================================================================
+* flash.sp: 2-bit flash trip points on stage 6's residue
+* ==============================================================================
+* cells: bias, clkgen (CLK through 50 ohm), ladder, stage_tg as stage 6 (samples on P2),
+* flash (spice/flash.spice: three comparators, latches, stage 6's load), strobed by CLKC1
+* references through 50 ohm, 11 pF decoupling as at the top level
+* start-up: four cycles at 0, WAKE high through the first three (CMFB preset)
+* input: one a cycle, 21 ns after CLK rising; its residue judged at the next CLKC1 rising
+* residue r = 2 vin - d 0.5 V, 5 mV steps across each threshold: 215, 230, 240, 245, ...,
+* 280, 290, 305 mV (d = +1, vin = (r + 0.5) / 2), the same negative (d = -1), then +5, -5,
+* +10, -10 mV (d = 0, vin = r / 2): 30 samples, 35 cycles
+* post: benches/flash_post.py reads flash.dat (residue 0.3 ns before CLKC1 rising, decisions
+* 8 ns after) and trust.dat (lost-state check)
+* prints: flash_err_mv, largest trip-point error from +250, 0, -250 mV, to within the step;
+* 999 for decisions out of order or a trip outside the steps
+* failing case: tests/faults/flash_no_load.patch (stage 6 unloaded)
 *-- include ------------------------------------------------------------------
 .include $ROOT/spice/stage.spice
 .include $ROOT/spice/flash.spice
@@ -32,8 +30,7 @@ Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)
 Rclk clk_s clk 50
 Vpd pd_s 0 0
 Rpd pd_s pd 50
-* WAKE stands for the logic's output, through 50 ohm like a pin: high from power-up until the third
-* CLK rising (991 ns), as rtl/balsa_logic.sv holds it (in reset, and one running cycle more)
+* WAKE: high until the third CLK rising (991 ns), as rtl/balsa_logic.sv holds it
 Vwake wake_s 0 pwl(0 {vdd} 992n {vdd} 993n 0)
 Rwake wake_s wake 50
 Vinp vinp_s 0 pwl(0 0.80000
@@ -110,13 +107,13 @@ XCcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=6
 Xs6 vdda 0 vinp vinn r6p r6n vcm vrefp vrefn vicm ib6 tp125 tn125
 + p2 p2b p2e p2eb p1 p1b clkc2 dl2 wake b6h b6l stage_tg
 Xflash vdda 0 r6p r6n tp250 tmid tn250 clkc1 th2 th1 th0 flash
-* IB1..IB5 load: each an OTA's diode-connected input mirror, as at the top level
+* IB1..IB5 loads: an OTA's diode-connected input mirror each, as at the top level
 XMl1 ib1 ib1 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* latches in the stage logic and the flash: gear, no bypass (the review's trusted setting, R-1)
+* integration: gear, no bypass (R-1)
 .option method=gear
 *-- analysis and saves: only the nodes the post script reads -----------------
 .control

@@ -1,23 +1,17 @@
-* residue: stage-1 residue at the end of amplify, loaded by stage 2 and its comparators
-* Real clocks (clkgen from CLK through 50 ohm), real bias and ladder, references through 50 ohm
-* with the top level's 11 pF decoupling. Inputs, one a cycle after three start-up cycles at 0 (WAKE
-* high through the first three, as the logic holds it)
-* (DR-4, DR-2): 0 (DZ), +0.40 V (DP), -0.40 V (DM), 0, +-0.30 V, +-1 mV about +-125 mV
-* (+124, +126, -124, -126 mV: DZ, DP, DZ, DM), full-scale steps +0.49, -0.49, +0.49 V: 13 samples,
-* every DAC level, both edges of both thresholds, both full-scale steps. (The first cut's 20
-* samples repeated the zero input and the full-scale steps and added +-0.45 and +0.2 V: cut to
-* 15 cycles from 22, 4.96 us from 7.27 us; one start-up cycle more since WAKE is driven as the
-* logic drives it: 16 cycles, 5.29 us.)
-* The post script (benches/residue_post.py) reads each sample's input at CLK falling and the
-* residue 2 ns before the next CLK rising (end of stage 1's amplify phase, before P2 falls), and
-* prints err_pct = the largest |residue - (2 vin - d Vref)| as % of the 1 V full scale, with d the
-* stage's own decision and Vref the nominal 0.5 V (so reference error counts), and beside it the
-* budget's terms (the plan, Budgets; method in the post script): static_pct (finite gain and
-* capacitor ratio), settle_pct (extrapolated from the residue's last 20 ns), ref_pct (VREFP - VREFN
-* against 0.5 V at the end of amplify, times the DAC level), inj_pct (the offset at zero input
-* with d = 0), reserve_pct = 0.2 - err_pct (room for the extraction), err_nooffset_pct (the error
-* with the offset common to all samples removed, which redundancy absorbs).
-* The stage logic's latches run on method=gear, no bypass (R-1).
+* ==============================================================================
+* residue.sp: stage-1 residue at the end of amplify
+* ==============================================================================
+* cells: bias, clkgen (CLK through 50 ohm), ladder, stage as stage 1, stage_tg as stage 2
+* (its load); stage 3 as 420 fF a side; references through 50 ohm, 11 pF decoupling
+* start-up: three cycles at 0, WAKE high through them (CMFB preset)
+* inputs (DR-4, DR-2), one a cycle: 0 (DZ), +0.40 V (DP), -0.40 V (DM), 0, +-0.30 V,
+* +124, +126, -124, -126 mV (DZ, DP, DZ, DM), +0.49, -0.49, +0.49 V: 13 samples, every DAC
+* level, both edges of both thresholds, both full-scale steps
+* post: benches/residue_post.py reads residue.dat (vin at CLK falling, residue 2 ns before
+* the next CLK rising) and trust.dat (lost-state check)
+* prints: err_pct = max |residue - (2 vin - d 0.5 V)| in % of 1 V, d the stage's own
+* decision (reference error counts); its terms static_pct, settle_pct, ref_pct, inj_pct,
+* reserve_pct, err_nooffset_pct (the plan, Budgets)
 *-- include ------------------------------------------------------------------
 .include $ROOT/spice/stage.spice
 *-- sources: every pin through 50 ohm, 1 ns edges -----------------------------
@@ -33,9 +27,7 @@ Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)
 Rclk clk_s clk 50
 Vpd pd_s 0 0
 Rpd pd_s pd 50
-* WAKE stands for the logic's output, through 50 ohm like a pin: high from power-up until the third
-* CLK rising (991 ns), as rtl/balsa_logic.sv holds it (in reset, and one running cycle more), so
-* that the OTAs' CMFB starts from its preset as in the converter
+* WAKE: high until the third CLK rising (991 ns), as rtl/balsa_logic.sv holds it
 Vwake wake_s 0 pwl(0 {vdd} 992n {vdd} 993n 0)
 Rwake wake_s wake 50
 Vinp vinp_s 0 pwl(0 0.8000
@@ -87,7 +79,7 @@ XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* latches in the stage logic: gear, no bypass (the review's trusted setting, R-1)
+* integration: gear, no bypass (R-1)
 .option method=gear
 *-- analysis and saves: only the nodes the post script reads -----------------
 .control

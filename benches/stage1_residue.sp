@@ -1,14 +1,14 @@
-* stage1_residue: the residue bench of the locked row, on the drawn stage 1, extracted
-* The deck of benches/residue.sp (same sources, inputs, timing, solver settings and post
-* measurement), with the stage from its layout: signoff/stage1.toml lists the drawn stage as its
-* cell, so stage 1 is the extracted layout (C only, with every wire of the stage in place of
-* spice/stage.spice's estimated wire loads). Its load is stage 2 as in the converter: `stage_tg`
-* (spice/stage.spice, copied alone to build/layout/stage_tg.spice by `make layout`), whose MDAC
-* (mdac_tg) is schematic and whose OTA, comparators and stage logic are the drawn leaves. Bias,
-* clock generator and ladder stay schematic. The post script (benches/stage1_residue_post.py)
-* prints err_pct and its terms as residue_post.py does, and beside them the extracted coupling of
-* each net that switches during amplify (the DAC drives, the comparators' raw nodes, the code
-* bits) to the two summing nodes (R-9).
+* ==============================================================================
+* stage1_residue.sp: residue bench on the drawn stage 1, extracted
+* ==============================================================================
+* the deck of residue.sp: sources, inputs, timing, integration and post measurement
+* stage 1: extracted layout, C only, every wire of the stage (signoff/stage1.toml's cell)
+* stage 2: stage_tg (build/layout/stage_tg.spice, `make layout`): mdac_tg schematic; OTA,
+* comparators and stage logic the drawn leaves
+* bias, clkgen, ladder: schematic
+* post: benches/stage1_residue_post.py
+* prints: err_pct and its terms as residue.sp; coupling_diff_ff, the largest P-to-N
+* difference of a switching net's coupling to the summing nodes (R-9)
 *-- include ------------------------------------------------------------------
 .include $ROOT/build/cells/bias.spice
 .include $ROOT/build/cells/clkgen.spice
@@ -28,9 +28,7 @@ Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)
 Rclk clk_s clk 50
 Vpd pd_s 0 0
 Rpd pd_s pd 50
-* WAKE stands for the logic's output, through 50 ohm like a pin: high from power-up until the third
-* CLK rising (991 ns), as rtl/balsa_logic.sv holds it (in reset, and one running cycle more), so
-* that the OTAs' CMFB starts from its preset as in the converter
+* WAKE: high until the third CLK rising (991 ns), as rtl/balsa_logic.sv holds it
 Vwake wake_s 0 pwl(0 {vdd} 992n {vdd} 993n 0)
 Rwake wake_s wake 50
 Vinp vinp_s 0 pwl(0 0.8000
@@ -82,7 +80,7 @@ XMl3 ib3 ib3 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 XMl4 ib4 ib4 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl5 ib5 ib5 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* latches in the stage logic: gear, no bypass (the review's trusted setting, R-1)
+* integration: gear, no bypass (R-1)
 .option method=gear
 *-- analysis and saves: only the nodes the post script reads -----------------
 .control
