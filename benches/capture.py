@@ -1,19 +1,8 @@
-"""capture: the flow's kit-cell logic captures changing codes in a whole-converter run (own bench).
-
-The wake bench's run C runs the logic as the stock flow's final netlist (its clock tree, port
-buffers and hold cells as SPICE, rtl/cells2spice.py), but with a held input, so its registers
-capture the same codes cycle after cycle. Here the same netlist, in one whole-converter deck, sees
-codes that change every cycle: PD falls 1 ns into the run, the input holds its first value until
-stage 1's first good sample (3.5 cycles, the plan's wake timeline) and then steps by STEP a cycle,
-so that most bits of every stage code and of DOUT change between consecutive samples, at both
-capture edges (odd stages and the flash on CLK rising, even stages on CLK falling).
-Each DVALID code, read at CLK falling, is the sample taken 4 cycles before (the ramp bench's
-latency); it is held against the ideal code of that sample's input within the wake bench's bound
-(balsa/measure.py, wake_code_check: 1 LSB of quantiser edge and 1 LSB of static error).
-Prints capture_errors = the samples off by more than that, with the codes and their ideal codes.
-Integration: deck.simulate_trusted (gear, then chgtol = 1e-16 if a latch or flip-flop changed
-with nothing driving it); the kit-cell logic as in the wake bench's run C.
-"""
+# ==============================================================================
+# capture.py: kit-cell logic capturing changing codes, whole converter
+# ==============================================================================
+"""16 samples of a staircase through the whole converter with the flow's kit-cell logic, each
+DVALID code against its input's ideal code; prints the codes, ideal codes and capture_errors."""
 import os
 import sys
 
@@ -22,7 +11,12 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure  # noqa: E402
 
-T_PD = 1e-9
+# logic: the flow's final netlist (clock tree, port buffers, hold cells), as in wake run C
+# staircase: most bits of every stage code and DOUT change sample to sample, at both capture
+# edges (odd stages and the flash on CLK rising, even stages on CLK falling)
+# bound: 1 LSB of quantiser edge + 1 LSB static error (balsa/measure.py, wake_code_check)
+# integration: deck.simulate_trusted, gear, then chgtol = 1e-16 on a lost state
+T_PD = 1e-9            # PD falls
 HEAD = 3.5             # cycles from PD falling to the first good sample (plan, wake timeline)
 TAIL = 4.5             # the last sample is read 4 cycles less 20 ns later
 LATENCY = 4
@@ -36,7 +30,7 @@ def main():
     workdir = os.environ.get("SIGNOFF_DIR", os.getcwd())
     t0 = T_PD + HEAD * deck.PERIOD
     vin = [LO + k * STEP for k in range(N)]
-    # a staircase: each value from just after one sampling instant (CLK falling) to the next
+    # staircase: each value from just after one CLK falling to the next
     pts_p = [(0.0, deck.VCM + vin[0] / 2)]
     pts_n = [(0.0, deck.VCM - vin[0] / 2)]
     for k in range(1, N):
@@ -54,8 +48,7 @@ def main():
                                              sources, tstop, saves)
     print(f"settings tried: {' | '.join(tries)}")
     tr, codes = deck.read_codes(w, vdd)
-    # each code read before CLK falling F_m is the sample taken at F_(m-LATENCY); sample k is
-    # taken at the CLK falling edge t0 + k periods
+    # code read before CLK falling F_m: the sample of F_(m - LATENCY); sample k at t0 + k periods
     ts = tr + deck.READ_BEFORE - LATENCY * deck.PERIOD
     k = np.round((ts - t0) / deck.PERIOD).astype(int)
     keep = (k >= 0) & (k < N)

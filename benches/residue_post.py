@@ -1,38 +1,8 @@
-"""Post script of the residue bench: reads residue.dat in $SIGNOFF_DIR, prints err_pct and its terms.
-
-For each sample: vin = v(vinp) - v(vinn) at CLK falling (stage 1 samples there); the residue
-r = v(r1p) - v(r1n) 2 ns before the next CLK rising (end of amplify, before P2 falls); the
-stage's decision d = BH + BL - 1 read at the same instant; the ideal 2 vin - d 0.5 V.
-err_pct = max |r - ideal| / 1 V * 100 over the samples after the first three cycles (bias start-up,
-and WAKE high as the logic holds it: the CMFB preset).
-
-The same error split into the terms of the plan's residue budget (the plan, Budgets: static
-<= 0.06 %, settling <= 0.05 %, reference <= 0.02 %, injection <= 0.03 %, reserve for the
-extraction >= 0.04 % of the 1 V full scale). For each sample, in V:
-  reference  e_ref = -d (dVref - 0.5), dVref = v(vrefp) - v(vrefn) at the end of amplify: the
-             DAC level's error through the 50-ohm pins and the decoupling (Cs/Cf = 1).
-  settling   e_set = r - r_inf, where r_inf is r extrapolated to infinite time from the residue
-             at 20, 10 and 0 ns before the end of amplify (r1, r2, r3): when the two 10 ns changes
-             d1 = r2 - r1, d2 = r3 - r2 have one sign and shrink (q = d2/d1 < 0.9), the rest of a
-             geometric (single-pole) tail is d2 q / (1 - q); otherwise the change is below what
-             the simulation resolves or rings, and |d2| is taken as the term's size.
-  the settled, reference-free error e_s = r_inf - (2 vin - d dVref) holds what no time would
-  remove. Its part common to all samples is an offset: the summing nodes' charge injection when
-  the top-plate switches open at P1E (and, in a mismatch run, the OTA's input offset times 1/beta);
-  it is read from the samples with vin = 0 and d = 0, where the ideal residue is zero and finite
-  gain and capacitor ratio can add nothing:
-  injection  e_inj = mean of e_s over those samples (a signal-dependent part stays in static).
-  static     e_st = e_s - e_inj: finite OTA gain and the capacitor ratio (gain error and its
-             change over the swing), the low-frequency error.
-Each term is printed as the largest magnitude over the samples in % of full scale (static_pct,
-settle_pct, ref_pct, inj_pct), with reserve_pct = 0.2 - err_pct, the room left for the
-extraction (budget >= 0.04). The terms need not add up to err_pct: each is its own worst sample.
-Also printed: err_nooffset_pct = max |r - ideal - e_inj|, the error with the stage's offset
-removed. An offset common to every sample (a mismatch run's OTA offset times 1/beta) shifts the
-whole converter's transfer and is absorbed by the stages' redundancy; it causes no DNL, but the
-locked row (err_pct) counts it.
-Fails when the file, a column or a sample is missing.
-"""
+# ==============================================================================
+# residue_post.py: stage-1 residue error and its budget terms
+# ==============================================================================
+"""Reads residue.dat and trust.dat in $SIGNOFF_DIR (benches/residue.sp); prints each sample,
+err_pct and its terms. Fails on a missing file, column or sample."""
 import os
 import sys
 
@@ -41,6 +11,19 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import deck, measure, trust  # noqa: E402
 
+# sample: vin at CLK falling; residue r and digit d = BH + BL - 1, 2 ns before the next CLK
+# rising (end of amplify, before P2 falls); ideal 2 vin - d 0.5 V
+# err_pct: max |r - ideal| in % of 1 V over the samples after START
+# terms, each its own worst sample, in % of 1 V (the plan, Budgets: static <= 0.06, settling
+# <= 0.05, reference <= 0.02, injection <= 0.03, reserve >= 0.04):
+#   ref_pct      e_ref = -d (dVref - 0.5), dVref = VREFP - VREFN at the read instant
+#   settle_pct   e_set = r - r_inf, r_inf extrapolated from r at -20, -10 and 0 ns (settling)
+#   inj_pct      e_inj = mean of e_s = r_inf - (2 vin - d dVref) over vin = 0, d = 0: charge
+#                injection at P1E (and under mismatch the OTA offset times 1/beta)
+#   static_pct   e_s - e_inj: finite gain, capacitor ratio
+#   reserve_pct  0.2 - err_pct, room for the extraction
+# err_nooffset_pct: max |r - ideal - e_inj|; a common offset shifts the transfer, redundancy
+# absorbs it (no DNL), the locked row (err_pct) counts it
 START = 3  # CLK fallings before the first judged sample: WAKE high until the third CLK rising
 NSAMPLES = 13  # samples after the three start-up cycles (benches/residue.sp)
 COLS = ["clk", "p1e", "vinp", "vinn", "r1p", "r1n", "b1h", "b1l", "vrefp", "vrefn"]
@@ -48,7 +31,9 @@ TRUST = [trust.pd_gate()] + trust.stage(1, "xs1", "clkc1", "b1h", "b1l") + trust
 
 
 def settling(r1, r2, r3):
-    """(r_end - r_inf, extrapolated) from three residues 10 ns apart (see the module's text)."""
+    """(r_end - r_inf, extrapolated) from three residues 10 ns apart: the rest of a geometric
+    tail, d2 q / (1 - q), when the two changes share a sign and shrink (q = d2 / d1 < 0.9);
+    else |d2| (a change below the simulation's resolution, or ringing)."""
     d1, d2 = r2 - r1, r3 - r2
     if d1 != 0 and d2 * d1 > 0 and abs(d2) < 0.9 * abs(d1):
         q = d2 / d1
@@ -57,10 +42,9 @@ def settling(r1, r2, r3):
 
 
 def judged(w, vdd):
-    """The judged samples of a residue run's waveforms w (deck.read_wrdata of COLS): for each CLK
-    falling edge after the START start-up cycles whose measuring instant lies in the run, (k, its
-    CLK falling, the measuring instant 2 ns before the next CLK rising, vin at CLK falling, the
-    stage's own digit d and its residue there). Also used by docs/datasheet.py."""
+    """Judged samples of waveforms w (deck.read_wrdata of COLS): (k, CLK falling, read instant,
+    vin, d, residue) for each CLK falling after START whose read instant lies in the run. Also
+    used by docs/datasheet.py."""
     t = w["time"]
     falls = measure.falling_edges(t, w["clk"], vdd / 2)
     at = lambda name, tt: float(np.interp(tt, t, w[name]))  # noqa: E731

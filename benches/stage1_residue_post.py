@@ -1,13 +1,9 @@
-"""Post script of the stage1_residue bench (the drawn stage 1, extracted).
-
-First the residue, measured exactly as benches/residue_post.py measures it (err_pct and the
-budget's terms). Then, from
-the extracted netlist of the stage that this run simulated (the subcircuit `stage` in the run's
-cells.spice), the coupling capacitance of each net that switches during amplify to the summing
-nodes SUMP and SUMN, and their difference (R-9: a 0.17 fF P-to-N difference moves the residue
-from 0.045 % to 0.2 %). Prints one line a net and coupling_diff_ff = the largest |C(net, SUMP) -
-C(net, SUMN)| in fF. Fails when the netlist, the stage or a summing node is missing.
-"""
+# ==============================================================================
+# stage1_residue_post.py: extracted stage-1 residue and summing-node coupling
+# ==============================================================================
+"""The residue as benches/residue_post.py measures it, then each switching net's extracted
+coupling to SUMP and SUMN (subcircuit `stage` of the run's cells.spice); prints one line a net
+and coupling_diff_ff. Fails on a missing netlist, stage, summing node or net."""
 import importlib.util
 import os
 import re
@@ -15,8 +11,9 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-# The nets that switch while stage 1 amplifies: the frozen DAC drives, the comparators' raw
-# StrongARM nodes (H and L) and the code bits (spice/stage.spice's names).
+# switching during amplify: frozen DAC drives, raw StrongARM nodes (H, L), code bits
+# coupling_diff_ff: largest |C(net, SUMP) - C(net, SUMN)|; 0.17 fF moves the residue from
+# 0.045 % to 0.2 % (R-9)
 SWITCHING = ["DP", "DPB", "DM", "DMB", "DZ", "DZB", "RPH", "RNH", "RPL", "RNL", "BH", "BL"]
 
 
