@@ -1,42 +1,9 @@
-"""Fit of the real-number stage model from short stage benches at one corner and mismatch sample.
-
-fit(folder) -> dict: reads the signoff tool's environment (SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_TEMP, SIGNOFF_SEED), writes and runs its own ngspice decks
-in `folder`, fits, writes folder/params.json and returns the same dict (the contract between the
-model and its fit). Every failure raises: an ngspice error, a measure that did not run, a fit
-whose residual is large, a comparator that never trips in its window, a value outside its
-plausible range. `python3 model/fit.py FOLDER` does the same and prints the parameters.
-
-Decks (one ngspice process each, one thread, written here into `folder`):
-  fit_clkgen.sp  cells/clkgen alone, two cycles of CLK through 50 ohm: the phases' edges against
-                 CLK at this corner, so that the stage decks' ideal phase sources and the model's
-                 amplify window (t_amp_ns) are the converter's own.
-  fit_stages.sp  the six stages side by side (stage 1 = stage, 2 to 6 = stage_tg), each fed from
-                 its own input sources and phase sources through 50 ohm, each loaded by a next
-                 stage's input (its sampling capacitors, and its comparators' gates as a marked
-                 estimate; stage 6 by the flash's); the real bias cell, ladder and reference
-                 decoupling. Separate instances, so under mismatch each stage takes its own draw. The residue steps: WARM cycles (WAKE high through the first),
-                 then one input a cycle (RES_INPUTS); the residue at the end of the amplify window
-                 against input and digit gives g, r, vos; the residue against time in amplify
-                 gives v0, tau_ns, slew_v_per_ns.
-  fit_cmp.sp     the twelve stage comparators (each its own instance and input through 50 ohm,
-                 its raw nodes loaded as in the stage) and the flash (spice/flash.spice) alone, on
-                 the real ladder: their trip points by bisection (BISECT_CMP steps, each a short
-                 transient from the operating point), in one process, so one mismatch sample.
-  fit_sine.sp    stage 1's MDAC (cells/mdac with cells/bootsw) tracking a full-scale 1.4 MHz sine:
-                 the held sample on its capacitors against the ideal input gives dist.
-  fit_noise.sp   .noise of stage 1 and of stage_tg in the sample phase (kT/C of the sampling
-                 network) and of the OTA in its amplify-phase network with its load: an estimate
-                 (ngspice has no periodic noise analysis), on the sparse solver (KLU breaks .noise).
-fit_cmp.sp, fit_sine.sp and fit_noise.sp are other circuits than fit_stages.sp, so under
-mismatch they take draws of their own: every comparator's trip comes from fit_cmp.sp, whose
-comparators each take their own draw as the converter's do; the distortion and the noise are not
-what mismatch moves, and under mismatch fit_sine.sp is not run (dist stays zero; the rows judged
-on mismatch samples, DNL and missing codes on a slow ramp, do not see it).
-Phase sources: PWL through 50 ohm with the clock generator's measured 50 % crossings and its
-edges' durations at this corner (0.07 to 1 ns at tt_1v80_27 with fit_clkgen.sp's estimated loads),
-so that phases and strobes move as the converter's do.
-"""
+# ==============================================================================
+# fit.py: real-number stage model fitted from stage decks
+# ==============================================================================
+"""fit(folder) -> the model's parameters (folder/params.json, the contract between the model and
+its fit) at the signoff run's corner and mismatch sample; `python3 model/fit.py FOLDER` prints
+them. Every failure raises."""
 import json
 import os
 import re
@@ -48,6 +15,22 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from balsa import trust  # noqa: E402
 
+# environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_CORNER, SIGNOFF_TEMP,
+# SIGNOFF_SEED
+# decks (written and run in the folder, one ngspice process each, one thread):
+#   fit_clkgen.sp  cells/clkgen alone: its phases' edges against CLK (phase sources, t_amp_ns)
+#   fit_stages.sp  six stages side by side (1: stage, 2 to 6: stage_tg), each from its own
+#                  input and phase sources through 50 ohm, each loaded by a next stage's input;
+#                  real bias cell, ladder, decoupling; residue steps: g, r, vos, v0, tau_ns,
+#                  slew_v_per_ns
+#   fit_cmp.sp     twelve stage comparators and the flash alone, real ladder: trips by bisection
+#   fit_sine.sp    stage 1 tracking a full-scale sine near Nyquist: dist (nominal only)
+#   fit_noise.sp   .noise estimates: sampling kT/C (stage, stage_tg), the OTA in amplify
+# mismatch: each deck and each instance its own draw; fit_sine.sp not run, dist zero (the
+# rows under mismatch, DNL and missing codes on a slow ramp, do not see it)
+# phase sources: PWL through 50 ohm at the clock generator's crossings and edges at the corner
+# raises on: an ngspice error, a measure not run, a large fit residual, a comparator that
+# never trips in its window, a value outside its plausible range
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 330.0          # ns, CLK
 HALF = PERIOD / 2
@@ -55,11 +38,11 @@ T_RISE0 = 1.5           # ns: 50 % of the first CLK rising edge (pulse delay 1 n
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55
 VREF = VREFP - VREFN
 NSTAGE = 6
-# Integration of every deck with latches (design review R-12): gear at chgtol = 1e-16, no bypass.
+# integration of every deck with latches: gear, chgtol = 1e-16, no bypass (R-12)
 GEAR = ".option method=gear chgtol=1e-16"
-# Clock generator outputs measured, and how the stages use them (spice/balsa_pipe.spice).
+# clock generator outputs; the stages' use of them as in spice/balsa_pipe.spice
 PHASES = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "clkc1", "clkc2", "dl1", "dl2"]
-# Stage pins P1 P1B P1E P1EB P2 P2B CLKC DL from the clock generator's outputs: odd, even stages.
+# stage pins P1 P1B P1E P1EB P2 P2B CLKC DL from clock generator outputs: odd, even stages
 PINS = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "clkc", "dl"]
 ODD = dict(p1="p1", p1b="p1b", p1e="p1e", p1eb="p1eb", p2="p2", p2b="p2b", clkc="clkc1", dl="dl1")
 EVEN = dict(p1="p2", p1b="p2b", p1e="p2e", p1eb="p2eb", p2="p1", p2b="p1b", clkc="clkc2", dl="dl2")
@@ -93,12 +76,11 @@ def includes(env, stages=True):
     return lines
 
 
-# A log line that fails the run: ngspice's errors ("Error: ...", "ERROR"), and the warnings that
-# leave results unusable (an operating point that did not converge becomes a transient one and
-# leaves latches undecided; a node or vector that does not exist).
+# log lines that fail a run: errors, and warnings that leave results unusable (a transient
+# operating point leaves latches undecided; a node or vector that does not exist)
 BAD_START = ("error", "fatal", "internal error")
-# (A failed gmin stepping that a later stepping completes is no failure: ngspice goes on to the
-# next method and says so; only when all fail does it start a transient operating point.)
+# a failed gmin stepping that a later method completes is no failure; only when all fail does
+# ngspice start a transient operating point
 BAD_ANY = ("simulation interrupted", "timestep too small", "non-existent node", "no such vector",
            "transient op started",
            "simulation(s) aborted", "doanalyses:", "is not available or has zero length")
@@ -146,14 +128,12 @@ def numbers(log, tag):
 # ---------------------------------------------------------------------------------------------
 
 def clkgen_deck(env):
-    """cells/clkgen alone, PD low, the first cycle of CLK (3.03 MHz, 50 %, 1 ns edges, through
-    50 ohm) from the operating point, where CLK is low and the PD gate's latch is set. Loads: the
-    top level's estimated wire loads (100 fF on P1 and P2) and 100 fF on every other output for
-    the stages' gates and lines (an estimate: the stages' gate load on each phase line is not
-    extracted). Prints each output's 50 % crossings after the first CLK rising edge (1.5 ns)
-    and its falling edge, in ns from the rising edge, and each edge's duration: 200 ns of
-    transient (a cycle and a half more cost 2.3 times the CPU and moved no edge by more than
-    5 ps, own run at tt_1v80_27)."""
+    """cells/clkgen alone, PD low, the first cycle of CLK (3.03 MHz, 1 ns edges, through 50 ohm)
+    from the operating point (CLK low, PD gate set). Loads: 100 fF on every output (P1, P2: the
+    top level's wire estimate; the rest an estimate of the stages' gates and lines). Echoes each
+    output's 50 % crossings in ns from the first CLK rising (1.5 ns), and each edge's duration.
+    200 ns of transient: a cycle and a half more moved no edge by over 5 ps at 2.3 times the
+    CPU (own run at tt_1v80_27)."""
     vdd = env["vdd"]
     lines = ["* fit_clkgen: the clock generator's phases against CLK at this corner"] + includes(env, False)
     lines += [f"Vddd vddd 0 {vdd}", f"Vclk clk_s 0 pulse(0 {vdd} 1n 1n 1n 164n 330n)",
@@ -286,16 +266,11 @@ def pwl_vector(pts):
 # 2. the six stages: residue steps
 # ---------------------------------------------------------------------------------------------
 
-# Residue steps: WARM cycles (WAKE high through the first, as rtl/balsa_logic.sv holds it in
-# reset, then low), then one input a cycle to every stage: +-0.49 V (digits +1 and -1, the largest
-# step in amplify, residue +-0.48 V) and +-0.06 V (digit 0, residue +-0.12 V, a small step), each
-# 55 mV or more from the nominal thresholds (5 sigma of the 11 mV comparator offset): four points
-# for g, r and vos, one more than the unknowns so that the residual is a check. One warm cycle:
-# WAKE falls as the first input's sample phase begins, as in the converter, where WAKE falls at
-# the third CLK rising and stage 1's first good sample ends at the next CLK falling. (The first
-# fit had +-0.2 V too and two warm cycles: 9 cycles of the six stages, 210 to 274 CPU-s a corner.
-# With one warm cycle against two, own runs at tt_1v80_27 gave the same g and r to 1e-5, vos
-# within 3 uV and tau within 1.3 %; the model bench runs 45 times in CI.)
+# residue steps: WARM cycles, WAKE high through the first (CMFB preset), then one input a cycle
+# to every stage; WAKE falls as the first input's sample phase begins, as in the converter
+# inputs: +-0.49 V (d = +-1, the largest amplify step, residue +-0.48 V), +-0.06 V (d = 0,
+# residue +-0.12 V); each >= 55 mV from a threshold (5 sigma of the 11 mV offset)
+# four points for three unknowns (g, r, vos): the residual is a check
 WARM = 1
 RES_INPUTS = [0.49, -0.06, 0.06, -0.49]
 IN_DELAY = 20.0         # ns after the stage's own sampling phase begins: its input changes
@@ -386,18 +361,11 @@ def stages_deck(env, tm, tr, stages=tuple(range(1, NSTAGE + 1)), cycles=None):
         cell = "stage" if k == 1 else "stage_tg"
         L.append(f"Xs{k} vdda 0 {n['inp']} {n['inn']} {n['outp']} {n['outn']} vcm vrefp vrefn vicm ib{k} tp125 tn125")
         L.append(f"+ p1{k} p1b{k} p1e{k} p1eb{k} p2{k} p2b{k} clkc{k} dl{k} wake {n['bh']} {n['bl']} {cell}")
-        # BH, BL: no load beyond the stage's own 10 fF line estimate (the logic's input): with 20 fF
-        # more, the code latch in cells/stagelogic, whose hold loop runs through the BH output
-        # inverter, closed before that inverter had followed and kept the undecided state
-        # (own run at tt_1v80_27: BH, BL low for +0.49 V)
-        # The next stage's input as the load: its sampling capacitors (Cs and Cf, 9.8 x 9.8 um MIM
-        # as in cells/mdac_tg; for stage 6 the flash's, spice/flash.spice) and, as a marked
-        # estimate, the gates of the comparators on it (two of cells/comparator's signal devices,
-        # about 8 fF each, for stages 1 to 5; three for the flash). The comparators themselves are
-        # left out: they are strobed after the next stage samples, that is after the end of this
-        # stage's amplify window where its residue is read, so their kick does not reach the
-        # figure (and ten comparators and the flash, strobed each cycle, added to every time
-        # point's cost; the first fit had them).
+        # BH, BL: the stage's own 10 fF only; 20 fF more left the code latch undecided (own run
+        # at tt_1v80_27: BH, BL low for +0.49 V; docs/failures.md)
+        # load: the next stage's Cs and Cf (9.8 x 9.8 um MIM; stage 6: the flash's) and its
+        # comparators' gates (about 8 fF each, two; three for the flash; an estimate); the
+        # comparators strobe after the read instant, so they are left out
         L.append(f"* load: stage {k + 1}'s sampling capacitors, and its comparators' gates (estimate)"
                  if k < NSTAGE else "* load: the flash's capacitors, and its comparators' gates (estimate)")
         for side, node in (("p", n["outp"]), ("n", n["outn"])):
@@ -496,19 +464,16 @@ def _bisect_update(C, var, test):
 # ---------------------------------------------------------------------------------------------
 # 2b. the comparators' trip points: the twelve stage comparators and the flash, alone
 # ---------------------------------------------------------------------------------------------
-# A bisection on a deck of the comparators alone, not on the six stages: each search step of the
-# six-stage deck cost about 32 CPU-s (1,300 time points of the whole netlist for a 100 ns
-# transient), nine steps 290 CPU-s, the flash's 84 to 94 more (own runs of the first fit, three
-# corners); on the comparators alone a step costs a few CPU-s. Each comparator is a separate
-# instance, so under mismatch each takes its own draw, as the converter's do. Each stage
-# comparator has its own input pair through 50 ohm, loaded by one sampling capacitor (half of its
-# stage's Cs and Cf a side, which both of the stage's comparators share in the converter), and
-# each raw node by cells/stagelogic's detector inverter and 3 fF of wire (benches/offset.sp's load). The flash is spice/flash.spice itself (its load capacitors inside), its
-# input through 50 ohm. Thresholds from the real ladder with the top level's decoupling. Strobes:
-# ideal pulses, odd stages with the flash's first probe at CMP_T[0] (as CLKC1), even stages at
-# CMP_T[1] (as CLKC2), the flash's other probes at CMP_T[1] and CMP_T[2] (its three comparators
-# share one input, so each step probes one per strobe, FLASH_ORDER). The decision: the raw
-# outputs STROBE_W - 0.5 ns into the strobe, above the threshold when RAWN fell below RAWP.
+# bisection on the comparators alone (a few CPU-s a step), each its own instance and draw
+# stage comparator: own input pair through 50 ohm, one sampling capacitor (half of the stage's
+# Cs and Cf a side); each raw node cells/stagelogic's detector inverter and 3 fF of wire
+# (benches/offset.sp's load)
+# flash: spice/flash.spice (its load inside), input through 50 ohm
+# thresholds: the real ladder, the top level's decoupling
+# strobes: ideal pulses; odd stages and the flash's first probe at CMP_T[0] (CLKC1), even
+# stages at CMP_T[1] (CLKC2); the flash's three comparators share one input, one probed a
+# strobe (FLASH_ORDER)
+# decision: raw outputs STROBE_W - 0.5 ns into the strobe; above when RAWN < RAWP
 CMP_T = (10.0, 40.0, 70.0)
 CMP_END = 84.0
 BISECT_CMP = 7          # +-60 mV / 2^7: a final bracket of 0.94 mV on the stage comparators
@@ -642,22 +607,19 @@ def run_cmp(folder, env):
 # ---------------------------------------------------------------------------------------------
 
 def noise_deck(env):
-    """.noise of each stage in each phase, on the sparse solver (KLU breaks .noise). An ESTIMATE:
-    ngspice has no periodic noise analysis, so each phase is taken as a time-invariant circuit
-    at its operating point and the noise it would freeze onto the capacitors is integrated over
-    1 kHz to 100 GHz:
-      sampling: stage 1 (`stage`, bootstrapped input switches) and `stage_tg`, phases held in the
-        sample phase, inputs at VCM through 50 ohm, loads as in fit_stages.sp; the output is the
-        differential voltage held by the sampling capacitors, ((BSP + BFP)/2 - SUMP) - (the same
-        on N) (Cs = Cf), the kT/C of the sampling network referred to the stage input;
-      amplify: the OTA (IBIAS from the bias cell, its VICM) in its amplify-phase network: Cf =
-        Cs = 200 fF MIM, next stage's 400 fF MIM and 60 fF of comparators and wiring a side, DC
-        levels through 1 GH inductors and the CMFB's charge-set level by a behavioural source
-        (both noiseless; as in benches/loop.sp); the output noise divided by 2 (1 + Cs/Cf)
-        refers it to the stage input.
-    Both read the noise of every device at the corner's temperature; the poly resistors' noise is
-    checked to be there (the bias cell's res_high_po), and no device may report negative noise
-    (the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise; these cells use none)."""
+    """.noise of each stage in each phase, sparse solver (KLU breaks .noise). An ESTIMATE:
+    ngspice has no periodic noise analysis, so each phase is a time-invariant circuit at its
+    operating point, integrated over 1 kHz to 100 GHz:
+      sampling: `stage` and `stage_tg` held in the sample phase, inputs at VCM through 50 ohm,
+        loads as in fit_stages.sp; output ((BSP + BFP)/2 - SUMP) - (the same on N) (Cs = Cf),
+        the sampling network's kT/C at the stage input;
+      amplify: the OTA (bias cell's IBIAS, VICM) in its amplify network, Cf = Cs = 200 fF, next
+        stage 400 fF and 60 fF a side; DC levels through 1 GH inductors, the CMFB level by a
+        behavioural source (both noiseless, as benches/loop.sp); output / 2 (1 + Cs/Cf) at the
+        stage input.
+    Every device's noise at the corner's temperature; checked: the poly resistors' noise present,
+    no device's noise negative (the kit's fully-on nfet_g5v0d10v5 gives negative thermal noise;
+    these cells use none)."""
     vdd = env["vdd"]
     L = ["* fit_noise: .noise of the stages in the sample phase and of the OTA in amplify (estimate)"]
     L += includes(env)
@@ -718,7 +680,7 @@ def noise_deck(env):
 # ---------------------------------------------------------------------------------------------
 # 4. stage 1's input switch tracking a sine near Nyquist
 # ---------------------------------------------------------------------------------------------
-SINE_F = 1.4e6          # Hz (the brief's 1.4 MHz; the sine bench's 1.373 MHz is 29/64 fs)
+SINE_F = 1.4e6          # Hz: near Nyquist (fs/2 = 1.515 MHz); the sine bench's 1.373 MHz is 29/64 fs
 SINE_A = 0.49           # V differential peak: 98 % of full scale, inside the residue's range
 SINE_N = 12             # samples: eight unknowns (a0, a1, c d, a2, a3, tau, tau_a1, tau_a2)
 
@@ -925,30 +887,23 @@ def trips_from_record(rows):
 # ---------------------------------------------------------------------------------------------
 # plausibility bounds (raise outside them)
 # ---------------------------------------------------------------------------------------------
-# g: 2 (1 + Cs/Cf = 2) within 10 %, r: Vref = 0.5 V within 10 %. These bounds catch a fit gone
-#    wrong (a capacitor lost gives g = 1 or 3, a DAC level lost r = 0 or 1), not a ratio that a
-#    slip has moved by a few per cent: that is for the model's rows to judge. (Cs/Cf sigma is
-#    0.05 % (cells/mdac_tg) and 1/(A beta) 0.1 % at 66 dB, the plan's gain floor. The first fit
-#    bounded both within 2 %, and a feedback unit capacitor drawn 1 um short in stage 1, r =
-#    0.5126, stopped the fit before the model could judge it: tests/faults/mdac_feedback_cap.)
-# vos: within 50 mV: the README's worst mismatch sample left 1.21 % FS (12 mV) in stage 1's residue.
-# static rms residual: under 1 mV (a quarter LSB): finite gain's change over the swing stays well
-#    below it (README: static error 0.03 to 0.04 % FS).
-# tau: 0.5 to 30 ns (GBW >= 24 MHz at beta 0.5 gives tau <= 13 ns); slew 0.005 to 2 V/ns.
-# settling fit: rms residual under 8 % of the largest step: the model is a two-piece idealisation;
-#    the stages' waveforms (own run at tt_1v80_27) start with a 50 mV step in 0.15 ns as the
-#    feedback closes and overshoot by 5 mV, which it leaves out: 4.6 to 6.1 % of the step at
-#    tt_1v80_27, ss_1v62_125 and ff_1v98_m40 (own runs). With so little slewing, slew_v_per_ns is
-#    poorly set by these waveforms (0.03 to 0.46 V/ns over the stages and those corners).
-# noise: sampling 0.03 to 1 mV rms (kT/C of 400 fF a side is 0.14 mV at 27 C); the OTA's output
-#    0.03 to 3 mV rms (the plan's budget is 0.3 mV input-referred, 0.6 mV at the output).
-# dist: the fit's rms residual under 0.5 mV (an eighth of an LSB), and a sampling delay within
-#    +-2 ns of P1E's 50 % crossing (own runs: 0.32 to 0.73 ns at the three corners run; the
-#    input's 50 ohm and the switch's 260 to 420 ohm with 400 fF make 0.1 to 0.2 ns of it, the
-#    rest is not separated here).
-# trips: stage comparators within 60 mV of +-125 mV (over 5 sigma of the 11 mV offset sigma),
-#    flash within 40 mV of nominal (README: within 25.5 mV at the five corners); final bracket
-#    under 1 mV.
+# g, r: 2 and 0.5 V within 10 %: a fit gone wrong (a lost capacitor gives g = 1 or 3, a lost
+#    DAC level r = 0 or 1), not a slip of a few per cent, which the model's rows judge
+#    (tests/faults/mdac_feedback_cap); Cs/Cf sigma 0.05 % (cells/mdac_tg), 1/(A beta) 0.1 %
+#    at the plan's 66 dB gain floor
+# vos: 50 mV (the README's worst mismatch sample: 1.21 % FS, 12 mV, in stage 1's residue)
+# static rms residual: 1 mV, a quarter LSB (README: static error 0.03 to 0.04 % FS)
+# tau: 0.5 to 30 ns (GBW >= 24 MHz at beta 0.5: tau <= 13 ns); slew 0.005 to 2 V/ns
+# settling rms residual: 8 % of the largest step; the two-piece model leaves out a 50 mV step
+#    in 0.15 ns as the feedback closes and a 5 mV overshoot: 4.6 to 6.1 % (own runs at
+#    tt_1v80_27, ss_1v62_125, ff_1v98_m40); slew_v_per_ns poorly set there (0.03 to 0.46 V/ns)
+# noise: sampling 0.03 to 1 mV rms (kT/C of 400 fF a side: 0.14 mV at 27 C); OTA output 0.03
+#    to 3 mV rms (the plan: 0.3 mV input-referred, 0.6 mV at the output)
+# dist: rms residual 0.5 mV (an eighth of an LSB); sampling delay within +-2 ns of P1E's 50 %
+#    crossing (own runs at the three corners: 0.32 to 0.73 ns, of which the input's 50 ohm and
+#    the switch's 260 to 420 ohm with 400 fF make 0.1 to 0.2 ns)
+# trips: stage comparators within 60 mV of +-125 mV (over 5 sigma of 11 mV), flash within
+#    40 mV (README: 25.5 mV at the five corners); final bracket 1 mV
 BOUNDS = dict(g=(1.8, 2.2), r=(0.45, 0.55), vos=(-0.05, 0.05), static_rms=(0.0, 1e-3),
               tau_ns=(0.5, 30.0), slew_v_per_ns=(0.005, 2.0), settle_rel=(0.0, 0.08),
               cmp_err=(-0.06, 0.06), flash_err=(-0.04, 0.04), bracket=(0.0, 1e-3),
@@ -1028,9 +983,7 @@ def fit(folder):
         check(f"flash comparator {fi} bracket", width, "bracket")
         ftrips.append(trip)
 
-    # The input switch's distortion is not what mismatch moves: under mismatch (a sample of the
-    # run's fixed seeds) its deck is not run and dist stays zero, which the rows judged there
-    # (DNL and missing codes on a slow ramp, where the input's slope is 5 uV/ns) do not see.
+    # under mismatch: no sine deck, dist zero; DNL and missing codes on a 5 uV/ns ramp do not see it
     if env["seed"] == 0:
         dist, drms, cpu["fit_sine"] = run_sine(folder, env, tm, tr, stages[0])
         check("stage 1 dist fit residual", drms, "dist_rms")
@@ -1042,12 +995,10 @@ def fit(folder):
         dist_from = "not fitted under mismatch (zeros): the switch's distortion is not what mismatch moves"
 
     nz, cpu["fit_noise"] = run_noise(folder, env)
-    # Stage 1's sampling noise is taken as stage_tg's: kT/C does not depend on the switch's
-    # resistance, and both sample on the same 198 fF Cs and Cf a side, but in a DC operating point
-    # stage 1's bootstrapped switch is only as on as its boost capacitor's charge there, which is a
-    # transient's: at ss_1v62_m40 (own run) the switch was off at DC and stage 1's .noise gave
-    # 14 uV rms, below kT/C of 400 fF (about 90 uV a side at -40 C), while stage_tg's TGs are on.
-    # Stage 1's own figure is kept in the fit record, not used.
+    # stage 1's sampling noise taken as stage_tg's (the same 198 fF Cs and Cf a side; kT/C does
+    # not depend on the switch): at DC the bootstrapped switch is only as on as its boost
+    # capacitor's charge, off at ss_1v62_m40 (own run: 14 uV rms, below kT/C); stage 1's own
+    # figure kept in the record, unused
     check("sampling noise of stage_tg", np.sqrt(nz["nz_samp_stage_tg"]), "noise_samp")
     check("OTA output noise in amplify", np.sqrt(nz["nz_amp_out"]), "noise_amp_out")
     for k, st in enumerate(stages, start=1):
