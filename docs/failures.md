@@ -600,3 +600,27 @@ fit leaves agree_lsb unprinted with its error. Failing case: `make typical` with
 PYTHON=/tmp/novenv/bin/python3, a virtual environment without pip or scipy, stopped before any
 build step, printing "make: missing Python package(s) for /tmp/novenv/bin/python3: scipy
 (requirements.txt; ...)".
+
+## The residue bench's first 20 samples repeated inputs (residue bench)
+Seen: the first cut's residue deck (commit 7c33985) took 20 samples in 22 cycles, 7.27 us of
+transient: the zero input and the full-scale steps twice, and +-0.45 and +0.2 V besides. Cause:
+more inputs than the bench's coverage asks. Fix: 13 samples, every DAC level, both edges of both
+thresholds and both full-scale steps, in 15 cycles, 4.96 us (commit ec2ea8c); with the start-up
+cycle for WAKE ("Residue 0.4 % at the first judged sample" above), 16 cycles, 5.29 us.
+
+## The fit's residue steps in fewer cycles (model fit)
+Seen: the first fit's residue deck stepped +-0.2 V as well and warmed up for two cycles: nine
+cycles of the six stages, 210 to 274 CPU-s a corner (own runs of the first fit). Cause: inputs and
+warm-up beyond what g, r and vos need. Fix: one warm cycle and four inputs (+-0.49, +-0.06 V);
+one warm cycle against two gave the same g and r to 1e-5, vos within 3 uV and tau within 1.3 %
+(own runs at tt_1v80_27, schematic; commit ac72b24).
+
+## The sine's one 75-cycle run ended CI alone (sine bench)
+Seen: the CI run of commit c5bd22f: the sine, one 75-cycle whole-converter run, was CI's last
+bench, alone on the machine for its last 25 minutes ("CI over the plan's time budget" above).
+Cause: one long run at the end of the schedule. Fix: the record in four 27-cycle runs side by
+side, part k with the sine advanced by 16 k samples (commit 35838f9). Split in two halves and in
+the four parts, the record read the one run's 64 codes sample for sample, 48.80 dB each (own
+signoff sim runs at tt_1v80_27, schematic; gear, largest step 2 ns for the parts, 10 ns for the
+one run); four runs of 27 cycles cost 44 % more CPU than one of 75 and end in 36 % of its wall
+time (the same own runs).
