@@ -1,21 +1,8 @@
-"""logic: the logic's self-checking bench and its reset test, in Icarus (command bench).
-
-Compiles and runs three benches of rtl/balsa_logic.sv in Icarus:
-  benches/logic_tb.sv        around the converter's timing (benches/logic_drive.sv): every stage
-                             combination at its latency with the measured delays at both ends,
-                             DVALID against the wake count at every PD phase, the output contract
-                             through PD pulses, power-up (DR-6): prints failures
-  benches/logic_model_tb.sv  fed by the real-number model's six stages and flash, ideal and
-                             noiseless (model/balsa_model.sv, model/balsa_stage.sv,
-                             model/balsa_flash.sv), on a slow ramp: every DVALID code within 1 LSB
-                             of the ideal code of its input: prints failures
-  benches/logic_reset_tb.sv  outputs X or Z after reset: power-up with PD low from X (with and
-                             without a clock), after PD, power-up asleep: prints unknowns
-Figures: failures, the sum of the first two (logic.failures, the locked row logic_bench), and
-unknowns (logic.unknowns, the locked row logic_reset). No corner bears on them (no_corners in signoff/balsa_pipe.toml); every
-stimulus has a fixed seed. Exits 1 when a compile or a run fails, when a run ends without its
-$finish, or when its figure is missing or printed twice.
-"""
+# ==============================================================================
+# logic.py: the logic's self-checking bench and reset test, Icarus
+# ==============================================================================
+"""Runs the Icarus benches of rtl/balsa_logic.sv and prints failures (logic_tb and
+logic_model_tb added; locked row logic_bench) and unknowns (logic_reset_tb; row logic_reset)."""
 import os
 import re
 import subprocess
@@ -24,13 +11,18 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rtl/balsa_logic.sv"]
 MODEL = ["model/balsa_model.sv", "model/balsa_stage.sv", "model/balsa_flash.sv"]
+# top, files, figure
+#   logic_tb        converter timing: every code at its latency, DVALID, PD pulses, DR-6
+#   logic_model_tb  the model's ideal stages on a slow ramp: codes within 1 LSB
+#   logic_reset_tb  outputs X or Z from 1 ns after reset, four power-up and sleep cases
+# No corner bears on them (no_corners); fixed seeds. Exit 1: a compile or run fails, a run
+# ends without its $finish, a figure missing or printed twice.
 BENCHES = [
-    # (top, files, figure)
     ("logic_tb", ["benches/logic_tb.sv", "benches/logic_drive.sv"], "failures"),
     ("logic_model_tb", ["benches/logic_model_tb.sv"] + MODEL, "failures"),
     ("logic_reset_tb", ["benches/logic_reset_tb.sv", "benches/logic_drive.sv"], "unknowns"),
 ]
-TIMEOUT = 600  # s; a run takes a few seconds
+TIMEOUT = 600  # s; a run takes seconds
 
 
 def figure(text, name):

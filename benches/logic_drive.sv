@@ -1,20 +1,17 @@
-// logic_drive: the converter around balsa_logic as the logic sees it, for the Icarus benches
-// (benches/logic_tb.sv, benches/logic_reset_tb.sv). Not part of the product.
-//
-// The clock generator's PD gate (cells/clkgen.sch): a latch that follows !PD only while CLK is
-// low, so the gated clock g = CLK & q resumes and stops with whole high pulses; CLKL is g delayed
-// by the clock generator's CLK-to-CLKL delays (t_lr rising, t_lf falling).
-// The stages (spice/stage.spice, architecture "Block diagram and timing"): stage 1 takes sample n
-// at the n-th falling edge of g, F_n; odd stages and the flash decide after g falling, even stages
-// after g rising, each on the sample the pipeline holds there:
-//   F_n: stage 1 decides sample n, stage 3 n-1, stage 5 n-2, the flash n-3;
-//   R after F_n: stage 2 decides sample n, stage 4 n-1, stage 6 n-2.
-// A decision moves a stage's two code bits as the stage logic does (flow/delays.sp runs): both
-// bits clear t_clr after the strobing edge, and the decided bits are set t_dec after it
-// (t_dec >= t_clr); the code then holds until the stage's next decision. mode 0 takes every
-// delay at its early end, 1 at its late end, 2 draws each bit's delays between them (fixed seed).
-// Codes come from the arrays dk (digit d_k of sample n, 0..2) and fl (flash count, 0..3) that the
-// bench fills; a sample below 0 or not filled (-1) leaves the bits unknown, as at power-up.
+// ==============================================================================
+// logic_drive: the converter around balsa_logic, for its Icarus benches
+// ==============================================================================
+// bench only (benches/logic_tb.sv, benches/logic_reset_tb.sv); not part of the product
+// PD gate (cells/clkgen.sch): latch follows !PD while CLK is low; g = CLK & q
+// CLKL: g delayed t_lr rising, t_lf falling
+// stages (spice/stage.spice; architecture, "Block diagram and timing"), sample n taken at F_n,
+// the n-th falling edge of g
+//   after F_n         stage 1 decides n, stage 3 n-1, stage 5 n-2, flash n-3
+//   after R past F_n  stage 2 decides n, stage 4 n-1, stage 6 n-2
+// a decision: both bits clear t_clr after the strobe, decided bits set t_dec after it
+// (t_dec >= t_clr), held until the stage's next decision (flow/delays.sp)
+// mode: 0 early ends, 1 late ends, 2 drawn between them (fixed seed)
+// codes: dk[n][k] (d_k 0..2), fl[n] (0..3), filled by the bench; unfilled (-1) or n < 0: X
 `timescale 1ns/1ps
 module logic_drive #(
     parameter int NS = 40000          // samples the arrays hold

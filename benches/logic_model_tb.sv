@@ -1,20 +1,18 @@
-// logic_model_tb: rtl/balsa_logic.sv fed by the real-number model's six stages and flash
-// (model/balsa_model.sv, model/balsa_stage.sv, model/balsa_flash.sv), each with ideal parameters
-// and no noise, on a slow ramp (the logic bench's model part; benches/logic.py runs it and adds
-// its failures to the logic bench's).
-//
-// Ideal stage: residue 2 vs - d 0.5 V, trips +-125 mV, no offset, no switch terms, settled
-// (tau 1 ns over a 150 ns window), noise off; ideal flash: trips -250, 0, +250 mV on stage 6's
-// residue. Then the converter's code of vin (V differential, full scale -0.5 to +0.5 V) is the
-// ideal 8-bit code, floor(vin / LSB) + 128 within 0..255, LSB = 1 V / 256.
-// The ramp: one sample a cycle, from -0.5 V + LSB/8 up in steps of LSB/4 (1,024 samples, every
-// code four times, no sample on a code edge), applied just after each CLK falling edge (the
-// model's stage 1 samples on the gated clock's falling edge). PD rises at 1 ns (the logic's
-// registers start X, its edge resets them) and falls at 700 ns while CLK is low; BIASOK high.
-// Checked at every CLK falling (the reader's instant): when DVALID is high, DOUT within 1 LSB of
-// the ideal code of the sample taken four CLK rising edges before; at the end, DVALID codes
-// read for all but the first samples (at most the wake's), and every code 0..255 read.
-// Prints "failures = N" and nothing else in the form "name = number".
+// ==============================================================================
+// logic_model_tb: balsa_logic fed by the model's stages, slow ramp
+// ==============================================================================
+// stages and flash: model/balsa_model.sv, balsa_stage.sv, balsa_flash.sv, ideal, noiseless
+//   stage      residue 2 vs - d 0.5 V; trips +-125 mV; settled (tau 1 ns, 150 ns window)
+//   flash      trips -250, 0, +250 mV on stage 6's residue
+//   ideal code floor(vin / LSB) + 128 in 0..255; LSB = 1 V / 256; full scale -0.5..+0.5 V
+// ramp: one sample a cycle from -0.5 V + LSB/8 in steps of LSB/4 (1,024 samples, every code
+// four times, none on a code edge), set 10 ns after each CLK falling (stage 1 samples there)
+// PD: high at 1 ns (registers X before), low at 700 ns with CLK low; BIASOK high
+// checks at every CLK falling
+//   DVALID high   DOUT within 1 LSB of the ideal code of the sample four CLK risings before
+//   DVALID low    DOUT 0 (from the first CLK falling, 330 ns)
+// at the end: DVALID codes of all but the first eight samples; every code 0..255 read
+// prints: failures = N (added to the logic bench's by benches/logic.py)
 `timescale 1ns/1ps
 module logic_model_tb;
     localparam real LSB = 1.0 / 256.0;
@@ -52,7 +50,9 @@ module logic_model_tb;
 
     int seen [0:255];
     int first_valid = -1;
-    always @(negedge clk) if (dvalid === 1'b1) begin
+    always @(negedge clk) if (dvalid !== 1'b1) begin
+        if (dout !== 8'd0) fail($sformatf("DOUT %b with DVALID %b", dout, dvalid));
+    end else begin
         int want;
         checked++;
         if (first_valid < 0) first_valid = exp_idx;

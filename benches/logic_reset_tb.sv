@@ -1,23 +1,17 @@
-// logic_reset_tb: the reset test of rtl/balsa_logic.sv in Icarus (the logic bench; benches/logic.py
-// runs it and prints its one figure, unknowns).
-//
-// Four cases, each its own copy of the logic and of the converter around it
-// (benches/logic_drive.sv, the delays of benches/logic_tb.sv at their late ends), each starting
-// with every register of the logic X (Icarus starts them so):
-//   0  power-up with PD low from X (DR-6): PD and BIASOK X, then low at 2 ns with CLK running;
-//      the stage bits X until each stage's first decision;
-//      BIASOK rises after three CLK rising edges; 25 cycles;
-//   1  the same with CLK held low until 1 us: the outputs are defined with no clock edge;
-//   2  after PD: power-up as case 0, a train, then PD high for three cycles (BIASOK low 20 ns
-//      after it), PD low, BIASOK high 151 ns later, 20 cycles; and a PD pulse of 50 ns that
-//      BIASOK does not follow;
-//   3  power-up with PD high from X: DVALID and WAKE are judged from 3 ns; DOUT, which PD does
-//      not clear (the contract in rtl/balsa_logic.sv), from 1 ns after PD falls (BIASOK still
-//      low then).
-// Each output (DOUT, DVALID, WAKE) of each case is checked for X or Z 1 ns after its case's
-// reset, at every CLK falling and at every move of an output after that; an output found
-// unknown at any of them counts once. Prints "unknowns = N" (at most 12) and nothing else in
-// the form "name = number".
+// ==============================================================================
+// logic_reset_tb: balsa_logic outputs defined from reset, in Icarus
+// ==============================================================================
+// cases: each its own logic and converter (benches/logic_drive.sv, late delays),
+// every register X at the start
+//   0  power-up with PD low from X (DR-6): PD, BIASOK X, low at 2 ns, CLK running;
+//      stage bits X until each stage's first decision; BIASOK high after three CLK risings
+//   1  as 0 with CLK held low until 1 us: outputs defined with no clock edge
+//   2  as 0, then a train, PD high three cycles (BIASOK low 20 ns after), PD low, BIASOK
+//      high 151 ns later; then a 50 ns PD pulse that BIASOK does not follow
+//   3  power-up with PD high from X: PD high, BIASOK low at 2 ns; PD low at 1.5 us
+// judged: DOUT, DVALID, WAKE of every case from 1 ns after its reset (3 ns), at every CLK
+// falling and every output move; an output unknown (X or Z) at any of them counts once
+// prints: unknowns = N (at most 12)
 `timescale 1ns/1ps
 module reset_case #(parameter int CASE = 0) ();
     logic clk = 1'b0;
@@ -45,18 +39,15 @@ module reset_case #(parameter int CASE = 0) ();
         end
     end
 
-    bit judge_ctl = 0, judge_dout = 0;       // from when each output is judged
+    bit judge = 0;                           // from 1 ns after reset
     int bad_dout = 0, bad_dvalid = 0, bad_wake = 0;   // 0 or 1 each
     int checks = 0;
     task automatic look(input string at);
-        if (judge_dout) begin
-            checks++;
+        if (judge) begin
+            checks += 3;
             if ($isunknown(dout) && !bad_dout) begin
                 bad_dout = 1; $display("case %0d: DOUT %b at %0.3f ns (%s)", CASE, dout, $realtime, at);
             end
-        end
-        if (judge_ctl) begin
-            checks += 2;
             if ($isunknown(dvalid) && !bad_dvalid) begin
                 bad_dvalid = 1; $display("case %0d: DVALID %b at %0.3f ns (%s)", CASE, dvalid, $realtime, at);
             end
@@ -80,14 +71,14 @@ module reset_case #(parameter int CASE = 0) ();
         end
         if (CASE == 3) begin
             #2 pd = 1'b1; biasok = 1'b0;
-            #1 judge_ctl = 1; look("asleep after power-up");
+            #1 judge = 1; look("asleep after power-up");
             #1500 pd = 1'b0;
-            #1 judge_dout = 1; look("PD fell");
+            #1 look("PD fell");
             #150 biasok = 1'b1;
             #(25 * 330);
         end else begin
             #2 pd = 1'b0; biasok = 1'b0;
-            #1 judge_ctl = 1; judge_dout = 1; look("power-up, reset");
+            #1 judge = 1; look("power-up, reset");
             if (CASE == 1) begin
                 #100 look("power-up, no clock edge yet");
                 #897 clk_on = 1;

@@ -1,40 +1,35 @@
-// logic_tb: self-checking Icarus bench of rtl/balsa_logic.sv with the converter's timing (the
-// logic bench; benches/logic.py runs it and prints its one figure, failures).
+// ==============================================================================
+// logic_tb: balsa_logic in the converter's timing, self-checking
+// ==============================================================================
+// converter around the logic: benches/logic_drive.sv, CLK 330 ns
+// delays: flow/delays.sp, own signoff sim runs, schematic
+//                            ff_1v98_125   ss_1v62_m40
+//   CLKL rising after CLK       0.385         0.810 ns
+//   CLKL falling after CLK      0.551         1.007 ns
+//   code bits clear             2.53          5.59 ns    earliest move; latest clear
+//   code bits set               clear to 35 ns           DL1 at 29.67 ns (ss_1v62_m40) + 5 ns
+// The 5 ns after DL1 is an allowance for the stage logic, not measured: every decision of
+// those runs came before its deadline, the latest at 8.41 ns.
 //
-// The converter around the logic is benches/logic_drive.sv: CLK 330 ns, the clock generator's PD
-// gate and CLK-to-CLKL delays, the stages' decisions after their strobing edges. Its delays are
-// the figures of flow/delays.sp (own signoff sim runs of that deck, schematic):
-//   CLKL after CLK     0.385 ns rising, 0.551 ns falling at ff_1v98_125;
-//                      0.810 ns rising, 1.007 ns falling at ss_1v62_m40
-//   code bits clear    2.53 ns after the strobing edge at ff_1v98_125 (the earliest move seen),
-//                      5.59 ns at ss_1v62_m40 (the latest clear seen)
-//   code bits set      from the clear to 35 ns: the deadline DL1 rises 29.67 ns after CLK falling
-//                      at ss_1v62_m40, and 5 ns is allowed for the stage logic after it (not
-//                      measured: the run's decisions all came before their deadline, the latest
-//                      at 8.41 ns)
+// parts
+//   1  power-up with PD low from X (DR-6): registers X, BIASOK low, then high
+//   2  every stage combination (d_k 0..2, flash 0..3: 2,916) in five passes: early delays and
+//      late delays, each with fast and slow CLKL, and drawn delays (fixed seed); each code
+//      checked once at its latency against sum d_k 2^(7-k) + f
+//   3  PD pulses in a running train: PD rising at six phases of CLK, falling at seven; BIASOK
+//      rising 100 ns before PD falls and 43, 151, 407 ns after; a 50 ns PD pulse in CLK high
+//      that BIASOK does not follow; a BIASOK dip with PD low
+// model-fed ramp: benches/logic_model_tb.sv
 //
-// Parts, each counting its failed checks:
-//   1. power-up with PD low from X (DR-6): every register X, BIASOK low, then high;
-//   2. every stage combination the redundancy allows (d_k in {0,1,2}, k = 1..6, flash 0..3:
-//      2,916 codes) five times: every delay at its early end with the fast and with the slow CLKL
-//      delays, every delay at its late end with both, and each bit's delays drawn between the
-//      ends (fixed seed); each code checked against sum d_k 2^(7-k) + f at its latency, and
-//      each of the 5 x 2,916 checked once;
-//   3. PD pulses in a running train: PD rising at six phases of CLK, PD falling at seven, BIASOK
-//      rising 100 ns before PD falls and 43, 151 and 407 ns after; a PD pulse of 50 ns inside
-//      CLK high that BIASOK does not follow; a dip of BIASOK with PD low.
-// (The real-number model's stages on a slow ramp are benches/logic_model_tb.sv.)
-// Checked throughout, against the bench's own count of CLKL rising edges since the reset
-// (PD or !BIASOK) last ended:
-//   - at every CLK falling (the reader's instant): DVALID high exactly from the 7th CLKL rising
-//     edge after release (two synchroniser edges and DVALID_EDGES = 5) while no reset is on, and
-//     then DOUT equal to the code of the sample taken four CLKL rising edges before;
-//   - DVALID rises only at a CLKL rising edge, falls only in reset, and is low 10 ps after PD
-//     rises (at once);
-//   - DOUT moves only at a CLKL rising edge after which DVALID is high, or to 0 while PD is low
-//     and BIASOK low (power-up and the start of a wake; the contract in rtl/balsa_logic.sv);
-//   - WAKE rises only in reset and falls only at the third CLKL rising edge after release.
-// Prints "failures = N" and nothing else in the form "name = number".
+// checks; edge = CLKL rising edges since reset (PD or !BIASOK) last ended
+//   CLK falling      DVALID high exactly from edge 7 (2 synchroniser + DVALID_EDGES 5);
+//                    DVALID high: DOUT the code of the sample four CLKL risings before;
+//                    DVALID low: DOUT 0
+//   reset start      10 ps later: DOUT 0, DVALID low, WAKE high
+//   DVALID move      rises only at edge 7; falls only in reset
+//   DOUT move        in reset: to 0 only; else only at a CLKL rising with DVALID high after it
+//   WAKE move        rises only in reset; falls only at edge 3
+// prints: failures = N
 `timescale 1ns/1ps
 module logic_tb;
     localparam int NS = 40000;
@@ -103,12 +98,13 @@ module logic_tb;
         exp_valid = 1'b0;
         #0.01;
         checks++;
-        if (dvalid !== 1'b0 || wake !== 1'b1) fail($sformatf("in reset: dvalid %b wake %b", dvalid, wake));
+        if (dout !== 8'd0 || dvalid !== 1'b0 || wake !== 1'b1)
+            fail($sformatf("in reset: dout %b dvalid %b wake %b", dout, dvalid, wake));
     end
     always @(posedge pd) begin
         #0.01;
         checks++;
-        if (dvalid !== 1'b0) fail("DVALID not low at once after PD rose");
+        if (dout !== 8'd0 || dvalid !== 1'b0) fail("DOUT not 0 or DVALID not low at once after PD rose");
     end
     always @(posedge clkl) begin
         t_rise = $realtime;
@@ -131,7 +127,8 @@ module logic_tb;
             if (exp_n < 0 || exp_n >= NS || dout !== expc[exp_n][7:0])
                 fail($sformatf("DOUT %0d, expected %0d (sample %0d)", dout, expc[exp_n], exp_n));
             else seen[exp_n]++;
-        end
+        end else if (dout !== 8'd0)
+            fail($sformatf("DOUT %b with DVALID low", dout));
     end
 
     // ---- the contract on every output move ----
@@ -145,8 +142,8 @@ module logic_tb;
     end
     always @(dout) if ($realtime > 1.0) begin
         checks++;
-        if (pd === 1'b0 && biasok === 1'b0) begin
-            if (dout !== 8'd0 || dvalid !== 1'b0) fail("DOUT moved while bias not ready, not to 0");
+        if (arst) begin
+            if (dout !== 8'd0) fail($sformatf("DOUT moved to %b in reset", dout));
         end else if (!($realtime == t_rise && exp_valid))
             fail($sformatf("DOUT moved to %0d off a valid CLKL edge", dout));
     end
