@@ -54,28 +54,6 @@ def comparator_ics(vdd):
     return lines
 
 
-def flop_ics(vdd):
-    """Run C's logic is the flow's kit-cell netlist. Asleep its clock rests and DOUT's eight
-    flip-flops (dfrtp_1, their reset held off asleep: DOUT keeps its last code) hold whatever the
-    operating point gives their slave latches; at ss_1v62_125 it found DOUT[6]'s at a balanced,
-    conducting point, where a real latch leaves within nanoseconds (CI run of commit ac72b24, own
-    probe, docs/failures.md: with this .ic the asleep current there fell from 25.27 to 18.63 uA,
-    the rest the flow's leaking hold cells). An .ic holds each dfrtp_1's slave latch at Q = 0
-    through the operating point and releases it at the start of the transient: DOUT holds code 0,
-    as after power-up, and the flip-flops that reset holds asleep get the state their reset gives
-    them. The instances are read from the netlist that the deck includes."""
-    path = os.path.join(deck.ROOT, "build/logic/balsa_logic_cells.spice")
-    lines = []
-    for row in open(path):
-        f = row.split()
-        if f and f[0].upper().startswith("X") and f[-1] == "sky130_fd_sc_hd__dfrtp_1":
-            inst = f"xdut.xlogic.{f[0].lower()}"
-            lines.append(f".ic v({inst}.a_1108_47#)=0 v({inst}.a_1283_21#)={vdd:.3f}")
-    if not lines:
-        raise SystemExit(f"wake: no dfrtp_1 flip-flop in {path}: run C's held flip-flops would start undecided")
-    return lines
-
-
 def stored_nodes():
     """Every node that stores charge across a sleep: summing nodes, capacitor bottom plates,
     residues and the OTAs' CMFB capacitors."""
@@ -122,7 +100,7 @@ def one(name, workdir, vdd, started=None):
     if r["start"] == "vdda":
         ics = [f".ic v({n})={vdd:.3f}" for n in stored_nodes()]
     if r["start"] == "op":
-        ics = comparator_ics(vdd) + (flop_ics(vdd) if r["logic"] == "cells" else [])
+        ics = comparator_ics(vdd)
     saves = ["clk", "dvalid", "pd"] + deck.DOUT + ["i(vdda)", "i(vddd)", "i(vrp)", "i(vrn)", "i(vcm)",
                                                    "vrefp", "vrefn", "vcm"]
     # Trust (R-12): every latch and flip-flop is watched for a change that nothing drove; a run
