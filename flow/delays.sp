@@ -1,17 +1,17 @@
-* delays: when the stage codes and the logic's clock move after CLK, for flow/constraint.sdc
-* The clock generator, bias and ladder with stage 1 (`stage`) and stage 2 (`stage_tg`) loaded as in
-* benches/residue.sp (stage 3's sampling capacitors on stage 2's output). Four samples, chosen so
-* that each stage's code bits move at every decision, both ways, with large and small overdrive:
-*   F1 (166 ns)  -0.300 V: d1 = 0 (00), residue -0.100 V: d2 = 1 (01)
-*   F2 (496 ns)  +0.126 V: d1 = 2 (11), BL early, BH late (1 mV over +125 mV); residue -0.248: d2 = 0
-*   F3 (826 ns)  -0.126 V: d1 = 0 (00), BH early, BL late; residue +0.248 V: d2 = 2 (11)
-*   F4 (1156 ns) +0.0625 V: d1 = 1 (01); residue +0.125 V: stage 2's upper comparator at its
-*                threshold, decided late or at its deadline
-* Stage 1 (odd) decides after CLK falling and stage 2 (even) after CLK rising; the post script
-* (flow/delays_post.py) reads each bit's 50 % crossings against the 50 % crossing of CLK at the
-* clock generator's pin, the deadlines DL1, DL2 and the logic's clock CLKL, and prints them.
-* WAKE falls at the second CLK rising (331 ns), after the bias has started (240 ns at ss_1v62_m40).
-* The stage logic's latches run on gear at chgtol = 1e-16 (R-1, R-12).
+* ==============================================================================
+* delays: stage code bits and logic clock after CLK, for the SDC
+* ==============================================================================
+* clock generator, bias, ladder; stage 1 (stage) and stage 2 (stage_tg) loaded as in
+* benches/residue.sp; post script flow/delays_post.py (50 % crossings against CLK at its pin)
+* samples: each stage's bits move at every decision, both ways, large and small overdrive
+*   F1  166 ns  -0.300 V    d1 = 0 (00); residue -0.100 V: d2 = 1 (01)
+*   F2  496 ns  +0.126 V    d1 = 2 (11), BL early, BH late (1 mV over +125 mV);
+*                           residue -0.248 V: d2 = 0 (00)
+*   F3  826 ns  -0.126 V    d1 = 0 (00), BH early, BL late; residue +0.248 V: d2 = 2 (11)
+*   F4 1156 ns  +0.0625 V   d1 = 1 (01); residue +0.125 V: stage 2's upper comparator at threshold
+* stage 1 (odd) decides after CLK falling, stage 2 (even) after CLK rising
+* WAKE falls at the second CLK rising (331 ns), after the bias start-up
+* stage logic latches: gear at chgtol = 1e-16 (R-1, R-12)
 *-- include ------------------------------------------------------------------
 .include $ROOT/spice/stage.spice
 *-- sources: every pin through 50 ohm, 1 ns edges -----------------------------

@@ -1,16 +1,14 @@
-"""Post script of flow/delays.sp: the code bits' and the logic clock's delays after CLK.
-
-Reads delays.dat in $SIGNOFF_DIR (columns time clk clkl dl1 dl2 b1h b1l b2h b2l) and, with every
-crossing taken at VDD/2 by linear interpolation:
-  clkl_rise_ns, clkl_fall_ns   CLKL's edges after CLK's (the logic's clock, the gated CLKL)
-  dl1_ns, dl2_ns               each deadline's rising edge after the CLK edge that strobes it
-                               (CLK falling for DL1, odd stages; CLK rising for DL2, even)
-  s1_min_ns, s1_max_ns         stage 1's code bits (BH, BL) moving after CLK falling
-  s2_min_ns, s2_max_ns         stage 2's code bits moving after CLK rising
-Every bit move in the run is counted (s1_moves, s2_moves); a bit that moves other than within
-half a cycle after its strobing edge is an error. Exits 1 when the file, a column or an expected
-move is missing.
-"""
+# ==============================================================================
+# delays_post.py: code bits' and logic clock's delays after CLK
+# ==============================================================================
+"""Post script of flow/delays.sp: reads delays.dat in $SIGNOFF_DIR (time clk clkl dl1 dl2 b1h
+b1l b2h b2l), crossings at VDD/2 by linear interpolation, and prints the delays below."""
+# clkl_rise_*, clkl_fall_*   CLKL's edges after CLK's
+# dl1_ns, dl2_ns             each deadline's rising after its strobing edge: CLK falling (DL1),
+#                            CLK rising (DL2)
+# s1_min_ns, s1_max_ns       stage 1's BH, BL moves after CLK falling (s1_moves counted)
+# s2_min_ns, s2_max_ns       stage 2's after CLK rising (s2_moves counted)
+# exit 1: file, column or expected move missing; a bit moving more than half a cycle after its edge
 import os
 import sys
 

@@ -1,7 +1,8 @@
 #!/bin/sh
-# run.sh: balsa_logic through the kit's stock OpenROAD flow ($FLOW_HOME), Verilog to routed GDS.
-# usage: flow/run.sh [WORK]   WORK (default build/flow) is emptied first; the flow's logs,
-# reports and results go there (logs/ reports/ results/ sky130hd/balsa_logic/base).
+# ==============================================================================
+# run.sh: balsa_logic through the stock OpenROAD flow, to routed GDS
+# ==============================================================================
+# usage: flow/run.sh [WORK]   WORK (default build/flow) emptied first; logs/ reports/ results/
 set -eu
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=${1:-$ROOT/build/flow}

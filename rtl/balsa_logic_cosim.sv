@@ -1,8 +1,10 @@
-// balsa_logic_cosim: balsa_logic with one input vector and one output vector, for ngspice's
-// d_cosim (Icarus, "ivlng"), which maps its port lists onto vectors most significant bit first.
-// Bench use only (the ramp bench); the product is balsa_logic. Order as in balsa/deck.py:
-//   in  = {clk, pd, biasok, bh[0..5], bl[0..5], th[0..2]}   (clk is in[17])
-//   out = {dout[0..7], dvalid, wake}                        (dout[0] is out[9])
+// ==============================================================================
+// balsa_logic_cosim: balsa_logic as two vectors, for ngspice d_cosim
+// ==============================================================================
+// bench only: the d_cosim logic of the whole-converter benches; the product is balsa_logic
+// d_cosim (Icarus, ivlng) maps each port vector most significant bit first; order as balsa/deck.py
+//   in  = {clk, pd, biasok, bh[0..5], bl[0..5], th[0..2]}   clk is in[17]
+//   out = {dout[0..7], dvalid, wake}                        dout[0] is out[9]
 `timescale 1ns/1ps
 module balsa_logic_cosim (
     input  logic [17:0] in,

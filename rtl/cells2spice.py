@@ -1,23 +1,9 @@
-"""Writes the routed balsa_logic (the stock flow's final netlist, as Yosys JSON of sky130_fd_sc_hd
-cells) as a SPICE subcircuit, for the transistor-level wake bench (DR-12).
-
-The netlist is the flow's own (flow/run.sh; results/.../6_final.v read by rtl/flownet.tcl): its
-clock tree, port buffers and hold-repair delay cells are in it, so the transistors that wake the
-converter are those a chip would have. The flow's Verilog leaves out its physical-only cells; they
-are taken from its DEF (6_final.def, COMPONENTS): a cell whose kit .subckt holds no transistor
-(fill_*, tapvpwrvgnd_1) is dropped and counted; one whose pins are all supplies and that holds
-transistors (decap_*) is kept, on VDDD and VSS; any other cell missing from the Verilog is an
-error.
-
-Yosys's write_spice knows no power pins of the kit cells, so each cell is written in the port
-order of its .subckt in the kit's sky130_fd_sc_hd.spice, with VPWR and VPB on VDDD and VGND and
-VNB on VSS. The subcircuit's ports are VDDD VSS, then the logic's ports in the order of
-rtl/balsa_logic.sv (PORTS), buses bit by bit from bit 0 (names like bh_0), as
-spice/balsa_pipe.spice instantiates it.
-
-It also writes KITCELLS: the kit's own .subckt text of every cell used (and of buf_2, which the
-d_cosim form of the logic uses as its output drivers), so that a deck reads a few cells and not
-the whole library (about 1 GB less memory a run).
+# ==============================================================================
+# cells2spice.py: the routed logic as a kit-cell SPICE subcircuit
+# ==============================================================================
+"""balsa_logic's final netlist (Yosys JSON of sky130_fd_sc_hd cells) as .subckt balsa_logic, and
+the kit's own .subckt text of the cells it uses (KITCELLS). The flow's own netlist: its clock
+tree, port buffers and hold cells are there, as on a chip.
 
 usage: python3 rtl/cells2spice.py JSON DEF KIT_SPICE OUT KITCELLS
 """
@@ -25,8 +11,11 @@ import json
 import re
 import sys
 
+# subcircuit ports after VDDD VSS: rtl/balsa_logic.sv's order, buses from bit 0 (bh_0),
+# as spice/balsa_pipe.spice instantiates it
 PORTS = [("clk", 1), ("pd", 1), ("biasok", 1), ("bh", 6), ("bl", 6), ("th", 3), ("dout", 8),
          ("dvalid", 1), ("wake", 1)]
+# VPWR, VPB on VDDD; VGND, VNB on VSS (Yosys's write_spice knows no power pins)
 SUPPLIES = ("VPWR", "VPB", "VGND", "VNB")
 
 
@@ -112,7 +101,8 @@ def main(jpath, dpath, kpath, out, kitout):
             b = bits[0]
             pins[port] = {"0": "VSS", "1": "VDDD"}[b] if isinstance(b, str) else names[b]
         cells.append((ctype, pins))
-    # physical-only cells: in the DEF, not in the Verilog
+    # physical-only cells (in the DEF, not the Verilog): no transistor (fill, tap) dropped;
+    # supplies only with transistors (decap) kept; any other is an error
     in_verilog = {re.sub(r"^\\", "", n) for n in module["cells"]}
     dropped, kept = {}, 0
     for inst, ctype in sorted(def_components(dpath).items()):
@@ -146,6 +136,8 @@ def main(jpath, dpath, kpath, out, kitout):
         lines.append(f"X{i} {' '.join(conn)} {ctype}")
     lines.append(".ends balsa_logic")
     open(out, "w").write("\n".join(lines) + "\n")
+    # KITCELLS: the cells used and buf_2 (the d_cosim logic's output drivers), so that a deck
+    # reads a few cells, not the whole library
     used = {t for t, _ in cells} | {"sky130_fd_sc_hd__buf_2"}
     body = kit_bodies(kpath, used)
     found = {l.split()[1] for l in body if l.lower().startswith(".subckt")}

@@ -1,6 +1,9 @@
-# The stock flow's final netlist of balsa_logic (flow/run.sh: 6_final.v, sky130_fd_sc_hd cells) as
-# Yosys JSON, for rtl/cells2spice.py. Run from the project root by `make logic`
-# (yosys -c rtl/flownet.tcl); LIB names the Liberty file (cell pins), NETLIST the flow's 6_final.v.
+# ==============================================================================
+# flownet.tcl: the flow's final logic netlist as Yosys JSON
+# ==============================================================================
+# for rtl/cells2spice.py; `make logic` runs it from the project root (yosys -c)
+#   LIB      Liberty file: cell pins
+#   NETLIST  the flow's 6_final.v (flow/run.sh)
 yosys -import
 read_liberty -lib $::env(LIB)
 read_verilog $::env(NETLIST)

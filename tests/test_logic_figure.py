@@ -1,5 +1,8 @@
-"""Known-answer tests of the logic bench's reading of its Icarus runs (benches/logic.py, figure):
-one figure printed once is read; missing, repeated, negative or garbled ones are refused."""
+# ==============================================================================
+# test_logic_figure.py: the logic bench's reading of its figures
+# ==============================================================================
+"""Known answers of benches/logic.py's figure(): one figure printed once is read; missing,
+repeated, negative or garbled ones are refused."""
 import importlib.util
 import os
 
