@@ -19,7 +19,7 @@ sys.path.insert(0, ROOT)
 from balsa import flowrep  # noqa: E402
 
 DESIGN = "sky130hd/balsa_logic/base"
-TIMEOUT = 1800  # s; the flow: 88 s wall on two cores (own signoff sim of this bench)
+TIMEOUT = 1800  # s; the flow: 74 and 88 s wall on two cores (two own signoff sims of this bench)
 
 
 def main():
