@@ -624,3 +624,30 @@ the four parts, the record read the one run's 64 codes sample for sample, 48.80 
 signoff sim runs at tt_1v80_27, schematic; gear, largest step 2 ns for the parts, 10 ns for the
 one run); four runs of 27 cycles cost 44 % more CPU than one of 75 and end in 36 % of its wall
 time (the same own runs).
+
+## The lost-state check passed a lost flash decision and a late code-latch flip (trust check, R-15)
+Seen: design review R-15, synthetic waveforms through the check of commit e14caf0: the flash's
+latches were judged against CLKC1's level, high about 163 ns of each cycle, so TH0 decided 3 ns
+after its strobe and lost 14 ns later passed; a code bit lost 2.5 ns after EN fell passed (a 3 ns
+window); the stage-level decks (the fit, residue, stage1_residue, flash, comparator) had no check.
+Cause: the check judged when a latch changed, not what it held, with a window wider than any
+output delay. Fix: balsa/trust.py judges what each element holds: a comparator's raw pair decided
+once a strobe, never changing sides while the strobe stays high; a flash latch by its set (AN)
+and reset (AP); a code latch against AH or AL as EN falls; a kit flip-flop against D at its edge.
+Windows from the delays measured at ss_1v62_m40, the slow corner: kit flip-flop CLK to Q 0.55 ns
+into 15 fF (own deck of dfrtp_1 and dfstp_1), code latch AH or EN to BH 1.06 ns (own signoff sim
+of the residue and flash benches), flash latch AN to OUTP 1.22 ns (own signoff sim of the
+comparator bench, OUTP rising through its two series PMOS): windows 1.0, 1.5 and 1.5 ns. Each
+element is judged from its first clocked write on (a latch settling from the operating point is
+its start). tests/test_trust.py holds the review's three cases, each flagged, and clean runs that
+are not. Every deck with latches carries the check: the fit's stage, comparator and sine decks,
+residue, stage1_residue (signoff names the extracted stage's logic nets xs1.xlog_NET), flash,
+comparator, offset (each of its twelve runs) and every whole-converter run.
+
+## A flash comparator balanced for 42 ns, its latch moving before its reset crossed mid-rail (flash bench, trust check)
+Seen: the flash bench at ss_1v62_m40 with the new check (own signoff sim): the 0 mV comparator,
+its input at its trip point, held both raw nodes near 0.6 V for 42 ns after its strobe, then
+decided; TH1 fell 20 ps before AP crossed half the supply, and the check named it a change with
+its reset off. Cause: a real, slow decision, and the latch's NOR gate switching below half the
+supply. Fix: a cause may cross up to 0.1 ns after its effect (balsa/trust.py, RACE); the late
+decision itself is the comparator's, read by the flash bench 8 ns after the strobe as before.
