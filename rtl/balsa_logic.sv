@@ -17,7 +17,8 @@
 // reset      pd | !biasok: asleep and at every power-up
 // reader     samples dout and dvalid on CLK falling; dout = 0 while dvalid is low
 // A reset that starts at the reader's CLK falling clears dvalid and dout at once but not to
-// the same picosecond: that one word may be read mixed (pd and biasok are asynchronous).
+// the same picosecond: that one word may be read mixed (pd and biasok are asynchronous), so
+// change PD away from CLK falling.
 //
 // capture of the sample taken at CLK falling F_s (architecture, "Block diagram and timing")
 //   stage 1   stage 2   stage 3   stage 4   stage 5   stage 6   flash     dout

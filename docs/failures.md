@@ -460,7 +460,8 @@ ss_1v62_125:
    at 0.66 to 1.02 V, the balanced point that the operating point found and that a real latch
    leaves within nanoseconds. Fix: run C holds every dfrtp_1's slave latch at Q = 0 by an .ic
    through the operating point (benches/wake.py, flop_ics), as the comparators' raw nodes already
-   were: DOUT holds code 0, as after power-up. The bench's run C then read 18.63 uA, still all on
+   were: DOUT holds code 0, as after power-up. (Those initial conditions went once the logic's
+   reset cleared DOUT asleep: "DOUT unknown after a power-up with PD high" below.) The bench's run C then read 18.63 uA, still all on
    VDDD (own signoff sim of the wake at ss_1v62_125).
 2. The rest: 0.641 uA in each of the flow's 29 hold cells (dlygate4sd3_1), 18.59 uA in all (the
    operating point's drain currents, `show m : id`). Their pfet_01v8_hvt W=0.42 L=0.5 devices
@@ -651,3 +652,18 @@ decided; TH1 fell 20 ps before AP crossed half the supply, and the check named i
 its reset off. Cause: a real, slow decision, and the latch's NOR gate switching below half the
 supply. Fix: a cause may cross up to 0.1 ns after its effect (balsa/trust.py, RACE); the late
 decision itself is the comparator's, read by the flash bench 8 ns after the strobe as before.
+
+## DOUT unknown after a power-up with PD high (balsa_logic, R-16)
+Seen: design review R-16: DOUT was cleared only while BIASOK was low with PD low, so after a
+power-up with PD high it stayed unknown until PD fell; judged from 3 ns, the reset test printed
+`DOUT xxxxxxxx at 3.000 ns`, unknowns = 1 (the test judged DOUT only from 1 ns after PD fell).
+Cause: the hold-through-PD contract ("PD must not clear DOUT") left nothing to define DOUT at a
+power-up asleep. Fix: the logic's reset (PD or !BIASOK) clears DOUT with the rest of the logic, so
+DOUT is 0 while DVALID is low; the reset test judges every output from 1 ns after each case's
+reset. Own signoff sim of the logic bench on the new RTL: failures = 0 (45,129 checks), unknowns =
+0; the planted fault logic_dout_hold (the former clear) reads unknowns = 1 and failures = 241 on a
+patched copy. A reset that starts at the reader's CLK falling may give one mixed word, as with any
+asynchronous clear (the logic's port table: change PD away from CLK falling). The wake bench's
+initial conditions on DOUT's flip-flops went: own signoff sim of the wake at ss_1v62_125
+(schematic, the flow's netlist of the new RTL): pd_ua = 0.0416 uA (0.0408 with them),
+wake_cycles = 7.752, every run trusted at the first setting.
