@@ -101,7 +101,7 @@ def one(name, workdir, vdd, started=None):
         cyc = measure.wake_cycles(t_pd, T, tc + deck.READ_BEFORE, codes, settled)
     else:
         cyc = 99.0
-    return dict(cycles=cyc, codes=list(codes), settled=settled, ideal=ideal, worst=worst, w=w,
+    return dict(cycles=cyc, codes=[int(c) for c in codes], settled=settled, ideal=ideal, worst=worst, w=w,
                 t_pd=t_pd, cost=cost, tries=" | ".join(tries))
 
 
