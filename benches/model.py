@@ -1,28 +1,8 @@
-"""model: SNDR, DNL and missing codes of the real-number model, fitted at this run's corner and
-mismatch sample (command bench; the specification's sndr, dnl and missing_codes rows).
-
-1. The fit: model.fit.fit($SIGNOFF_DIR) simulates the stage cells at this corner and sample (the
-   signoff tool's $SIGNOFF_HEADER and $SIGNOFF_NETLIST; under mismatch each of the six stages and
-   the flash takes its own draw) and returns the model's parameters (params.json there). It raises
-   when a simulation or a fit fails, and so does this bench.
-2. The model (model/balsa_model.sv: six stages, the flash and rtl/balsa_logic.sv, run by
-   model/run.py in Icarus, in $SIGNOFF_DIR/model) converts two records, with its noise draws on:
-   - a -1 dBFS sine (0.4456 V peak differential) at 2039/4096 of the sample rate (1.5085 MHz,
-     near Nyquist; 2039 is odd, so the 4096 samples hold 2039 whole periods and every sample
-     falls on its own phase), each sample with the input's slope at its instant for the input
-     switch's tracking term: SNDR by balsa.measure.sndr_db (no window: coherent);
-   - a slow ramp from -0.53 to +0.53 V differential, 7.7 LSB beyond full scale at each end so
-     that codes 0 and 255 occur under the converter's offset and gain error: 32 x 272 = 8704
-     samples, 32 a code on average (at least 16 asked): DNL by balsa.measure.max_abs_dnl (end
-     codes left out) and missing codes by balsa.measure.missing_codes (0..255).
-   The noise seed is fixed by the run's mismatch sample (SIGNOFF_SEED, 0 when nominal): the sine
-   draws from 2 s + 1 and the ramp from 2 s + 2, so a run repeats its codes.
-
-Prints the figures sndr_db, dnl_lsb and missing_codes, each once and each checked before it is
-printed (a record of the wrong length, a code out of range or a figure that is not finite fails
-the bench); the source of the stretch row's figure; one summary line of the parameters a stage;
-the CPU time of the fit and of the model. Exits non-zero if anything failed.
-"""
+# ==============================================================================
+# model.py: the model's SNDR, DNL and missing codes
+# ==============================================================================
+"""Fits the model at this run's corner and sample, then prints sndr_db (sine, noise draws on),
+dnl_lsb, dnl_floor_lsb and missing_codes (ramp, noise draws off); exits non-zero on any failure."""
 import contextlib
 import os
 import resource
@@ -38,12 +18,15 @@ from model import run  # noqa: E402
 
 PERIOD_NS = 330.0
 LSB = 1.0 / 256
+# sine: -1 dBFS at 2039/4096 fs (1.5085 MHz), coherent, every sample its own phase
 SINE_N = 4096
 SINE_BIN = 2039
-SINE_AMP = 0.5 * 10 ** (-1 / 20)       # -1 dBFS of the 1 V peak-to-peak differential full scale
+SINE_AMP = 0.5 * 10 ** (-1 / 20)
+# ramp: 7.7 LSB past each end, so codes 0 and 255 occur under offset and gain error
 RAMP_SPAN = (-0.53, 0.53)
 RAMP_HITS = 32
-RAMP_N = RAMP_HITS * 272               # 1.06 V is 271.4 LSB
+RAMP_N = RAMP_HITS * 272               # 32.07 samples an LSB: not a whole number, so the
+                                       # floor shows the histogram's resolution
 
 
 def cpu_children():
@@ -93,32 +76,47 @@ def summary(params):
     return lines
 
 
+def static_codes(params, folder):
+    """The ramp's codes with the noise draws off: the transfer alone."""
+    v, dv = ramp_record()
+    return checked_codes(run.convert(params, v, dv, False, 0, folder), RAMP_N, "ramp")
+
+
 def figures(params, folder, mseed):
-    """Runs the model's two records in folder and prints the figures; mseed is the run's mismatch
-    sample (0 nominal), from which the noise seeds are taken. Returns the figures."""
+    """Runs the sine (noise seed 2 mseed + 1), the ramp and the ideal converter's ramp in folder;
+    prints and returns the figures, and the ramp's DNL a code (key 'dnl', codes 1..254)."""
     for line in summary(params):
         print(line)
     c0 = cpu_children()
     v, dv = sine_record()
     sine = checked_codes(run.convert(params, v, dv, True, 2 * mseed + 1, folder), SINE_N, "sine")
     c1 = cpu_children()
-    v, dv = ramp_record()
-    ramp = checked_codes(run.convert(params, v, dv, True, 2 * mseed + 2, folder), RAMP_N, "ramp")
+    ramp = static_codes(params, folder)
     c2 = cpu_children()
+    ideal = static_codes(run.ideal_params(), folder)
+    c3 = cpu_children()
     if len(np.unique(sine)) < 200:
         raise RuntimeError(f"sine: only {len(np.unique(sine))} distinct codes: not a full-scale sine")
     sndr = finite(measure.sndr_db(sine, signal_bin=SINE_BIN), "sndr_db")
-    dnl = finite(measure.max_abs_dnl(ramp), "dnl_lsb")
+    dnl_k = measure.dnl_from_histogram(ramp)
+    dnl = finite(float(np.max(np.abs(dnl_k))), "dnl_lsb")
+    floor = finite(measure.max_abs_dnl(ideal), "dnl_floor_lsb")
     missing = int(measure.missing_codes(ramp))
-    print(f"model cost: sine {c1 - c0:.2f} CPU-s ({SINE_N} samples), ramp {c2 - c1:.2f} CPU-s ({RAMP_N} samples), "
-          "Icarus with its compile")
-    print(f"ramp: codes {ramp.min()} to {ramp.max()}, {RAMP_N / ((RAMP_SPAN[1] - RAMP_SPAN[0]) / LSB):.1f} samples an LSB")
+    worst = 1 + int(np.argmax(np.abs(dnl_k)))
+    print(f"model cost: sine {c1 - c0:.2f} CPU-s ({SINE_N} samples), ramp {c2 - c1:.2f} CPU-s, "
+          f"ideal ramp {c3 - c2:.2f} CPU-s ({RAMP_N} samples each), Icarus with its compile")
+    print(f"ramp, noise draws off: codes {ramp.min()} to {ramp.max()}, "
+          f"{RAMP_N / ((RAMP_SPAN[1] - RAMP_SPAN[0]) / LSB):.2f} samples an LSB; "
+          f"largest |DNL| {dnl:.4f} LSB (code {worst}) against the method's floor {floor:.4f} LSB "
+          f"(the ideal converter on the same ramp)")
     print(f"sndr_db = {sndr:.2f}")
     print(f"stretch row sndr_stretch (at least 47 dB) judges the same figure; its source: the model, "
           f"fitted from the {params.get('source', '?')} at {params.get('corner', '?')}")
     print(f"dnl_lsb = {dnl:.4f}")
+    print(f"dnl_floor_lsb = {floor:.4f}")
     print(f"missing_codes = {missing}")
-    return {"sndr_db": sndr, "dnl_lsb": dnl, "missing_codes": missing}
+    return {"sndr_db": sndr, "dnl_lsb": dnl, "dnl_floor_lsb": floor, "missing_codes": missing,
+            "dnl": dnl_k}
 
 
 def main():
@@ -129,7 +127,7 @@ def main():
     mseed = int(os.environ.get("SIGNOFF_SEED") or 0)
     from model.fit import fit
     c0, t0 = cpu_children(), time.time()
-    # What the fit prints goes to its own log, so that no line of it is read as this bench's figure.
+    # the fit's own prints: to its log, never read as figures
     with open(os.path.join(workdir, "fit_stdout.log"), "w") as log, contextlib.redirect_stdout(log):
         params = fit(workdir)
     print(f"fit cost: {cpu_children() - c0:.1f} CPU-s of its simulations, {time.time() - t0:.0f} s of wall time")
@@ -142,6 +140,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except Exception as e:  # a failed fit, simulation or check fails the bench, loudly
+    except Exception as e:  # any failure fails the bench
         print(f"model: failed: {type(e).__name__}: {e}")
         raise

@@ -1,22 +1,8 @@
-"""Runs the real-number model of balsa-pipe (model/balsa_model.sv) in Icarus Verilog.
-
-convert(params, vin, dvdt, noise, seed, folder) -> codes
-    params: the fit's dict (model/fit.py, params.json; the form in the model's header,
-            model/balsa_stage.sv); vin: differential input samples (V) at stage 1's sampling
-            instants (CLK falling); dvdt: the input's slope there (V/ns); noise: the stages' noise
-            draws on or off; seed: their seed. Writes the model's parameter file and inputs in
-            folder, compiles the model there once (folder/balsa_model.vvp, reused by later calls
-            in the same folder), runs it, and returns one 8-bit code per input sample, aligned to
-            its sample (the test top removes the pipeline latency and pads the input so that
-            every sample gets its code).
-agree(params, vin, codes_transistor) -> largest |model code - transistor code| in LSB
-    runs the model without noise on the same samples and compares code by code (both aligned to
-    their input samples).
-
-Every failure raises: parameters missing or out of range, a compile error, a run error, an
-output line that does not parse, a code missing, repeated or out of range, a count that does not
-match the samples.
-"""
+# ==============================================================================
+# run.py: runs the real-number model in Icarus Verilog
+# ==============================================================================
+"""convert(): one code a sample through model/balsa_model.sv; agree(): model against transistor
+codes; ideal_params(): the ideal converter's parameters. Every failure raises ModelError."""
 import json
 import math
 import os
@@ -39,6 +25,18 @@ TIMEOUT_S = 600
 
 class ModelError(RuntimeError):
     """The model could not run, or gave output that cannot be read."""
+
+
+def ideal_params():
+    """The ideal converter: gain 2, residue step 0.5 V, trips at their nominal values, settled
+    (tau 1 ns in a 150 ns window), no noise, no switch distortion; its codes are
+    floor((vin + 0.5 V) / LSB), clipped to 0..255."""
+    stage = {"g": 2.0, "r": 0.5, "vos": 0.0, "v0": 0.0, "tau_ns": 1.0, "slew_v_per_ns": 10.0,
+             "cmp_hi": 0.125, "cmp_lo": -0.125, "noise_v": 0.0,
+             "dist": {"a2": 0.0, "a3": 0.0, "tau_ns": 0.0, "tau_a1": 0.0, "tau_a2": 0.0}}
+    return {"corner": "none", "seed": 0, "source": "ideal converter", "t_amp_ns": 150.0,
+            "stages": [dict(stage, dist=dict(stage["dist"])) for _ in range(NSTAGES)],
+            "flash": {"trips": [-0.25, 0.0, 0.25]}}
 
 
 def _num(x, what):
@@ -141,8 +139,12 @@ def read_codes(path, n):
 
 
 def convert(params, vin, dvdt, noise, seed, folder, trace=False):
-    """One code per input sample (see the module's docstring). With trace, also returns stage 1's
-    record of each sample (columns vs, d, target, vout), read from the test top's trace."""
+    """One 8-bit code a sample, aligned to its sample (the test top takes out the latency).
+
+    params: the fit's dict (model/fit.py, params.json); vin: differential input (V) at stage 1's
+    sampling instants (CLK falling); dvdt: its slope there (V/ns); noise: the stages' noise draws
+    on or off; seed: their seed. Works in folder and compiles the model there once. With trace,
+    also returns stage 1's record of each sample (columns vs, d, target, vout)."""
     vin = np.asarray(vin, dtype=float).ravel()
     dvdt = np.asarray(dvdt, dtype=float).ravel()
     if len(vin) == 0 or dvdt.shape != vin.shape:

@@ -1,9 +1,8 @@
-"""Known-answer tests of the real-number model (model/*.sv through model/run.py, Icarus; no ngspice).
-
-The parameter files are chosen by hand (tests/cases/params_ideal.json: an ideal converter;
-params_nominal.json: nominal design values, for the noise cases); each case states its answer
-from the model's equations (model/balsa_stage.sv), not from the model's output.
-"""
+# ==============================================================================
+# test_model.py: the real-number model and its bench, known answers
+# ==============================================================================
+"""Icarus through model/run.py, no ngspice. Parameters chosen by hand (params_ideal.json,
+params_nominal.json) or written by make_cases.py; each answer from the model's equations."""
 import copy
 import json
 import math
@@ -136,20 +135,68 @@ def test_bad_output_raises(tmp_path, text):
         run.read_codes(str(f), 2)
 
 
-def test_bench_figures_ideal(tmp_path, capsys):
-    # The model bench's records (benches/model.py) through the ideal converter, noise on but zero:
-    # SNDR of an ideal 8-bit quantiser at -1 dBFS, 6.02 x 8 + 1.76 - 1 = 48.9 dB (within 0.5 dB
-    # for one 4096-sample record); the ramp's 8704 samples over 1.06 V are 32.07 an LSB, so each
-    # inner code gets 32 or 33 hits: |DNL| <= 1 / 32 + 0.01; every code is read.
+def bench():
     import importlib.util
     spec = importlib.util.spec_from_file_location(
         "model_bench", os.path.join(os.path.dirname(CASES), "..", "benches", "model.py"))
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    f = bench.figures(params("params_ideal.json"), str(tmp_path), 0)
+    b = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(b)
+    return b
+
+
+def test_bench_figures_ideal(tmp_path, capsys):
+    # The bench's records through the ideal converter: SNDR of an ideal 8-bit quantiser at -1 dBFS,
+    # 6.02 x 8 + 1.76 - 1 = 48.9 dB (within 0.5 dB for one 4096-sample record); the ramp's 8704
+    # samples over 1.06 V are 32.07 an LSB, so each inner code gets 32 or 33 hits: |DNL| <= 1 / 32
+    # + 0.01, the same figure as the floor; every code read.
+    b = bench()
+    f = b.figures(params("params_ideal.json"), str(tmp_path), 0)
     assert f["sndr_db"] == pytest.approx(48.9, abs=0.5)
     assert f["dnl_lsb"] <= 1 / 32 + 0.01
+    assert f["dnl_lsb"] == f["dnl_floor_lsb"]
     assert f["missing_codes"] == 0
     out = capsys.readouterr().out
     figs = [l for l in out.splitlines() if " = " in l]
-    assert [l.split(" = ")[0] for l in figs] == ["sndr_db", "dnl_lsb", "missing_codes"]
+    assert [l.split(" = ")[0] for l in figs] == ["sndr_db", "dnl_lsb", "dnl_floor_lsb", "missing_codes"]
+
+
+def test_floor_is_the_ideal_quantiser(tmp_path):
+    # The floor's converter reads floor((vin + 0.5 V) / LSB) at every ramp sample.
+    b = bench()
+    v, _ = b.ramp_record()
+    codes = b.static_codes(run.ideal_params(), str(tmp_path))
+    assert np.array_equal(codes, np.clip(np.floor((v + 0.5) / LSB), 0, 255).astype(int))
+
+
+@pytest.mark.parametrize("mseed", [0, 1, 2, 5])
+def test_bench_dnl_narrow_code(tmp_path, mseed):
+    # Code 160 0.3 LSB wide, 95 and 96 0.65 each (make_cases.py, narrow_code_case), noise 0.25 mV a
+    # stage: DNL -0.698 at code 160 (-0.7 of its width, over the mean width 0.9945), whatever the
+    # noise seed. Tolerance: a code's hits are its width times h = 32.07 samples an LSB, give or
+    # take one sample, 1 / (h x mean) = 0.0314 LSB; the mean over 254 codes moves by one sample
+    # more at most (2 / 254 of that). The same ramp with its noise draws on (seed 2 mseed + 2)
+    # misses it: code 160 -0.655 to -0.718, codes 95 and 96 -0.279 to -0.435 over mseed 0..5.
+    b = bench()
+    e = json.load(open(os.path.join(CASES, "expected.json")))["dnl_narrow160"]
+    f = b.figures(params("params_narrow160.json"), str(tmp_path), mseed)
+    h = b.RAMP_N / ((b.RAMP_SPAN[1] - b.RAMP_SPAN[0]) / LSB)
+    tol = (1 + 2 / 254) / (h * (254 - 1.4) / 254)
+    dnl = f["dnl"]
+    assert dnl[160 - 1] == pytest.approx(e["dnl"]["160"], abs=tol)
+    assert dnl[160 - 1] == pytest.approx(-0.7, abs=tol)
+    for code, want in e["dnl"].items():
+        assert dnl[int(code) - 1] == pytest.approx(want, abs=tol)
+    others = np.delete(dnl, [int(c) - 1 for c in e["dnl"]])
+    assert np.max(np.abs(others - e["dnl_other"])) <= tol
+    assert f["dnl_lsb"] == pytest.approx(abs(dnl[160 - 1]))
+    assert f["missing_codes"] == e["missing"]
+
+
+def test_ramp_has_no_noise_draws(tmp_path):
+    # The same transfer at two noise seeds: the same ramp histogram; the sine's SNDR differs.
+    b = bench()
+    p = params("params_narrow160.json")
+    a = b.figures(p, str(tmp_path / "a"), 1)
+    c = b.figures(p, str(tmp_path / "c"), 2)
+    assert np.array_equal(a["dnl"], c["dnl"])
+    assert a["sndr_db"] != c["sndr_db"]
