@@ -1,8 +1,8 @@
-"""Measurements on converter codes, as an analog designer reads them.
-
-Every function takes plain numpy arrays and returns plain numbers; none of them reads files or
-runs a simulator, so each is tested on cases of known answer (tests/test_measure.py).
-"""
+# ==============================================================================
+# measure.py: codes, missing codes, DNL, INL, SNDR, wake time
+# ==============================================================================
+"""Measurements on converter codes; plain arrays in, plain numbers out, no files, no simulator
+(known answers in tests/test_measure.py and tests/cases/)."""
 import numpy as np
 
 NBITS = 8
@@ -68,7 +68,8 @@ def dnl_from_histogram(codes):
     """DNL (LSB) of each inner code from a ramp's code histogram.
 
     The end codes 0 and NCODES-1 collect the overrange and are left out. Returns an array over
-    codes 1..NCODES-2: hits / mean hits - 1 (a missing code reads -1).
+    codes 1..NCODES-2: hits / mean hits - 1 (a missing code reads -1). Resolution: on a ramp of h
+    samples an LSB a code's hits are its width times h, give or take one: about 1/h LSB.
     """
     h = np.bincount(checked_codes(codes), minlength=NCODES)[1:NCODES - 1].astype(float)
     if h.sum() == 0:
@@ -88,7 +89,7 @@ def inl_from_histogram(codes):
     converter's offset and gain error, untrimmed but not a linearity error). Returns an array over
     codes 1..NCODES-2; its first and last values are 0 by construction."""
     dnl = dnl_from_histogram(codes)
-    t = np.cumsum(dnl + 1.0)          # upper transition of code k, in LSB from code 1's lower one
+    t = np.cumsum(dnl + 1.0)          # code k's upper transition, LSB from code 1's lower
     k = np.arange(1, len(t) + 1, dtype=float)
     err = t - k
     return err - (err[0] + (err[-1] - err[0]) * (k - k[0]) / (k[-1] - k[0]))
@@ -106,8 +107,7 @@ def sndr_db(codes, signal_bin=None):
     if not np.all(np.isfinite(x)):
         raise ValueError("a sample is not a number")
     x = x - x.mean()
-    # One-sided power spectrum: every bin between DC and fs/2 stands for two of the two-sided
-    # spectrum, the fs/2 bin (even records) for one.
+    # one-sided: bins between DC and fs/2 doubled, fs/2 (even records) once
     spec = np.abs(np.fft.rfft(x)) ** 2
     spec[1:] *= 2.0
     if x.size % 2 == 0:
@@ -149,10 +149,10 @@ def wake_cycles(t_pd, period, t_codes, codes, settled, tol=1):
     return float((t_codes[0] - t_pd) / period)
 
 
-LSB = 1.0 / NCODES  # V: full scale 1 V peak-to-peak differential, offset binary
-# The converter's static error for the wake bench's code check, in LSB (derived in wake_code_check).
+LSB = 1.0 / NCODES  # V: 1 V p-p differential full scale, offset binary
+# wake code check: static error (LSB), derived in wake_code_check
 WAKE_STATIC_LSB = 1
-# Codes after the first DVALID code from which the settled code is taken (R-6).
+# wake code check: codes after the first before the settled one
 WAKE_SETTLE_AFTER = 6
 
 
@@ -167,7 +167,7 @@ def ideal_code(vin):
 
 
 def wake_code_check(vin, codes, static_lsb=WAKE_STATIC_LSB, settle_after=WAKE_SETTLE_AFTER):
-    """Holds the DVALID codes of one wake run against the ideal code of its held input (R-6).
+    """Holds the DVALID codes of one wake run against the ideal code of its held input.
 
     vin: the held differential input (V); codes: the DVALID codes in the order read.
     Returns (ok, settled, ideal, worst):
@@ -189,8 +189,9 @@ def wake_code_check(vin, codes, static_lsb=WAKE_STATIC_LSB, settle_after=WAKE_SE
       - the stage-1 OTA's offset, untrimmed, reaches the input at about 1/(2 beta) = 1.5 x: with
         an lvt 32/1 pair (sigma about 1 mV) under 0.5 LSB at 3 sigma.
     About 1 LSB in all, so static_lsb = 1 and a code may differ from the ideal by 2 LSB. A stage
-    whose residue is lost reads far off: with WAKE stuck high every residue is held at zero and
-    an input of +0.9 FS (ideal 243) reads 191 or 192, 51 LSB away.
+    whose residue is lost reads far off: with every residue held at zero (WAKE stuck high) an
+    input of +0.9 FS (ideal 243) gives stage 1's digit +1, every later digit 0 and the flash its
+    middle, 191 or 192: 51 LSB away.
     """
     codes = np.asarray(codes, dtype=int)
     ideal = ideal_code(vin)

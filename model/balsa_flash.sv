@@ -1,14 +1,9 @@
-// balsa_flash: the 2-bit flash on stage 6's residue as a real-number model (Icarus Verilog,
-// -g2012); spice/flash.spice on transistors.
-//
-// Three comparators sample stage 6's residue v6 (V differential) on the gated clock's falling edge
-// (CLK falling: the end of stage 6's amplify phase, with the odd stages) and decide:
-//   th[0] = (v6 > trips[0])   the -250 mV comparator
-//   th[1] = (v6 > trips[1])   the    0 mV comparator
-//   th[2] = (v6 > trips[2])   the +250 mV comparator
-// trips[k] in V, the comparators' trip points on stage 6's residue as fitted (model/fit.py).
-// Their latches (cells/srlatch) hold the decision until the next one, DECIDE_NS after the edge;
-// rtl/balsa_logic.sv captures it on CLK rising and counts the thermometer, f = th[0]+th[1]+th[2].
+// ==============================================================================
+// balsa_flash.sv: the 2-bit flash, real-number model
+// ==============================================================================
+// Three comparators on stage 6's residue v6 (V differential), sampled on CLK falling:
+//   th[k] = (v6 > trips[k]),  trips nominal -250, 0, +250 mV, as fitted (model/fit.py)
+// Decision held DECIDE_NS after the edge until the next one (cells/srlatch).
 `timescale 1ns/1ps
 module balsa_flash #(
     parameter real DECIDE_NS = 1.0

@@ -1,24 +1,16 @@
-// balsa_model: balsa-pipe as a real-number model (Icarus Verilog, -g2012): six 1.5-bit stages
-// (model/balsa_stage.sv), the 2-bit flash (model/balsa_flash.sv) and the product's own logic,
-// rtl/balsa_logic.sv, unchanged, for alignment, digital correction, WAKE and DVALID.
+// ==============================================================================
+// balsa_model.sv: the converter as a real-number model
+// ==============================================================================
+// Six stages (balsa_stage), the flash (balsa_flash) and rtl/balsa_logic.sv unchanged.
 //
 //   vin -> s1 -> s2 -> s3 -> s4 -> s5 -> s6 -> flash
 //          |2b    |2b    |2b    |2b    |2b    |2b    |3b thermometer
 //          +------+------+- balsa_logic -> dout[7:0], dvalid, wake
 //
-// Clock timing as on transistors (architecture, "Block diagram and timing"; the header of
-// rtl/balsa_logic.sv): CLK 330 ns. The clock is gated by PD at its first gate, as the clock
-// generator gates it (the bench changes PD while CLK is low, so the gate makes no glitch), and the
-// gated clock clocks the stages, the flash and the logic. Odd stages and the flash sample on CLK
-// falling (the end of P1) and amplify while CLK is low; even stages sample on CLK rising and
-// amplify while CLK is high. Each stage's comparators decide just after its sampling edge; the
-// logic captures odd stages and the flash on CLK rising and even stages on CLK falling, and
-// registers the corrected code of the sample taken at F_s on R_{s+4}.
-//
-// The stage parameters are set by the test top through each instance's set_params() (s1 .. s6)
-// and the flash's set_trips(). WAKE goes out as the logic drives it; the stages have no CMFB to
-// preset, so it acts on nothing here: the model is an awake converter, and DVALID marks the codes
-// that the converter's own wake timeline makes valid.
+// Timing as on transistors (balsa-pipe architecture, "Block diagram and timing"): CLK 330 ns, gated by
+// PD at its first gate. Odd stages and the flash sample on CLK falling, even stages on CLK
+// rising; the logic registers the code of the sample taken at F_s on R_{s+4}. WAKE acts on
+// nothing here: the model has no CMFB to preset.
 `timescale 1ns/1ps
 module balsa_model (
     input  logic       clk,      // CLK, 330 ns
@@ -30,7 +22,7 @@ module balsa_model (
     output logic       dvalid,
     output logic       wake
 );
-    // the clock generator's PD gate (a variable that starts low: no edge before the clock runs)
+    // PD gate; starts low, so no edge before the clock runs
     logic clkg = 1'b0;
     always @(clk or pd) clkg = clk & ~pd;
 
@@ -38,7 +30,7 @@ module balsa_model (
     logic [5:0] bh, bl;                   // stage k's comparator codes, bit k-1
     logic [2:0] th;                       // flash thermometer
 
-    real zero = 0.0;                      // stages 2 to 6 sample a held residue: no slope term
+    real zero = 0.0;                      // stages 2 to 6: held residue, no slope
 
     balsa_stage #(.K(1), .ON_RISE(0)) s1 (.clk(clkg), .vin(vin), .dvdt(dvdt), .vout(r1), .bh(bh[0]), .bl(bl[0]));
     balsa_stage #(.K(2), .ON_RISE(1)) s2 (.clk(clkg), .vin(r1),  .dvdt(zero), .vout(r2), .bh(bh[1]), .bl(bl[1]));

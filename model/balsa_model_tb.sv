@@ -1,30 +1,28 @@
-// balsa_model_tb: the test top of the real-number model (model/balsa_model.sv), run by
-// model/run.py. It reads the parameter file and the input samples, runs the clock, wakes the
-// converter and writes each DVALID code with the index of its input sample.
+// ==============================================================================
+// balsa_model_tb.sv: test top of the real-number model
+// ==============================================================================
+// Reads the parameters and input samples, wakes the converter, writes each DVALID code with the
+// index of its input sample. Run by model/run.py.
 //
 // Plusargs:
-//   +params=FILE  the model's parameters, written by model/run.py from params.json:
-//                   a comment line, then
+//   +params=FILE  written by model/run.py:
+//                   a comment line
 //                   t_amp_ns T
 //                   stage K g r vos v0 tau_ns slew cmp_hi cmp_lo noise_v a2 a3 tau_d tau_a1 tau_a2   (K = 1..6)
 //                   flash T0 T1 T2
-//                 (units in model/balsa_stage.sv and model/balsa_flash.sv)
-//   +input=FILE   one line a sample: vin (V differential) and its slope dvdt (V/ns) at stage 1's
-//                 sampling instant
-//   +n=N          the number of samples in FILE (checked)
-//   +output=FILE  one line a code: "INDEX CODE", then "end COUNT"
+//                 (units in balsa_stage.sv and balsa_flash.sv)
+//   +input=FILE   a line a sample: vin (V differential), dvdt (V/ns) at stage 1's sampling edge
+//   +n=N          samples in FILE (checked)
+//   +output=FILE  a line a code, "INDEX CODE", then "end COUNT"
 //   +noise=0|1    the stages' noise draws off or on
-//   +seed=S       the noise seed; stage k draws from its own sequence, seeded S * 8 + k
-//   +trace=FILE   (optional) stage 1 for each sample: "INDEX vs d target vout"
+//   +seed=S       noise seed; stage k draws from S * 8 + k
+//   +trace=FILE   optional, stage 1 a sample: "INDEX vs d target vout"
 //
-// Timing: CLK 330 ns, 50 %, first rising edge at 165 ns. BIASOK is high throughout. PD rises at
-// 1 ns (asleep; the edge resets the logic), stays high for four cycles and falls while CLK is low; the gated clock then resumes with R1, F1, R2, ...
-// rtl/balsa_logic.sv releases its reset at R2, lowers WAKE at R3, and its first DVALID code is
-// of the sample taken at F3, registered at R7 (its header): so sample 0 is applied at F3
-// (FIRST_EDGE), the earlier edges sample it too (padding), and the code registered at R_m
-// (read at F_m, as the converter's outputs are read on CLK falling) is of the sample taken at
-// F_{m-4} (LATENCY). A DVALID code of an edge before FIRST_EDGE is dropped and counted; one
-// past the last sample is padding and ends the run.
+// Timing: CLK 330 ns, first rising edge at 165 ns, BIASOK high. PD high from 1 ns (the edge
+// resets the logic) for four cycles, falling while CLK is low; the gated clock then gives R1, F1,
+// R2, ... The logic's first DVALID code is of the sample at F3 (FIRST_EDGE), registered at R7: the
+// code read at F_m is of the sample at F_{m-4} (LATENCY). Earlier edges take sample 0
+// (padding); codes before FIRST_EDGE are dropped and counted.
 `timescale 1ns/1ps
 module balsa_model_tb;
     localparam real HALF_NS = 165.0;
@@ -134,8 +132,7 @@ module balsa_model_tb;
             if (ft == 0) fail({"cannot open the trace file ", tfile});
         end
         apply(1);
-        // asleep from 1 ns (PD rises: an edge that the logic's asynchronous reset sees, as at a
-        // power-up with PD low), then awake: PD falls while CLK is low
+        // asleep from 1 ns (an edge the logic's reset sees), awake with CLK low
         #1 pd = 1'b1;
         repeat (ASLEEP_CYCLES) @(negedge clk);
         #20 pd = 1'b0;
@@ -165,7 +162,7 @@ module balsa_model_tb;
             $finish;
         end
         if (nf > n + FIRST_EDGE + LATENCY + 20) fail($sformatf("%0d codes after %0d cycles, %0d expected", written, nf, n));
-        // stage 1 sampled at this edge: trace it, then apply the next sample
+        // trace stage 1, then the next sample
         #10;
         if (ft != 0 && nf >= FIRST_EDGE && nf - FIRST_EDGE < n)
             $fdisplay(ft, "%0d %.15e %0d %.15e %.15e", nf - FIRST_EDGE, dut.s1.vs_last, dut.s1.d_last,

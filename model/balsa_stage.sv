@@ -1,61 +1,50 @@
-// balsa_stage: one 1.5-bit pipeline stage of balsa-pipe as a real-number model (Icarus Verilog,
-// -g2012). Instanced six times in model/balsa_model.sv, each instance with its own parameters,
-// loaded by set_params() from the fit (model/fit.py, params.json; model/run.py writes them into
-// the plain parameter file that model/balsa_model_tb.sv reads).
+// ==============================================================================
+// balsa_stage.sv: one 1.5-bit stage, real-number model
+// ==============================================================================
+// Volts differential, ns. Per sample, at the sampling edge (CLK falling, ON_RISE = 0; rising, 1):
 //
-// All voltages are differential, in volts; times in ns. Per sample, at the stage's sampling
-// instant (the gated clock's falling edge for odd stages, ON_RISE = 0; its rising edge for even
-// ones, ON_RISE = 1):
-//
-//   input switch (stage 1 only; zeros for stages 2 to 6, which sample a held residue):
+//   input switch (stage 1; zeros elsewhere):
 //     vs = vin + a2 vin^2 + a3 vin^3 - (tau_d + tau_a1 vin + tau_a2 vin^2) dvdt
-//   noise (when noise_on): vs = vs + noise_v N(0, 1), one seeded draw a sample ($dist_normal)
-//   comparators on the sampled input (BH the upper, BL the lower one):
-//     BH = (vs > cmp_hi),  BL = (vs > cmp_lo),  d = BH + BL - 1 in {-1, 0, +1}
-//   MDAC target, the residue that the amplify phase settles toward:
-//     target = g vs - r d + vos
-//     g = (1 + Cs/Cf) / (1 + 1/(A beta)),  r = (Cs/Cf) Vref / (1 + 1/(A beta))
-//   settling from v0 over the amplify window t_amp (slew, then single-pole exponential):
-//     e = |target - v0|
+//   noise (noise_on):  vs = vs + noise_v N(0, 1), one seeded draw a sample
+//   comparators:       BH = (vs > cmp_hi),  BL = (vs > cmp_lo),  d = BH + BL - 1
+//   MDAC target:       target = g vs - r d + vos
+//                      g = (1 + Cs/Cf) / (1 + 1/(A beta)),  r = (Cs/Cf) Vref / (1 + 1/(A beta))
+//   settling from v0 over t_amp, e = |target - v0|:
 //     e <= slew tau:   vout = target - (target - v0) exp(-t_amp / tau)
-//     otherwise:       slewing lasts ts = (e - slew tau) / slew, then
+//     otherwise:       slewing for ts = (e - slew tau) / slew, then
 //                      t_amp <= ts:  vout = v0 + sign(target - v0) slew t_amp
 //                      t_amp >  ts:  vout = target - sign(target - v0) slew tau exp(-(t_amp - ts) / tau)
-//     (the slope is slew at the hand-over, so the output is smooth there)
 //
-// Parameters (set_params), units:
-//   g       V/V   residue per volt of sampled input
-//   r       V     residue step per unit of the digit d
-//   vos     V     residue at zero input with d = 0 (OTA offset, switch injection)
-//   v0      V     output at the start of amplify, from which it settles
-//   tau     ns    small-signal settling time constant in amplify
-//   slew    V/ns  differential output slew rate in amplify
-//   cmp_hi  V     upper comparator's trip point on the stage input (nominal +125 mV)
-//   cmp_lo  V     lower comparator's trip point on the stage input (nominal -125 mV)
-//   noise_v V rms noise referred to the stage input, a sample (kT/C of the sampling plus the
-//                 OTA in amplify: an estimate from .noise, ngspice having no periodic noise analysis)
-//   a2      1/V   input switch: second-order term
-//   a3      1/V^2 input switch: third-order term
-//   tau_d   ns    input switch: tracking delay (its error is tau_d times the input's slope)
-//   tau_a1  ns/V  input switch: tracking delay's first-order dependence on the input
-//   tau_a2  ns/V^2 input switch: its second-order dependence
-//   t_amp   ns    amplify window over which the output settles
+// Parameters (set_params; the fit's, model/fit.py):
+//   g       V/V    residue per volt of sampled input
+//   r       V      residue step per unit of d
+//   vos     V      residue at zero input, d = 0
+//   v0      V      output at the start of amplify
+//   tau     ns     small-signal settling time constant
+//   slew    V/ns   differential output slew rate
+//   cmp_hi  V      upper trip point (nominal +125 mV)
+//   cmp_lo  V      lower trip point (nominal -125 mV)
+//   noise_v V rms  input-referred noise a sample: an estimate from .noise (ngspice has no
+//                  periodic noise analysis)
+//   a2      1/V    switch, second order
+//   a3      1/V^2  switch, third order
+//   tau_d   ns     switch tracking delay
+//   tau_a1  ns/V   its first-order dependence on vin
+//   tau_a2  ns/V^2 its second-order dependence
+//   t_amp   ns     amplify window
 //
-// Timing. The comparators decide DECIDE_NS after the sampling edge, and the stage logic holds
-// their code (BH, BL) until the next decision, as cells/stagelogic.sch does; rtl/balsa_logic.sv
-// captures it on the opposite CLK edge. The residue vout takes its value at the end of the
-// amplify window, which ends at the next stage's sampling edge; the model writes it DECIDE_NS
-// after this stage's sampling edge, and the next stage reads it at its own sampling edge, half a
-// cycle later, so the value it reads is the one at the end of the window.
+// Timing: the code (BH, BL) and vout are written DECIDE_NS after the sampling edge and held
+// until the next; the next stage reads vout half a cycle later, at the end of the window.
 `timescale 1ns/1ps
 module balsa_stage #(
     parameter int  K = 1,             // stage number, 1 (first) to 6
-    parameter bit  ON_RISE = 0,       // samples on the clock's rising edge (even stages), else on its falling edge
-    parameter real DECIDE_NS = 1.0    // comparator decision after the sampling edge (0.4 to 0.7 ns on transistors)
+    parameter bit  ON_RISE = 0,       // samples on CLK rising (even stages), else falling
+    parameter real DECIDE_NS = 1.0    // decision delay; schematic 0.42 to 0.66 ns (comparator bench,
+                                      // CI run of commit 35838f9)
 ) (
     input  logic clk,    // the converter's gated clock
     input  real  vin,    // stage input, V differential
-    input  real  dvdt,   // the input's slope at the sampling instant, V/ns (stage 1; 0 elsewhere)
+    input  real  dvdt,   // input slope at the edge, V/ns (stage 1; 0 elsewhere)
     output real  vout,   // residue at the end of the amplify window, V differential
     output logic bh,     // upper comparator's code
     output logic bl      // lower comparator's code
@@ -68,7 +57,7 @@ module balsa_stage #(
     logic noise_on = 1'b0;
     integer seed = 1;
 
-    // What the last sample gave (read by the test top's trace).
+    // last sample, for the test top's trace
     real vs_last = 0.0, target_last = 0.0;
     integer d_last = 0;
 
@@ -90,13 +79,13 @@ module balsa_stage #(
         loaded = 1'b1;
     endtask
 
-    // The seed of this stage's noise draws (each stage its own sequence).
+    // noise draws: this stage's own sequence
     task automatic set_noise(input logic on, input integer s);
         noise_on = on;
         seed = s;
     endtask
 
-    // Settling over the amplify window: slew, then single-pole exponential (header).
+    // settling: slew, then single pole
     function automatic real settle(input real from, input real to, input real t);
         real e, a, sgn, ts;
         e = to - from;

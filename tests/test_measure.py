@@ -1,4 +1,7 @@
-"""Known-answer tests of balsa.measure on the cases in tests/cases/ (see make_cases.py)."""
+# ==============================================================================
+# test_measure.py: balsa.measure on cases of known answer
+# ==============================================================================
+"""The cases in tests/cases/, written by make_cases.py with their answers."""
 import json
 import os
 
@@ -88,8 +91,7 @@ def test_sparkles():
     assert list(got) == EXPECTED["ramp_sparkle"]["index"]
 
 
-# ---- SNDR, DNL, INL and wake time: cases of known answer (tests/cases/make_cases.py,
-# linearity_cases), garbled records that must fail ----
+# ---- SNDR, DNL, INL, wake time; garbled records fail ----
 
 @pytest.mark.parametrize("case", ["sine_hd3", "sine_hd3_small", "sine_noise"])
 def test_sndr_known(case):
