@@ -25,7 +25,7 @@ SINE_AMP = 0.5 * 10 ** (-1 / 20)
 # ramp: 7.7 LSB past each end, so codes 0 and 255 occur under offset and gain error
 RAMP_SPAN = (-0.53, 0.53)
 RAMP_HITS = 32
-RAMP_N = RAMP_HITS * 272               # 32.07 samples an LSB: not a whole number, so the
+RAMP_N = RAMP_HITS * 272               # 32.08 samples an LSB: not a whole number, so the
                                        # floor shows the histogram's resolution
 
 

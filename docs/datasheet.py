@@ -181,18 +181,19 @@ def plot_dnl(run, plots, plt):
         a2.plot(k, inl, lw=0.6)
         worst.append((float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))))
     ideal = measure.dnl_from_histogram(bench.static_codes(model_run.ideal_params(), os.path.join(work, "dnl0")))
-    a1.plot(k, ideal, lw=0.6, color="0.5", label="ideal converter, same ramp (floor)")
+    floor = float(np.max(np.abs(ideal)))
+    a1.axhspan(-floor, floor, color="0.8", zorder=0, label="floor: ideal converter, same ramp")
     a1.legend(fontsize=7, loc="upper right")
     a1.set_ylabel("DNL (LSB)")
     a2.set_ylabel("INL (LSB)")
     a2.set_xlabel("code")
-    a1.set_title(f"model with mismatch, {TT}, 8 fixed-seed samples, ramp without noise", fontsize=9)
+    a1.set_title(f"model, {TT}, 8 mismatch samples, ramp without noise draws", fontsize=9)
     for a in (a1, a2):
         a.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(plots, "dnl_inl.png"))
     plt.close(fig)
-    return worst, float(np.max(np.abs(ideal)))
+    return worst, floor
 
 
 # wake.png: schematic, the wake bench's run A at tt_1v80_27
@@ -326,7 +327,7 @@ def main():
         "| SNDR (dB), model | " + " | ".join(f"{v:.1f}" for v in s_a.values()) + " |",
         "",
         "DNL and INL with mismatch, model, eight fixed-seed samples at tt_1v80_27 (end-point INL), on the",
-        "model bench's ramp without noise draws (32.07 samples an LSB):",
+        "model bench's ramp without noise draws (32.08 samples an LSB):",
         "",
         "![DNL and INL](plots/dnl_inl.png)",
         "",

@@ -147,7 +147,7 @@ def bench():
 def test_bench_figures_ideal(tmp_path, capsys):
     # The bench's records through the ideal converter: SNDR of an ideal 8-bit quantiser at -1 dBFS,
     # 6.02 x 8 + 1.76 - 1 = 48.9 dB (within 0.5 dB for one 4096-sample record); the ramp's 8704
-    # samples over 1.06 V are 32.07 an LSB, so each inner code gets 32 or 33 hits: |DNL| <= 1 / 32
+    # samples over 1.06 V are 32.08 an LSB, so each inner code gets 32 or 33 hits: |DNL| <= 1 / 32
     # + 0.01, the same figure as the floor; every code read.
     b = bench()
     f = b.figures(params("params_ideal.json"), str(tmp_path), 0)
@@ -172,10 +172,10 @@ def test_floor_is_the_ideal_quantiser(tmp_path):
 def test_bench_dnl_narrow_code(tmp_path, mseed):
     # Code 160 0.3 LSB wide, 95 and 96 0.65 each (make_cases.py, narrow_code_case), noise 0.25 mV a
     # stage: DNL -0.698 at code 160 (-0.7 of its width, over the mean width 0.9945), whatever the
-    # noise seed. Tolerance: a code's hits are its width times h = 32.07 samples an LSB, give or
+    # noise seed. Tolerance: a code's hits are its width times h = 32.08 samples an LSB, give or
     # take one sample, 1 / (h x mean) = 0.0314 LSB; the mean over 254 codes moves by one sample
-    # more at most (2 / 254 of that). The same ramp with its noise draws on (seed 2 mseed + 2)
-    # misses it: code 160 -0.655 to -0.718, codes 95 and 96 -0.279 to -0.435 over mseed 0..5.
+    # more at most (2 / 254 of that). With the ramp's noise draws on (seed 2 mseed + 2, own run of
+    # this case) code 160 read -0.655 to -0.718 and codes 95 and 96 -0.279 to -0.435, mseed 0..5.
     b = bench()
     e = json.load(open(os.path.join(CASES, "expected.json")))["dnl_narrow160"]
     f = b.figures(params("params_narrow160.json"), str(tmp_path), mseed)
