@@ -667,3 +667,17 @@ asynchronous clear (the logic's port table: change PD away from CLK falling). Th
 initial conditions on DOUT's flip-flops went: own signoff sim of the wake at ss_1v62_125
 (schematic, the flow's netlist of the new RTL): pd_ua = 0.0416 uA (0.0408 with them),
 wake_cycles = 7.752, every run trusted at the first setting.
+
+## The model's DNL was mostly the histogram's noise (model bench, R-17)
+Seen: design review R-17: an ideal converter with 0.22 mV of noise a stage read 0.127 to 0.158 LSB
+of DNL on the bench's ramp of 32 hits a code (three seeds; 0.029 without noise), against 0.128 to
+0.253 LSB signed off with mismatch (CI run of commit 35838f9). Cause: the ramp took the stages'
+noise draws, which moved each code's hits at its transitions, and the mismatch the row judges lay
+below that floor. Fix: DNL and missing codes from the same ramp without noise draws, the noise kept
+in the sine's SNDR; the bench prints dnl_floor_lsb, the ideal converter through the same ramp,
+0.029 LSB. At tt_1v80_27 with mismatch: 0.096 to 0.159 LSB over 8 samples, 0.0655 nominal (own
+`signoff sim` of the model bench, model fitted from the schematic). A ramp with 256 hits a code and
+the noise on cost 8 times the ramp's Icarus time and read 0.070 to 0.101 LSB over three seeds on
+the nominal parameters, against 0.043 without noise. A transfer with one code 0.3 LSB wide reads
+-0.6865 at code 160 at noise seeds 0, 1, 2 and 5 (tests/test_model.py); with the noise draws back
+on the ramp, all four seeds failed that case (own run on a patched copy of the bench).
