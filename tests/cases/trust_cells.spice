@@ -1,4 +1,6 @@
-* Test input (written for tests/test_trust.py): a kit-cell netlist with one flip-flop of each kind.
+* ==============================================================================
+* trust_cells.spice: one kit flip-flop of each kind, for test_trust
+* ==============================================================================
 .subckt balsa_logic VDDD VSS clk
 X1 ck1 d1 rb VSS VSS VDDD VDDD q1 sky130_fd_sc_hd__dfrtp_1
 X2 ckn d2 rb VSS VSS VDDD VDDD q2 sky130_fd_sc_hd__dfrtn_1

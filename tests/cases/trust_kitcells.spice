@@ -1,5 +1,6 @@
-* Test input (written for tests/test_trust.py): the pin order of the kit cells that
-* tests/cases/trust_cells.spice uses, as in the kit's sky130_fd_sc_hd netlist (bodies left out).
+* ==============================================================================
+* trust_kitcells.spice: kit cells' pin order, for test_trust
+* ==============================================================================
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 .ends
 .subckt sky130_fd_sc_hd__dfrtn_1 CLK_N D RESET_B VGND VNB VPB VPWR Q
