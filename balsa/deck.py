@@ -78,8 +78,7 @@ def build_deck(path, title, logic, sources, analysis, saves, extra=(), ics=()):
               "Rinp vinp_s vinp 50", "Rinn vinn_s vinn 50", "Rclk clk_s clk 50", "Rpd pd_s pd 50"]
     lines += list(sources)
     lines += list(ics)
-    # KLU for these large transients. With XSPICE parts present (d_cosim and its bridges)
-    # ngspice cuts trtol to 1, tripling the time points; xtrtol keeps the analog default of 7.
+    # KLU; with XSPICE parts ngspice cuts trtol to 1 (three times the points): xtrtol keeps 7
     lines += [".option klu xtrtol=7" if logic == "cosim" else ".option klu"]
     lines += TRUSTED + list(extra)
     lines += [".control", "set num_threads=1", "save " + " ".join(saves)] + list(analysis) + [".endc", ".end"]
@@ -97,15 +96,9 @@ SLOTS_DIR = "/tmp/balsa-pipe-slots"
 
 
 class Slot:
-    """One of os.cpu_count() machine-wide slots for a whole-converter ngspice run.
-
-    The signoff tool runs up to eight bench-corner runs at once, and the ramp and wake benches each
-    start four whole-converter runs: without a limit, forty runs of 1 to 2 GB would share eight
-    cores and 24 GB. Each run takes a slot (an exclusive lock on one of N files) before it starts
-    and frees it when it ends, so that at most N whole-converter runs are under way on the machine.
-    A run marked first (the sine bench's runs, whose record CI waits for last) may also take one more
-    slot kept for such runs, so that it does not wait behind the wake runs and lengthen CI.
-    """
+    """One of os.cpu_count() machine-wide slots for a whole-converter run (an exclusive lock on
+    one of N files): forty runs of 1 to 2 GB would otherwise share eight cores and 24 GB. A run
+    marked first (the sine's) may also take one spare slot."""
 
     def __init__(self, first=False):
         self.f = None
@@ -132,9 +125,8 @@ class Slot:
 
 
 def run(deck, log, timeout=None, first=False, started=None):
-    """Runs one deck in its folder, in a slot; an ngspice error, a crash or a time-out fails the bench,
-    and so does an initial condition or a save on a node that does not exist (ngspice only warns,
-    and the run would start from a state the bench did not set)."""
+    """Runs one deck in its folder, in a slot. Fails on an ngspice error, a crash, a time-out, and
+    an initial condition or save on a missing node (ngspice only warns)."""
     with Slot(first), open(log, "w") as f:
         if started is not None:
             started.set()  # the caller may now start runs that should queue behind this one
@@ -163,10 +155,9 @@ def simulate(folder, title, logic, sources, tstop, saves, uic=False, ics=(), fir
 
 def simulate_trusted(folder, title, logic, sources, tstop, saves, uic=False, ics=(), first=False,
                      after=10e-9, settings=None, started=None):
-    """simulate() at each of SETTINGS in turn until a run is trusted: no latch of the converter and,
-    with the kit-cell logic, no flip-flop of the logic changed state with nothing driving it after
-    `after` (balsa/trust.py). Returns (waveforms, the trusted run's folder, a line per setting
-    tried). Raises when no setting gave a trusted run."""
+    """simulate() at each of SETTINGS in turn until the lost-state check (balsa/trust.py) finds no
+    change after `after`. Returns (waveforms, the trusted run's folder, a line a setting tried);
+    raises when no setting gives one."""
     from balsa import trust
     vdd = corner()[0]
     elements = trust.converter(logic)
