@@ -169,6 +169,16 @@ def _first(t, v, vth, rising_only=False):
     return tc[up][0] if np.any(up) else np.inf
 
 
+def _first_alone(t, a, b, least):
+    """Start of the first stretch of at least `least` where exactly one of a, b holds."""
+    x = (a != b).astype(np.int8)
+    d = np.diff(np.concatenate(([0], x, [0])))
+    for i, j in zip(np.nonzero(d == 1)[0], np.nonzero(d == -1)[0]):
+        if t[min(j, len(t) - 1)] - t[i] >= least:
+            return t[i]
+    return np.inf
+
+
 def _flop(t, w, vth, vdd, e, after):
     bad = []
     q, d, clk = w[e["q"]], w[e["d"]], w[e["clk"]]
@@ -210,7 +220,7 @@ def _flop(t, w, vth, vdd, e, after):
 def _latch(t, w, vth, vdd, e, after):
     bad = []
     en = w[e["en"]] if e["active"] == "high" else vdd - w[e["en"]]
-    start = max(_first(t, en, vth), after)
+    start = max(_first(t, en, vth, rising_only=True), after)  # an enable on at the start is no write
     tq, up = _crossings(t, w[e["q"]], vth)
     for tt, u in zip(tq, up):
         if tt > start and not _high_within(t, en, vth, tt - WINDOW_LATCH, tt + RACE):
@@ -234,7 +244,9 @@ def _latch(t, w, vth, vdd, e, after):
 def _sr(t, w, vth, vdd, e, after):
     bad = []
     s, r, q = w[e["set"]], w[e["reset"]], w[e["q"]]
-    start = max(min(_first(t, s, vth), _first(t, r, vth)), after)
+    # a write: set or reset alone for a window (both at once, as from a balanced operating
+    # point, writes nothing, nor does one crossing just before the other as both fall)
+    start = max(_first_alone(t, s > vth, r > vth, WINDOW_SR), after)
     tq, up = _crossings(t, q, vth)
     for tt, u in zip(tq, up):
         cause = s if u else r

@@ -167,9 +167,16 @@ def test_code_latch_judged_from_its_first_write():
 
 def test_latch_enabled_low():
     la = [trust.latch("pd gate", "clk", "q", active="low")]
-    clk = pulse(50 * NS, 100 * NS)
+    clk = pulse(50 * NS, 100 * NS) + pulse(150 * NS, 190 * NS)
     assert trust.unclocked(T, {"q": step(120 * NS), "clk": clk}, VDD, la) == []
-    assert names(trust.unclocked(T, {"q": step(70 * NS), "clk": clk}, VDD, la)) == ["pd gate"]
+    assert names(trust.unclocked(T, {"q": step(170 * NS), "clk": clk}, VDD, la)) == ["pd gate"]
+
+
+def test_latch_enabled_from_the_start_is_judged_from_its_first_rise():
+    # transparent from the operating point: its first clocked write is the enable's first rise
+    la = [trust.latch("s1 code latch H", "en", "bh", "ah")]
+    w = {"en": pulse(-1 * NS, 20 * NS) + pulse(60 * NS, 70 * NS), "ah": const(0), "bh": pulse(25 * NS, 62 * NS)}
+    assert trust.unclocked(T, w, VDD, la) == []
 
 
 # ---- the flash's SR latches and the comparators' raw pairs -----------------------------------------
@@ -209,6 +216,20 @@ def test_pair_deciding_anew_after_its_reset_passes():
     rn = np.where((T > 52 * NS) & (T < 100 * NS), 0.0, VDD)
     rp = np.where((T > 122 * NS) & (T < 170 * NS), 0.0, VDD)
     assert trust.unclocked(T, {"clkc": strobe, "rp": rp, "rn": rn}, VDD, FLASH[:1]) == []
+
+
+def test_sr_latch_from_a_balanced_operating_point():
+    # set and reset both asserted by a balanced comparator at the operating point, both released
+    # together as the strobe falls at 11 ns, the latch resolving at 14 ns: no write yet (R-19's
+    # ramp at ss_1v62_m40); a later loss after a real write is caught
+    w = flash_waves()
+    both = np.where(T < 11.3 * NS, 1.35, 0.0)
+    w["an"] = np.maximum(w["an"], both)
+    w["ap"] = np.where(T < 11.35 * NS, 1.38, 0.0)
+    w["th0"] = np.where(T < 13.9 * NS, 0.0, VDD) * (T < 40 * NS) + pulse(53.4 * NS, 250 * NS)
+    assert trust.unclocked(T, w, VDD, FLASH) == []
+    w["th0"] = np.where((T > 13.9 * NS) & (T < 40 * NS), VDD, 0.0) + pulse(53.4 * NS, 90 * NS)
+    assert names(trust.unclocked(T, w, VDD, FLASH)) == ["flash latch TH0"]
 
 
 def test_sr_latch_judged_from_its_first_write():

@@ -10,7 +10,7 @@ quoted and not rerun by CI. Every figure is from the schematic unless it says "e
 drawn, `make core`). Since the review of the first cut every whole-converter deck integrates with
 `method=gear` (R-1): figures of the first cut taken with ngspice's defaults are marked so.
 
-## First review
+## 1 First review
 
 | id | finding, in short | fix in the design | shown by | result now |
 |---|---|---|---|---|
@@ -28,14 +28,14 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | DR-12 | PD current counted as leakage only | PD gates CLK at the clock generator's first gate; the wake bench's run C runs the logic as kit-cell transistors, now the stock flow's final netlist with its clock tree, port buffers and hold cells | `wake` at ff_1v98_125, pd_ua (CI) | CI run of commit 35838f9: 0.4596 uA at ff_1v98_125, and the stretch row met at every corner (0.0073 to 0.0411 uA at the four others; run C trusted, balsa/trust.py); the 25.27 uA at ss_1v62_125 of commit ac72b24 came from DOUT's held flip-flops left balanced by the operating point and from the flow's dlygate4sd3_1 hold cells, whose hvt pfet leaks in the kit's ss models (both fixed, docs/failures.md). The PD-switched header is not needed: 0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch (R-5) |
 | DR-13 | CI time | measured and kept in the README; the model bench fits only from short stage decks, its mismatch samples without the sine deck; one model deck of six stages | README, CI time table | not met: CI of commit 35838f9 took 3,887 s (within the plan's 90 minutes of CI wall) and 646 core-minutes without the whole-converter ramp (aim 240), the wake 344 and the model bench 153 of them (45 runs); before it, CI of commit ac72b24 took 4,728 s and 559 core-minutes, the model bench 157 over 45 runs (147 to 219 CPU-s a run); the ramp costs about 170 to 215 core-minutes a corner (own runs), so CI does not run it (pending `ci-budget`) |
 
-## Second review
+## 2 Second review
 
 | case | finding, in short | what was done | shown by | result now |
 |---|---|---|---|---|
 | 1 | stage codes cleared by the same CLK edge that captures them | each stage's code latches hold BH/BL from the freeze until the next CLKC rise, half a cycle after the capture edge; the flash's latches (cells/srlatch.sch) hold each decision until the next one | `wake` (CI) and `sine` (CI), which read the held codes through the logic; stage-logic check (own run of the first cut) | fixed in the circuit; the flow's SDC constrains each code input to the delays measured after its strobing edge (flow/delays.sp at ss_1v62_m40 and ff_1v98_125, own runs), and the logic bench drives the codes at those delays at both capture edges (`logic`, CI) |
 | 2 | a power-down header would leave WAKE and DVALID undriven asleep | no header (not needed, R-5): the logic stays on VDDD, so WAKE stays driven high and DVALID low asleep | `wake` run C asleep (CI) | no header, so nothing to clamp |
 
-## Review of the first cut
+## 3 Review of the first cut
 
 | id | finding, in short | fix | shown by | result now |
 |---|---|---|---|---|
@@ -48,3 +48,16 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | R-7 | loop bench biased from ideal sources | the OTAs biased from the bias cell (IB, VICM, PD low), its operating point checked (BIASOK high, IB1 5 to 20 uA) before any margin prints | `loop` (CI, every corner); failing case `ota_cascode_length` (own run: dm margin 20.2 deg at tt, -3.5 deg at ss_1v62_m40); `bias_sinks_quarter` fails the operating-point check | CI run of commit 6e99809: dm 75.1 to 77.8 deg, cm 70.0 to 77.2 deg over the corners |
 | R-8 | start-up judged against its own final current; BIASOK in one case only | each case's final IB1 within 0.85 to 1.15 of the corner's current solved from kit replicas of the core; BIASOK > 0.9 vdd at the end of every case; VICM settling printed (vicm_settle10_ns, vicm_settle20_ns) | `startup` (CI, every corner); failing case `bias_startup_dead` (own run: IB1 0.8 pA, BIASOK low: no settle_ns) | CI run of commit 6e99809: settle_ns 117 to 241 ns; own runs: VICM within 10 mV 232 to 532 ns after PD falls with the cell's own 3 pF on it (the wake timeline's 3.5 cycles hold it) |
 | R-9 | layout: switching nets' coupling to the summing nodes | stage 1 drawn with P and N mirrored down to the DAC branches and the summing nodes between VSS shields (layout/stage1.tcl, docs/stage1_layout.md) | `stage1_residue` on the extracted stage, with each switching net's extracted coupling to SUMP and SUMN and their difference printed (signoff/stage1.toml, CI) | CI run of commit 645f3bf, `signoff run signoff/stage1.toml` (extracted, stage 2 now loading it as stage_tg): SIGNOFF PASS, DRC and LVS clean, the layout fault caught, err_pct 0.144 (ss_1v62_125) to 0.1985 % (ff_1v98_m40); before, with a second drawn stage 1 as the load, 0.155 to 0.198 % (own run, commit fe7eeee), coupling differences 0 fF (Magic extracts none at threshold 0). The static term, 0.13 to 0.15 %, is over the plan's 0.06 %: the summing nodes' wiring to the bottom plates still differs by about 0.3 fF (docs/stage1_layout.md). The models configuration still simulates the schematic stage (pending `core-models`) |
+
+## 4 Review of the model, the logic and the trust check
+
+The findings of "Review of the model, the logic and the trust check" (design review), with the
+test or run that shows each fix and its failing case.
+
+| id | finding, in short | fix | shown by | result now |
+|---|---|---|---|---|
+| R-15 | the lost-state check judged when a latch changed, not what it held: a flash decision lost 17 ns after its strobe and a code bit lost 2.5 ns after EN fell passed; the stage-level decks had no check | balsa/trust.py: each comparator's raw pair decided once a strobe, the flash's latches by set (AN) and reset (AP), code latches against AH and AL as EN falls, kit flip-flops against D at their edge; windows 1.0, 1.5, 1.5 ns from the delays at ss_1v62_m40 (0.55, 1.06, 1.22 ns); each element judged from its first clocked write; the check in every deck with latches: the fit's stage, comparator and sine decks, residue, stage1_residue, flash, comparator, offset and every whole-converter run | tests/test_trust.py (25 cases): the review's lost flash decision, the code bit lost 2.5 ns after EN fell, a flip-flop that took (and one that kept) the wrong value at its edge, a pair changing sides under its strobe, each flagged; clean writes and settling from the operating point not flagged | pytest 25 passed; own `signoff sim` runs, schematic: residue, flash, comparator and offset at ss_1v62_m40, the model's fit at ss_1v62_m40 (nine checked runs), stage1_residue at tt_1v80_27 (extracted), the wake's four runs at tt_1v80_27 (run C with 40 kit flip-flops): no unclocked change, every run trusted at the first setting; the ramp at ss_1v62_m40: RAMP_RESULT |
+| R-16 | DOUT unknown after a power-up with PD high; the reset test judged DOUT only from 1 ns after PD fell | the logic's reset (PD or !BIASOK) clears DOUT with DVALID: DOUT is 0 while DVALID is low, the valid code while it is high (port table in rtl/balsa_logic.sv); the reset test judges every output from 1 ns after each case's reset; the wake's initial conditions on DOUT's flip-flops went | `logic` (logic_bench, logic_reset); planted fault logic_dout_hold (the former clear) must fail logic_reset | own `signoff sim` of the logic: failures 0 (45,129 checks), unknowns 0; logic_dout_hold on a patched copy: unknowns 1 (`case 3: DOUT xxxxxxxx at 3.000 ns`), failures 241; flow on the new RTL: setup 116.2 ns, hold 0.19164 ns, 0 route violations; wake at ss_1v62_125 without flop_ics: pd_ua 0.0416 uA, wake_cycles 7.752, every run trusted |
+| R-17 | the model's DNL mostly the histogram's noise: 32 hits a code with the noise draws on (floor 0.127 to 0.158 LSB) | DNL and missing codes from the ramp without noise draws; the ideal converter through the same ramp printed as model.dnl_floor_lsb; the noise stays in the sine | `model` (8 samples a corner); tests/test_model.py: a transfer with one code 0.3 LSB wide reads -0.6865 at code 160 at noise seeds 0, 1, 2, 5 (within 0.0316 LSB of -0.698); with the ramp's noise draws back on, all four seeds fail it (own run on a patched copy) | own `signoff sim` of the model bench at tt_1v80_27 (model fitted from the schematic): dnl_lsb 0.0655 nominal, 0.0963 to 0.1591 over 8 samples, floor 0.029 LSB, missing_codes 0, sndr_db 48.42 |
+| R-18 | project files named issues, a lead and a brief, and opened with paragraphs of history | the project's own terms; each source file opens with its ruled banner (name and under ten words); comments as labels; history in docs/failures.md; README as a datasheet's front page; the Python packages in requirements.txt, checked before any simulation (`make pydeps`) | a search of the tracked files for issue, lead and brief, and of each source file's first lines for its rule (the locked limits copies aside); `make typical` with a Python without scipy | no such name left; every source file but the two locked copies carries its banner; `make typical` stopped before its first simulation: "make: missing Python package(s) ... scipy" |
+
