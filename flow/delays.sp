@@ -65,10 +65,12 @@ XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 .control
 set num_threads=1
 save clk clkl dl1 dl2 b1h b1l b2h b2l
+save clkc1 clkc2 xclk.q xs1.rnh xs1.rnl xs1.rph xs1.rpl xs1.xlog.ah xs1.xlog.al xs1.xlog.en xs2.rnh xs2.rnl xs2.rph xs2.rpl xs2.xlog.ah xs2.xlog.al xs2.xlog.en
 tran 0.1n 1.400u 0 1n
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata delays.dat clk clkl dl1 dl2 b1h b1l b2h b2l
+wrdata trust.dat b1h b1l b2h b2l clk clkc1 clkc2 xclk.q xs1.rnh xs1.rnl xs1.rph xs1.rpl xs1.xlog.ah xs1.xlog.al xs1.xlog.en xs2.rnh xs2.rnl xs2.rph xs2.rpl xs2.xlog.ah xs2.xlog.al xs2.xlog.en
 .endc
 .end

@@ -14,7 +14,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from balsa import trust  # noqa: E402
+
 COLS = ["clk", "clkl", "dl1", "dl2", "b1h", "b1l", "b2h", "b2l"]
+TRUST = [trust.pd_gate()] + trust.stage(1, "xs1", "clkc1", "b1h", "b1l") + trust.stage(2, "xs2", "clkc2", "b2h", "b2l")
 HALF = 165.0  # ns
 
 
@@ -38,6 +42,7 @@ def after(edges, tx):
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    trust.check_file(os.path.join(d, "trust.dat"), vdd, TRUST)
     path = os.path.join(d, "delays.dat")
     try:
         raw = np.loadtxt(path, skiprows=1)
