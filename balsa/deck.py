@@ -216,3 +216,21 @@ def read_wrdata(path, names):
             raise RuntimeError(f"{path}: no column {n} (has {cols[:6]}...)")
         out[n] = data[:, cols.index(key)]
     return out
+
+
+def read_wrdata_runs(path):
+    """Splits an appended wrdata file (set appendwrite, wr_vecnames) into its runs."""
+    blocks, cols, rows = [], None, []
+    for line in open(path):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "time":
+            if cols is not None:
+                blocks.append((cols, np.array(rows)))
+            cols, rows = [w.lower() for w in words], []
+        else:
+            rows.append([float(w) for w in words])
+    if cols is not None:
+        blocks.append((cols, np.array(rows)))
+    return blocks

@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from balsa import deck  # noqa: E402
+
 NRUNS = 11
 T_FIRST = 2.248e-6     # first track after the long hold (XA, XB)
 T_THIRD = 2.908e-6     # third track, steady state (XA)
@@ -41,30 +44,12 @@ NETS = {
 }
 
 
-def read_blocks(path):
-    """Splits an appended wrdata file (set appendwrite, wr_vecnames) into its runs."""
-    blocks, cols, rows = [], None, []
-    for line in open(path):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "time":
-            if cols is not None:
-                blocks.append((cols, np.array(rows)))
-            cols, rows = [w.lower() for w in words], []
-        else:
-            rows.append([float(w) for w in words])
-    if cols is not None:
-        blocks.append((cols, np.array(rows)))
-    return blocks
-
-
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(d, "switch.dat")
     if not os.path.exists(path):
         raise SystemExit(f"switch: {path} is missing")
-    blocks = read_blocks(path)
+    blocks = deck.read_wrdata_runs(path)
     if len(blocks) != NRUNS:
         raise SystemExit(f"switch: {len(blocks)} runs in switch.dat, expected {NRUNS}")
     first_a, third_a, first_b = [], [], []

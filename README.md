@@ -15,9 +15,12 @@ Every block is a transistor-level schematic; stage 1 is also drawn in Magic and 
 (docs/stage1_layout.md). The real-number model (model/) is fitted at each corner and mismatch
 sample from short stage benches and judges the specification's SNDR, DNL and missing-code rows.
 The logic (rtl/balsa_logic.sv) has its self-checking bench, its reset test and the kit's stock
-OpenROAD flow, whose final netlist is the kit-cell logic of the wake bench. Every
-whole-converter run is checked for latch or flip-flop changes that nothing drove
-(balsa/trust.py) and run again at the next integration setting when it has one (balsa/deck.py).
+OpenROAD flow, whose final netlist is the kit-cell logic of the wake bench; DOUT is 0 while
+DVALID is low and the valid code while it is high. Every deck with latches runs a lost-state
+check (balsa/trust.py): each comparator decides once a strobe, each latch holds what its input
+gave it as its enable fell, each flip-flop takes D at its edge, and nothing changes unclocked. A
+whole-converter run with such a change runs again at the next integration setting
+(balsa/deck.py); a stage deck with one fails its bench.
 
 ## 2 Block diagram
 
