@@ -38,8 +38,12 @@ T_RISE0 = 1.5           # ns: 50 % of the first CLK rising edge (pulse delay 1 n
 VCM, VREFP, VREFN = 0.80, 1.05, 0.55
 VREF = VREFP - VREFN
 NSTAGE = 6
-# integration of every deck with latches: gear, chgtol = 1e-16, no bypass (R-12)
+# integration: gear, chgtol = 1e-16, no bypass (R-12); the clock generator's deck
 GEAR = ".option method=gear chgtol=1e-16"
+# decks with latches: the project's settings in turn until the lost-state check passes
+# (balsa/deck.py, SETTINGS); (label, options, largest step in ns, None: the deck's own)
+SETTINGS = [("gear, largest step 2 ns", ".option method=gear", 2.0),
+            ("gear, chgtol = 1e-16", GEAR, None)]
 # clock generator outputs; the stages' use of them as in spice/balsa_pipe.spice
 PHASES = ["p1", "p1b", "p1e", "p1eb", "p2", "p2b", "p2e", "p2eb", "clkc1", "clkc2", "dl1", "dl2"]
 # stage pins P1 P1B P1E P1EB P2 P2B CLKC DL from clock generator outputs: odd, even stages
@@ -102,6 +106,42 @@ def run_deck(folder, name, text, timeout=900):
     if p.returncode != 0 or bad:
         raise RuntimeError(f"{deck}: ngspice failed (exit {p.returncode}): {' | '.join(bad[:4])}")
     return out
+
+
+def with_setting(text, options, tmax):
+    """The deck at one setting: its options line, and its transients' largest step."""
+    out = []
+    for line in text.split("\n"):
+        if line == GEAR:
+            line = options
+        elif tmax is not None and line.startswith("tran "):
+            f = line.split()
+            f[-1] = f"{min(float(f[-1].rstrip('n')), tmax):g}n"
+            line = " ".join(f)
+        out.append(line)
+    return "\n".join(out)
+
+
+def run_checked(folder, name, text, checks, vdd, timeout=900):
+    """run_deck at each of SETTINGS in turn until no check finds an unclocked change; checks:
+    [(wrdata file, trust elements)]. Returns (log, the setting's label)."""
+    tries = []
+    for label, options, tmax in SETTINGS:
+        log = run_deck(folder, name, with_setting(text, options, tmax), timeout=timeout)
+        bad = []
+        for dat, elements in checks:
+            w = trust_table(os.path.join(folder, dat), elements)
+            bad += trust.unclocked(w["time"], w, vdd, elements)
+        tries.append(f"{label}: " + ("trusted" if not bad else f"untrusted, {trust.summary(bad)}"))
+        print(f"{name}: {tries[-1]}", flush=True)
+        if not bad:
+            return log, label
+    raise RuntimeError(f"{name}: an unclocked change at every setting: {' | '.join(tries)}")
+
+
+def trust_table(path, elements):
+    from balsa import deck
+    return deck.read_wrdata(path, trust.nets(elements))
 
 
 def cpu_seconds(log, which=-1):
@@ -592,9 +632,8 @@ def run_cmp(folder, env):
                                        "set num_threads=1", "save " + " ".join(raws),
                                        "save " + " ".join(n for n in trust.nets(cmp_trust()) if n not in raws)]
                      + cmp_alone_control(env["vdd"]) + ["rusage all", ".endc", ".end"]) + "\n"
-    log = run_deck(folder, "fit_cmp", text, timeout=1800)
-    for step in range(BISECT_CMP):
-        trust.check_file(os.path.join(folder, f"fit_cmp_trust_{step}.dat"), env["vdd"], cmp_trust())
+    log, _ = run_checked(folder, "fit_cmp", text, [(f"fit_cmp_trust_{k}.dat", cmp_trust()) for k in range(BISECT_CMP)],
+                         env["vdd"], timeout=1800)
     recs, frecs = numbers(log, "rec"), numbers(log, "recf")
     if len(recs) != BISECT_CMP * NSTAGE * 2 or len(frecs) != BISECT_CMP * 3:
         raise RuntimeError(f"fit_cmp: {len(recs)} and {len(frecs)} search records, "
@@ -726,8 +765,8 @@ def run_sine(folder, env, tm, tr, st1):
                           "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
                           "wrdata fit_sine.dat v(in1p) v(in1n) v(r1p) v(r1n) v(b1h) v(b1l)"] + twrite
                      + ["rusage all", ".endc", ".end"]) + "\n"
-    log = run_deck(folder, "fit_sine", text, timeout=3600)
-    trust.check_file(os.path.join(folder, "fit_sine_trust.dat"), env["vdd"], stage_trust((1,)))
+    log, _ = run_checked(folder, "fit_sine", text, [("fit_sine_trust.dat", stage_trust((1,)))], env["vdd"],
+                         timeout=3600)
     tab = read_table(os.path.join(folder, "fit_sine.dat"), ["inp", "inn", "outp", "outn", "bh", "bl"])
     vdd = env["vdd"]
     w = 2 * np.pi * SINE_F * 1e-9
@@ -928,8 +967,8 @@ def run_stages(folder, env, tm, tr):
     text = "\n".join(L + ["*-- analysis: residue steps " + "-" * 40,
                           ".control", "set num_threads=1", "save " + " ".join(saves)]
                      + ctl + ["rusage all", ".endc", ".end"]) + "\n"
-    log = run_deck(folder, "fit_stages", text, timeout=3600)
-    trust.check_file(os.path.join(folder, "fit_trust.dat"), env["vdd"], stage_trust())
+    log, _ = run_checked(folder, "fit_stages", text, [("fit_trust.dat", stage_trust())], env["vdd"],
+                               timeout=3600)
     tab = read_table(os.path.join(folder, "fit_residue.dat"), [f"v({s})" for s in saves])
     tab = {k[2:-1] if k.startswith("v(") else k: v for k, v in tab.items()}
     return tab, log
