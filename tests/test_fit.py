@@ -75,3 +75,12 @@ def test_dist_fit():
     for k, v in EXPECTED["fit_dist"].items():
         assert coef[k] == pytest.approx(v, rel=1e-6, abs=1e-12)
     assert rms < 1e-12
+
+
+def test_settings_rewrite_only_integration():
+    text = "\n".join(["* deck", fit.GEAR, ".control", "tran 1n 1991.5n 0 5n", "tran 0.2n 84n 0 2n", ".endc"])
+    ref = fit.with_setting(text, *fit.SETTINGS[-1][1:])
+    assert ref == text
+    first = fit.with_setting(text, *fit.SETTINGS[0][1:]).split("\n")
+    assert first[1] == ".option method=gear"
+    assert first[3] == "tran 1n 1991.5n 0 2n" and first[4] == "tran 0.2n 84n 0 2n"
