@@ -681,3 +681,27 @@ the noise on cost 8 times the ramp's Icarus time and read 0.070 to 0.101 LSB ove
 the nominal parameters, against 0.043 without noise. A transfer with one code 0.3 LSB wide reads
 -0.6865 at code 160 at noise seeds 0, 1, 2 and 5 (tests/test_model.py); with the noise draws back
 on the ramp, all four seeds failed that case (own run on a patched copy of the bench).
+
+## Two runs C lost a state at the first setting under the new check (wake bench, CI)
+Seen: the CI run of commit e8136da, wake bench, run C (the kit-cell logic) at gear with a 2 ns
+largest step: at ff_1v98_125 flip-flops X141 and X52 of the flow's netlist took their coming
+values 0.5 ns before their clock pins rose, in steps of 0.02 to 0.2 ns after the CLK source's
+corner at 2641.0 ns, their resets off (X52 then took D at the edge as well); at ss_1v62_m40 the
+flash's 0 mV comparator, its input at its trip point, sat balanced for 20 ns and then, in one 1 ns
+step, ended on the other side from the one its raw pair was heading to (0.16 V apart), and TH1 was
+reset. Cause: ngspice ending a step on the wrong one of two solutions, as in R-12; the check of
+commit e14caf0 would have passed the second (TH1 moved while CLKC1 was high). Fix: none needed in
+the circuit: both runs ran again at chgtol = 1e-16 and were trusted (wake_cycles 7.502 and 7.502,
+every code its ideal code). Cost: 36.7 and 47.2 core-minutes more in that CI run.
+
+## The model's fit at chgtol = 1e-16 cost twice the project's first setting (model fit)
+Seen: the fit's latch decks ran only at gear with chgtol = 1e-16: 153 to 245 CPU-s for the six
+stages' residue steps a run in the CI run of commit e8136da, 45 runs. Cause: the reference setting
+where the project's settings with the lost-state check would do. Fix: the fit's stage, comparator
+and sine decks take balsa/deck.py's settings in turn (model/fit.py, SETTINGS, run_checked). Shown
+by own signoff sim runs at tt_1v80_27 and ss_1v62_m40, nominal and two samples each, against the
+same runs of that CI at the reference setting: every deck trusted at the first setting; sndr_db
+equal or 0.01 to 0.02 dB apart; dnl_lsb equal in five runs, one hit of 32 apart in one (0.1276
+against 0.1586 LSB, tt_1v80_27 sample 1, at the method's resolution); missing codes 0 in all; the
+six stages' fitted g within 1.2e-4, r within 5e-5, vos within 11 uV and tau within 3.5 %; the
+residue steps' CPU 88 to 104 s against 153 to 245 (beside CI's load).
