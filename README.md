@@ -48,20 +48,20 @@ The converter's blocks and signals:
 ## 3 Results
 
 Each row gives the typical and the worst of the five locked corners, with its source
-(schematic, extracted, model or logic) and its run. "CI" is the CI run of commit 35838f9
+(schematic, extracted, model or logic) and its run. "CI" is the CI run of commit 9a07f21
 (section 7); "own" is an own `signoff sim` outside CI at the corner given.
 
 | figure | limit | tt_1v80_27 | worst corner | source | run |
 |---|---|---|---|---|---|
 | wake from PD to the first valid code (wake.wake_cycles) | <= 10 cycles | 7.502 cycles | 7.752 (ss_1v62_125) [a] | schematic | CI |
-| active power (wake.active_mw) | <= 4 mW at tt | 1.338 mW | tt only | schematic | CI |
-| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0095 uA | 0.4596 uA (ff_1v98_125) | schematic, wake run C | CI |
-| power-down current, stretch | <= 2 uA every corner | 0.0095 uA | 0.4596 uA (ff_1v98_125) | schematic, wake run C | CI |
+| active power (wake.active_mw) | <= 4 mW at tt | 1.3396 mW | tt only | schematic | CI |
+| power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0096 uA | 0.4672 uA (ff_1v98_125) | schematic, wake run C | CI |
+| power-down current, stretch | <= 2 uA every corner | 0.0096 uA | 0.4672 uA (ff_1v98_125) [m] | schematic, wake run C | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125) | schematic | CI |
 | stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.1671 % | 0.198 % (ff_1v98_m40) [b] | extracted | CI |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40) | schematic | CI |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB | tt only [c] | schematic | CI |
-| slow ramp, missing codes (ramp.missing_codes) | 0 | 0 | 0 (ss_1v62_125) [d] | schematic | own [e] |
+| slow ramp, missing codes (ramp.missing_codes) | 0 | 0 | 0 (ss_1v62_125, ss_1v62_m40) [d] | schematic | own [e] |
 | OTA differential loop phase margin (loop.dm_pm_deg) | >= 60 deg | 76.46 deg | 75.06 deg (ff_1v98_m40) | schematic | CI |
 | OTA common-mode loop phase margin (loop.cm_pm_deg) | >= 45 deg | 75.38 deg | 70 deg (ss_1v62_m40) | schematic | CI |
 | bias start-up to 1 % (startup.settle_ns) | <= 1000 ns | 140.7 ns | 240.5 ns (ss_1v62_m40) | schematic | CI |
@@ -76,40 +76,53 @@ Each row gives the typical and the worst of the five locked corners, with its so
 | boosted switch's largest VGS, VGD (switch.boot_vgs_max_v, own row, R-4) | <= 1.98 V | 1.58 V | 1.707 V (ff_1v98_m40) | schematic | CI |
 | stage-1 residue with mismatch, 8 samples (own row, `make corners`) | <= 0.2 % FS | 0.07 to 1.21 % | 0.09 to 1.16 % (ss_1v62_m40) [g] | schematic | own, --samples 8 |
 | SNDR, -1 dBFS at 1.5085 MHz, 4096 samples (model.sndr_db) | >= 45 dB (stretch 47) | 48.42 dB | 48.28 dB (ff_1v98_125) [h] | model | CI |
-| DNL with mismatch, slow ramp of 32 hits a code (model.dnl_lsb) | <= 0.5 LSB, 8 samples a corner | 0.128 to 0.253 LSB | 0.2528 LSB (tt_1v80_27 sample 6) | model with mismatch | CI |
+| DNL with mismatch, slow ramp without noise draws, 32 hits a code (model.dnl_lsb) | <= 0.5 LSB, 8 samples a corner | 0.0963 to 0.1591 LSB (nominal 0.0655) | 0.1592 LSB (ss_1v62_m40 sample 6) [n] | model with mismatch | CI |
 | missing codes with mismatch (model.missing_codes) | 0, 8 samples a corner | 0 | 0 (all 40 samples) | model with mismatch | CI |
-| model against transistors (ramp.agree_lsb) | <= 1 LSB | 1 | 1 (ss_1v62_125) [i] | model against schematic | own [e] |
+| model against transistors (ramp.agree_lsb) | <= 1 LSB | 1 | 1 (ss_1v62_125, ss_1v62_m40) [i] | model against schematic | own [e] |
 | logic bench, failed checks (logic.failures) | 0 | 0 [j] | runs once | logic (Icarus) | CI |
 | logic outputs unknown after reset (logic.unknowns) | 0 | 0 | runs once | logic (Icarus) | CI |
-| logic setup slack, slow and fast Liberty, 5 % derate (flow.setup_slack_ns) | >= 0 ns | 115.749 ns | [k] | logic (OpenROAD flow, routed) | CI |
-| logic hold slack (flow.hold_slack_ns) | >= 0 ns | 0.1906 ns | [k] | logic (OpenROAD flow, routed) | CI |
+| logic setup slack, slow and fast Liberty, 5 % derate (flow.setup_slack_ns) | >= 0 ns | 116.2 ns | [k] | logic (OpenROAD flow, routed) | CI |
+| logic hold slack (flow.hold_slack_ns) | >= 0 ns | 0.1916 ns | [k] | logic (OpenROAD flow, routed) | CI |
 | logic routing violations (flow.route_violations) | 0 | 0 | | logic (OpenROAD flow) | CI |
 | kit-cell logic capturing changing codes (capture.capture_errors, own row) | 0 | 0 [l] | tt only | schematic, the flow's final netlist | own, `make capture` |
 
 - [a] 7.502 at the four others; every DVALID code of the 20 runs its input's ideal code or
-  1 LSB from it; every run trusted at the first setting (gear, largest step 2 ns).
+  1 LSB from it; 18 runs trusted at the first setting (gear, largest step 2 ns), runs C at
+  ff_1v98_125 and ss_1v62_m40 at the second (chgtol = 1e-16) after the lost-state check found
+  a state lost at the first (docs/failures.md).
 - [b] 0.144 % at ss_1v62_125; stage 2, the load, is stage_tg as in the converter;
   signoff/stage1.toml read SIGNOFF PASS.
 - [c] four 27-cycle runs side by side (the one 75-cycle run's 64 codes sample for sample, own
   runs at tt_1v80_27).
-- [d] every code read by the coarse ramp (0.8 LSB a sample), no stray sample, gear at
-  chgtol = 1e-16; 0 at ss_1v62_m40 and ff_1v98_125 (own runs at gear's default, cells of
-  commit af030d7); not run at ff_1v98_m40. Not in CI (cost; pending).
+- [d] every code read by the coarse ramp (0.8 LSB a sample), no stray sample: gear at
+  chgtol = 1e-16 at tt_1v80_27 and ss_1v62_125; the project's settings with the lost-state
+  check at ss_1v62_m40 (own run, commit 9a07f21: every segment trusted at the first setting,
+  17.5 to 19.6 CPU-s a cycle, 113 core-minutes); 0 at ff_1v98_125 (own run at gear's default,
+  cells of commit af030d7); not run at ff_1v98_m40. Not in CI (cost; pending).
 - [e] own `signoff sim` of the ramp at tt_1v80_27 (BALSA_RAMP=run) and
   `make model CORNER=ss_1v62_125`, cells of commit e5688f4 (as ac72b24), 2026-12-21: 56 to 63
   CPU-s a cycle with eight runs on the machine, about 95 minutes a segment.
 - [f] not met; pending, four attempts in docs/failures.md.
 - [g] not met: the stage's common offset; 0.065 % without it (pending).
-- [h] 48.28 to 48.53 dB over the five corners, nominal, fitted at each corner from the
+- [h] 48.28 to 48.54 dB over the five corners, nominal, fitted at each corner from the
   schematic; under mismatch the fit leaves out the input switch's distortion, so those samples
   read 0.1 to 0.3 dB above the nominal run's, which the row judges.
-- [i] not run at the three other corners.
-- [j] 45,121 checks (own run): every stage combination at its latency, both capture edges,
-  DVALID at every PD phase, PD pulses (DR-6).
+- [i] not run at ff_1v98_125 and ff_1v98_m40; at ss_1v62_m40 the model fitted in the same run
+  (own run, commit 9a07f21).
+- [j] 45,129 checks (own run): every stage combination at its latency, both capture edges,
+  DVALID at every PD phase, PD pulses (DR-6), DOUT 0 while DVALID is low (R-16); the reset
+  test judges every output from 1 ns after each case's reset, and the planted fault
+  logic_dout_hold (DOUT held through PD) reads unknowns = 1 (CI, faults).
 - [k] the flow times ss_n40C_1v60 and ff_n40C_1v95.
 - [l] a 16-sample staircase of 14 LSB a cycle, every DVALID code its input's ideal code, on the
   flow's netlist of commit 2373c22; its failing case (the logic fault logic_stage3_align on a
   patched copy, the flow rerun) read 9, on the former netlist.
+- [m] 0.0096 to 0.0416 uA at the four others; no initial condition on the logic's flip-flops
+  (R-16: its reset holds them asleep).
+- [n] 0.0649 to 0.1592 LSB over the 40 samples; the method's floor, the ideal converter
+  through the same ramp, is model.dnl_floor_lsb = 0.029 LSB, and its resolution one hit of 32
+  (0.031 LSB). With the former ramp's noise draws the same row read 0.128 to 0.253 LSB (CI run
+  of commit 35838f9), mostly the histogram's noise (R-17).
 
 ### 3.1 Crossed corners
 

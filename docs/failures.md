@@ -705,3 +705,12 @@ equal or 0.01 to 0.02 dB apart; dnl_lsb equal in five runs, one hit of 32 apart 
 against 0.1586 LSB, tt_1v80_27 sample 1, at the method's resolution); missing codes 0 in all; the
 six stages' fitted g within 1.2e-4, r within 5e-5, vos within 11 uV and tau within 3.5 %; the
 residue steps' CPU 88 to 104 s against 153 to 245 (beside CI's load).
+
+## A code latch of stage 5 held the wrong value for 4 ns after EN fell (model fit, ss_1v62_m40) - open
+Seen: the CI run of commit 9a07f21, the model's fit at ss_1v62_m40 mismatch sample 7, fit_stages at
+the first setting: stage 5's upper code latch held 0 as EN fell while AH was 1 (505.55 ns), then
+moved to 1 with EN low 4 ns later; the deck ran again at chgtol = 1e-16 and was trusted. Cause not
+shown: the first setting's waveforms were overwritten by the second run. Either ngspice ending a
+step on the wrong solution (R-12), or a real race in cells/stagelogic between the freeze (EN falls
+a few gates after both comparators decide) and the latch's write through its hold loop, slow at
+the cold slow corner with mismatch. The stage logic's redesign (R-14, R-19) is to settle it.
