@@ -223,23 +223,28 @@ requirements.txt  the Python packages
 
 ## 7 CI time
 
-The CI run of commit 35838f9 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-21) took 3,887 s (65 minutes) and 646 core-minutes, against the plan's aim of 240
-(pending `ci-budget`): build about 3 minutes; `signoff run signoff/balsa_pipe.toml` SIGNOFF OPEN
-(spec check 3,441 s, four planted faults 305 s); `signoff run signoff/stage1.toml` SIGNOFF PASS.
+The CI run of commit 9a07f21 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-22) took 4,740 s (79 minutes) and 572 core-minutes, against the plan's aim of 240
+(pending `ci-budget`): build about 4 minutes; `signoff run signoff/balsa_pipe.toml` SIGNOFF OPEN
+(spec check 4,225 s, five planted faults 363 s); `signoff run signoff/stage1.toml` SIGNOFF PASS.
 Core-minutes are the sum of each run's ngspice analysis times, bench by bench:
 
-| configuration | bench | corners (runs) | core-minutes a corner | wall a corner (min) |
+| configuration | bench | corners (runs) | core-minutes | a corner |
 |---|---|---|---|---|
-| balsa_pipe | wake | 5 (5, four ngspice runs each) | 51.7 to 83.3 | 30.7 to 55.9 |
-| balsa_pipe | model (fit and model) | 5 (45: nominal and 8 mismatch samples) | 20.1 to 41.9 | 4.7 to 6.6 a run |
-| balsa_pipe | residue | 5 (5) | 6.9 to 9.2 | 6.9 to 9.3 |
-| balsa_pipe | sine | 1 (four runs of 27 cycles) | 29.0 | 7.4 |
-| balsa_pipe | flash | 5 (5) | 2.7 to 4.1 | 2.7 to 4.1 |
-| balsa_pipe | flow, logic, comparator, headroom, loop, offset, startup, switch, taps | once or 5 | under 0.1 each [n] | 0.0 to 2.1 |
-| stage1 | stage1_residue (extracted) | 5 (5) | 11.7 to 15.9 | 11.8 to 16.1 |
-| stage1 | DRC, LVS, extraction, layout fault | once | | about 1.5 |
+| balsa_pipe | wake | 5 (four ngspice runs each) | 346.2 [t] | 42.8 to 88.3 |
+| balsa_pipe | model (fit and model) | 5 (45: nominal and 8 mismatch samples) | 86.6 | 14.3 to 22.2 |
+| stage1 | stage1_residue (extracted) | 5 | 50.3 | 8.9 to 12.6 |
+| balsa_pipe | sine | 1 (four runs of 27 cycles) | 39.6 | 39.6 |
+| balsa_pipe | residue | 5 | 29.2 | 4.7 to 6.4 |
+| balsa_pipe | flash | 5 | 20.2 | 3.6 to 5.3 |
+| balsa_pipe | flow, logic, comparator, headroom, loop, offset, startup, switch, taps | once or 5 | under 0.1 each [u] | |
+| stage1 | DRC, LVS, extraction, layout fault | once | | |
 
-- [n] the flow's tools (OpenROAD, two cores) not counted.
-- The ramp is not in CI: about 340 to 380 core-minutes and 92 to 95 minutes of wall a corner
-  (own runs at chgtol = 1e-16, tt_1v80_27 and ss_1v62_125, cells of commit e5688f4).
+- [t] runs C at ff_1v98_125 and ss_1v62_m40 ran again at chgtol = 1e-16 (about 84
+  core-minutes): the lost-state check found a state lost at the first setting (docs/failures.md).
+- [u] the flow's tools (OpenROAD, two cores) not counted.
+- The CI run of commit 35838f9 took 3,887 s and 646 core-minutes (wake 344, model 153); the
+  model's fit now takes the project's settings (docs/failures.md).
+- The ramp is not in CI: 113 core-minutes and about 30 minutes of wall at ss_1v62_m40 at the
+  project's settings (own run, commit 9a07f21, beside a CI run); 340 to 380 core-minutes at
+  chgtol = 1e-16 (own runs, tt_1v80_27 and ss_1v62_125, cells of commit e5688f4).
