@@ -234,7 +234,7 @@ def _latch(t, w, vth, vdd, e, after):
         if tf <= start or tf + WINDOW_LATCH > t[-1] or _raced(td, tf - RACE, tf):
             continue
         want = int(np.interp(tf, t, d) > vth)
-        # the value it holds: at the end of the window and at every later change within it
+        # the value it holds at the window's end
         got = int(np.interp(tf + WINDOW_LATCH, t, w[e["q"]]) > vth)
         if want != got:
             bad.append((e["name"], float(tf + WINDOW_LATCH), f"holds {got} as its enable fell, D was {want}"))
