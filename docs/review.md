@@ -57,7 +57,7 @@ test or run that shows each fix and its failing case.
 | id | finding, in short | fix | shown by | result now |
 |---|---|---|---|---|
 | R-15 | the lost-state check judged when a latch changed, not what it held: a flash decision lost 17 ns after its strobe and a code bit lost 2.5 ns after EN fell passed; the stage-level decks had no check | balsa/trust.py: each comparator's raw pair decided once a strobe, the flash's latches by set (AN) and reset (AP), code latches against AH and AL as EN falls, kit flip-flops against D at their edge; windows 1.0, 1.5, 1.5 ns from the delays at ss_1v62_m40 (0.55, 1.06, 1.22 ns); each element judged from its first clocked write; the check in every deck with latches: the fit's stage, comparator and sine decks, residue, stage1_residue, flash, comparator, offset and every whole-converter run | tests/test_trust.py (27 cases): the review's lost flash decision, the code bit lost 2.5 ns after EN fell, a flip-flop that took (and one that kept) the wrong value at its edge, a pair changing sides under its strobe, each flagged; clean writes and settling from the operating point not flagged; tests/faults/trust_latch_inputs_swapped.patch (the comparator bench's latch with set and reset swapped in the check) fails that bench | pytest 27 passed; own `signoff sim` runs, schematic: residue, flash, comparator and offset at ss_1v62_m40, the model's fit at ss_1v62_m40 (nine checked runs), stage1_residue at tt_1v80_27 (extracted), the wake's four runs at tt_1v80_27 (run C with 40 kit flip-flops): no unclocked change, every run trusted at the first setting; the ramp at ss_1v62_m40 (own `signoff sim`, commit 9a07f21): all four segments trusted at the first setting, where the former check rejected segments 2 and 3 at both settings (the flash's latches leaving a balanced operating point before their first write), missing_codes 0, no stray sample, agree_lsb 1. CI run of commit e8136da: the stage decks, the fit's decks and the sine trusted at every corner; runs C at ff_1v98_125 and ss_1v62_m40 rejected at the first setting for two lost states (docs/failures.md) and trusted at chgtol = 1e-16 |
-| R-16 | DOUT unknown after a power-up with PD high; the reset test judged DOUT only from 1 ns after PD fell | the logic's reset (PD or !BIASOK) clears DOUT with DVALID: DOUT is 0 while DVALID is low, the valid code while it is high (port table in rtl/balsa_logic.sv); the reset test judges every output from 1 ns after each case's reset; the wake's initial conditions on DOUT's flip-flops went | `logic` (logic_bench, logic_reset); planted fault logic_dout_hold (the former clear) must fail logic_reset | own `signoff sim` of the logic: failures 0 (45,129 checks), unknowns 0; logic_dout_hold on a patched copy: unknowns 1 (`case 3: DOUT xxxxxxxx at 3.000 ns`), failures 241; flow on the new RTL: setup 116.2 ns, hold 0.19164 ns, 0 route violations; wake at ss_1v62_125 without flop_ics: pd_ua 0.0416 uA, wake_cycles 7.752, every run trusted. CI run of commit 9a07f21: failures 0, unknowns 0, the fault logic_dout_hold caught; setup 116.2 ns, hold 0.1916 ns, 0 route violations; pd_ua 0.0096 to 0.4672 uA at the five corners without flop_ics |
+| R-16 | DOUT unknown after a power-up with PD high; the reset test judged DOUT only from 1 ns after PD fell | the logic's reset (PD or !BIASOK) clears DOUT with DVALID: DOUT is 0 while DVALID is low, the valid code while it is high (port table in rtl/balsa_logic.sv); the reset test judges every output from 1 ns after each case's reset; the wake's initial conditions on DOUT's flip-flops went | `logic` (logic_bench, logic_reset); planted fault logic_dout_hold (the former clear) must fail logic_reset | own `signoff sim` of the logic: failures 0 (45,129 checks), unknowns 0; logic_dout_hold on a patched copy: unknowns 1 (`case 3: DOUT xxxxxxxx at 3.000 ns`), failures 241; flow on the new RTL: setup 116.2 ns, hold 0.19164 ns, 0 route violations; wake at ss_1v62_125 without flop_ics: pd_ua 0.0416 uA, wake_cycles 7.752, every run trusted. CI run of commit 9a07f21: failures 0, unknowns 0, the fault logic_dout_hold caught; setup 116.2 ns, hold 0.1916 ns, 0 route violations; pd_ua 0.0096 to 0.4672 uA at the five corners without flop_ics; the wake's failing case wake_stuck_high on a patched copy of commit 6535cdb (own run at tt_1v80_27): wake_cycles 99, all four runs 31 to 51 LSB off their ideal codes, every run trusted |
 | R-17 | the model's DNL mostly the histogram's noise: 32 hits a code with the noise draws on (floor 0.127 to 0.158 LSB) | DNL and missing codes from the ramp without noise draws; the ideal converter through the same ramp printed as model.dnl_floor_lsb; the noise stays in the sine | `model` (8 samples a corner); tests/test_model.py: a transfer with one code 0.3 LSB wide reads -0.6865 at code 160 at noise seeds 0, 1, 2, 5 (within 0.0316 LSB of -0.698); with the ramp's noise draws back on, all four seeds fail it (own run on a patched copy) | own `signoff sim` of the model bench at tt_1v80_27 (model fitted from the schematic): dnl_lsb 0.0655 nominal, 0.0963 to 0.1591 over 8 samples, floor 0.029 LSB, missing_codes 0, sndr_db 48.42. CI run of commit 9a07f21: dnl_lsb 0.0649 to 0.1592 over the 40 samples (0.128 to 0.253 with the noise draws, CI run of commit 35838f9), floor 0.029, missing codes 0 in all 45 runs |
 | R-18 | project files named issues, a lead and a brief, and opened with paragraphs of history | the project's own terms; each source file opens with its ruled banner (name and under ten words); comments as labels; history in docs/failures.md; README as a datasheet's front page; the Python packages in requirements.txt, checked before any simulation (`make pydeps`) | a search of the tracked files for issue, lead and brief, and of each source file's first lines for its rule (the locked limits copies aside); `make typical` with a Python without scipy | no such name left; every source file but the two locked copies carries its banner; `make typical` stopped before its first simulation: "make: missing Python package(s) ... scipy" |
 
