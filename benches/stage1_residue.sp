@@ -2,13 +2,15 @@
 * stage1_residue.sp: residue bench on the drawn stage 1, extracted
 * ==============================================================================
 * the deck of residue.sp: sources, inputs, timing, integration and post measurement
+* inputs: residue.sp's 13, then +0.10 V (d = +1 near the upper threshold) after +0.49 V, with
+* -0.49 V coming in while it amplifies: 14 samples
 * stage 1: extracted layout, C only, every wire of the stage (signoff/stage1.toml's cell)
 * stage 2: stage_tg (build/layout/stage_tg.spice, `make layout`): mdac_tg schematic; OTA,
 * comparators and stage logic the drawn leaves
 * bias, clkgen, ladder: schematic
 * post: benches/stage1_residue_post.py
 * prints: err_pct and its terms as residue.sp; coupling_diff_ff, the largest P-to-N
-* difference of a switching net's coupling to the summing nodes (R-9)
+* difference of a switching net's or an input's coupling to the summing nodes (R-9)
 *-- include ------------------------------------------------------------------
 .include $ROOT/build/cells/bias.spice
 .include $ROOT/build/cells/clkgen.spice
@@ -44,7 +46,9 @@ Vinp vinp_s 0 pwl(0 0.8000
 + 3816.0n 0.7380 3817.0n 0.7370
 + 4146.0n 0.7370 4147.0n 1.0450
 + 4476.0n 1.0450 4477.0n 0.5550
-+ 4806.0n 0.5550 4807.0n 1.0450)
++ 4806.0n 0.5550 4807.0n 1.0450
++ 5136.0n 1.0450 5137.0n 0.8500
++ 5466.0n 0.8500 5467.0n 0.5550)
 Rinp vinp_s vinp 50
 Vinn vinn_s 0 pwl(0 0.8000
 + 846.0n 0.8000 847.0n 0.8000
@@ -59,7 +63,9 @@ Vinn vinn_s 0 pwl(0 0.8000
 + 3816.0n 0.8620 3817.0n 0.8630
 + 4146.0n 0.8630 4147.0n 0.5550
 + 4476.0n 0.5550 4477.0n 1.0450
-+ 4806.0n 1.0450 4807.0n 0.5550)
++ 4806.0n 1.0450 4807.0n 0.5550
++ 5136.0n 0.5550 5137.0n 0.7500
++ 5466.0n 0.7500 5467.0n 1.0450)
 Rinn vinn_s vinn 50
 *-- device under test: bias, clocks, ladder, stage 1, stage 2 as its load ------
 Xbias vdda 0 pd ib1 ib2 ib3 ib4 ib5 ib6 vicm biasok bias
@@ -87,7 +93,7 @@ XMl6 ib6 ib6 vdda vdda sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8
 set num_threads=1
 save clk p1e vinp vinn r1p r1n b1h b1l vrefp vrefn
 save b2h b2l clkc1 clkc2 xclk.q xs1.rnh xs1.rnl xs1.rph xs1.rpl xs1.xlog.ah xs1.xlog.al xs1.xlog.en xs2.rnh xs2.rnl xs2.rph xs2.rpl xs2.xlog.ah xs2.xlog.al xs2.xlog.en
-tran 0.5n 5.290u 0 2n
+tran 0.5n 5.620u 0 2n
 rusage all
 set wr_singlescale
 set wr_vecnames

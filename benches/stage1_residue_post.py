@@ -11,10 +11,12 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 
-# switching during amplify: frozen DAC drives, raw StrongARM nodes (H, L), code bits
+# switching during amplify: frozen DAC drives, raw StrongARM nodes (H, L), code bits, and the
+# inputs, which move while the stage amplifies
 # coupling_diff_ff: largest |C(net, SUMP) - C(net, SUMN)|; 0.17 fF moves the residue from
 # 0.045 % to 0.2 % (R-9)
-SWITCHING = ["DP", "DPB", "DM", "DMB", "DZ", "DZB", "RPH", "RNH", "RPL", "RNL", "BH", "BL"]
+SWITCHING = ["DP", "DPB", "DM", "DMB", "DZ", "DZB", "RPH", "RNH", "RPL", "RNL", "BH", "BL", "INP", "INN"]
+NSAMPLES = 14  # benches/stage1_residue.sp: residue.sp's 13 and +0.10 V
 
 
 def residue():
@@ -23,6 +25,7 @@ def residue():
     spec.loader.exec_module(mod)
     # signoff names the extracted stage's logic nets xs1.xlog_NET
     trust = mod.trust
+    mod.NSAMPLES = NSAMPLES
     mod.TRUST = ([trust.pd_gate()] + trust.stage(1, "xs1", "clkc1", "b1h", "b1l", logic="xs1.xlog_")
                  + trust.stage(2, "xs2", "clkc2", "b2h", "b2l"))
     mod.main()
