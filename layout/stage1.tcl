@@ -123,17 +123,21 @@ proc advance {g} {
 
 # a MOS: model, finger width and L, fingers, nets D G S B. Short gates (L < 0.35) alternate
 # their contacts between top and bottom when fingered, so they are drawn one finger a device.
+# MIRROR = 1 (the MDAC's N half): columns S D S D ... from the right
+set MIRROR 0
 proc mos {inst model fw L nf D G S B} {
-    global UP LO
+    global UP LO MIRROR
     if {$L < 0.35} { set copies $nf; set fn 1 } else { set copies 1; set fn $nf }
+    set gl [expr {$MIRROR ? 0 : 100}]; set gr [expr {100 - $gl}]
     for {set k 0} {$k < $copies} {incr k} {
         set nm $inst; if {$copies > 1} { set nm ${inst}_$k }
         set g [gen $nm sky130::sky130_fd_pr__$model \
-                   [list w $fw l $L nf $fn guard 1 topc 0 botc 1 viagl 100 viagr 0 viagt 0 viagb 0]]
+                   [list w $fw l $L nf $fn guard 1 topc 0 botc 1 viagl $gl viagr $gr viagt 0 viagb 0]]
         set dc [expr {[string match n* $model] ? "ndiffc" : "pdiffc"}]
         set tc [expr {[string match n* $model] ? "psubdiffcont" : "nsubdiffcont"}]
         # source/drain columns, left to right: S D S D ...
         set cols [lsort -real -index 0 [dict get $g $dc]]
+        if {$MIRROR} { set cols [lreverse $cols] }
         set i 0
         foreach c $cols { lassign $c a b cc d
             set xc [expr {($a+$cc)/2.0}]
@@ -146,9 +150,9 @@ proc mos {inst model fw L nf D G S B} {
             set xc [expr {($a+$cc)/2.0}]; set yc [expr {($b+$d)/2.0}]
             via1g $xc $yc
             lappend LO($G) [list $xc $yc] }
-        # body: the guard ring's left side
-        set left [lindex [lsort -real -index 0 [dict get $g $tc]] 0]
-        lassign $left a b cc d
+        # body: the guard ring's left side (right in mirror)
+        set side [lindex [lsort -real -index 0 [dict get $g $tc]] [expr {$MIRROR ? "end" : 0}]]
+        lassign $side a b cc d
         set xc [expr {($a+$cc)/2.0}]
         pbox metal1 [expr {$xc-0.13}] [expr {$d-0.45}] [expr {$xc+0.13}] [expr {$d-0.13}]
         via1 $xc [expr {$d - 0.29}]
@@ -178,6 +182,16 @@ proc mim {inst W L top bot} {
     global ROWTOP
     advance $g
     set ROWTOP [expr {max($ROWTOP, $yp + 0.3)}]
+    return [list $x2 $y1 $yp]
+}
+
+# VSS fence between two MIM units: metal4 in the gap, full height; via3 and via2 at the pads
+proc fence {x y1 yp} {
+    global UP
+    pbox metal4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $yp
+    via3 $x $yp
+    via2 $x $yp
+    lappend UP(VSS) [list $x $yp]
 }
 
 # ---- channels ----------------------------------------------------------------------------
@@ -448,6 +462,9 @@ end_cell
 # MIM array, N side in mirror
 # array: 4.83 um units, dummy each end (both plates VSS); A = Cs(P), B = Cf(P), C = Cs(N),
 # D = Cf(N) as A C B D D B C A C A D B B D A C: one centroid, P and N mirrored
+# a VSS fence in each gap of the array: a top plate sees its own bottom plate, not a
+# neighbour's (without the fences, about 0.3 fF more on Cf than on Cs)
+# N devices in mirror (MIRROR): SUMN's column faces VICM, as SUMP's does, not INN
 # upper channel: summing nodes on top, shields one empty track away (closer added 20 fF)
 begin_cell mdac
 set half [list \
@@ -472,9 +489,11 @@ set unit(A) {SUMP BSP}; set unit(B) {SUMP BFP}; set unit(C) {SUMN BSN}; set unit
 set unit(X) {VSS VSS}
 set k 0
 foreach u {X A C B D D B C A C A D B B D A C X} {
-    mim CU$k 4.83 4.83 {*}$unit($u); incr k
+    if {$k > 0} { fence [expr {$fx + $GAP / 2.0}] $fy1 $fyp }
+    lassign [mim CU$k 4.83 4.83 {*}$unit($u)] fx fy1 fyp; incr k
 }
 # the N half: the P half in mirror, P nets for N nets (DP and DM swap their references)
+set MIRROR 1
 foreach d [lreverse $half] {
     set d [string trim $d]
     set kind [lindex $d 0]; set nm N_[lindex $d 1]
@@ -491,6 +510,7 @@ foreach d [lreverse $half] {
     if {$G in {DM DMB}} { set S [string map {VREFN VREFP} $S] }
     mos $nm $model $w $l $nf $D $G $S $B
 }
+set MIRROR 0
 # (the switches' own nets stay out of these groups: a group's tracks span the row between its
 # nets' stubs, which for P and N nets at the two ends of the row is the whole row)
 set EQUAL {{BSP BFP BSN BFN} {SUMP SUMN} {OUTP OUTN} {INP INN}}

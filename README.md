@@ -58,7 +58,7 @@ Each row gives the typical and the worst of the five locked corners, with its so
 | power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0096 uA | 0.4672 uA (ff_1v98_125) | schematic, wake run C | CI |
 | power-down current, stretch | <= 2 uA every corner | 0.0096 uA | 0.4672 uA (ff_1v98_125) [m] | schematic, wake run C | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125) | schematic | CI |
-| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | not run | 0.2378 % (ff_1v98_m40), not met [b] | extracted | own |
+| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.0839 % | 0.1022 % (ff_1v98_m40) [b] | extracted | own |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40) | schematic | CI |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB | tt only [c] | schematic | CI |
 | slow ramp, missing codes (ramp.missing_codes) | 0 | 0 | 0 (ss_1v62_125, ss_1v62_m40) [d] | schematic | own [e] |
@@ -90,9 +90,9 @@ Each row gives the typical and the worst of the five locked corners, with its so
   1 LSB from it; 18 runs trusted at the first setting (gear, largest step 2 ns), runs C at
   ff_1v98_125 and ss_1v62_m40 at the second (chgtol = 1e-16) after the lost-state check found
   a state lost at the first (docs/failures.md).
-- [b] not met (pending): own `signoff sim` at ff_1v98_m40 of the 14-sample bench, whose
-  +0.10 V sample (d = +1) follows +0.49 V and sees -0.49 V come in while it amplifies; the
-  other corners not run on this layout. Stage 2, the load, is stage_tg as in the converter.
+- [b] 0.0721 to 0.0896 % at the three others (own `signoff sim` of the five corners); 14
+  samples, the last +0.10 V (d = +1) after +0.49 V with -0.49 V coming in while it amplifies;
+  stage 2, the load, is stage_tg as in the converter.
 - [c] four 27-cycle runs side by side (the one 75-cycle run's 64 codes sample for sample, own
   runs at tt_1v80_27).
 - [d] every code read by the coarse ramp (0.8 LSB a sample), no stray sample: gear at

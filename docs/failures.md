@@ -119,7 +119,7 @@ Seen: the first extraction of the drawn stage had three nets named after their p
 capacitance. Cause: in layout/stage1.tcl a port's metal2 column started at the port's own
 track, and the stage's three grounded shield tracks lay below the VSS track, so their vias
 hung on pieces of metal2 that reached nothing. Fix: a port's column starts at the lowest of
-its tracks, shields included; no net of the extracted stage is named by its place now.
+its tracks, shields included; no shield track floats now.
 
 ## A DAC drive's column beside a summing node's (stage 1 layout, R-9)
 Seen: first extraction of the drawn stage: DZB coupled 1.01 fF to SUMN and 0.12 fF to SUMP, a
@@ -714,3 +714,30 @@ shown: the first setting's waveforms were overwritten by the second run. Either 
 step on the wrong solution (R-12), or a real race in cells/stagelogic between the freeze (EN falls
 a few gates after both comparators decide) and the latch's write through its hold loop, slow at
 the cold slow corner with mismatch. The stage logic's redesign (R-14, R-19) is to settle it.
+
+## Drawn stage 1 over the residue limit when the input moved while it amplified (stage 1 layout)
+Seen: stage1_residue with a +0.10 V sample (d = +1, just above the upper threshold) after
++0.49 V and with -0.49 V coming in during its amplify phase read 0.2378 % of full scale at
+ff_1v98_m40 (own `signoff sim`, extracted), 2.38 mV high on that sample; the former 13-sample
+sequence read 0.198 %. Cause, two terms of the drawn MDAC's wiring: (1) the N half was the P
+device list reversed with the same column order, so N_MTOPPn's SUMN column faced N_MSS's INN
+column while the P twins faced VICM: INN coupled 0.97 fF to SUMN and 0.66 fF to SUMP, a residue
+move of about 0.8 mV a volt of input change while amplifying (coupling_diff_ff left the inputs
+out); (2) each unit's top plate faced its left neighbour's bottom-plate metal4 strap, and the
+array's order made those neighbours differ between Cs and Cf: net of the other half, Cf's
+plates reached their summing node through 0.34 (P) and 0.50 fF (N) more wiring than Cs's, a
+Cs/Cf of about 1 - 0.002. Fix (layout/stage1.tcl): the N half's devices in
+mirror (columns and body tap from the right), and a VSS metal4 fence in each gap of the MIM
+array: INN 0.6556 / 0.6557 fF to SUMP / SUMN, INP 0.7198 / 0.7199 fF, Cs and Cf wiring 0.014
+fF apart on average; residue 0.072 to 0.102 % over the five corners (own `signoff sim`,
+extracted), DRC clean, LVS matched. The fences alone left the average 0.11 fF apart.
+
+## Floating metal2 columns in the drawn OTA and comparators (stage 1 layout) - open
+Seen: the extracted stage has three nets named by their place (net_900_13_n83_825_m2 in the
+OTA, net_78_735_n33_425_m2 and net_161_21_n33_425_m2 in the comparators), each with a 1e15 ohm
+tie from the extraction. Cause: in layout/stage1.tcl's `channels`, an empty track ("-") that
+stands in both channels gets a joining column like a net, and a short track at each end. The
+OTA's couples 3.19 fF to SUMP (the OTA's INN column) and 3.30 fF to VBN; each comparator's
+1.48 fF to its RAWN alone. Dropping the column (tried on a copy) coupled VBN's column to SUMP's
+directly, 3.85 fF against 0.08 fF to SUMN: the fix needs a shield or a gap between those
+columns as well. Not fixed yet.

@@ -21,7 +21,7 @@ Each block's size and layout intent (the plan's Layout section; R-9):
 | block | size (um) | layout intent |
 |---|---|---|
 | OTA | 382 x 98 | input pair ABBA at the row's end beside its columns; sinks and CMFB devices interleaved; P and N cascodes and CMFB switches mirrored |
-| MDAC | 364 x 92 | Cs, Cf: four 4.83 um MIM units each in one row A C B D D B C A C A D B B D A C (A, B: Cs, Cf of P; C, D: of N), a dummy each end; P and N switches mirrored about the array |
+| MDAC | 364 x 92 | Cs, Cf: four 4.83 um MIM units each in one row A C B D D B C A C A D B B D A C (A, B: Cs, Cf of P; C, D: of N), a dummy each end, a grounded metal4 fence in each gap; P and N switches mirrored about the array, down to each device's source and drain columns |
 | bootsw | 60 x 35 | the switch alone for its LVS; PMOS on the boosted node in wells on that node |
 | comparator | 79 x 35 | pairs split and interleaved M1 M2 M3 M4 M4 M3 M2 M1 about the tails; latch and reset pairs mirrored |
 | stage logic | 361 x 97 | gates in the schematic's order |
@@ -31,41 +31,46 @@ Every MOS has its own guard ring, its gates on the lower metal3 channel and its 
 drains on the upper one, one track a net. The summing nodes run on the MDAC channel's top
 tracks between VSS shields one empty track away; the stage's SUMP and SUMN tracks are a few um
 long, between shields. The Cs and Cf bottom-plate stubs of a side rise over tracks of one
-length, so that their parasitics to the summing node agree.
+length, so that their parasitics to the summing node agree; the fences keep each top plate
+from its neighbours' bottom plates, and the mirrored N half puts VICM, not INN, beside
+SUMN's switch column, as on the P side.
 
 ## 3 Extracted wiring
 
-Wiring capacitance, C only, from signoff's extraction of the drawn stage at commit 0d156cd
+Wiring capacitance, C only, from `signoff extract signoff/stage1.toml stage` of this layout
 (extracted; the schematic's estimates in brackets):
 
 | net | extracted wiring | note |
 |---|---|---|
-| SUMP, SUMN | 128.6, 127.4 fF (5 fF) | about half to the VSS shields; SUMP to the Cs and Cf bottom plates 15.4 and 15.5 fF, N side 15.2 and 15.5 fF |
+| SUMP, SUMN | 128.9, 127.9 fF (5 fF) | about half to the VSS shields and fences; SUMP to the Cs and Cf bottom plates 15.39 and 15.30 fF, SUMN 15.39 and 15.34 fF |
 | OUTP, OUTN | 168, 173 fF (30 fF) | |
 | RPH, RNH, RPL, RNL | 51, 54, 69, 67 fF | comparators' raw nodes |
 | DP, DM, DZ | 95, 95, 93 fF | DAC drives |
-| bootstrapped switch | GATE 38 and 39 fF, TOP 25, BOT 29 fF (5 fF) | |
+| bootstrapped switch | GATE 39 and 38 fF, TOP 25 and 27 fF, BOT 30 fF (5 fF) | P and N booster |
 
 Coupling from the summing nodes to DP, DPB, DM, DMB, DZ, DZB, the raw nodes and BH/BL: 0 fF at
-Magic's cthresh 0 (stage1_residue bench, every run in section 4).
+Magic's cthresh 0; INP 0.7198 fF to SUMP and 0.7199 fF to SUMN, INN 0.6556 and 0.6557 fF
+(coupling_diff_ff 0.0002 fF, stage1_residue bench). Each side's Cs and Cf plates, net of the
+other half's, reach their summing node through 13.91 and 13.99 fF of wiring (P) and 14.13 and
+14.08 fF (N): 0.014 fF apart on average, about 0.007 % of Cs.
 
 ## 4 Residue on the extracted stage
 
-Stage-1 residue error, stage1_residue bench, locked limit 0.2 % FS (extracted):
+Stage-1 residue error, stage1_residue bench (14 samples; the last, +0.10 V at d = +1 after
++0.49 V, sees -0.49 V come in while it amplifies), locked limit 0.2 % FS (extracted):
 
 | run | tt_1v80_27 | ss_1v62_125 | ss_1v62_m40 | ff_1v98_125 | ff_1v98_m40 |
 |---|---|---|---|---|---|
-| CI run of commit 35838f9 (README results) | 0.1671 % | 0.144 % | | | 0.198 % |
-| own `signoff sim --out`, commit 4c6c303 | 0.168 % | 0.155 % | not run | not run | 0.198 % |
+| own `signoff sim`, this layout | 0.0839 % | 0.0721 % | 0.086 % | 0.0896 % | 0.1022 % |
 
-Terms of the own runs (% FS): tt_1v80_27 static 0.129, settling 0.001, reference 0.016,
-injection 0.023; ss_1v62_125 static 0.139, settling 0.025, reference 0.013, injection 0.005;
-ff_1v98_m40 static 0.145, injection 0.034, reference 0.019.
+Terms (% FS, the same runs): static 0.037, 0.040, 0.033, 0.054, 0.042; settling 0.0006,
+0.0011, 0.008, 0.0005, 0.0004; reference 0.016, 0.013, 0.014, 0.017, 0.019; injection (an
+offset common to all samples) 0.039, 0.028, 0.046, 0.034, 0.050.
 
 ## 5 Margin
 
-The schematic reads 0.036 % at tt_1v80_27 (own `signoff sim` of balsa_pipe.toml's residue
-bench). The extraction adds a Cs/Cf-like error (-delta x vin + delta x d x 0.5 V, delta 0.2 to
-0.5 %): each summing node's wiring to the two sides' bottom plates, unbalanced by about
-0.3 fF. The static term, 0.13 to 0.15 %, is over the plan's 0.06 % budget; a later design step
-balances or shortens that wiring.
+The schematic reads 0.031 to 0.039 % (residue bench, README results). The extraction adds a
+static term of 0.033 to 0.054 %, within the plan's 0.06 %, and an offset common to every
+sample of 0.28 to 0.50 mV at the residue (injection term 0.028 to 0.050 %, over the plan's
+0.03 % at four corners; its source not traced). The worst sample, +0.10 V at ff_1v98_m40,
+reads 0.1022 %, 0.098 % inside the limit.
