@@ -186,7 +186,7 @@ cells/ to XSCHEM_LIBRARY_PATH; the symbol has spice_primitive set, so the mdac's
 bootsw and the leaf netlist build/cells/bootsw.spice defines it once.
 
 ## Booster device voltages above the supply at clock edges (bootsw) - open
-Seen: switch bench, largest |VGS|, |VGD| or |VDS| of any booster MOS over the whole run
+Seen: schematic switch bench, largest |VGS|, |VGD| or |VDS| of any booster MOS over the whole run
 (boot_stress_max_v): 1.92 V at ss_1v62_m40 (MX, 0.3 V over that corner's 1.62 V), 1.92 V at tt,
 2.07 to 2.08 V at the two ff corners (MPRE). Read 2 ns before each clock edge none exceeds the
 supply (boot_settled_max_v equals the corner's vdd), and the boosted sampling devices stay at 1.45
@@ -196,7 +196,8 @@ ss_1v62_m40 (M3's gate capacitance couples XG's fall into TOP, and BOT follows T
 of hold GATE is kicked 0.1 V below VSS at ff. Tried (own runs, schematic, ff_1v98_m40 /
 ss_1v62_m40): MPRE 3/0.35: 2.06 / 1.90 V; MPRE a regular pfet 2/0.35: 2.07 / 1.89 V; MBOT 0.5/0.5:
 2.07 / 1.92 V; MDIS 0.5/0.3: 2.05 V at ff_1v98_m40; M3 1/0.35: 2.04 / 1.88 V. Not fixed: each
-excursion lasts under 0.5 ns.
+excursion lasts under 0.5 ns in that bench; the drawn stage in the converter sees more at the
+fast corners.
 
 ## Switch bench: Ron read at one time point was noisy (switch bench)
 Seen: Ron against the input was not monotonic at ss_1v62_m40 (253.9 ohm at 0.90 V, 246.1 at 1.00 V,

@@ -42,7 +42,7 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | R-1 | ngspice's defaults lose latch states; bypass changes results; a trusted cycle cost 25 to 30 CPU-s, CI 5,414 s with the ramp at one corner | every deck with latches integrates with `method=gear`, never with bypass (balsa/deck.py `TRUSTED` for the whole-converter benches; residue and comparator decks). Cost: the stage comparators' latches, which drove nothing, removed (144 devices; the flash's latch is cells/srlatch.sch); wake runs side by side, d_cosim in runs A, B and D, the kit-cell logic in run C; machine-wide slots for whole-converter runs (balsa/deck.py); the ramp in four segments with a 0.8 LSB step and a second look at any code the coarse pass misses | own runs at tt_1v80_27 on a 45-cycle ramp window over codes 27 to 48 (first cut's cells; a code a cycle, 0.7 LSB steps): the trapezoidal rule with defaults, gear, and the trapezoidal rule at chgtol=1e-16 read the same 38 codes sample for sample; on the same window with the comparator change, chgtol=1e-15 read a stray 128 and a backward step (46, 45), the R-2 signature. Own runs of the wake run A deck at ff_1v98_125 (R-3): defaults and xmu=0.4 lose the flip-flop state (DVALID never, or three cycles late); gear and chgtol=1e-15 count, DVALID at 7.5 cycles with 243. The comparator bench, now with the flash's latch on the raw nodes, still fails a broken comparator: a patched copy with the threshold pair crossed (tests/faults/comparator_threshold_swap.patch, own run at tt) read 18 wrong decisions | trusted: gear. Cost on that window: gear 397 accepted and 172 rejected time points a cycle against 222 and 81 for the defaults (about 1.9 times); CPU-s a cycle in the README's CI time table. Not met: the plan's 14 CPU-s a trusted cycle (CI run of commit 6e99809, under load: 28 to 48 with d_cosim, 56 to 91 with the kit-cell logic; 23 alone, own run; pending `ci-budget`); latches not resized (pending `latch-keepers`). Attempts at the cost since (own runs, tt_1v80_27, d_cosim, six runs at once, an 8-cycle window after 10 cycles of wake, CPU-s a cycle and time points a cycle with the rejected ones): gear 31.6 and 562; gear at itl4=30 the same to the iteration (so no time point is rejected for want of Newton iterations); ngspice's own sparse solver in place of KLU 1.9 times the CPU-s (trapezoidal rule, same codes); gear at reltol 2e-3 22.1 and 368, the same codes there and on the window over codes 27 to 48, but one code of a transition apart on a mid-scale window (codes 120 to 135) and no DVALID with the kit-cell logic at ff_1v98_125; trtol 14 the same loss at ff_1v98_125; vntol 1e-5 a gross error (docs/failures.md): none taken. A profile of the accepted time points of two awake cycles (own run, gear, every node saved) names the clock generator's nodes as the fastest moving at 47 % of them and its phase lines at 14 %, the stage logic at 17 %: about 45 transitions in sequence after each CLK edge (non-overlap, early-phase RC, line-driver chains of four inversions, six inversions to each CLKC), the next lever. The ramp stays outside CI: at tt_1v80_27 it cost 31.2 CPU-s and 397 + 172 time points a cycle with eight runs on the machine (own run, R-2). Not trusted everywhere after all: in the ramp at tt_1v80_27 on the cells of commit af030d7 (own run) stage 2's two code latches, held with EN low, flipped together in one 0.96 ns gear step after two of 2.3 ns, nothing driving them, and two samples read 160 and 127 at code 151's place (own rerun of that segment with the internal nodes saved, reproduced sample for sample; docs/failures.md): the likely reason given above (latch nodes swinging a few fC, under the default chgtol) now shown on gear too: the same deck at chgtol = 1e-15 read no stray code, at 1.76 times the time points (own run). Since: the reference setting, chgtol = 1e-16, is not free of it either (run C of the wake at ff_1v98_125: five flip-flops of the kit-cell logic took their coming edge's values 0.66 ns early, the DVALID count a step short; CI run of commit ea4f5ab, own reruns with every node saved), so trust is now checked in every whole-converter run: balsa/trust.py lists each change of a latch or flip-flop that nothing drove (tests/test_trust.py, known-answer cases), and balsa/deck.py runs a deck again at the next setting when one is found (gear with a largest step of 2 ns, then chgtol = 1e-16), a deck with one at both failing its bench. On the CI's wake decks (own runs): gear's default flipped latches in 2 of 9 runs, the 2 ns step in none of 8, including those two; the stray 127 of the CI run of commit 2373c22 was one of them, reproduced. Stage-level decks not checked yet; pending `latch-keepers` |
 | R-2 | the typical ramp missed code 38 and read two gross errors | rerun under gear; the cause of what remains from the stage codes | own run (gear, first cut's cells) over codes 27 to 48, where the first cut's quarter 0 read `37 64 39 ... 40 128 41 40`: no gross error, monotonic; codes 33 and 46 read by no sample at 0.7 LSB steps: each under 0.7 LSB wide (from the sampled inputs: 33 between 33.39 and 34.09 LSB) | the gross errors were the integration's (the same window under chgtol=1e-15 read 128). The full ramp under gear on the cells of commit 645f3bf (own `signoff sim` at tt_1v80_27): missing_codes = 40, the codes 4k + 2 narrow (0.6 to 0.7 LSB). Traced since to the flash: the strobes of its three comparators pulled stage 6's output common mode down by 60 to 75 mV, and its +-250 mV comparators tripped beyond +-334 mV (own probes; docs/failures.md). Fixed by stage 6's load (a next stage's Cs and Cf, spice/flash.spice), held by the flash bench's row (19.2 mV at tt, 25.5 mV at ff_1v98_m40, own runs; its failing case, the flash without the load, 999). The ramp on the cells of commit af030d7 (own `signoff sim`, gear, schematic): missing_codes = 0 at ss_1v62_m40 and at ff_1v98_125 (every code read by the coarse ramp, no stray sample); 1 at tt_1v80_27, code 151 unread where a code latch lost its state in one time step (R-1; its second look did not run, bench mended); not run at ss_1v62_125 and ff_1v98_m40; not met, pending. The ramp bench's failing case (tests/faults/ramp_flash_threshold_swap.patch, the +250 mV comparator on the -250 mV pair) was run once, on the first cut's flash (41 against the product's 40 then); not rerun on the fixed flash, where the product reads 0 to 1; the flash bench catches the same slip (own run at tt: 999). The DVALID count against the latency at every PD phase and BIASOK timing comes with the logic bench (pending) |
 | R-3 | DVALID never rose at ff_1v98_125 with the kit-cell logic; 40 flip-flops on one clock and one reset gate | gear (R-1); buffer trees of at most ten loads on the clock and the reset until the flow's netlist replaced them: the wake bench's kit-cell logic is now the stock flow's final netlist with its clock tree, port buffers and hold cells (rtl/cells2spice.py, 151 cells, 2,422 MOS) | own runs of the wake run A deck at ff_1v98_125: first cut's netlist and the buffered one under defaults: DVALID never rises; first cut's netlist under gear: DVALID at 7.5 cycles, 243 | the flow's netlist captures changing codes in a whole-converter run: `make capture` at tt_1v80_27 (own run, commit 4c92998), capture_errors 0 over a 16-sample staircase of 14 LSB a cycle, 9 with the logic fault planted (patched copy). Earlier: confirmed a simulation artefact; the first cut's wake 99 at ff_1v98_125 and its ramp's stray codes (R-2) change. CI run of commit 6e99809: run C (kit-cell logic) counts at every corner, DVALID 7.0 cycles after PD with the ideal code 160; wake_cycles 7.50 to 7.75 over the corners |
-| R-4 | the stage-1 input switch missed DR-9 | bootstrapped switch, cells/bootsw.sch: one booster a side, constant VGS, within the supply settled; charged on the first track after sleep and at power-up. Stage 1 only: in stages 2 to 6 its turn-off disturbed the previous stage's output as their comparators decided (docs/failures.md), so they keep transmission gates (cells/mdac_tg.sch) | `switch` (every corner, CI): Ron, spread, boot_vgs_max_v (row switch_boot_vgs <= 1.98 V); planted fault `switch_no_boost` (CI); wake and sine (CI) for the whole converter | own runs: 184 to 419 ohm, 2.6 to 7.2 %, boosted devices at 1.45 to 1.71 V; the fault read 3.94 MOhm at ss_1v62_m40. Residue with the switch (own runs): 0.030 to 0.036 %, injection cancels between the sides (0.0000 % at zero input); kT/C is unchanged (Cs + Cf unchanged) and does not show in a noiseless transient. Open: other booster devices see up to 2.08 V for under 0.5 ns at clock edges (pending `bootsw-edges`); stages not identical (pending `identical-stages`) |
+| R-4 | the stage-1 input switch missed DR-9 | bootstrapped switch, cells/bootsw.sch: one booster a side, constant VGS, within the supply settled; charged on the first track after sleep and at power-up. Stage 1 only: in stages 2 to 6 its turn-off disturbed the previous stage's output as their comparators decided (docs/failures.md), so they keep transmission gates (cells/mdac_tg.sch) | `switch` (every corner, CI): Ron, spread, boot_vgs_max_v (row switch_boot_vgs <= 1.98 V); planted fault `switch_no_boost` (CI); wake and sine (CI) for the whole converter | own runs: 184 to 419 ohm, 2.6 to 7.2 %, boosted devices at 1.45 to 1.71 V; the fault read 3.94 MOhm at ss_1v62_m40. Residue with the switch (own runs): 0.030 to 0.036 %, injection cancels between the sides (0.0000 % at zero input); kT/C is unchanged (Cs + Cf unchanged) and does not show in a noiseless transient. Open: other booster devices see up to 2.08 V for under 0.5 ns at clock edges in the schematic switch bench; the drawn stage in the converter sees more at the fast corners (pending `bootsw-edges`); stages not identical (pending `identical-stages`) |
 | R-5 | DR-10 and DR-2 shown by own runs only; PD header not needed | `headroom` bench; the residue's terms printed; pd-header dropped from the pending list (0.23 uA at ff_1v98_125 in the first cut's CI, within the 2 uA stretch) | `headroom`, `residue` (CI, every corner); failing cases on patched copies (own runs): `vicm_replica_resistor` tail margin -14 mV at tt, `mdac_feedback_cap` err_pct 0.396 % at tt | DR-2, DR-10 rows above |
 | R-6 | wake: codes held only against their own median, four codes after the first; WAKE stuck high would pass at 7.5 cycles | every DVALID code held against the ideal code of its held input within 2 LSB (1 LSB for the quantiser edge plus 1 LSB of the untrimmed converter's static error, derived in balsa/measure.py), the settled code taken from the sixth code after the first on (wake runs 15 cycles after PD) | pytest known-answer cases incl. WAKE stuck high reading 191/192 against 243 (tests/cases); the patched copy `tests/faults/wake_stuck_high.patch`, run A at tt (own run, README); and the bench itself caught a real fault: with the bootstrapped switch in every stage it printed 99 at tt (codes 223 against 243, 176 against 160), where the first cut's check would have passed runs C and D | the failing case rerun on the trusted bench (own signoff sim at tt_1v80_27 on a patched copy of commit 6ec4bfc, every run trusted at the first setting): wake_cycles = 99, all four runs off their ideal codes (192 against 243, 63 against 12, 191 against 160, 64 against 96). CI run of commit 6e99809: every DVALID code of the four runs at all five corners equals its input's ideal code (243, 12, 160, 96); wake_cycles 7.50 to 7.75 |
 | R-7 | loop bench biased from ideal sources | the OTAs biased from the bias cell (IB, VICM, PD low), its operating point checked (BIASOK high, IB1 5 to 20 uA) before any margin prints | `loop` (CI, every corner); failing case `ota_cascode_length` (own run: dm margin 20.2 deg at tt, -3.5 deg at ss_1v62_m40); `bias_sinks_quarter` fails the operating-point check | CI run of commit 6e99809: dm 75.1 to 77.8 deg, cm 70.0 to 77.2 deg over the corners |
