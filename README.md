@@ -48,7 +48,7 @@ The converter's blocks and signals:
 ## 3 Results
 
 Each row gives the typical and the worst of the five locked corners, with its source
-(schematic, extracted, model or logic) and its run. "CI" is the CI run of commit 9a07f21
+(schematic, extracted, model or logic) and its run. "CI" is the CI run of commit 96fe5c1
 (section 7); "own" is an own `signoff sim` outside CI at the corner given.
 
 | figure | limit | tt_1v80_27 | worst corner | source | run |
@@ -58,7 +58,7 @@ Each row gives the typical and the worst of the five locked corners, with its so
 | power-down current (wake.pd_ua) | <= 10 uA at ff_1v98_125 | 0.0096 uA | 0.4672 uA (ff_1v98_125) | schematic, wake run C | CI |
 | power-down current, stretch | <= 2 uA every corner | 0.0096 uA | 0.4672 uA (ff_1v98_125) [m] | schematic, wake run C | CI |
 | stage-1 residue error (residue.err_pct) | <= 0.2 % FS | 0.0313 % | 0.039 % (ff_1v98_125) | schematic | CI |
-| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.0839 % | 0.1022 % (ff_1v98_m40) [b] | extracted | own |
+| stage-1 residue error, drawn stage (stage1_residue.err_pct) | <= 0.2 % FS | 0.0839 % | 0.1022 % (ff_1v98_m40) [b] | extracted | CI |
 | flash trip points on stage 6's residue (flash.flash_err_mv, own row) | <= 30 mV | 19.2 mV | 25.5 mV (ff_1v98_m40) | schematic | CI |
 | sine -1 dBFS at 1.373 MHz, 64 samples (sine.sndr_db, own row, DR-1) | >= 45 dB | 48.8 dB | tt only [c] | schematic | CI |
 | slow ramp, missing codes (ramp.missing_codes) | 0 | 0 | 0 (ss_1v62_125, ss_1v62_m40) [d] | schematic | own [e] |
@@ -90,9 +90,9 @@ Each row gives the typical and the worst of the five locked corners, with its so
   1 LSB from it; 18 runs trusted at the first setting (gear, largest step 2 ns), runs C at
   ff_1v98_125 and ss_1v62_m40 at the second (chgtol = 1e-16) after the lost-state check found
   a state lost at the first (docs/failures.md).
-- [b] 0.0721 to 0.0896 % at the three others (own `signoff sim` of the five corners); 14
-  samples, the last +0.10 V (d = +1) after +0.49 V with -0.49 V coming in while it amplifies;
-  stage 2, the load, is stage_tg as in the converter.
+- [b] 0.0721 to 0.0896 % at the three others; 14 samples, the last +0.10 V (d = +1) after
+  +0.49 V with -0.49 V coming in while it amplifies; stage 2, the load, is stage_tg as in the
+  converter; signoff/stage1.toml read SIGNOFF PASS.
 - [c] four 27-cycle runs side by side (the one 75-cycle run's 64 codes sample for sample, own
   runs at tt_1v80_27).
 - [d] every code read by the coarse ramp (0.8 LSB a sample), no stray sample: gear at
@@ -224,28 +224,32 @@ requirements.txt  the Python packages
 
 ## 7 CI time
 
-The CI run of commit 9a07f21 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-2026-12-22) took 4,740 s (79 minutes) and 572 core-minutes, against the plan's aim of 240
-(pending `ci-budget`): build about 4 minutes; `signoff run signoff/balsa_pipe.toml` SIGNOFF OPEN
-(spec check 4,225 s, five planted faults 363 s); `signoff run signoff/stage1.toml` SIGNOFF PASS.
-Core-minutes are the sum of each run's ngspice analysis times, bench by bench:
+The CI run of commit 96fe5c1 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+2026-12-22) took 3,880 s (65 minutes) and 520 core-minutes, against the plan's aim of 240
+(pending `ci-budget`): build about 2 minutes; `signoff run signoff/balsa_pipe.toml` SIGNOFF OPEN
+(spec check 3,524 s, five planted faults 258 s); `signoff run signoff/stage1.toml` SIGNOFF PASS.
+Core-minutes are the sum of each run's ngspice analysis time (the last "Total analysis time" of
+each ngspice log), bench by bench:
 
 | configuration | bench | corners (runs) | core-minutes | a corner |
 |---|---|---|---|---|
-| balsa_pipe | wake | 5 (four ngspice runs each) | 346.2 [t] | 42.8 to 88.3 |
-| balsa_pipe | model (fit and model) | 5 (45: nominal and 8 mismatch samples) | 86.6 | 14.3 to 22.2 |
-| stage1 | stage1_residue (extracted) | 5 | 50.3 | 8.9 to 12.6 |
-| balsa_pipe | sine | 1 (four runs of 27 cycles) | 39.6 | 39.6 |
-| balsa_pipe | residue | 5 | 29.2 | 4.7 to 6.4 |
-| balsa_pipe | flash | 5 | 20.2 | 3.6 to 5.3 |
-| balsa_pipe | flow, logic, comparator, headroom, loop, offset, startup, switch, taps | once or 5 | under 0.1 each [u] | |
+| balsa_pipe | wake | 5 (four ngspice runs each) | 305.3 [t] | 37.3 to 89.9 |
+| balsa_pipe | model (fit and model) | 5 (45: nominal and 8 mismatch samples) | 77.8 | 12.3 to 18.6 |
+| stage1 | stage1_residue (extracted, 14 samples) | 5 | 50.2 | 9.3 to 12.0 |
+| balsa_pipe | sine | 1 (four runs of 27 cycles) | 37.8 | 37.8 |
+| balsa_pipe | residue | 5 | 28.4 | 4.9 to 7.5 |
+| balsa_pipe | flash | 5 | 20.6 | 3.5 to 4.5 |
+| balsa_pipe | flow, logic, comparator, headroom, loop, offset, startup, switch, taps | once or 5 | not counted [u] | |
 | stage1 | DRC, LVS, extraction, layout fault | once | | |
 
-- [t] runs C at ff_1v98_125 and ss_1v62_m40 ran again at chgtol = 1e-16 (about 84
-  core-minutes): the lost-state check found a state lost at the first setting (docs/failures.md).
-- [u] the flow's tools (OpenROAD, two cores) not counted.
-- The CI run of commit 35838f9 took 3,887 s and 646 core-minutes (wake 344, model 153); the
-  model's fit now takes the project's settings (docs/failures.md).
+- [t] runs C at ff_1v98_125 and ss_1v62_m40 ran again at chgtol = 1e-16 (59 core-minutes):
+  the lost-state check found a state lost at the first setting (docs/failures.md).
+- [u] their decks print no analysis time; the flow's tools (OpenROAD, two cores) are not
+  ngspice.
+- The CI run of commit 9a07f21 took 4,740 s and 572 core-minutes (wake 346, model 87), with the
+  same schematic cells and decks, stage 1's earlier layout and 13-sample bench; the CI run of
+  commit 35838f9 took 3,887 s and 646 core-minutes (wake 344, model 153), before the model's fit
+  took the project's settings (docs/failures.md).
 - The ramp is not in CI: 113 core-minutes and about 30 minutes of wall at ss_1v62_m40 at the
   project's settings (own run, commit 9a07f21, beside a CI run); 340 to 380 core-minutes at
   chgtol = 1e-16 (own runs, tt_1v80_27 and ss_1v62_125, cells of commit e5688f4).

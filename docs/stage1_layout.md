@@ -61,9 +61,9 @@ Stage-1 residue error, stage1_residue bench (14 samples; the last, +0.10 V at d 
 
 | run | tt_1v80_27 | ss_1v62_125 | ss_1v62_m40 | ff_1v98_125 | ff_1v98_m40 |
 |---|---|---|---|---|---|
-| own `signoff sim`, this layout | 0.0839 % | 0.0721 % | 0.086 % | 0.0896 % | 0.1022 % |
+| CI run of commit 96fe5c1 (README results) | 0.0839 % | 0.0721 % | 0.086 % | 0.0896 % | 0.1022 % |
 
-Terms (% FS, the same runs): static 0.037, 0.040, 0.033, 0.054, 0.042; settling 0.0006,
+Terms (% FS, the same run, each corner in the table's order): static 0.037, 0.040, 0.033, 0.054, 0.042; settling 0.0006,
 0.0011, 0.008, 0.0005, 0.0004; reference 0.016, 0.013, 0.014, 0.017, 0.019; injection (an
 offset common to all samples) 0.039, 0.028, 0.046, 0.034, 0.050.
 
