@@ -186,6 +186,7 @@ proc mim {inst W L top bot} {
 }
 
 # VSS fence between two MIM units: metal4 in the gap, full height; via3 and via2 at the pads
+# 0.4 wide in the 1.4 um gap: 0.5 to each unit's metal4 (met4.2 = 0.3)
 proc fence {x y1 yp} {
     global UP
     pbox metal4 [expr {$x-0.2}] $y1 [expr {$x+0.2}] $yp

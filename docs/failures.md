@@ -722,16 +722,16 @@ and with -0.49 V coming in during its amplify phase read 0.2378 % of full scale 
 (own `signoff sim`, extracted), 2.38 mV high on that sample; the former 13-sample sequence read
 0.198 %. Cause, two terms of the drawn MDAC's wiring: (1) the N half was the P device list
 reversed with the same column order, so N_MTOPPn's SUMN column faced N_MSS's INN column while the
-P twins faced VICM: INN coupled 0.97 fF to SUMN and 0.66 fF to SUMP, a residue move of about 0.8
-mV a volt of input change while amplifying (coupling_diff_ff left the inputs out); (2) each unit's
-top plate faced its left neighbour's bottom-plate metal4 strap, and the array's order made those
-neighbours differ between Cs and Cf: net of the other half, Cf's plates reached their summing node
-through 0.34 (P) and 0.50 fF (N) more wiring than Cs's, a Cs/Cf of about 1 - 0.002. Fix
-(layout/stage1.tcl): the N half's devices in mirror (columns and body tap from the right), and a
-VSS metal4 fence in each gap of the MIM array: INN 0.6556 / 0.6557 fF to SUMP / SUMN, INP 0.7198 /
-0.7199 fF, Cs and Cf wiring 0.014 fF apart on average; residue 0.072 to 0.102 % over the five
-corners (own `signoff sim` and the CI run of commit 96fe5c1, extracted), DRC clean, LVS matched.
-The fences alone left the average 0.11 fF apart.
+P twins faced VICM: INN coupled 0.97 fF to SUMN and 0.66 fF to SUMP, 0.315 fF of differential
+feedthrough from an input that moves while the stage amplifies (coupling_diff_ff left the inputs
+out); (2) each unit's top plate faced its left neighbour's bottom-plate metal4 strap, and the
+array's order made those neighbours differ between Cs and Cf: net of the other half, Cf's plates
+reached their summing node through 0.34 (P) and 0.50 fF (N) more wiring than Cs's, a Cs/Cf of
+about 1 - 0.002. Fix (layout/stage1.tcl): the N half's devices in mirror (columns and body tap
+from the right), and a VSS metal4 fence in each gap of the MIM array: INN 0.6556 / 0.6557 fF to
+SUMP / SUMN, INP 0.7198 / 0.7199 fF, Cs and Cf wiring 0.014 fF apart on average; residue 0.072 to
+0.102 % over the five corners (own `signoff sim` and the CI run of commit 96fe5c1, extracted), DRC
+clean, LVS matched. The fences alone left the average 0.11 fF apart.
 
 ## Floating metal2 columns in the drawn OTA and comparators (stage 1 layout) - open
 Seen: the extracted stage has three nets named by their place (net_900_13_n83_825_m2 in the

@@ -48,7 +48,7 @@ drawn, `make core`). Since the review of the first cut every whole-converter dec
 | R-7 | loop bench biased from ideal sources | the OTAs biased from the bias cell (IB, VICM, PD low), its operating point checked (BIASOK high, IB1 5 to 20 uA) before any margin prints | `loop` (CI, every corner); failing case `ota_cascode_length` (own run: dm margin 20.2 deg at tt, -3.5 deg at ss_1v62_m40); `bias_sinks_quarter` fails the operating-point check | CI run of commit 6e99809: dm 75.1 to 77.8 deg, cm 70.0 to 77.2 deg over the corners |
 | R-8 | start-up judged against its own final current; BIASOK in one case only | each case's final IB1 within 0.85 to 1.15 of the corner's current solved from kit replicas of the core; BIASOK > 0.9 vdd at the end of every case; VICM settling printed (vicm_settle10_ns, vicm_settle20_ns) | `startup` (CI, every corner); failing case `bias_startup_dead` (own run: IB1 0.8 pA, BIASOK low: no settle_ns) | CI run of commit 6e99809: settle_ns 117 to 241 ns; own runs: VICM within 10 mV 232 to 532 ns after PD falls with the cell's own 3 pF on it (the wake timeline's 3.5 cycles hold it) |
 | R-9 | layout: switching nets' coupling to the summing nodes | stage 1 drawn with P and N mirrored down to the DAC branches and the summing nodes between VSS shields (layout/stage1.tcl, docs/stage1_layout.md) | `stage1_residue` on the extracted stage, with each switching net's extracted coupling to SUMP and SUMN and their difference printed (signoff/stage1.toml, CI) | CI run of commit 645f3bf, `signoff run signoff/stage1.toml` (extracted, stage 2 now loading it as stage_tg): SIGNOFF PASS, DRC and LVS clean, the layout fault caught, err_pct 0.144 (ss_1v62_125) to 0.1985 % (ff_1v98_m40); before, with a second drawn stage 1 as the load, 0.155 to 0.198 % (own run, commit fe7eeee), coupling differences 0 fF (Magic extracts none at threshold 0). Since, the row below. The models configuration still simulates the schematic stage (pending `core-models`) |
-| R-9, inputs | INN and the plates' neighbours reached the summing nodes unequally: 0.2378 % at ff_1v98_m40 | N devices mirrored; VSS fences between MIM units | `stage1_residue`: +0.10 V after +0.49 V; INP, INN judged | 0.0721 to 0.1022 %, 0.0002 fF (CI) |
+| R-9, inputs | INN and neighbouring plates reached the summing nodes unequally: 0.2378 % at ff_1v98_m40 (own) | N devices mirrored; VSS fences between MIM units | `stage1_residue`: +0.10 V after +0.49 V; INP, INN judged | 0.0721 to 0.1022 %, 0.0002 fF (CI) |
 
 ## 4 Review of the model, the logic and the trust check
 

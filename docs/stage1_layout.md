@@ -37,8 +37,8 @@ SUMN's switch column, as on the P side.
 
 ## 3 Extracted wiring
 
-Wiring capacitance, C only, from `signoff extract signoff/stage1.toml stage` of this layout
-(extracted; the schematic's estimates in brackets):
+Wiring capacitance, C only, of the stage extracted in the CI run of commit 96fe5c1 (its
+stage1_residue netlist; the schematic's estimates in brackets):
 
 | net | extracted wiring | note |
 |---|---|---|
